@@ -1,0 +1,42 @@
+* {title}
+{models}
+.include {netlist}
+.temp {temperature}
+.option gmin={gmin} method=gear
+vpwr vpwr 0 {vdd}
+vgnd vgnd 0 0
+{sources}
+x1 {nodes} {cell}
+cload {output} 0 1f
+.control
+set wr_singlescale
+set wr_vecnames
+compose point_load values {loads}
+compose point_start values {starts}
+compose point_ramp_end values {ramp_ends}
+compose point_stop values {stops}
+compose point_step values {steps}
+let point_count = length(point_load)
+let point = 0
+while point < point_count
+  setplot const
+  let this_load = point_load[point]
+  let this_start = point_start[point]
+  let this_end = {vdd} - this_start
+  let this_ramp_end = point_ramp_end[point]
+  let this_stop = point_stop[point]
+  let this_step = point_step[point]
+  alter cload = $&this_load
+  alter @{stimulus}[pwl] = [ 0 $&this_start {lead} $&this_start $&this_ramp_end $&this_end ]
+  tran $&this_step $&this_stop 0 $&this_step
+  meas tran charge_vpwr integ i(vpwr) from=0 to=$&const.this_stop
+  meas tran charge_vgnd integ i(vgnd) from=0 to=$&const.this_stop
+  echo "point $&const.point $&charge_vpwr $&charge_vgnd"
+  wrdata wave$&const.point v({input}) v({output}) i(vpwr) i(vgnd) i({stimulus})
+  destroy
+  setplot const
+  let point = point + 1
+end
+echo "points $&point_count"
+.endc
+.end

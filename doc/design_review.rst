@@ -1,0 +1,101 @@
+Review table
+============
+
+This table holds every finding of the design review of the plan (R1 to R12) and every case of the second review of the plan (S1 to S5). Each row gives the failing case in short, its severity, the fix that the project carries, and the test or run that covers it. Where the part is not built yet, the row names the step of the order of work in the isupply-datasheet architecture that will bring it, and its row in signoff/pending.
+
+The cases of the second review were found by reading the plan, not by simulation, and carry no severity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ABC cannot map a 4-bit adder onto the six named cells, which lack a NAND2 and a buffer, and refuses any library of one cell.
+     - high
+     - nand2_1 and buf_1 join the cell list. The small design has a structural part that places all eight cells. Mapping is checked on each merged library only.
+     - Not built yet, step 6. Pending row isupply:design:mapping.
+   * - R2
+     - One non_unate default group on xnor2_1 A takes the slow side state of each edge, so OpenSTA times each such stage 40 to 50 ps slow.
+     - high
+     - One default group for each sense, holding that sense's slowest state point by point. The path check sets the held inputs with set_case_analysis and turns default arcs off.
+     - tests/liberty.test, on an xnor-like case in tests/cases/. The whole-path check comes with step 6 (pending row isupply:design:paths).
+   * - R3
+     - With a good reference shape, a build that drops charge scaling can still pass the 5 % playback charge bound.
+     - high
+     - The reconstruction invariant test (zero points exact, piece charges within 0.5 % or 0.01 fC) is the fault's command.
+     - Not built yet, step 4. Pending row isupply:faults:profile-charge-scaling.
+   * - R4
+     - Icarus ignores SDF COND entries without a message, and a plain IOPATH overrides every conditional path.
+     - medium
+     - Event times come from our own event list in Tcl at the vector's side state. A test records Icarus's behaviour.
+     - Not built yet, step 6. Pending rows isupply:design:event-list and isupply:tests:icarus-cond.
+   * - R5
+     - Loading the models through ``.lib`` costs 4 to 6 s a session, and with one job an arc the build needs 40 to 90 CPU minutes.
+     - high
+     - The deck generator expands the corner's section into direct ``.param`` and ``.include`` lines, 0.4 s a load. The time step is chosen by halving at the grid corners.
+     - tests/deck.test checks that no ``.lib`` line remains in a deck. The cost figures are in the closing note of the issue "Method on the first cells" and in ``make bench``.
+   * - R6
+     - The clkinv_8 output fall has 1, 3 or 5 zero points in a diagonal staircase, and its main VPWR lobe changes sign over the grid.
+     - high
+     - Grid cells whose corners differ in point count or peak sign are refined. The main peak keeps its sign, and both lobes are stored and judged.
+     - Not built yet, step 4. Pending rows isupply:profiles:refinement and isupply:profiles:mixed-cells.
+   * - R7
+     - ``pfet_01v8_lvt`` at L = 0.15 um stops ngspice with "could not find a valid modelname".
+     - high
+     - The lvt sweeps and chain use pfet_01v8_lvt at L = 0.35 um.
+     - Not built yet, steps 2 and 3. Pending rows isupply:devices:sweeps and isupply:chains:invchain_lvt.
+   * - R8
+     - Both views wrote build/signoff/sky130hd_tt, and each run empties it first, so one view's figures were lost.
+     - medium
+     - signoff/sky130hd_tt.toml sets ``name = "sky130hd_tt-$view"``.
+     - ``make check`` runs the two views one after the other.
+   * - R9
+     - One middle shape scaled to the peak and then to the charge put clkinv_8 rise peaks off by +51 % to -32 % at grid points.
+     - high
+     - A few reference shapes an event, the nearest used, and a piecewise-linear envelope that holds the peaks while it meets the piece charges.
+     - Not built yet, step 4. Pending rows isupply:profiles:library and isupply:profiles:playback.
+   * - R10
+     - Refinement on delay and slew alone left clkinv_8 VPWR peaks off by up to 13 % at 13 of 36 interval centres.
+     - high
+     - Profile points of both rails join the refinement test at half their bounds.
+     - Not built yet, step 4. Pending row isupply:profiles:refinement.
+   * - R11
+     - A closed-form delay without the opposing device gives -244 ps for clkinv_8 at 1.5 ns and 0.5 fF, where ngspice gives -22 ps.
+     - medium
+     - The reduced chain is integrated in Tcl with both devices of each stage.
+     - Not built yet, step 3. Pending rows isupply:equinv:reduction and isupply:equinv:histograms.
+   * - R12
+     - Shorting side inputs folds the nand4_1 stack into 0.65 um instead of 0.1625 um, and devices gated by an internal node have no rule.
+     - medium
+     - Devices held on stay in the series path. A device gated by an internal node starts a second stage.
+     - Not built yet, step 3. Pending row isupply:equinv:reduction.
+   * - S1
+     - Playback compares only the two peaks and the total charge, so a profile shifted 1.25 ns late, or two lobes with equal and opposite charge errors, would pass.
+     - not graded
+     - ``make check-profiles`` also compares zero-point times, peak times and the charge between zero points with the transistor run, timed from the input's 50 % crossing, each with a bound.
+     - Not built yet, step 4. Pending row isupply:profiles:playback-timing.
+   * - S2
+     - In grid cells that stay mixed, the nearest corner's points rescaled in time alone can put the Miller peak about 20 % off.
+     - not graded
+     - In mixed cells, peaks and charges are interpolated too, a lobe absent at a corner counting as zero charge. Every event with mixed cells gets a playback point inside one.
+     - Not built yet, step 4. Pending row isupply:profiles:mixed-cells.
+   * - S3
+     - A change to the code that reduces raw output leaves every deck a cache hit, so old results enter the new library.
+     - not graded
+     - The cache key also covers the SHA-256 of tcl/measure.tcl and tcl/reduce.tcl, and of every file that the deck includes besides the model files (the cell netlist).
+     - Fixed. tests/cache.test.
+   * - S4
+     - A CI sample without nand2_1 and buf_1 cannot map the small design, so the mapping, SDF and whole-path checks cannot run.
+     - not graded
+     - Any reduced CI run keeps all eight cells.
+     - Not built yet. Pending row isupply:ci:sample-keeps-eight-cells.
+   * - S5
+     - A measured miss of an equivalent-inverter arc could serve as the reason to widen its class's bound, so the arc leaves the pending list unimproved.
+     - not graded
+     - The bound stays 5 % or 2 ps for every class, with no wider bound. Arcs outside it stay on the pending list with their figure.
+     - Not built yet, step 3. Pending row isupply:equinv:bound.

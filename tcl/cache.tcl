@@ -1,0 +1,73 @@
+package require Tcl 8.6
+package require sha256
+namespace eval cache {}
+
+# The files whose code turns raw output into stored results. A change to any
+# of them changes every key, so no result reduced by old code is reused.
+set cache::reducing_files {tcl/measure.tcl tcl/reduce.tcl}
+
+proc cache::file_digest {path} {
+    if {![file isfile $path]} {
+        error "cannot fingerprint missing file $path"
+    }
+    return [lindex [exec sha256sum $path] 0]
+}
+
+proc cache::code_digest {root} {
+    set digests {}
+    foreach path $cache::reducing_files {
+        lappend digests [cache::file_digest [file join $root $path]]
+    }
+    return [sha2::sha256 -hex [join $digests \n]]
+}
+
+# The files a deck includes besides the model files, such as the cell netlist
+proc cache::included_digests {deck models} {
+    set digests {}
+    foreach line [split $deck \n] {
+        if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?} $line -> path] && $path ni $models} {
+            lappend digests "$path [cache::file_digest $path]"
+        }
+    }
+    return $digests
+}
+
+# context holds ngspice, the model fingerprint and the code digest
+proc cache::key {deck settings context} {
+    set text [list deck $deck settings $settings \
+        ngspice [dict get $context ngspice] \
+        models [dict get $context models] \
+        code [dict get $context code] \
+        included [cache::included_digests $deck [dict get $context model_files]]]
+    return [sha2::sha256 -hex $text]
+}
+
+proc cache::path {folder key} {
+    return [file join $folder [string range $key 0 1] $key.tcl]
+}
+
+proc cache::lookup {folder key} {
+    set path [cache::path $folder $key]
+    if {![file isfile $path]} {
+        return ""
+    }
+    set channel [open $path r]
+    set result [read $channel]
+    close $channel
+    if {[catch {dict size $result}] || ![dict exists $result points]} {
+        error "garbled cache entry $path"
+    }
+    return $result
+}
+
+# Written to a temporary name and renamed, so a killed job leaves no entry
+proc cache::store {folder key result} {
+    set path [cache::path $folder $key]
+    file mkdir [file dirname $path]
+    set temporary $path.[pid]
+    set channel [open $temporary w]
+    puts $channel $result
+    close $channel
+    file rename -force $temporary $path
+    return $path
+}

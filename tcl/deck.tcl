@@ -1,0 +1,66 @@
+package require Tcl 8.6
+namespace eval deck {}
+
+proc deck::template {root name} {
+    set path [file join $root decks $name.sp]
+    if {![file isfile $path]} {
+        error "deck template missing: $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Fills every {name} placeholder. A placeholder with no value, or a value with
+# no placeholder, is an error, so a renamed key cannot pass unnoticed.
+proc deck::fill {template values} {
+    set names [lsort -unique [regexp -all -inline {\{[a-z_]+\}} $template]]
+    set map {}
+    foreach placeholder $names {
+        set name [string range $placeholder 1 end-1]
+        if {![dict exists $values $name]} {
+            error "deck template needs a value for $name"
+        }
+        lappend map $placeholder [dict get $values $name]
+    }
+    dict for {name value} $values {
+        if "{{$name}} ni {$names}" {
+            error "deck template has no placeholder for $name"
+        }
+    }
+    if {![regexp {^\*} $template]} {
+        error "deck template has no title line"
+    }
+    return [string map $map $template]
+}
+
+# Numbers as SPICE reads them, short and exact enough for a cache key
+proc deck::number {value} {
+    return [format %.6g $value]
+}
+
+proc deck::numbers {values} {
+    set result {}
+    foreach value $values {
+        lappend result [deck::number $value]
+    }
+    return [join $result " "]
+}
+
+# Port to node map: wells tie to their rails
+proc deck::nodes {ports} {
+    set nodes {}
+    foreach port $ports {
+        switch -- $port {
+            VPB     { lappend nodes vpwr }
+            VNB     { lappend nodes vgnd }
+            default { lappend nodes [string tolower $port] }
+        }
+    }
+    return $nodes
+}
+
+proc deck::source_name {pin} {
+    return vin_[string tolower $pin]
+}

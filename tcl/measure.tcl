@@ -1,0 +1,267 @@
+package require Tcl 8.6
+namespace eval measure {}
+
+# WAVEFORM FILES
+
+# Reads a wrdata file written with wr_singlescale and wr_vecnames: a line of
+# vector names, then one time column and one column a vector.
+proc measure::read_wave {path} {
+    if {![file isfile $path]} {
+        error "waveform file missing: $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines [split [string trim $text] \n]
+    if {[llength $lines] < 3} {
+        error "waveform file $path has fewer than two samples"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set width [llength $names]
+    if {$width < 2} {
+        error "waveform file $path has no vector names"
+    }
+    set columns [lrepeat $width {}]
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != $width} {
+            error "waveform file $path line $row has [llength $values] values, not $width"
+        }
+        set index 0
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                error "waveform file $path line $row: '$value' is not a number"
+            }
+            lset columns $index end+1 $value
+            incr index
+        }
+    }
+    set wave [dict create]
+    foreach name $names column $columns {
+        dict set wave [string tolower $name] $column
+    }
+    return $wave
+}
+
+# CROSSINGS
+
+# Time at which values cross level in the given direction, by linear
+# interpolation between samples. which is first or last; only crossings at or
+# after the time after count.
+proc measure::crossing {times values level direction {which first} {after -inf}} {
+    if {$direction ni {rise fall}} {
+        error "crossing direction must be rise or fall, not $direction"
+    }
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "crossing needs two equal lists of at least two samples"
+    }
+    set found {}
+    set previous_time [lindex $times 0]
+    set previous_value [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$direction eq "rise"} {
+            set crossed [expr {$previous_value < $level && $value >= $level}]
+        } else {
+            set crossed [expr {$previous_value > $level && $value <= $level}]
+        }
+        if {$crossed} {
+            set at [expr {$previous_time + ($level - $previous_value) \
+                * ($time - $previous_time) / ($value - $previous_value)}]
+            if {$at >= $after} {
+                if {$which eq "first"} {
+                    return $at
+                }
+                set found $at
+            }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    if {$found eq ""} {
+        error "no $direction crossing of $level"
+    }
+    return $found
+}
+
+# INTEGRALS AND POWER
+
+proc measure::trapezoid {times values {from -inf} {to inf}} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "trapezoid needs two equal lists of at least two samples"
+    }
+    set sum 0.0
+    set previous_time [lindex $times 0]
+    set previous_value [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set start [expr {max($previous_time, $from)}]
+        set end [expr {min($time, $to)}]
+        if {$end > $start} {
+            set span [expr {$time - $previous_time}]
+            set slope [expr {($value - $previous_value) / $span}]
+            set value_start [expr {$previous_value + $slope * ($start - $previous_time)}]
+            set value_end [expr {$previous_value + $slope * ($end - $previous_time)}]
+            set sum [expr {$sum + 0.5 * ($value_start + $value_end) * ($end - $start)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $sum
+}
+
+proc measure::value_at {times values at} {
+    set previous_time [lindex $times 0]
+    set previous_value [lindex $values 0]
+    if {$at <= $previous_time} {
+        return $previous_value
+    }
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$at <= $time} {
+            return [expr {$previous_value + ($value - $previous_value) \
+                * ($at - $previous_time) / ($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $previous_value
+}
+
+# Largest supply power, VDD times the current drawn
+proc measure::peak_power {currents vdd} {
+    if {[llength $currents] == 0} {
+        error "peak power of an empty waveform"
+    }
+    set peak -inf
+    foreach current $currents {
+        set peak [expr {max($peak, $vdd * $current)}]
+    }
+    return $peak
+}
+
+# The extremum of largest magnitude, kept with its sign
+proc measure::main_peak {values} {
+    if {[llength $values] == 0} {
+        error "main peak of an empty waveform"
+    }
+    set peak 0.0
+    foreach value $values {
+        if {abs($value) > abs($peak)} {
+            set peak $value
+        }
+    }
+    return $peak
+}
+
+proc measure::average_power {times currents vdd from to} {
+    if {!($to > $from)} {
+        error "average power needs a window with to > from"
+    }
+    return [expr {$vdd / ($to - $from) * [measure::trapezoid $times $currents $from $to]}]
+}
+
+proc measure::charges_agree {first second percent absolute} {
+    set difference [expr {abs($first - $second)}]
+    set scale [expr {max(abs($first), abs($second))}]
+    return [expr {$difference <= $absolute || $difference <= $percent / 100.0 * $scale}]
+}
+
+# Internal energy: VDD times the VPWR charge, less the load's C VDD^2 when the
+# output rises, less leakage over the window. The load term is C VDD times the
+# output's swing over the window, which is C VDD^2 once the output has settled,
+# so an output a few millivolts short of the rail does not leave C VDD dV in
+# a small difference of large numbers.
+proc measure::internal_energy {vdd charge_vpwr load output_edge leakage_energy {swing ""}} {
+    if {$swing eq ""} {
+        set swing $vdd
+    }
+    switch -- $output_edge {
+        rise    { set load_energy [expr {$load * $vdd * $swing}] }
+        fall    -
+        none    { set load_energy 0.0 }
+        default { error "output edge must be rise, fall or none, not $output_edge" }
+    }
+    return [expr {$vdd * $charge_vpwr - $load_energy - $leakage_energy}]
+}
+
+# TABLES
+
+# Bilinear lookup with linear extrapolation past the last interval, as OpenSTA
+# does. values holds one row for each index_1 entry.
+proc measure::interpolate {index_1 index_2 values x y} {
+    if {[llength $values] != [llength $index_1]} {
+        error "table has [llength $values] rows for [llength $index_1] index_1 entries"
+    }
+    foreach row $values {
+        if {[llength $row] != [llength $index_2]} {
+            error "table row has [llength $row] values for [llength $index_2] index_2 entries"
+        }
+    }
+    lassign [measure::bracket $index_1 $x] i fraction_x
+    lassign [measure::bracket $index_2 $y] j fraction_y
+    set v00 [lindex $values $i $j]
+    set v01 [lindex $values $i [expr {$j + 1}]]
+    set v10 [lindex $values [expr {$i + 1}] $j]
+    set v11 [lindex $values [expr {$i + 1}] [expr {$j + 1}]]
+    return [expr {(1 - $fraction_x) * (1 - $fraction_y) * $v00 + (1 - $fraction_x) * $fraction_y * $v01 \
+        + $fraction_x * (1 - $fraction_y) * $v10 + $fraction_x * $fraction_y * $v11}]
+}
+
+proc measure::bracket {index value} {
+    set count [llength $index]
+    if {$count < 2} {
+        error "an index needs two entries at least"
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        if {!([lindex $index $i] > [lindex $index $i-1])} {
+            error "index is not strictly increasing: $index"
+        }
+    }
+    set lower 0
+    while {$lower < $count - 2 && $value > [lindex $index $lower+1]} {
+        incr lower
+    }
+    set low [lindex $index $lower]
+    set high [lindex $index $lower+1]
+    return [list $lower [expr {($value - $low) / double($high - $low)}]]
+}
+
+# Point by point the largest of several tables of one shape
+proc measure::slowest {tables} {
+    if {[llength $tables] == 0} {
+        error "slowest of no tables"
+    }
+    set result [lindex $tables 0]
+    foreach table [lrange $tables 1 end] {
+        if {[llength $table] != [llength $result]} {
+            error "tables differ in shape"
+        }
+        set i 0
+        foreach row $table {
+            if {[llength $row] != [llength [lindex $result $i]]} {
+                error "tables differ in shape"
+            }
+            set j 0
+            foreach value $row {
+                if {$value > [lindex $result $i $j]} {
+                    lset result $i $j $value
+                }
+                incr j
+            }
+            incr i
+        }
+    }
+    return $result
+}
+
+proc measure::geometric {minimum maximum points} {
+    if {$points < 2 || !($maximum > $minimum) || !($minimum > 0)} {
+        error "geometric grid needs 0 < minimum < maximum and two points"
+    }
+    set ratio [expr {pow(double($maximum) / $minimum, 1.0 / ($points - 1))}]
+    set grid {}
+    for {set i 0} {$i < $points} {incr i} {
+        lappend grid [expr {$i == $points - 1 ? double($maximum) : $minimum * pow($ratio, $i)}]
+    }
+    return $grid
+}

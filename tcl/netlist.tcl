@@ -1,0 +1,41 @@
+package require Tcl 8.6
+namespace eval netlist {}
+
+# The subcircuit of one cell, taken from the kit's SPICE as it stands
+proc netlist::extract {path cell} {
+    set channel [open $path r]
+    set lines {}
+    set inside 0
+    while {[gets $channel line] >= 0} {
+        if {!$inside && [regexp -nocase "^\\.subckt\\s+${cell}\\s" $line]} {
+            set inside 1
+        }
+        if {$inside} {
+            lappend lines $line
+            if {[regexp -nocase {^\.ends} $line]} break
+        }
+    }
+    close $channel
+    if {!$inside} {
+        error "unknown cell $cell: no subcircuit in $path"
+    }
+    if {![regexp -nocase {^\.ends} [lindex $lines end]]} {
+        error "subcircuit $cell in $path has no .ends"
+    }
+    return [join $lines \n]\n
+}
+
+proc netlist::ports {text} {
+    set first [lindex [split $text \n] 0]
+    set words [regexp -all -inline {\S+} $first]
+    set ports {}
+    foreach word [lrange $words 2 end] {
+        if {[string first = $word] >= 0} break
+        lappend ports $word
+    }
+    return $ports
+}
+
+proc netlist::supplies {} {
+    return {VPWR VGND VPB VNB}
+}

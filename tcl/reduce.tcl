@@ -1,0 +1,234 @@
+package require Tcl 8.6
+set reduce_root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $reduce_root tcl measure.tcl]
+source [file join $reduce_root tcl cache.tcl]
+namespace eval reduce {}
+
+proc reduce::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# An ngspice line that voids the job
+proc reduce::error_lines {log} {
+    set found {}
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*(error|fatal)|\merror:|failed!|aborted|singular matrix|timestep too small} $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
+}
+
+# The point lines, each checked for its count of values
+proc reduce::point_lines {log count width} {
+    set points [dict create]
+    set declared ""
+    foreach line [split $log \n] {
+        if {[regexp {^points\s+(\S+)} $line -> declared]} continue
+        if {![regexp {^point\s} $line]} continue
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != $width + 2} {
+            error "empty measurement in: $line"
+        }
+        foreach word [lrange $words 1 end] {
+            if {![string is double -strict $word]} {
+                error "unparsed value '$word' in: $line"
+            }
+        }
+        dict set points [expr {int([lindex $words 1])}] [lrange $words 2 end]
+    }
+    if {$declared eq "" || int($declared) != $count} {
+        error "ngspice ran [expr {$declared eq "" ? "no" : int($declared)}] points of $count"
+    }
+    if {[dict size $points] != $count} {
+        error "ngspice wrote [dict size $points] point lines of $count"
+    }
+    return $points
+}
+
+proc reduce::negate {values} {
+    set result {}
+    foreach value $values {
+        lappend result [expr {-$value}]
+    }
+    return $result
+}
+
+proc reduce::threshold {job name edge} {
+    return [expr {[dict get $job header ${name}_$edge] / 100.0 * [dict get $job vdd]}]
+}
+
+# TRANSIENT POINTS
+
+proc reduce::transient_point {job index point charges} {
+    set vdd [dict get $job vdd]
+    set wave [measure::read_wave wave$index]
+    set input [string tolower "v([dict get $job input])"]
+    set output [string tolower "v([dict get $job output])"]
+    set stimulus [string tolower "i([dict get $job stimulus])"]
+    foreach name [list $input $output i(vpwr) i(vgnd) $stimulus] {
+        if {![dict exists $wave $name]} {
+            error "waveform wave$index lacks $name"
+        }
+    }
+    set times [dict get $wave time]
+    set stop [dict get $point stop]
+    if {abs([lindex $times end] - $stop) > 1e-15} {
+        error "point $index stopped at [lindex $times end] s, not $stop s"
+    }
+    set edge [dict get $point edge]
+    set output_edge [dict get $point output_edge]
+    set supply [reduce::negate [dict get $wave i(vpwr)]]
+    set ground [dict get $wave i(vgnd)]
+
+    # Charge invariant: trapezoid over the samples against ngspice's integral
+    set charge_vpwr [measure::trapezoid $times $supply 0 $stop]
+    set charge_vgnd [measure::trapezoid $times $ground 0 $stop]
+    lassign $charges integral_vpwr integral_vgnd
+    set integral_vpwr [expr {-$integral_vpwr}]
+    set agreement [dict get $job charge_agreement]
+    set invariant 1
+    foreach {name ours theirs} [list VPWR $charge_vpwr $integral_vpwr VGND $charge_vgnd $integral_vgnd] {
+        if {![measure::charges_agree $ours $theirs [dict get $agreement pct] [dict get $agreement absolute]]} {
+            # The step study records a coarse step that breaks the invariant and rejects it
+            if {[dict get $job invariant] eq "fatal"} {
+                error "point $index: $name charge $ours C by trapezoid against $theirs C by meas integ"
+            }
+            set invariant 0
+        }
+    }
+
+    set input_level [reduce::threshold $job input_threshold_pct $edge]
+    set input_time [measure::crossing $times [dict get $wave $input] $input_level $edge first]
+    set result [dict merge $point [dict create invariant $invariant \
+        charge_vpwr $charge_vpwr charge_vgnd $charge_vgnd \
+        integral_vpwr $integral_vpwr integral_vgnd $integral_vgnd \
+        peak_power [measure::peak_power $supply $vdd] \
+        peak_vpwr [measure::main_peak $supply] peak_vgnd [measure::main_peak $ground] \
+        input_charge [expr {abs([measure::trapezoid $times [dict get $wave $stimulus] 0 $stop])}]]]
+
+    # Settled output at the window's end
+    set final [lindex [dict get $wave $output] end]
+    switch -- $output_edge {
+        rise    { set target $vdd }
+        fall    { set target 0.0 }
+        none    { set target [expr {[dict get $point output_level] ? $vdd : 0.0}] }
+    }
+    set settled [expr {abs($final - $target) <= [dict get $job settled_pct] / 100.0 * $vdd}]
+    dict set result settled $settled
+    if {!$settled && ![dict get $job allow_unsettled]} {
+        error "point $index: output at $final V, not settled to $target V by $stop s"
+    }
+
+    if {$output_edge ne "none" && ($settled || [dict get $job allow_unsettled])} {
+        set out [dict get $wave $output]
+        set delay_level [reduce::threshold $job output_threshold_pct $output_edge]
+        set lower [reduce::threshold $job slew_lower_threshold_pct $output_edge]
+        set upper [reduce::threshold $job slew_upper_threshold_pct $output_edge]
+        # A load sweep runs past the largest slew, where crossings may be missing
+        if {[catch {
+            set output_time [measure::crossing $times $out $delay_level $output_edge last]
+            set lower_time [measure::crossing $times $out $lower $output_edge last]
+            set upper_time [measure::crossing $times $out $upper $output_edge last]
+        } message]} {
+            if {$settled} {
+                error "point $index: $message"
+            }
+        } else {
+            dict set result delay [expr {$output_time - $input_time}]
+            dict set result transition [expr {abs($upper_time - $lower_time) \
+                / [dict get $job header slew_derate_from_library]}]
+        }
+    }
+
+    # Leakage before and after the event, taken from the first and last samples
+    set leakage_energy [expr {$vdd * ([lindex $supply 0] * $input_time \
+        + [lindex $supply end] * ($stop - $input_time))}]
+    dict set result leakage_energy $leakage_energy
+    set swing [expr {[lindex [dict get $wave $output] end] - [lindex [dict get $wave $output] 0]}]
+    dict set result energy [measure::internal_energy $vdd $charge_vpwr \
+        [dict get $point load] $output_edge $leakage_energy $swing]
+    return $result
+}
+
+# LEAKAGE POINTS
+
+proc reduce::leakage_point {job values} {
+    set vdd [dict get $job vdd]
+    set power [expr {-$vdd * [lindex $values 0]}]
+    foreach level [dict get $job levels] current [lrange $values 1 end] {
+        set power [expr {$power - $level * $current}]
+    }
+    return $power
+}
+
+# JOB
+
+proc reduce::job {folder} {
+    set job [reduce::read_file [file join $folder job.tcl]]
+    set log [reduce::read_file [file join $folder ngspice.log]]
+    set status [string trim [reduce::read_file [file join $folder ngspice.status]]]
+    if {$status ne "0"} {
+        error "ngspice exited with status $status"
+    }
+    set errors [reduce::error_lines $log]
+    if {[llength $errors] > 0} {
+        error "ngspice printed: [lindex $errors 0]"
+    }
+    set points [dict get $job points]
+    set results {}
+    set here [pwd]
+    cd $folder
+    try {
+        switch -- [dict get $job kind] {
+            transient {
+                set lines [reduce::point_lines $log [llength $points] 2]
+                set index 0
+                foreach point $points {
+                    lappend results [reduce::transient_point $job $index $point [dict get $lines $index]]
+                    incr index
+                }
+            }
+            leakage {
+                set width [expr {1 + [llength [dict get $job inputs]]}]
+                set lines [reduce::point_lines $log [llength $points] $width]
+                set index 0
+                foreach point $points {
+                    set levels {}
+                    foreach pin [dict get $job inputs] {
+                        lappend levels [expr {[dict get $point $pin] ? [dict get $job vdd] : 0.0}]
+                    }
+                    dict set job levels $levels
+                    lappend results [dict merge $point \
+                        [dict create power [reduce::leakage_point $job [dict get $lines $index]]]]
+                    incr index
+                }
+            }
+            default {
+                error "unknown job kind [dict get $job kind]"
+            }
+        }
+    } finally {
+        foreach wave [glob -nocomplain wave*] {
+            file delete $wave
+        }
+        cd $here
+    }
+    return [dict create points $results ngspice [dict get $job ngspice]]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "reduce.tcl"} {
+    set folder [lindex $argv 0]
+    if {[catch {reduce::job $folder} result]} {
+        set channel [open [file join $folder failed] w]
+        puts $channel $result
+        close $channel
+        puts stderr "job [file normalize $folder] failed: $result"
+        exit 1
+    }
+    set job [reduce::read_file [file join $folder job.tcl]]
+    cache::store [dict get $job cache] [dict get $job key] $result
+}

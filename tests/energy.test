@@ -1,0 +1,124 @@
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+set project [file dirname [file dirname [file normalize [info script]]]]
+foreach part {kit netlist deck logic measure cache run cell reduce} {
+    source [file join $project tcl $part.tcl]
+}
+
+# One transient job of clkinv_8 at 50 ps and 20 fF, input rise and input fall,
+# run by ngspice in a test-local root whose decks and code are the project's
+proc energy_run {project} {
+    set corner [dict create]
+    source [file join $project config tt.tcl]
+    set root [file normalize [exec mktemp -d /tmp/isupply-energy.XXXXXX]]
+    foreach folder {decks tcl} {
+        file link -symbolic [file join $root $folder] [file join $project $folder]
+    }
+    set cell sky130_fd_sc_hd__clkinv_8
+    run::write_file [file join $root build netlists $cell.sp] \
+        [netlist::extract [kit::file_of $corner spice] $cell]
+    set context [cell::context $root $corner]
+    set description [cell::describe $context $cell]
+    # A flat expected output slew of 100 ps, well above clkinv_8's at 20 fF
+    dict set description sweep {0.5e-15 100e-12 1e-12 100e-12}
+    set event [lindex [cell::arcs $description] 0]
+    set points [lmap edge {rise fall} {
+        cell::point $context $description $event $edge 50e-12 20e-15 1e-12
+    }]
+    set job [cell::transient_job $context $description $event base $points]
+
+    set folder [file join $root build run [dict get $job name]]
+    run::write_file [file join $folder deck.sp] [dict get $job deck]
+    run::write_file [file join $folder .spiceinit] \
+        "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    exec sh -c {cd "$1" && OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1} sh $folder
+    set log [reduce::read_file [file join $folder ngspice.log]]
+    set settings [dict get $job settings]
+    set lines [reduce::point_lines $log 2 2]
+
+    # Reduced figures, with the wave files left in place
+    set reduced {}
+    set here [pwd]
+    cd $folder
+    try {
+        foreach index {0 1} point [dict get $settings points] {
+            lappend reduced [reduce::transient_point $settings $index $point [dict get $lines $index]]
+        }
+    } finally {
+        cd $here
+    }
+    return [dict create root $root folder $folder settings $settings reduced $reduced \
+        lead [dict get $corner window lead] vdd [dict get $corner vdd]]
+}
+
+# Hand calculation from the raw columns: VDD times the trapezoid sum of
+# -i(vpwr), less C VDD swing on an output rise, less the first sample's
+# leakage up to the input's 50 % point and the last sample's after it
+proc hand_energy {path vdd load output_edge middle} {
+    set channel [open $path r]
+    set names [regexp -all -inline {\S+} [gets $channel]]
+    set charge 0.0
+    set rows 0
+    while {[gets $channel line] >= 0} {
+        set row [regexp -all -inline {\S+} $line]
+        set time [lindex $row [lsearch $names time]]
+        set current [expr {-[lindex $row [lsearch $names i(vpwr)]]}]
+        set output [lindex $row [lsearch $names v(y)]]
+        if {[incr rows] == 1} {
+            lassign [list $time $current $output] first_time first_current first_output
+        } else {
+            set charge [expr {$charge + 0.5 * ($current + $last_current) * ($time - $last_time)}]
+        }
+        lassign [list $time $current $output] last_time last_current last_output
+    }
+    close $channel
+    set swing [expr {$last_output - $first_output}]
+    set load_energy [expr {$output_edge eq "rise" ? $load * $vdd * $swing : 0.0}]
+    set leakage [expr {$vdd * ($first_current * ($middle - $first_time)
+        + $last_current * ($last_time - $middle))}]
+    return [expr {$vdd * $charge - $load_energy - $leakage}]
+}
+
+proc within_2_pct {value reference} {
+    expr {abs($value - $reference) <= 0.02 * abs($reference)}
+}
+
+test energy-1 {the clkinv_8 job runs and keeps its waves} -body {
+    set run [energy_run $project]
+    lsort [glob -tails -directory [dict get $run folder] wave*]
+} -result {wave0 wave1}
+
+# The ramp is a straight line, so its 50 % point is lead + (slew / 0.6) / 2
+set hand {}
+catch {
+    set middle [expr {[dict get $run lead] + 50e-12 / 0.6 / 2}]
+    foreach index {0 1} point [dict get $run settings points] {
+        lappend hand [hand_energy [file join [dict get $run folder] wave$index] \
+            [dict get $run vdd] 20e-15 [dict get $point output_edge] $middle]
+    }
+}
+
+test energy-2 {input fall, output rise: reduced against the hand calculation} -body {
+    within_2_pct [dict get [lindex [dict get $run reduced] 1] energy] [lindex $hand 1]
+} -result 1
+
+test energy-3 {input rise, output fall: reduced against the hand calculation} -body {
+    within_2_pct [dict get [lindex [dict get $run reduced] 0] energy] [lindex $hand 0]
+} -result 1
+
+test energy-4 {the edges differ by more than 10 %, so a swapped edge fails} -body {
+    lassign $hand rise fall
+    list [expr {abs($rise - $fall) > 0.1 * max(abs($rise), abs($fall))}] \
+        [within_2_pct [dict get [lindex [dict get $run reduced] 0] energy] $fall] \
+        [within_2_pct [dict get [lindex [dict get $run reduced] 1] energy] $rise]
+} -result {1 0 0}
+
+test energy-5 {twice the value, or the load term left in, falls outside 2 %} -body {
+    set reduced [dict get [lindex [dict get $run reduced] 1] energy]
+    set load_energy [expr {20e-15 * 1.8 * 1.8}]
+    list [within_2_pct [expr {2 * $reduced}] [lindex $hand 1]] \
+        [within_2_pct [expr {$reduced + $load_energy}] [lindex $hand 1]]
+} -result {0 0}
+
+catch {file delete -force [dict get $run root]}
+cleanupTests

@@ -1,0 +1,37 @@
+# isupply-datasheet
+
+isupply-datasheet is a Tcl 8.6 characteriser for the sky130 standard cells. We run ngspice on the transistor netlists of sky130_fd_sc_hd cells with the kit's own device models and turn the measurements into Liberty with supply-current data: delay and slew tables, the supply charge of both rails, internal energy, pin capacitance and leakage. Every number comes from our own runs, and no table is taken from a shipped Liberty file. The first corner is tt (1.8 V, 25 C). The cells characterised now are sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__nand4_1. The parts of the design that are not built yet, such as the other cells, the current profiles and the device fits, each stand as a row in signoff/pending.
+
+## Tools
+
+| Tool | Command | Used for |
+| --- | --- | --- |
+| ngspice | `ngspice` | every transistor run |
+| OpenSTA | `sta` | reads the Liberty files in sign-off, times the small design |
+| Yosys | `yosys` | reads the Liberty files, maps the small design |
+| Icarus Verilog | `iverilog` | the test of how SDF COND entries are applied |
+| tcllib | `tclsh` packages | tests (tcltest), cache keys (sha256), the device fitter (math::optimize) |
+| gnuplot | `gnuplot` | profile and spectrum plots |
+| signoff | `signoff` | the project's sign-off |
+
+A library is signed off only when the last line of `signoff` reads SIGNOFF PASS. SIGNOFF OPEN means that only rows of signoff/pending failed.
+
+## Commands
+
+| Command | What it does |
+| --- | --- |
+| `make` | runs the main job on the default corner (tt) and writes build/lib/tt/cells/<cell>.lib and build/lib/tt/merged/isupply_tt.lib |
+| `make check` | runs the tests (tcltest, closing line "N passed, N failed"), builds the default corner, runs `signoff run signoff/sky130hd_tt.toml` for the per-cell view and then with `-D view=merged`, and prints signoff/pending last |
+
+On a fresh Debian machine both commands install what is missing when run as root, and otherwise stop with the exact command to run. The check is bin/install-deps. OpenSTA and `signoff` are not Debian packages, so it stops and names them when they are missing.
+
+## Environment
+
+| Variable | Default | Meaning |
+| --- | --- | --- |
+| ISUPPLY_JOBS | `nproc` | parallel ngspice jobs |
+| PDK_ROOT | /opt/pdk | folder that holds the kit sky130A |
+
+## Benchmark
+
+`make bench` is a benchmark, not a test. It runs a cold build of the two cells and prints the wall time, the core count, the CPU time of ngspice and of everything else, the longest job, and the time of a warm rebuild with every deck cached.
