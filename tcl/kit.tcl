@@ -92,15 +92,29 @@ proc kit::unit_scale {text} {
     error "garbled unit '$text'"
 }
 
+# The first SIZE between MACRO cell and END cell
 proc kit::area {path cell} {
     set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set pattern "(?n)^MACRO\\s+${cell}\\s*\$.*?^\\s*SIZE\\s+(\[0-9.\]+)\\s+BY\\s+(\[0-9.\]+)"
-    if {![regexp $pattern $text -> width height]} {
-        error "unknown cell $cell: no MACRO with a SIZE in $path"
+    set inside 0
+    while {[gets $channel line] >= 0} {
+        set words [regexp -all -inline {\S+} $line]
+        if {!$inside} {
+            set inside [expr {[lindex $words 0] eq "MACRO" && [lindex $words 1] eq $cell}]
+            continue
+        }
+        if {[lindex $words 0] eq "END" && [lindex $words 1] eq $cell} break
+        if {[lindex $words 0] eq "SIZE" && [lindex $words 2] eq "BY"} {
+            close $channel
+            set width [lindex $words 1]
+            set height [string trimright [lindex $words 3] ";"]
+            if {![string is double -strict $width] || ![string is double -strict $height]} {
+                error "garbled SIZE of $cell in $path: $line"
+            }
+            return [format %.6g [expr {$width * $height}]]
+        }
     }
-    return [format %.6g [expr {$width * $height}]]
+    close $channel
+    error "unknown cell $cell: no MACRO with a SIZE in $path"
 }
 
 # Expands the corner's section of sky130.lib.spice into direct lines, because

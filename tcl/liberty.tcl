@@ -96,7 +96,7 @@ proc liberty::timing_groups {description pin scales} {
             cell_fall fall delay time  fall_transition fall transition time
         } {
             dict set tables $group [liberty::event_table $event \
-                [liberty::input_edge $sense $output_edge] $output_edge $figure $slews $loads [dict get $scales $scale]]
+                [liberty::input_edge $sense $output_edge] $figure $slews $loads [dict get $scales $scale]]
         }
         dict lappend by_sense $sense $tables
         lappend groups [list [logic::condition [dict get $event side]] $sense $tables]
@@ -142,7 +142,7 @@ proc liberty::output_power {description pin scales} {
         }
         foreach {name output_edge} {rise_power rise fall_power fall} {
             set rows [liberty::event_table $event [liberty::input_edge $sense $output_edge] \
-                $output_edge energy $slews $loads [dict get $scales energy]]
+                energy $slews $loads [dict get $scales energy]]
             set table [liberty::table_2d $name $slews $loads $rows $scales]
             append text [string map {isupply_delay isupply_energy} $table]
         }

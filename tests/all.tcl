@@ -7,37 +7,42 @@ if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
 }
 package require tcltest 2.5
 
-set tests_folder [file dirname [file normalize [info script]]]
-tcltest::configure -testdir $tests_folder {*}$argv
-
-# Every file in one interpreter, totals kept across files
-set tcltest::testSingleFile false
-set unloaded 0
-foreach path [lsort [glob -directory $tests_folder *.test]] {
-    set name [file tail $path]
-    set wanted 0
-    foreach pattern [tcltest::matchFiles] {
-        if {[string match $pattern $name]} {
-            set wanted 1
+# Every file in one interpreter at global level, totals kept across files.
+# Returns the count of files that stopped before their end.
+proc run_files {folder} {
+    set tcltest::testSingleFile false
+    set stopped 0
+    foreach path [lsort [glob -directory $folder *.test]] {
+        set file [file tail $path]
+        set wanted 0
+        foreach pattern [tcltest::matchFiles] {
+            if {[string match $pattern $file]} {
+                set wanted 1
+            }
+        }
+        foreach pattern [tcltest::skipFiles] {
+            if {[string match $pattern $file]} {
+                set wanted 0
+            }
+        }
+        if {!$wanted} continue
+        puts $file
+        incr tcltest::numTestFiles
+        if {[catch {uplevel #0 [list source $path]} message]} {
+            puts "$file stopped: $message"
+            incr stopped
         }
     }
-    foreach pattern [tcltest::skipFiles] {
-        if {[string match $pattern $name]} {
-            set wanted 0
-        }
-    }
-    if {!$wanted} continue
-    puts $name
-    incr tcltest::numTestFiles
-    if {[catch {uplevel #0 [list source $path]} message]} {
-        # A file that stops before its end counts as one failed test
-        puts "$name stopped: $message"
-        incr unloaded
-    }
+    return $stopped
 }
 
-set passed $tcltest::numTests(Passed)
-set failed [expr {$tcltest::numTests(Failed) + $unloaded}]
+set tests_folder [file dirname [file normalize [info script]]]
+tcltest::configure -testdir $tests_folder {*}$argv
+set all_stopped [run_files $tests_folder]
+
+# A file that stops before its end counts as one failed test
+set all_passed $tcltest::numTests(Passed)
+set all_failed [expr {$tcltest::numTests(Failed) + $all_stopped}]
 tcltest::cleanupTests 1
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+puts "$all_passed passed, $all_failed failed"
+exit [expr {$all_failed > 0}]

@@ -94,7 +94,7 @@ test cache-lookup-2 {an entry reads back} -body {
 
 test cache-lookup-3 {an entry that is no dict} -body {
     set key [string repeat a 64]
-    cache::store [file join $cache_root entries] $key "points {{delay 1e-11}"
+    cache::store [file join $cache_root entries] $key "points \{\{delay 1e-11\}"
     cache::lookup [file join $cache_root entries] $key
 } -returnCodes error -match glob -result {garbled cache entry *}
 

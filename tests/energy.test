@@ -7,10 +7,9 @@ foreach part {kit netlist deck logic measure cache run cell reduce} {
 
 # One transient job of clkinv_8 at 50 ps and 20 fF, input rise and input fall,
 # run by ngspice in a test-local root whose decks and code are the project's
-proc energy_run {project} {
+proc energy_run {project root} {
     set corner [dict create]
     source [file join $project config tt.tcl]
-    set root [file normalize [exec mktemp -d /tmp/isupply-energy.XXXXXX]]
     foreach folder {decks tcl} {
         file link -symbolic [file join $root $folder] [file join $project $folder]
     }
@@ -47,7 +46,7 @@ proc energy_run {project} {
     } finally {
         cd $here
     }
-    return [dict create root $root folder $folder settings $settings reduced $reduced \
+    return [dict create folder $folder settings $settings reduced $reduced \
         lead [dict get $corner window lead] vdd [dict get $corner vdd]]
 }
 
@@ -83,8 +82,10 @@ proc within_2_pct {value reference} {
     expr {abs($value - $reference) <= 0.02 * abs($reference)}
 }
 
+set energy_root [file normalize [exec mktemp -d /tmp/isupply-energy.XXXXXX]]
+
 test energy-1 {the clkinv_8 job runs and keeps its waves} -body {
-    set run [energy_run $project]
+    set run [energy_run $project $energy_root]
     lsort [glob -tails -directory [dict get $run folder] wave*]
 } -result {wave0 wave1}
 
@@ -107,10 +108,10 @@ test energy-3 {input rise, output fall: reduced against the hand calculation} -b
 } -result 1
 
 test energy-4 {the edges differ by more than 10 %, so a swapped edge fails} -body {
-    lassign $hand rise fall
-    list [expr {abs($rise - $fall) > 0.1 * max(abs($rise), abs($fall))}] \
-        [within_2_pct [dict get [lindex [dict get $run reduced] 0] energy] $fall] \
-        [within_2_pct [dict get [lindex [dict get $run reduced] 1] energy] $rise]
+    lassign $hand input_rise input_fall
+    list [expr {abs($input_rise - $input_fall) > 0.1 * max(abs($input_rise), abs($input_fall))}] \
+        [within_2_pct [dict get [lindex [dict get $run reduced] 0] energy] $input_fall] \
+        [within_2_pct [dict get [lindex [dict get $run reduced] 1] energy] $input_rise]
 } -result {1 0 0}
 
 test energy-5 {twice the value, or the load term left in, falls outside 2 %} -body {
@@ -120,5 +121,5 @@ test energy-5 {twice the value, or the load term left in, falls outside 2 %} -bo
         [within_2_pct [expr {$reduced + $load_energy}] [lindex $hand 1]]
 } -result {0 0}
 
-catch {file delete -force [dict get $run root]}
+file delete -force $energy_root
 cleanupTests
