@@ -7,6 +7,7 @@ CELLS := $(shell tclsh $(ISUPPLY) cells $(CORNER))
 CELL_LIBS := $(foreach cell,$(CELLS),build/lib/$(CORNER)/cells/$(cell).lib)
 MERGED := build/lib/$(CORNER)/merged/isupply_$(CORNER).lib
 SOURCES := $(wildcard tcl/*.tcl) $(wildcard decks/*.sp) config/$(CORNER).tcl
+KIT_FILES := $(shell tclsh $(ISUPPLY) inputs $(CORNER))
 
 .PHONY: all deps lib test check bench clean
 
@@ -17,12 +18,12 @@ deps:
 
 lib: $(CELL_LIBS) $(MERGED)
 
-build/netlists/$(CORNER).stamp: config/$(CORNER).tcl tcl/kit.tcl tcl/netlist.tcl
+build/netlists/$(CORNER).stamp: config/$(CORNER).tcl tcl/kit.tcl tcl/netlist.tcl $(KIT_FILES)
 	$(ISUPPLY) netlists $(CORNER)
 	touch $@
 
 # The cache reruns only the decks whose text or reduction changed
-build/char/$(CORNER)/characterised: build/netlists/$(CORNER).stamp $(SOURCES)
+build/char/$(CORNER)/characterised: build/netlists/$(CORNER).stamp $(wildcard build/netlists/*.sp) $(SOURCES) $(KIT_FILES)
 	$(ISUPPLY) characterise $(CORNER)
 	touch $@
 
@@ -48,6 +49,7 @@ check: deps
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
 	$(MAKE) --no-print-directory lib || status=1; \
+	$(ISUPPLY) listed $(CORNER) || status=1; \
 	signoff run signoff/sky130hd_$(CORNER).toml || status=1; \
 	signoff run signoff/sky130hd_$(CORNER).toml -D view=merged || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \

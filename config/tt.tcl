@@ -17,15 +17,23 @@ dict set corner load {minimum 0.5e-15 points 7}
 # is interpolated, then rounded up to a whole femtofarad.
 dict set corner largest_load {input_slew 100e-12 from 1e-15 to 4e-12 points 16 step 2e-12 round 1e-15}
 
-# Time step study at the grid corners, largest first
-dict set corner step {candidates {8e-12 4e-12 2e-12 1e-12 0.5e-12 0.25e-12 0.125e-12} tolerance_pct 0.5}
+# Time step study at the grid corners, largest first. A figure settles when
+# halving moves it by at most the tolerance or its floor.
+dict set corner step {
+    candidates {8e-12 4e-12 2e-12 1e-12 0.5e-12 0.25e-12 0.125e-12}
+    tolerance_pct 0.5
+    floors {delay 0.1e-12 transition 0.1e-12 peak_vpwr 1e-6 peak_vgnd 1e-6 charge_vpwr 0.01e-15 charge_vgnd 0.01e-15}
+}
 
 # Refinement at half the bounds of delay and slew
 dict set corner refine {rounds 2 max_points 12 bound_pct 2.5 bound_ps 1.0}
 
 # Stimulus timing: the input ramp starts at lead, and the window closes
-# settle after the ramp ends plus settle_per_slew times the largest output slew.
-dict set corner window {lead 20e-12 settle 100e-12 settle_per_slew 4 settled_pct 1}
+# settle after the ramp ends plus settle_per_slew times the larger of the input
+# and expected output slews. A hidden event's window gets hidden_settle. At the
+# end the output must be within settled_pct of its rail and each rail current
+# within settled_pct of its main peak around the leakage before the event.
+dict set corner window {lead 20e-12 settle 100e-12 settle_per_slew 4 hidden_settle 8e-9 settled_pct 1}
 
 # Energy, capacitance and the charge invariant
 dict set corner charge_agreement {pct 0.5 absolute 0.01e-15}

@@ -16,7 +16,7 @@ compose point_start values {starts}
 compose point_ramp_end values {ramp_ends}
 compose point_stop values {stops}
 compose point_step values {steps}
-let point_count = length(point_load)
+let point_count = {count}
 let point = 0
 while point < point_count
   setplot const

@@ -99,3 +99,73 @@ The cases of the second review were found by reading the plan, not by simulation
      - not graded
      - The bound stays 5 % or 2 ps for every class, with no wider bound. Arcs outside it stay on the pending list with their figure.
      - Not built yet, step 3. Pending row isupply:equinv:bound.
+
+Review of the changes to the plan
+---------------------------------
+
+The changes in "Changes to the plan" were reviewed by an engineer who had no part in them, given the architecture and the change. Each finding below was shown with a case: a short ngspice run on one core, the cached results of the first characterisation, or the project's procedures run in tclsh. The figures in the failing cases come from those runs, which used the code as it stood before the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Leakage was taken from the last VPWR sample, which still holds the current that charges the load. clkinv_8, input fall at 10 ps into 1.711 pF: a 12.82 fJ leakage term against 3.7e-6 fJ of DC leakage, and 39.40 fJ reported where a doubled window gives 52.23 fJ.
+     - high
+     - Leakage is the mean VPWR current before the input moves, times the window.
+     - tests/window.test; tests/energy.test against the raw waveform.
+   * - C2
+     - The step study had no floor, so a 0.068 fC charge of nand4_1 moving 0.001 fC kept it from settling, and both cells fell back to 0.125 ps.
+     - high
+     - Floors of 0.1 ps, 1 uA and 0.01 fC beside the 0.5 %, a pair of candidates a pass, both steps of a pair keeping the charge invariant. nand4_1 now settles at 0.5 ps. clkinv_8 does not, and stands in signoff/pending with its largest remaining change.
+     - tests/step.test; the step study in reports/steps_tt.md.
+   * - C3
+     - A hidden event's window closed on the output alone. nand4_1 A rising with B and C high and D low reported 0.221 fJ at 184 ps, 1.157 fJ at 2 ns and 1.518 fJ at 20 ns.
+     - high
+     - A hidden event's window runs 8 ns past the ramp, and every point must end with each rail current within 1 % of its main peak around the leakage before the event, or its job fails.
+     - tests/window.test; the base grid of nand4_1.
+   * - C4
+     - Refinement added a slew and a load point for every miss. On an analytic delay with a bump along slew and a dip along load, both axes filled to 12 points and the load interval that needed a point was never split.
+     - medium
+     - The four side midpoints of a missed interval decide the axis. Only the bent axis gains its centre, and both only for a twist.
+     - tests/refine.test.
+   * - C5
+     - An unsettled step or a standing refinement miss reached no row of signoff/pending.
+     - medium
+     - ``bin/isupply listed`` runs in ``make check`` and fails when a standing item has no row or a row of ours no longer stands.
+     - tests/listed.test.
+   * - C6
+     - The largest supply power was stored although it moved 28 % at the last halving of the step.
+     - medium
+     - It is no longer stored. The function stays for the profile part, with its test.
+     - tests/measure.test.
+   * - C7
+     - ``make`` did not rerun characterisation after an in-place edit of a netlist or of the kit's files.
+     - medium
+     - The characterisation target depends on the extracted netlists and on every kit file that a deck reads.
+     - The Makefile.
+   * - C8
+     - The rules for profiles at unseen points gave no bounds and no pairing of lobes, although mixed cells have different lobe counts at their corners.
+     - medium
+     - Bounds of 5 % or 2 ps on point times and 5 % or 1 fC on lobe charges, lobes paired in time order, a lobe below 10 % compared as zero.
+     - Not built yet, step 4. Pending rows isupply:profiles:playback-timing and isupply:profiles:mixed-cells.
+   * - C9
+     - At 0.125 ps a committed 12 by 12 index of every arc edge would need about 230 CPU minutes, far past the CI limit.
+     - medium
+     - The CI budget is restated from measured costs when the eight cells are built. The measured CI time of each landing is in its closing note.
+     - Not built yet. Pending row isupply:ci:sample-keeps-eight-cells.
+   * - C10
+     - The ngspice settings file of each job was outside the cache key.
+     - low
+     - The settings text is part of the key.
+     - tests/cache.test.
+   * - C11
+     - A job of one point stopped ngspice with "indexing a scalar".
+     - low
+     - A single value is written twice to ``compose``, and the point count is given to the deck.
+     - tests/window.test.

@@ -36,6 +36,7 @@ proc cache::included_digests {deck models} {
 proc cache::key {deck settings context} {
     set text [list deck $deck settings $settings \
         ngspice [dict get $context ngspice] \
+        spiceinit [dict get $context spiceinit] \
         models [dict get $context models] \
         code [dict get $context code] \
         included [cache::included_digests $deck [dict get $context model_files]]]

@@ -21,6 +21,7 @@ proc cell::context {root corner} {
 
 proc cell::cache_context {context} {
     return [dict create ngspice [dict get $context ngspice] \
+        spiceinit [run::spiceinit] \
         models [dict get $context models_fingerprint] \
         code [dict get $context code] \
         model_files [dict get $context model_files]]
@@ -154,11 +155,12 @@ proc cell::transient_job {context description event pass points {allow_unsettled
         input [string tolower $pin] \
         stimulus [deck::source_name $pin] \
         lead [deck::number $lead] \
-        loads [deck::numbers $loads] \
-        starts [deck::numbers $starts] \
-        ramp_ends [deck::numbers $ramp_ends] \
-        stops [deck::numbers $stops] \
-        steps [deck::numbers $steps]]
+        count [llength $points] \
+        loads [deck::vector $loads] \
+        starts [deck::vector $starts] \
+        ramp_ends [deck::vector $ramp_ends] \
+        stops [deck::vector $stops] \
+        steps [deck::vector $steps]]
     set deck [deck::fill [deck::template [dict get $context root] transient] $values]
     # Points as the deck rounds them, so the reduction checks the same numbers
     set rounded {}
@@ -172,7 +174,7 @@ proc cell::transient_job {context description event pass points {allow_unsettled
         input $pin output [dict get $description output] stimulus [deck::source_name $pin] \
         settled_pct [dict get $corner window settled_pct] \
         charge_agreement [dict get $corner charge_agreement] \
-        allow_unsettled $allow_unsettled points $rounded \
+        lead $lead allow_unsettled $allow_unsettled points $rounded \
         invariant [expr {$pass eq "step" ? "record" : "fatal"}]]
     return [dict create name "$cell.$pass.$pin.$state" deck $deck settings $settings]
 }
@@ -276,8 +278,10 @@ proc cell::point {context description event edge slew load step} {
     set output_edge [cell::output_edge $event $edge]
     set point [dict create edge $edge output_edge $output_edge slew $slew load $load step $step]
     if {$output_edge eq "none"} {
+        # Internal nodes of a stack charge long after the input has moved
         dict set point output_level [dict get $event output]
-        set expected 0.0
+        set expected [expr {[dict get $context corner window hidden_settle] \
+            / [dict get $context corner window settle_per_slew]}]
     } else {
         set expected [cell::expected_slew [dict get $description sweep] $load]
     }
@@ -378,7 +382,7 @@ proc cell::job_name {description event pass} {
 
 # PASS 2: TIME STEP
 
-proc cell::step_jobs {context description} {
+proc cell::step_jobs {context description steps} {
     set corner [dict get $context corner]
     set slews [list [dict get $corner slew minimum] [dict get $corner slew maximum]]
     set loads [list [dict get $corner load minimum] [dict get $description largest_load]]
@@ -388,7 +392,7 @@ proc cell::step_jobs {context description} {
         foreach edge {rise fall} {
             foreach slew $slews {
                 foreach load $loads {
-                    foreach step [dict get $corner step candidates] {
+                    foreach step $steps {
                         lappend points [cell::point $context $description $event $edge $slew $load $step]
                     }
                 }
@@ -399,51 +403,75 @@ proc cell::step_jobs {context description} {
     return $jobs
 }
 
-# The largest step whose halving moves no figure by more than the tolerance
-proc cell::choose_step {context description results} {
-    set corner [dict get $context corner]
-    set candidates [dict get $corner step candidates]
-    set tolerance [dict get $corner step tolerance_pct]
-    set figures {delay transition peak_vpwr peak_vgnd charge_vpwr charge_vgnd}
-    set study {}
-    set chosen ""
+# Compares a step with its half at the grid corners. A figure settles when
+# the change is within the tolerance or the figure's floor, so that a charge
+# of a few hundredths of a femtocoulomb is judged on its size and not on a
+# share of nearly nothing. Both steps must keep the charge invariant.
+proc cell::compare_steps {context description results step half} {
+    set study [dict get $context corner step]
+    set tolerance [expr {[dict get $study tolerance_pct] / 100.0}]
+    set floors [dict get $study floors]
+    set worst 0.0
+    set where ""
+    foreach event [cell::arcs $description] {
+        set by_step [dict create]
+        foreach point [cell::gather $results $description $event step] {
+            dict lappend by_step [format %.4g [dict get $point step]] $point
+        }
+        foreach coarse [dict get $by_step [format %.4g $step]] fine [dict get $by_step [format %.4g $half]] {
+            set at "[dict get $event pin] [dict get $coarse edge] at [format %.3g [dict get $coarse slew]] s, [format %.3g [dict get $coarse load]] F"
+            if {![dict get $coarse invariant] || ![dict get $fine invariant]} {
+                return [dict create step $step half $half settled 0 worst inf where "charge invariant broken, $at"]
+            }
+            dict for {figure floor} $floors {
+                set a [dict get $coarse $figure]
+                set b [dict get $fine $figure]
+                set change [expr {abs($a - $b)}]
+                set excess [expr {$change / max($tolerance * abs($b), $floor)}]
+                if {$excess > $worst} {
+                    set worst $excess
+                    set where "$figure moves [format %.3g $change] ([format %.3g [expr {100.0 * $change / max(abs($b), 1e-30)}]] %), $at"
+                }
+            }
+        }
+    }
+    return [dict create step $step half $half settled [expr {$worst <= 1.0}] worst $worst where $where]
+}
+
+# The largest step whose halving settles, a pair of candidates a pass
+proc cell::choose_steps {context descriptions keys_variable} {
+    upvar 1 $keys_variable keys
+    set root [dict get $context root]
+    set cache [cell::cache_context $context]
+    set candidates [dict get $context corner step candidates]
+    set choices [dict create]
+    set studies [dict create]
     for {set i 0} {$i < [llength $candidates] - 1} {incr i} {
-        set step [lindex $candidates $i]
-        set half [lindex $candidates $i+1]
-        set worst 0.0
-        set where ""
-        foreach event [cell::arcs $description] {
-            set by_step [dict create]
-            foreach point [cell::gather $results $description $event step] {
-                dict lappend by_step [format %.4g [dict get $point step]] $point
-            }
-            foreach coarse [dict get $by_step [format %.4g $step]] fine [dict get $by_step [format %.4g $half]] {
-                if {![dict get $coarse invariant]} {
-                    set worst inf
-                    set where "charge invariant broken at [dict get $event pin] [dict get $coarse edge], [format %.3g [dict get $coarse slew]] s, [format %.3g [dict get $coarse load]] F"
-                    continue
-                }
-                foreach figure $figures {
-                    set a [dict get $coarse $figure]
-                    set b [dict get $fine $figure]
-                    set change [expr {abs($a - $b) / max(abs($b), 1e-30) * 100.0}]
-                    if {$change > $worst} {
-                        set worst $change
-                        set where "[dict get $event pin] [dict get $coarse edge] $figure at [format %.3g [dict get $coarse slew]] s, [format %.3g [dict get $coarse load]] F"
-                    }
-                }
+        set pair [lrange $candidates $i $i+1]
+        set jobs {}
+        dict for {name description} $descriptions {
+            if {![dict exists $choices $name]} {
+                lappend jobs {*}[cell::step_jobs $context $description $pair]
             }
         }
-        lappend study [dict create step $step half $half worst_pct $worst where $where]
-        if {$chosen eq "" && $worst <= $tolerance} {
-            set chosen $step
+        if {[llength $jobs] == 0} break
+        set results [run::jobs $root $cache $jobs]
+        cell::note_keys keys $results
+        dict for {name description} $descriptions {
+            if {[dict exists $choices $name]} continue
+            set row [cell::compare_steps $context $description $results {*}$pair]
+            dict lappend studies $name $row
+            if {[dict get $row settled]} {
+                dict set choices $name [dict create step [lindex $pair 0] converged 1]
+            } elseif {$i == [llength $candidates] - 2} {
+                dict set choices $name [dict create step [lindex $pair 1] converged 0]
+            }
         }
     }
-    set converged [expr {$chosen ne ""}]
-    if {!$converged} {
-        set chosen [lindex $candidates end]
+    dict for {name choice} $choices {
+        dict set choices $name study [dict get $studies $name]
     }
-    return [dict create step $chosen converged $converged study $study]
+    return $choices
 }
 
 # PASS 3 AND REFINEMENT: TABLES
@@ -470,28 +498,36 @@ proc cell::point_key {point} {
     return [list [dict get $point edge] [format %.6g [dict get $point slew]] [format %.6g [dict get $point load]]]
 }
 
+proc cell::table_value {table edge slew load figure} {
+    return [dict get $table $edge [format %.6g $slew] [format %.6g $load] $figure]
+}
+
+# The half bound of delay and slew
+proc cell::misses {context estimate simulated} {
+    set refine [dict get $context corner refine]
+    set error [expr {abs($estimate - $simulated)}]
+    set bound [expr {max([dict get $refine bound_ps] / 2.0 * 1e-12, [dict get $refine bound_pct] / 200.0 * abs($simulated))}]
+    return [list [expr {$error > $bound}] $error $bound]
+}
+
 # Bilinear estimate at each interval centre against the simulated centre
 proc cell::centre_misses {context slews loads table centres} {
-    set refine [dict get $context corner refine]
-    set bound_pct [expr {[dict get $refine bound_pct] / 2.0}]
-    set bound_s [expr {[dict get $refine bound_ps] / 2.0 * 1e-12}]
     set misses {}
     foreach centre $centres {
         lassign [dict get $centre interval] i j
+        set edge [dict get $centre edge]
         foreach figure {delay transition} {
-            set corners {}
+            set sum 0.0
             foreach di {0 1} {
                 foreach dj {0 1} {
-                    lappend corners [dict get $table [dict get $centre edge] \
-                        [lindex $slews [expr {$i + $di}]] [lindex $loads [expr {$j + $dj}]] $figure]
+                    set sum [expr {$sum + [cell::table_value $table $edge \
+                        [lindex $slews $i+$di] [lindex $loads $j+$dj] $figure]}]
                 }
             }
-            set estimate [expr {([lindex $corners 0] + [lindex $corners 1] + [lindex $corners 2] + [lindex $corners 3]) / 4.0}]
-            set simulated [dict get $centre result $figure]
-            set error [expr {abs($estimate - $simulated)}]
-            set bound [expr {max($bound_s, $bound_pct / 100.0 * abs($simulated))}]
-            if {$error > $bound} {
-                lappend misses [dict create interval [list $i $j] edge [dict get $centre edge] \
+            set simulated [dict get $centre $figure]
+            lassign [cell::misses $context [expr {$sum / 4.0}] $simulated] missed error bound
+            if {$missed} {
+                lappend misses [dict create interval [list $i $j] edge $edge \
                     figure $figure error $error bound $bound \
                     slew [dict get $centre slew] load [dict get $centre load] \
                     pct [expr {$error / max(abs($simulated), 1e-30) * 100.0}]]
@@ -518,6 +554,56 @@ proc cell::centre_points {context description event slews loads tested step} {
     return $points
 }
 
+# The midpoints of a missed interval's four sides, both edges
+proc cell::side_points {context description event slews loads intervals step} {
+    set points {}
+    foreach interval $intervals {
+        lassign $interval i j
+        set slew_centre [expr {([lindex $slews $i] + [lindex $slews $i+1]) / 2.0}]
+        set load_centre [expr {([lindex $loads $j] + [lindex $loads $j+1]) / 2.0}]
+        foreach edge {rise fall} {
+            foreach {axis slew load} [list \
+                slew $slew_centre [lindex $loads $j] slew $slew_centre [lindex $loads $j+1] \
+                load [lindex $slews $i] $load_centre load [lindex $slews $i+1] $load_centre] {
+                set point [cell::point $context $description $event $edge $slew $load $step]
+                dict set point interval $interval
+                dict set point axis $axis
+                lappend points $point
+            }
+        }
+    }
+    return $points
+}
+
+# The axes along which a missed interval bends: a side midpoint against the
+# linear estimate from the side's two grid points. An interval that misses
+# only at its centre (a twist) splits on both axes.
+proc cell::bent_axes {context slews loads table sides} {
+    set axes [dict create]
+    foreach side $sides {
+        set interval [dict get $side interval]
+        lassign $interval i j
+        set edge [dict get $side edge]
+        if {[dict get $side axis] eq "slew"} {
+            set load [dict get $side load]
+            set ends [list [list [lindex $slews $i] $load] [list [lindex $slews $i+1] $load]]
+        } else {
+            set slew [dict get $side slew]
+            set ends [list [list $slew [lindex $loads $j]] [list $slew [lindex $loads $j+1]]]
+        }
+        foreach figure {delay transition} {
+            set sum 0.0
+            foreach end $ends {
+                set sum [expr {$sum + [cell::table_value $table $edge {*}$end $figure]}]
+            }
+            if {[lindex [cell::misses $context [expr {$sum / 2.0}] [dict get $side $figure]] 0]} {
+                dict set axes $interval [dict get $side axis] 1
+            }
+        }
+    }
+    return $axes
+}
+
 # Results of a job as table: edge -> slew -> load -> figures
 proc cell::add_points {table points} {
     foreach point $points {
@@ -529,6 +615,32 @@ proc cell::add_points {table points} {
 
 proc cell::formatted {values} {
     return [lmap value $values {format %.6g $value}]
+}
+
+# STANDING ITEMS
+
+# Rows for signoff/pending: a step that never settled and refinement misses
+# whose interval was never split, one row an interval at its worst figure
+proc cell::standing {description} {
+    set name [dict get $description name]
+    set rows {}
+    set step [dict get $description step]
+    if {![dict get $step converged]} {
+        set last [lindex [dict get $step study] end]
+        lappend rows [list "isupply:step:$name" \
+            "halving [format %.3g [expr {[dict get $last step] * 1e12}]] ps still [dict get $last where]; the smallest candidate step is used"]
+    }
+    set worst [dict create]
+    foreach miss [dict get $description misses] {
+        set key "isupply:refine:$name/[dict get $miss pin]/[dict get $miss state]/[format %.3gps [expr {[dict get $miss slew] * 1e12}]]/[format %.3gfF [expr {[dict get $miss load] * 1e15}]]"
+        if {![dict exists $worst $key] || [dict get $miss pct] > [dict get $worst $key pct]} {
+            dict set worst $key $miss
+        }
+    }
+    dict for {key miss} $worst {
+        lappend rows [list $key "interval centre off the bilinear estimate by [format %.3g [dict get $miss pct]] % ([format %.3g [expr {[dict get $miss error] * 1e12}]] ps) in [dict get $miss edge] [dict get $miss figure] after the refinement limit"]
+    }
+    return $rows
 }
 
 # THE DRIVER
@@ -566,20 +678,12 @@ proc cell::characterise {context names} {
     }
 
     # Time step
-    set jobs {}
-    dict for {name description} $descriptions {
-        lappend jobs {*}[cell::step_jobs $context $description]
-    }
-    set results [run::jobs $root $cache $jobs]
-    cell::note_keys keys $results
-    dict for {name description} $descriptions {
-        set choice [cell::choose_step $context $description $results]
+    dict for {name choice} [cell::choose_steps $context $descriptions keys] {
         dict set descriptions $name step $choice
-        puts "$name: time step [format %.3g [expr {[dict get $choice step] * 1e12}]] ps[expr {[dict get $choice converged] ? "" : " (halving never settled within the tolerance)"}]"
+        puts "$name: time step [format %.3g [expr {[dict get $choice step] * 1e12}]] ps[expr {[dict get $choice converged] ? "" : " (halving never settled)"}]"
         foreach row [dict get $choice study] {
-            puts [format "  %5.3g ps against %5.3g ps: worst change %.3g %% (%s)" \
-                [expr {[dict get $row step] * 1e12}] [expr {[dict get $row half] * 1e12}] \
-                [dict get $row worst_pct] [dict get $row where]]
+            puts [format "  %5.3g ps against %5.3g ps: %s" \
+                [expr {[dict get $row step] * 1e12}] [expr {[dict get $row half] * 1e12}] [dict get $row where]]
         }
     }
 
@@ -604,8 +708,8 @@ proc cell::characterise {context names} {
     set tables [dict create]
     dict for {name description} $descriptions {
         foreach event [dict get $description events] {
-            set job [cell::job_name $description $event base]
-            dict set tables $job [cell::add_points {} [cell::gather $results $description $event base]]
+            dict set tables [cell::job_name $description $event base] \
+                [cell::add_points {} [cell::gather $results $description $event base]]
         }
         dict set descriptions $name leakage [dict get $results $name.leakage points]
     }
@@ -615,78 +719,101 @@ proc cell::characterise {context names} {
     set tested [dict create]
     set misses [dict create]
     for {set round 1} {$round <= [dict get $refine rounds] + 1} {incr round} {
+        # Centres of the intervals not tested yet
         set jobs {}
         set owners {}
         dict for {name description} $descriptions {
             set step [dict get $description step step]
-            dict for {pin index} [dict get $description index] {
-                lassign $index pin_slews pin_loads
-                foreach event [cell::arcs $description] {
-                    if {[dict get $event pin] ne $pin} continue
-                    set key [list $name $pin [logic::state_name [dict get $event side]]]
-                    set done [expr {[dict exists $tested $key] ? [dict get $tested $key] : {}}]
-                    set points [cell::centre_points $context $description $event $pin_slews $pin_loads $done $step]
-                    if {[llength $points] == 0} continue
-                    lappend jobs {*}[cell::transient_jobs $context $description $event centre$round $points]
-                    lappend owners [list $name $pin $event $points]
-                }
+            foreach event [cell::arcs $description] {
+                set pin [dict get $event pin]
+                lassign [dict get $description index $pin] pin_slews pin_loads
+                set key [list $name $pin [logic::state_name [dict get $event side]]]
+                set done [expr {[dict exists $tested $key] ? [dict get $tested $key] : {}}]
+                set points [cell::centre_points $context $description $event $pin_slews $pin_loads $done $step]
+                if {[llength $points] == 0} continue
+                lappend jobs {*}[cell::transient_jobs $context $description $event centre$round $points]
+                lappend owners [list $name $event]
             }
         }
         if {[llength $jobs] == 0} break
         set results [run::jobs $root $cache $jobs]
         cell::note_keys keys $results
-        set additions [dict create]
+        set missed [dict create]
         foreach owner $owners {
-            lassign $owner name pin event points
+            lassign $owner name event
             set description [dict get $descriptions $name]
+            set pin [dict get $event pin]
+            set state [logic::state_name [dict get $event side]]
             lassign [dict get $description index $pin] pin_slews pin_loads
-            set centres {}
-            foreach result [cell::gather $results $description $event centre$round] {
-                set point $result
-                lappend centres [dict merge $point [dict create result $result]]
-                set key [list $name $pin [logic::state_name [dict get $event side]]]
-                dict lappend tested $key [list [format %.6g [dict get $point slew]] [format %.6g [dict get $point load]]]
+            set centres [cell::gather $results $description $event centre$round]
+            foreach centre $centres {
+                dict lappend tested [list $name $pin $state] \
+                    [list [format %.6g [dict get $centre slew]] [format %.6g [dict get $centre load]]]
             }
             set table [dict get $tables [cell::job_name $description $event base]]
-            set found [cell::centre_misses $context $pin_slews $pin_loads $table $centres]
-            foreach miss $found {
+            foreach miss [cell::centre_misses $context $pin_slews $pin_loads $table $centres] {
                 dict set miss pin $pin
-                dict set miss state [logic::state_name [dict get $event side]]
+                dict set miss state $state
                 dict lappend misses $name $miss
-                dict lappend additions "$name $pin" $miss
+                dict set missed [list $name $event] [dict get $miss interval] $miss
             }
         }
-        if {$round > [dict get $refine rounds] || [dict size $additions] == 0} break
+        if {$round > [dict get $refine rounds] || [dict size $missed] == 0} break
 
-        # Centres of missed intervals join the index, largest miss first
+        # Sides of the missed intervals tell the axis that bends
+        set jobs {}
+        dict for {owner intervals} $missed {
+            lassign $owner name event
+            set description [dict get $descriptions $name]
+            lassign [dict get $description index [dict get $event pin]] pin_slews pin_loads
+            set points [cell::side_points $context $description $event $pin_slews $pin_loads \
+                [dict keys $intervals] [dict get $description step step]]
+            lappend jobs {*}[cell::transient_jobs $context $description $event side$round $points]
+        }
+        set results [run::jobs $root $cache $jobs]
+        cell::note_keys keys $results
+
+        # The centre of each bent axis joins the pin's index, largest miss first
+        set additions [dict create]
+        dict for {owner intervals} $missed {
+            lassign $owner name event
+            set description [dict get $descriptions $name]
+            set pin [dict get $event pin]
+            lassign [dict get $description index $pin] pin_slews pin_loads
+            set table [dict get $tables [cell::job_name $description $event base]]
+            set axes [cell::bent_axes $context $pin_slews $pin_loads $table \
+                [cell::gather $results $description $event side$round]]
+            dict for {interval miss} $intervals {
+                set bent [expr {[dict exists $axes $interval] ? [dict keys [dict get $axes $interval]] : {slew load}}]
+                dict lappend additions [list $name $pin] [list $miss $bent [expr {[dict get $miss error] / [dict get $miss bound]}]]
+            }
+        }
         set jobs {}
         dict for {owner found} $additions {
             lassign $owner name pin
             set description [dict get $descriptions $name]
-            lassign [dict get $description index $pin] pin_slews pin_loads
-            set new_slews $pin_slews
-            set new_loads $pin_loads
-            foreach miss [lsort -real -decreasing -index 1 [lmap miss $found {list $miss [expr {[dict get $miss error] / [dict get $miss bound]}]}]] {
-                set miss [lindex $miss 0]
+            lassign [dict get $description index $pin] new_slews new_loads
+            foreach entry [lsort -real -decreasing -index 2 $found] {
+                lassign $entry miss bent
                 set slew [format %.6g [dict get $miss slew]]
                 set load [format %.6g [dict get $miss load]]
-                if {$slew ni $new_slews && [llength $new_slews] < [dict get $refine max_points]} {
+                if {"slew" in $bent && $slew ni $new_slews && [llength $new_slews] < [dict get $refine max_points]} {
                     lappend new_slews $slew
                 }
-                if {$load ni $new_loads && [llength $new_loads] < [dict get $refine max_points]} {
+                if {"load" in $bent && $load ni $new_loads && [llength $new_loads] < [dict get $refine max_points]} {
                     lappend new_loads $load
                 }
             }
             set new_slews [lsort -real $new_slews]
             set new_loads [lsort -real $new_loads]
+            puts "$name $pin: round $round, [llength $found] intervals off, index now [llength $new_slews] slews by [llength $new_loads] loads"
             dict set descriptions $name index $pin [list $new_slews $new_loads]
-            dict set description index $pin [list $new_slews $new_loads]
-            set step [dict get $description step step]
+            set description [dict get $descriptions $name]
             foreach event [cell::arcs $description] {
                 if {[dict get $event pin] ne $pin} continue
                 set table [dict get $tables [cell::job_name $description $event base]]
                 set points {}
-                foreach point [cell::grid_points $context $description $event $new_slews $new_loads $step] {
+                foreach point [cell::grid_points $context $description $event $new_slews $new_loads [dict get $description step step]] {
                     if {![dict exists $table {*}[cell::point_key $point]]} {
                         lappend points $point
                     }
@@ -698,11 +825,10 @@ proc cell::characterise {context names} {
         }
         set results [run::jobs $root $cache $jobs]
         cell::note_keys keys $results
-        foreach job $jobs {
-            set jobname [dict get $job name]
+        dict for {jobname result} $results {
             lassign [split $jobname .] name pass pin state
             set base [join [list $name base $pin $state] .]
-            dict set tables $base [cell::add_points [dict get $tables $base] [dict get $results $jobname points]]
+            dict set tables $base [cell::add_points [dict get $tables $base] [dict get $result points]]
         }
     }
 
@@ -711,8 +837,7 @@ proc cell::characterise {context names} {
     dict for {name description} $descriptions {
         set events {}
         foreach event [dict get $description events] {
-            set job [cell::job_name $description $event base]
-            dict set event table [dict get $tables $job]
+            dict set event table [dict get $tables [cell::job_name $description $event base]]
             lappend events $event
         }
         dict set description events $events

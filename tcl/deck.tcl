@@ -48,6 +48,15 @@ proc deck::numbers {values} {
     return [join $result " "]
 }
 
+# Values for compose. A single value is written twice, because compose makes
+# a scalar of one value and indexing a scalar stops ngspice.
+proc deck::vector {values} {
+    if {[llength $values] == 1} {
+        lappend values [lindex $values 0]
+    }
+    return [deck::numbers $values]
+}
+
 # Port to node map: wells tie to their rails
 proc deck::nodes {ports} {
     set nodes {}

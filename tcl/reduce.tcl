@@ -106,7 +106,6 @@ proc reduce::transient_point {job index point charges} {
     set result [dict merge $point [dict create invariant $invariant \
         charge_vpwr $charge_vpwr charge_vgnd $charge_vgnd \
         integral_vpwr $integral_vpwr integral_vgnd $integral_vgnd \
-        peak_power [measure::peak_power $supply $vdd] \
         peak_vpwr [measure::main_peak $supply] peak_vgnd [measure::main_peak $ground] \
         input_charge [expr {abs([measure::trapezoid $times [dict get $wave $stimulus] 0 $stop])}]]]
 
@@ -117,10 +116,25 @@ proc reduce::transient_point {job index point charges} {
         fall    { set target 0.0 }
         none    { set target [expr {[dict get $point output_level] ? $vdd : 0.0}] }
     }
-    set settled [expr {abs($final - $target) <= [dict get $job settled_pct] / 100.0 * $vdd}]
+    set band [expr {[dict get $job settled_pct] / 100.0}]
+    set settled [expr {abs($final - $target) <= $band * $vdd}]
+    set why "output at [format %.4g $final] V against $target V"
+
+    # Rail currents back within the band of their main peak, around the
+    # leakage before the event, so that internal nodes have finished charging
+    set lead [dict get $job lead]
+    foreach {name rail} [list VPWR $supply VGND $ground] {
+        set leakage($name) [expr {[measure::trapezoid $times $rail 0 $lead] / $lead}]
+        set peak [measure::main_peak $rail]
+        set rest [expr {abs([lindex $rail end] - $leakage($name))}]
+        if {$rest > $band * abs($peak)} {
+            set settled 0
+            append why ", $name [format %.4g $rest] A off its leakage"
+        }
+    }
     dict set result settled $settled
     if {!$settled && ![dict get $job allow_unsettled]} {
-        error "point $index: output at $final V, not settled to $target V by $stop s"
+        error "point $index: not settled by $stop s ($why)"
     }
 
     if {$output_edge ne "none" && ($settled || [dict get $job allow_unsettled])} {
@@ -144,9 +158,8 @@ proc reduce::transient_point {job index point charges} {
         }
     }
 
-    # Leakage before and after the event, taken from the first and last samples
-    set leakage_energy [expr {$vdd * ([lindex $supply 0] * $input_time \
-        + [lindex $supply end] * ($stop - $input_time))}]
+    # Leakage: the mean VPWR current before the input moves, over the window
+    set leakage_energy [expr {$vdd * $leakage(VPWR) * $stop}]
     dict set result leakage_energy $leakage_energy
     set swing [expr {[lindex [dict get $wave $output] end] - [lindex [dict get $wave $output] 0]}]
     dict set result energy [measure::internal_energy $vdd $charge_vpwr \

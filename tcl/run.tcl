@@ -12,6 +12,11 @@ proc run::job_count {} {
     return [exec nproc]
 }
 
+# The kit's ngspice settings, and one thread a job
+proc run::spiceinit {} {
+    return "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+}
+
 proc run::write_file {path text} {
     file mkdir [file dirname $path]
     set channel [open $path w]
@@ -40,8 +45,7 @@ proc run::jobs {root context jobs} {
         file delete -force $folder
         file mkdir $folder
         run::write_file [file join $folder deck.sp] [dict get $job deck]
-        run::write_file [file join $folder .spiceinit] \
-            "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+        run::write_file [file join $folder .spiceinit] [run::spiceinit]
         dict set settings key $key
         dict set settings cache $cache_folder
         dict set settings ngspice [dict get $context ngspice]

@@ -19,7 +19,7 @@ write_text $netlist ".subckt cell a y\n.ends\n"
 
 set deck "* key deck\n.include /models/fet.spice\n.include $netlist\n.end\n"
 set settings {kind transient points {{slew 1e-11 load 1e-15}}}
-set context {ngspice ngspice-45 models fingerprint-1 code digest-1 model_files /models/fet.spice}
+set context {ngspice ngspice-45 spiceinit "set num_threads=1" models fingerprint-1 code digest-1 model_files /models/fet.spice}
 set base [cache::key $deck $settings $context]
 
 # KEYS
@@ -27,7 +27,7 @@ set base [cache::key $deck $settings $context]
 test cache-key-1 {stable when nothing changes} -body {
     write_text $netlist ".subckt cell a y\n.ends\n"
     set reordered [dict create model_files /models/fet.spice code digest-1 \
-        models fingerprint-1 ngspice ngspice-45]
+        models fingerprint-1 spiceinit "set num_threads=1" ngspice ngspice-45]
     list [expr {[cache::key $deck $settings $context] eq $base}] \
         [expr {[cache::key $deck $settings $reordered] eq $base}]
 } -result {1 1}
@@ -40,11 +40,11 @@ test cache-key-3 {settings} -body {
     expr {[cache::key $deck {kind transient points {{slew 2e-11 load 1e-15}}} $context] ne $base}
 } -result 1
 
-test cache-key-4 {ngspice version, model fingerprint, code digest} -body {
-    lmap {name value} {ngspice ngspice-44 models fingerprint-2 code digest-2} {
+test cache-key-4 {ngspice version, settings file, model fingerprint, code digest} -body {
+    lmap {name value} {ngspice ngspice-44 spiceinit "set num_threads=2" models fingerprint-2 code digest-2} {
         expr {[cache::key $deck $settings [dict replace $context $name $value]] ne $base}
     }
-} -result {1 1 1}
+} -result {1 1 1 1}
 
 test cache-key-5 {content of an included netlist} -body {
     write_text $netlist ".subckt cell a y\nr1 a y 1k\n.ends\n"

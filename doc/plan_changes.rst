@@ -1,0 +1,103 @@
+Changes to the plan
+===================
+
+This note lists where the project departs from the isupply-datasheet
+architecture, or reads one of its sentences in a particular way. Each change
+names the part of the architecture it touches. Changes to parts that are not
+built yet are carried by their rows in signoff/pending until the part lands.
+
+Built with step 1
+-----------------
+
+Cache key (Part 1)
+   The key is the SHA-256 of the deck text, the settings that the reduction
+   reads, the ngspice version, the model fingerprint, the SHA-256 of the Tcl
+   files that reduce raw output (tcl/measure.tcl and tcl/reduce.tcl) and the
+   SHA-256 of every file that the deck includes besides the model files (the
+   cell netlist). A corrected reduction therefore reruns every job, and a
+   library never mixes results reduced by two versions of the code.
+
+Internal energy (Cell characterisation)
+   Leakage over the window is the mean VPWR current before the input moves,
+   times the window. The load term is C VDD times the output's swing over the
+   window. Once the output has settled this is C VDD^2, as the architecture
+   states. An output that ends a few millivolts short of the rail would
+   otherwise leave C VDD dV in the difference of two large numbers, which at
+   1.7 pF is larger than the internal energy itself.
+
+Event window (Cell characterisation)
+   The input ramp starts 20 ps into the run. The window of an output arc closes
+   100 ps after the ramp plus four times the larger of the input slew and the
+   output slew expected from the load sweep. The window of a hidden event
+   closes 8.1 ns after the ramp, or 100 ps plus four input slews when that is
+   longer, because the internal nodes of a stack charge long after the input
+   has moved. On nand4_1 A rising with B and C high and D low, the VPWR current
+   at a 1.5 ns input slew is still 1.8 % of its 1.24 uA main peak 6 ns into
+   the run and 0.75 % at 10 ns. Every window end is rounded up to a whole 8 ps. At the end the
+   output must be within 1 % of VDD of its rail, and each rail current within
+   1 % of its main peak of the leakage before the event. A point that is not
+   fails its job.
+
+Time step study (Cell characterisation)
+   We halve the step from 8 ps at the four corners of the grid, a pair of
+   candidates a pass, and keep the first step whose halving moves no delay,
+   slew, main rail peak or rail charge by more than 0.5 % or the figure's
+   floor (0.1 ps, 1 uA, 0.01 fC). The floors judge a figure near zero on its
+   size rather than on a share of nearly nothing. The main peak is the
+   extremum of largest magnitude kept with its sign, as Part 4 defines it.
+   Both steps of a pair must keep the charge invariant. Where no pair
+   settles, the smallest candidate is used and the cell stands in
+   signoff/pending with its largest remaining change. The largest supply power
+   is not stored, because no step settles it.
+
+Largest load (Inputs)
+   We sweep 16 loads geometrically from 1 fF to 4 pF with a 100 ps input,
+   interpolate linearly between the two loads that bracket the largest grid
+   slew for the slowest arc and edge, and round up to a whole femtofarad.
+
+Refinement (Cell characterisation)
+   A grid cell whose centre misses the bilinear estimate by more than half the
+   bound has the midpoints of its four sides simulated. The centre slew joins
+   the pin's index when a side along the slew axis misses its linear estimate
+   by more than half the bound, and the centre load likewise. A cell that
+   misses only at its centre adds both. Points join largest miss first until
+   an axis holds 12. One index serves every side state and both edges of a
+   pin. After the second round the centres of the new intervals are run once
+   more, and a miss whose interval was never split stands in signoff/pending.
+   ``bin/isupply listed`` fails when a standing item has no row, or a row of
+   ours no longer stands.
+
+Make (Part 1)
+   Characterisation depends on the extracted netlists and on the kit's files,
+   so an edit to either reaches the cache, which then reruns only the decks
+   whose key changed. The ngspice settings file of each job is part of the key.
+
+Not built yet
+-------------
+
+Equivalent-inverter bound (Part 3)
+   The sentence that allows a wider bound for a device class is withdrawn. The
+   bound is 5 % or 2 ps for every class. An arc outside it stands in
+   signoff/pending with its measured error until it passes.
+
+Profiles at unseen points (Part 4, Checks)
+   Besides both peaks and the total charge, the playback check compares the
+   zero-point times and the peak times (5 % or 2 ps) and the charge between
+   consecutive zero points (5 % or 1 fC) with the transistor run, timed from
+   the input's 50 % crossing. Lobes are paired in time order, and a lobe below
+   the 10 % significance on either side is compared as one of zero charge. A
+   shift of every profile, or two lobe charge errors that cancel, then fails.
+
+Mixed grid cells (Part 4)
+   In a grid cell whose corners differ in point count or in the sign of the
+   main peak, reconstruction interpolates peaks and piece charges too,
+   treating a lobe missing at a corner as one of zero charge whose zero points
+   coincide at the neighbouring zero point, so that reconstruction at a grid
+   point still returns the stored points exactly. Every event with mixed cells
+   has at least one unseen point inside one of them.
+
+CI sample (CI and budgets)
+   Any reduced CI run keeps all eight cells, so that ABC can map the small
+   design and the mapping, SDF and whole-path gates run. The refined indexes
+   may be committed with their generator and simulated without the centre
+   runs.
