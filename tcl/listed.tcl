@@ -39,7 +39,7 @@ proc listed::problems {pending descriptions} {
     dict for {key reason} $rows {
         if {![regexp $listed::decided $key] || [dict exists $standing $key]} continue
         foreach cell $cells {
-            if {[string first ":$cell" $key] >= 0} {
+            if {[regexp "^isupply:(step|refine):[string map {. \\.} $cell](/|\$)" $key]} {
                 lappend problems "row no longer stands: $key"
                 break
             }

@@ -1,0 +1,98 @@
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+set project [file dirname [file dirname [file normalize [info script]]]]
+foreach part {kit netlist deck logic measure cache run cell liberty listed} {
+    source [file join $project tcl $part.tcl]
+}
+
+# A characterised cell with its step study and its standing refinement misses
+proc listed_description {name converged {misses {}}} {
+    set study [list [dict create step 0.25e-12 half 0.125e-12 settled $converged worst 1.4 \
+        where "delay moves 0.21 ps (0.7 %), A rise at 1e-11 s, 5e-16 F"]]
+    return [dict create name $name \
+        step [dict create step [expr {$converged ? 0.25e-12 : 0.125e-12}] converged $converged study $study] \
+        misses $misses]
+}
+
+proc listed_miss {pct figure error} {
+    return [dict create pin A state B1C1D1 slew 55e-12 load 2.25e-15 interval {2 3} \
+        edge rise figure $figure error $error bound 0.5e-12 pct $pct]
+}
+
+set inverter sky130_fd_sc_hd__clkinv_8
+set nand sky130_fd_sc_hd__nand4_1
+set unsettled "halving 0.25 ps still delay moves 0.21 ps (0.7 %), A rise at 1e-11 s, 5e-16 F; the smallest candidate step is used"
+
+# ROWS
+
+test listed-rows-1 {comments and blank lines skipped, key and reason split at two spaces} -body {
+    listed::rows [join {
+        "# CELLS"
+        ""
+        "isupply:step:x  halving 0.25 ps  still moves"
+        "isupply:refine:x/A/none/10ps/1fF   interval centre off"
+    } \n]
+} -result {isupply:step:x {halving 0.25 ps  still moves} isupply:refine:x/A/none/10ps/1fF {interval centre off}}
+
+test listed-rows-2 {one space between key and reason} -body {
+    listed::problems [join [list "# STEPS" "isupply:step:$inverter halving never settled"] \n] \
+        [list [listed_description $inverter 1]]
+} -returnCodes error -result "pending line 2 has no key and reason: isupply:step:$inverter halving never settled"
+
+# STEPS
+
+test listed-step-1 {an unsettled step with no row} -body {
+    listed::problems "isupply:cells:sky130_fd_sc_hd__buf_1  not built yet" \
+        [list [listed_description $inverter 0]]
+} -result [list "missing row: isupply:step:$inverter  $unsettled"]
+
+test listed-step-2 {an unsettled step with its row} -body {
+    listed::problems "isupply:step:$inverter  $unsettled" [list [listed_description $inverter 0]]
+} -result {}
+
+test listed-step-3 {a row left for a step that has since settled} -body {
+    listed::problems "isupply:step:$inverter  $unsettled" \
+        [list [listed_description $inverter 1] [listed_description $nand 1]]
+} -result [list "row no longer stands: isupply:step:$inverter"]
+
+test listed-step-4 {rows of a cell not characterised here are left alone} -body {
+    listed::problems [join [list \
+        "isupply:step:$nand  $unsettled" \
+        "isupply:refine:$nand/A/B1C1D1/55ps/2.25fF  interval centre off"] \n] \
+        [list [listed_description $inverter 1]]
+} -result {}
+
+# The stale-row check matches ":NAME" anywhere in the key, so inv_1 also
+# claims the rows of inv_12 and inv_16
+test listed-step-5 {rows of a cell whose name extends a characterised one} -body {
+    listed::problems [join [list \
+        "isupply:step:sky130_fd_sc_hd__inv_12  $unsettled" \
+        "isupply:refine:sky130_fd_sc_hd__inv_16/A/none/55ps/2.25fF  interval centre off"] \n] \
+        [list [listed_description sky130_fd_sc_hd__inv_1 1]]
+} -result {}
+
+# REFINEMENT MISSES
+
+set refine_key "isupply:refine:$nand/A/B1C1D1/55ps/2.25fF"
+set refine_row "missing row: $refine_key  interval centre off the bilinear estimate by 3.1 % (1.4 ps) in rise transition after the refinement limit"
+
+test listed-refine-1 {two misses of one interval, the worse last} -body {
+    listed::problems "" [list [listed_description $nand 1 \
+        [list [listed_miss 1.2 delay 0.9e-12] [listed_miss 3.1 transition 1.4e-12]]]]
+} -result [list $refine_row]
+
+test listed-refine-2 {two misses of one interval, the worse first} -body {
+    listed::problems "" [list [listed_description $nand 1 \
+        [list [listed_miss 3.1 transition 1.4e-12] [listed_miss 1.2 delay 0.9e-12]]]]
+} -result [list $refine_row]
+
+test listed-refine-3 {the interval's row present} -body {
+    listed::problems "$refine_key  interval centre off by 3.1 %" [list [listed_description $nand 1 \
+        [list [listed_miss 1.2 delay 0.9e-12] [listed_miss 3.1 transition 1.4e-12]]]]
+} -result {}
+
+test listed-refine-4 {a refinement row whose miss was split away} -body {
+    listed::problems "$refine_key  interval centre off by 3.1 %" [list [listed_description $nand 1]]
+} -result [list "row no longer stands: $refine_key"]
+
+cleanupTests
