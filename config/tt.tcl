@@ -25,6 +25,10 @@ dict set corner step {
     floors {delay 0.1e-12 transition 0.1e-12 peak_vpwr 1e-6 peak_vgnd 1e-6 charge_vpwr 0.01e-15 charge_vgnd 0.01e-15}
 }
 
+# Points an ngspice job, so that the passes of a cell with few arcs still
+# spread over the cores
+dict set corner job_points 16
+
 # Refinement at half the bounds of delay and slew
 dict set corner refine {rounds 2 max_points 12 bound_pct 2.5 bound_ps 1.0}
 

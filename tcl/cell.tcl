@@ -100,11 +100,17 @@ proc cell::transient_jobs {context description event pass points {parts edge} {a
         }] -]
         dict lappend groups $part $point
     }
+    # A part longer than the corner's count of points a job is cut in pieces
+    set size [dict get $context corner job_points]
     set jobs {}
     dict for {part group} $groups {
-        set job [cell::transient_job $context $description $event $pass $group $allow_unsettled]
-        dict set job name [dict get $job name].$part
-        lappend jobs $job
+        set pieces [expr {([llength $group] + $size - 1) / $size}]
+        for {set piece 0} {$piece < $pieces} {incr piece} {
+            set points [lrange $group [expr {$piece * $size}] [expr {($piece + 1) * $size - 1}]]
+            set job [cell::transient_job $context $description $event $pass $points $allow_unsettled]
+            dict set job name [dict get $job name].$part[expr {$pieces > 1 ? "-[expr {$piece + 1}]" : ""}]
+            lappend jobs $job
+        }
     }
     return $jobs
 }
@@ -555,7 +561,7 @@ proc cell::centre_points {context description event slews loads tested step} {
 }
 
 # The midpoints of a missed interval's four sides, both edges
-proc cell::side_points {context description event slews loads intervals step} {
+proc cell::side_points {context description event slews loads intervals step axes} {
     set points {}
     foreach interval $intervals {
         lassign $interval i j
@@ -565,6 +571,7 @@ proc cell::side_points {context description event slews loads intervals step} {
             foreach {axis slew load} [list \
                 slew $slew_centre [lindex $loads $j] slew $slew_centre [lindex $loads $j+1] \
                 load [lindex $slews $i] $load_centre load [lindex $slews $i+1] $load_centre] {
+                if {$axis ni $axes} continue
                 set point [cell::point $context $description $event $edge $slew $load $step]
                 dict set point interval $interval
                 dict set point axis $axis
@@ -619,8 +626,9 @@ proc cell::formatted {values} {
 
 # STANDING ITEMS
 
-# Rows for signoff/pending: a step that never settled and refinement misses
-# whose interval was never split, one row an interval at its worst figure
+# Rows for signoff/pending: a step that never settled, and for each arc the
+# refinement misses whose interval was never split, counted by interval and
+# described by the one furthest past its half bound
 proc cell::standing {description} {
     set name [dict get $description name]
     set rows {}
@@ -631,14 +639,17 @@ proc cell::standing {description} {
             "halving [format %.3g [expr {[dict get $last step] * 1e12}]] ps still [dict get $last where]; the smallest candidate step is used"]
     }
     set worst [dict create]
+    set intervals [dict create]
     foreach miss [dict get $description misses] {
-        set key "isupply:refine:$name/[dict get $miss pin]/[dict get $miss state]/[format %.3gps [expr {[dict get $miss slew] * 1e12}]]/[format %.3gfF [expr {[dict get $miss load] * 1e15}]]"
-        if {![dict exists $worst $key] || [dict get $miss pct] > [dict get $worst $key pct]} {
+        set key "isupply:refine:$name/[dict get $miss pin]/[dict get $miss state]"
+        dict set intervals $key [list [dict get $miss slew] [dict get $miss load]] 1
+        set ratio [expr {[dict get $miss error] / [dict get $miss bound]}]
+        if {![dict exists $worst $key] || $ratio > [dict get $worst $key error] / [dict get $worst $key bound]} {
             dict set worst $key $miss
         }
     }
     dict for {key miss} $worst {
-        lappend rows [list $key "interval centre off the bilinear estimate by [format %.3g [dict get $miss pct]] % ([format %.3g [expr {[dict get $miss error] * 1e12}]] ps) in [dict get $miss edge] [dict get $miss figure] after the refinement limit"]
+        lappend rows [list $key "[dict size [dict get $intervals $key]] interval centres off the bilinear estimate by more than half the bound after the refinement limit, worst [format %.3g [dict get $miss pct]] % ([format %.3g [expr {[dict get $miss error] * 1e12}]] ps) in [dict get $miss edge] [dict get $miss figure] at [format %.3g [expr {[dict get $miss slew] * 1e12}]] ps, [format %.3g [expr {[dict get $miss load] * 1e15}]] fF"]
     }
     return $rows
 }
@@ -760,14 +771,24 @@ proc cell::characterise {context names} {
         }
         if {$round > [dict get $refine rounds] || [dict size $missed] == 0} break
 
-        # Sides of the missed intervals tell the axis that bends
+        # Sides of the missed intervals tell the axis that bends. Only axes
+        # with room for a point are simulated.
         set jobs {}
+        set open [dict create]
         dict for {owner intervals} $missed {
             lassign $owner name event
             set description [dict get $descriptions $name]
             lassign [dict get $description index [dict get $event pin]] pin_slews pin_loads
+            set axes {}
+            foreach {axis index} [list slew $pin_slews load $pin_loads] {
+                if {[llength $index] < [dict get $refine max_points]} {
+                    lappend axes $axis
+                }
+            }
+            if {[llength $axes] == 0} continue
+            dict set open $owner $axes
             set points [cell::side_points $context $description $event $pin_slews $pin_loads \
-                [dict keys $intervals] [dict get $description step step]]
+                [dict keys $intervals] [dict get $description step step] $axes]
             lappend jobs {*}[cell::transient_jobs $context $description $event side$round $points]
         }
         set results [run::jobs $root $cache $jobs]
@@ -775,7 +796,8 @@ proc cell::characterise {context names} {
 
         # The centre of each bent axis joins the pin's index, largest miss first
         set additions [dict create]
-        dict for {owner intervals} $missed {
+        dict for {owner axes_open} $open {
+            set intervals [dict get $missed $owner]
             lassign $owner name event
             set description [dict get $descriptions $name]
             set pin [dict get $event pin]
@@ -784,7 +806,14 @@ proc cell::characterise {context names} {
             set axes [cell::bent_axes $context $pin_slews $pin_loads $table \
                 [cell::gather $results $description $event side$round]]
             dict for {interval miss} $intervals {
-                set bent [expr {[dict exists $axes $interval] ? [dict keys [dict get $axes $interval]] : {slew load}}]
+                # No bent side with both axes open is a twist, and splits both
+                if {[dict exists $axes $interval]} {
+                    set bent [dict keys [dict get $axes $interval]]
+                } elseif {[llength $axes_open] == 2} {
+                    set bent {slew load}
+                } else {
+                    set bent {}
+                }
                 dict lappend additions [list $name $pin] [list $miss $bent [expr {[dict get $miss error] / [dict get $miss bound]}]]
             }
         }

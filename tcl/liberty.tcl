@@ -37,7 +37,7 @@ proc liberty::deck_hash {descriptions} {
 # TABLES
 
 proc liberty::table_2d {name index_1 index_2 rows scales} {
-    set text "                $name (\"isupply_delay\") {\n"
+    set text "                $name (\"isupply_delay\") \{\n"
     append text "                    index_1(\"[liberty::list_text $index_1 [dict get $scales time]]\");\n"
     append text "                    index_2(\"[liberty::list_text $index_2 [dict get $scales capacitance]]\");\n"
     append text "                    values("
@@ -46,7 +46,7 @@ proc liberty::table_2d {name index_1 index_2 rows scales} {
         lappend lines "\"[join [lmap value $row {liberty::number $value}] {, }]\""
     }
     append text [join $lines ", \\\n                        "] ");\n"
-    append text "                }\n"
+    append text "                \}\n"
     return $text
 }
 
@@ -111,7 +111,7 @@ proc liberty::timing_groups {description pin scales} {
     set text ""
     foreach group $groups {
         lassign $group condition sense tables
-        append text "            timing () {\n"
+        append text "            timing () \{\n"
         append text "                related_pin : \"$pin\";\n"
         append text "                timing_sense : \"$sense\";\n"
         append text "                timing_type : \"combinational\";\n"
@@ -122,7 +122,7 @@ proc liberty::timing_groups {description pin scales} {
         foreach name {cell_rise rise_transition cell_fall fall_transition} {
             append text [liberty::table_2d $name $slews $loads [dict get $tables $name] $scales]
         }
-        append text "            }\n"
+        append text "            \}\n"
     }
     return $text
 }
@@ -134,7 +134,7 @@ proc liberty::output_power {description pin scales} {
         if {[dict get $event kind] ne "arc" || [dict get $event pin] ne $pin} continue
         set sense [dict get $event sense]
         set condition [logic::condition [dict get $event side]]
-        append text "            internal_power () {\n"
+        append text "            internal_power () \{\n"
         append text "                related_pin : \"$pin\";\n"
         append text "                related_pg_pin : \"VPWR\";\n"
         if {$condition ne ""} {
@@ -146,7 +146,7 @@ proc liberty::output_power {description pin scales} {
             set table [liberty::table_2d $name $slews $loads $rows $scales]
             append text [string map {isupply_delay isupply_energy} $table]
         }
-        append text "            }\n"
+        append text "            \}\n"
     }
     return $text
 }
@@ -158,17 +158,17 @@ proc liberty::hidden_power {description pin scales} {
     foreach event [dict get $description events] {
         if {[dict get $event kind] ne "hidden" || [dict get $event pin] ne $pin} continue
         set load [lindex [dict get $description index $pin] 1 0]
-        append text "            internal_power () {\n"
+        append text "            internal_power () \{\n"
         append text "                related_pg_pin : \"VPWR\";\n"
         append text "                when : \"[logic::condition [dict get $event side]]\";\n"
         foreach {name edge} {rise_power rise fall_power fall} {
             set row [lmap values [liberty::event_table $event $edge energy $slews [list $load] [dict get $scales energy]] {lindex $values 0}]
-            append text "                $name (\"isupply_hidden_energy\") {\n"
+            append text "                $name (\"isupply_hidden_energy\") \{\n"
             append text "                    index_1(\"[liberty::list_text $slews [dict get $scales time]]\");\n"
             append text "                    values(\"[join [lmap value $row {liberty::number $value}] {, }]\");\n"
-            append text "                }\n"
+            append text "                \}\n"
         }
-        append text "            }\n"
+        append text "            \}\n"
     }
     return $text
 }
@@ -206,7 +206,7 @@ proc liberty::pin_capacitance {description pin vdd scales} {
 proc liberty::cell {corner description scales} {
     set name [dict get $description name]
     set vdd [dict get $corner vdd]
-    set text "    cell (\"$name\") {\n"
+    set text "    cell (\"$name\") \{\n"
     append text "        area : [liberty::number [dict get $description area]];\n"
     set total 0.0
     set count 0
@@ -215,17 +215,17 @@ proc liberty::cell {corner description scales} {
             expr {[dict get $point $pin] ? $pin : "!$pin"}
         }] &]
         set power [expr {[dict get $point power] / [dict get $scales power]}]
-        append text "        leakage_power () {\n"
+        append text "        leakage_power () \{\n"
         append text "            related_pg_pin : \"VPWR\";\n"
         append text "            when : \"$condition\";\n"
         append text "            value : [liberty::number $power];\n"
-        append text "        }\n"
+        append text "        \}\n"
         set total [expr {$total + $power}]
         incr count
     }
     append text "        cell_leakage_power : [liberty::number [expr {$total / $count}]];\n"
     foreach {pg type} {VPWR primary_power VGND primary_ground VPB nwell VNB pwell} {
-        append text "        pg_pin (\"$pg\") {\n"
+        append text "        pg_pin (\"$pg\") \{\n"
         append text "            pg_type : \"$type\";\n"
         append text "            voltage_name : \"$pg\";\n"
         if {$type in {nwell pwell}} {
@@ -233,11 +233,11 @@ proc liberty::cell {corner description scales} {
         } else {
             append text "            related_bias_pin : \"[expr {$pg eq "VPWR" ? "VPB" : "VNB"}]\";\n"
         }
-        append text "        }\n"
+        append text "        \}\n"
     }
     foreach pin [dict get $description inputs] {
         lassign [liberty::pin_capacitance $description $pin $vdd $scales] capacitance rise fall
-        append text "        pin (\"$pin\") {\n"
+        append text "        pin (\"$pin\") \{\n"
         append text "            direction : \"input\";\n"
         append text "            related_power_pin : \"VPWR\";\n"
         append text "            related_ground_pin : \"VGND\";\n"
@@ -245,10 +245,10 @@ proc liberty::cell {corner description scales} {
         append text "            rise_capacitance : [liberty::number $rise];\n"
         append text "            fall_capacitance : [liberty::number $fall];\n"
         append text [liberty::hidden_power $description $pin $scales]
-        append text "        }\n"
+        append text "        \}\n"
     }
     set output [dict get $description output]
-    append text "        pin (\"$output\") {\n"
+    append text "        pin (\"$output\") \{\n"
     append text "            direction : \"output\";\n"
     append text "            function : \"[dict get $description function]\";\n"
     append text "            related_power_pin : \"VPWR\";\n"
@@ -258,8 +258,8 @@ proc liberty::cell {corner description scales} {
         append text [liberty::timing_groups $description $pin $scales]
         append text [liberty::output_power $description $pin $scales]
     }
-    append text "        }\n"
-    append text "    }\n"
+    append text "        \}\n"
+    append text "    \}\n"
     return $text
 }
 
@@ -268,7 +268,7 @@ proc liberty::header {corner header name comment} {
     set temperature [dict get $corner temperature]
     set conditions "[dict get $corner name]_[format %03d [expr {int($temperature)}]]C_[string map {. v} [format %.2f $vdd]]"
     lassign [dict get $header capacitive_load_unit] scale unit
-    set text "library (\"$name\") {\n"
+    set text "library (\"$name\") \{\n"
     append text "    comment : \"$comment\";\n"
     append text "    delay_model : \"table_lookup\";\n"
     append text "    technology (\"cmos\");\n"
@@ -288,31 +288,31 @@ proc liberty::header {corner header name comment} {
     append text "    nom_process : 1;\n"
     append text "    nom_voltage : $vdd;\n"
     append text "    nom_temperature : $temperature;\n"
-    append text "    operating_conditions (\"$conditions\") {\n"
+    append text "    operating_conditions (\"$conditions\") \{\n"
     append text "        process : 1;\n"
     append text "        voltage : $vdd;\n"
     append text "        temperature : $temperature;\n"
-    append text "    }\n"
+    append text "    \}\n"
     append text "    default_operating_conditions : \"$conditions\";\n"
     foreach {supply value} [list VPWR $vdd VGND 0 VPB $vdd VNB 0] {
         append text "    voltage_map (\"$supply\", $value);\n"
     }
-    append text "    lu_table_template (\"isupply_delay\") {\n"
+    append text "    lu_table_template (\"isupply_delay\") \{\n"
     append text "        variable_1 : \"input_net_transition\";\n"
     append text "        variable_2 : \"total_output_net_capacitance\";\n"
     append text "        index_1 (\"1, 2\");\n"
     append text "        index_2 (\"1, 2\");\n"
-    append text "    }\n"
-    append text "    power_lut_template (\"isupply_energy\") {\n"
+    append text "    \}\n"
+    append text "    power_lut_template (\"isupply_energy\") \{\n"
     append text "        variable_1 : \"input_transition_time\";\n"
     append text "        variable_2 : \"total_output_net_capacitance\";\n"
     append text "        index_1 (\"1, 2\");\n"
     append text "        index_2 (\"1, 2\");\n"
-    append text "    }\n"
-    append text "    power_lut_template (\"isupply_hidden_energy\") {\n"
+    append text "    \}\n"
+    append text "    power_lut_template (\"isupply_hidden_energy\") \{\n"
     append text "        variable_1 : \"input_transition_time\";\n"
     append text "        index_1 (\"1, 2\");\n"
-    append text "    }\n"
+    append text "    \}\n"
     return $text
 }
 
@@ -330,7 +330,7 @@ proc liberty::library {corner descriptions} {
     foreach description $descriptions {
         append text [liberty::cell $corner $description $scales]
     }
-    append text "}\n"
+    append text "\}\n"
     return $text
 }
 

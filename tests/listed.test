@@ -30,9 +30,9 @@ test listed-rows-1 {comments and blank lines skipped, key and reason split at tw
         "# CELLS"
         ""
         "isupply:step:x  halving 0.25 ps  still moves"
-        "isupply:refine:x/A/none/10ps/1fF   interval centre off"
+        "isupply:refine:x/A/none   interval centre off"
     } \n]
-} -result {isupply:step:x {halving 0.25 ps  still moves} isupply:refine:x/A/none/10ps/1fF {interval centre off}}
+} -result {isupply:step:x {halving 0.25 ps  still moves} isupply:refine:x/A/none {interval centre off}}
 
 test listed-rows-2 {one space between key and reason} -body {
     listed::problems [join [list "# STEPS" "isupply:step:$inverter halving never settled"] \n] \
@@ -58,7 +58,7 @@ test listed-step-3 {a row left for a step that has since settled} -body {
 test listed-step-4 {rows of a cell not characterised here are left alone} -body {
     listed::problems [join [list \
         "isupply:step:$nand  $unsettled" \
-        "isupply:refine:$nand/A/B1C1D1/55ps/2.25fF  interval centre off"] \n] \
+        "isupply:refine:$nand/A/B1C1D1  interval centre off"] \n] \
         [list [listed_description $inverter 1]]
 } -result {}
 
@@ -67,14 +67,14 @@ test listed-step-4 {rows of a cell not characterised here are left alone} -body 
 test listed-step-5 {rows of a cell whose name extends a characterised one} -body {
     listed::problems [join [list \
         "isupply:step:sky130_fd_sc_hd__inv_12  $unsettled" \
-        "isupply:refine:sky130_fd_sc_hd__inv_16/A/none/55ps/2.25fF  interval centre off"] \n] \
+        "isupply:refine:sky130_fd_sc_hd__inv_16/A/none  interval centre off"] \n] \
         [list [listed_description sky130_fd_sc_hd__inv_1 1]]
 } -result {}
 
 # REFINEMENT MISSES
 
-set refine_key "isupply:refine:$nand/A/B1C1D1/55ps/2.25fF"
-set refine_row "missing row: $refine_key  interval centre off the bilinear estimate by 3.1 % (1.4 ps) in rise transition after the refinement limit"
+set refine_key "isupply:refine:$nand/A/B1C1D1"
+set refine_row "missing row: $refine_key  1 interval centres off the bilinear estimate by more than half the bound after the refinement limit, worst 3.1 % (1.4 ps) in rise transition at 55 ps, 2.25 fF"
 
 test listed-refine-1 {two misses of one interval, the worse last} -body {
     listed::problems "" [list [listed_description $nand 1 \
