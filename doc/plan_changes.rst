@@ -62,10 +62,20 @@ Refinement (Cell characterisation)
    by more than half the bound, and the centre load likewise. A cell that
    misses only at its centre adds both. Points join largest miss first until
    an axis holds 12. One index serves every side state and both edges of a
-   pin. After the second round the centres of the new intervals are run once
-   more, and a miss whose interval was never split stands in signoff/pending.
+   pin. Sides are simulated only along an axis that still has room. With both
+   axes open, a cell whose sides are all straight is a twist and splits on
+   both. With one axis open, only a bend along that axis adds a point. After
+   the second round the centres of the new intervals are run once more. The
+   misses whose interval was never split stand in signoff/pending, one row an
+   arc with their count and the miss furthest past its half bound.
    ``bin/isupply listed`` fails when a standing item has no row, or a row of
    ours no longer stands.
+
+Job size (Part 1)
+   A job holds one edge of one arc, or one edge and one step candidate in the
+   step study, and at most 16 points. A cell with one arc, such as clkinv_8,
+   otherwise runs each pass as two long jobs on two cores while the others
+   wait.
 
 Make (Part 1)
    Characterisation depends on the extracted netlists and on the kit's files,

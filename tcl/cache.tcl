@@ -1,16 +1,28 @@
 package require Tcl 8.6
-package require sha256
 namespace eval cache {}
 
 # The files whose code turns raw output into stored results. A change to any
 # of them changes every key, so no result reduced by old code is reused.
 set cache::reducing_files {tcl/measure.tcl tcl/reduce.tcl}
 
+# A file's digest is taken again only when its time or size has changed
 proc cache::file_digest {path} {
+    variable digests
     if {![file isfile $path]} {
         error "cannot fingerprint missing file $path"
     }
-    return [lindex [exec sha256sum $path] 0]
+    file stat $path status
+    set stamp [list $path $status(mtime) $status(size)]
+    if {![info exists digests($stamp)]} {
+        set digests($stamp) [lindex [exec sha256sum $path] 0]
+    }
+    return $digests($stamp)
+}
+
+# The coreutils program, because tcllib's sha256 in pure Tcl takes 13 ms for
+# 5 kB and a build has hundreds of keys
+proc cache::text_digest {text} {
+    return [lindex [exec sha256sum << $text] 0]
 }
 
 proc cache::code_digest {root} {
@@ -18,7 +30,7 @@ proc cache::code_digest {root} {
     foreach path $cache::reducing_files {
         lappend digests [cache::file_digest [file join $root $path]]
     }
-    return [sha2::sha256 -hex [join $digests \n]]
+    return [cache::text_digest [join $digests \n]]
 }
 
 # The files a deck includes besides the model files, such as the cell netlist
@@ -40,7 +52,7 @@ proc cache::key {deck settings context} {
         models [dict get $context models] \
         code [dict get $context code] \
         included [cache::included_digests $deck [dict get $context model_files]]]
-    return [sha2::sha256 -hex $text]
+    return [cache::text_digest $text]
 }
 
 proc cache::path {folder key} {

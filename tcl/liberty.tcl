@@ -1,5 +1,5 @@
 package require Tcl 8.6
-package require sha256
+
 namespace eval liberty {}
 
 # UNITS
@@ -31,7 +31,7 @@ proc liberty::deck_hash {descriptions} {
     foreach description $descriptions {
         lappend keys {*}[dict get $description deck_keys]
     }
-    return [sha2::sha256 -hex [join [lsort -unique $keys] \n]]
+    return [cache::text_digest [join [lsort -unique $keys] \n]]
 }
 
 # TABLES

@@ -12,35 +12,44 @@ proc measure::read_wave {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    set lines [split [string trim $text] \n]
-    if {[llength $lines] < 3} {
+    set newline [string first \n $text]
+    if {$newline < 0} {
         error "waveform file $path has fewer than two samples"
     }
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set names [regexp -all -inline {\S+} [string range $text 0 $newline-1]]
     set width [llength $names]
     if {$width < 2} {
         error "waveform file $path has no vector names"
     }
-    set columns [lrepeat $width {}]
-    set row 1
-    foreach line [lrange $lines 1 end] {
-        incr row
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != $width} {
-            error "waveform file $path line $row has [llength $values] values, not $width"
-        }
-        set index 0
-        foreach value $values {
-            if {![string is double -strict $value]} {
-                error "waveform file $path line $row: '$value' is not a number"
-            }
-            lset columns $index end+1 $value
-            incr index
-        }
+    set body [string range $text $newline+1 end]
+    set rows [regexp -all -line {^\s*\S} $body]
+    if {$rows < 2} {
+        error "waveform file $path has fewer than two samples"
     }
+
+    # Whole-file checks first, a line at a time only to name a fault. A
+    # malformed number such as 1.2.3 passes the character check and fails in
+    # the first expr that reads it.
+    if {[regexp {[^-+0-9.eE \t\n\r]} $body] || [catch {llength $body} count] || $count != $width * $rows} {
+        set row 1
+        foreach line [split [string trim $body] \n] {
+            incr row
+            set words [regexp -all -inline {\S+} $line]
+            if {[llength $words] != $width} {
+                error "waveform file $path line $row has [llength $words] values, not $width"
+            }
+            foreach word $words {
+                if {![string is double -strict $word]} {
+                    error "waveform file $path line $row: '$word' is not a number"
+                }
+            }
+        }
+        error "waveform file $path is garbled"
+    }
+    set variables [lmap name $names {string cat column [incr index]}]
     set wave [dict create]
-    foreach name $names column $columns {
-        dict set wave [string tolower $name] $column
+    foreach name $names variable $variables {
+        dict set wave [string tolower $name] [lmap $variables $body [list set $variable]]
     }
     return $wave
 }
@@ -91,6 +100,9 @@ proc measure::trapezoid {times values {from -inf} {to inf}} {
     if {[llength $times] != [llength $values] || [llength $times] < 2} {
         error "trapezoid needs two equal lists of at least two samples"
     }
+    if {$from <= [lindex $times 0] && $to >= [lindex $times end]} {
+        return [measure::trapezoid_whole $times $values]
+    }
     set sum 0.0
     set previous_time [lindex $times 0]
     set previous_value [lindex $values 0]
@@ -104,10 +116,24 @@ proc measure::trapezoid {times values {from -inf} {to inf}} {
             set value_end [expr {$previous_value + $slope * ($end - $previous_time)}]
             set sum [expr {$sum + 0.5 * ($value_start + $value_end) * ($end - $start)}]
         }
+        if {$time >= $to} break
         set previous_time $time
         set previous_value $value
     }
     return $sum
+}
+
+# Fast path over every sample
+proc measure::trapezoid_whole {times values} {
+    set sum 0.0
+    set previous_time [lindex $times 0]
+    set previous_value [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set sum [expr {$sum + ($value + $previous_value) * ($time - $previous_time)}]
+        set previous_time $time
+        set previous_value $value
+    }
+    return [expr {0.5 * $sum}]
 }
 
 proc measure::value_at {times values at} {
