@@ -169,3 +169,43 @@ The changes in "Changes to the plan" were reviewed by an engineer who had no par
      - low
      - A single value is written twice to ``compose``, and the point count is given to the deck.
      - tests/window.test.
+
+Second review of the changes
+----------------------------
+
+The later changes (job size, the refinement's axis rule and its standing rows, the hidden-event window and the rail settling rule) were reviewed by another engineer who had no part in them. The cases were worked with the project's procedures on built dicts and on the job folders and cache of the benchmark build. No ngspice was run for this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - ``bin/isupply listed`` compared keys only, so a row that said 49 centres at worst 3.96 % passed a build whose one standing miss was 38 %.
+     - medium
+     - A standing row must say what the build measured.
+     - tests/listed.test.
+   * - D2
+     - A straight side was taken to mean that its axis could not help. In nand4_1 B round 2, 14 of 17 missed intervals had straight sides, and splitting the open slew axis would have cured each of them.
+     - medium
+     - An axis is judged by whether its side midpoints, once in the table, meet the centre within half the bound. The axis that cures with the least left is split alone, and every open axis where none cures.
+     - tests/refine.test.
+   * - D3
+     - The grid passes ran again 704 of 950 points that the centre and side passes had run, about 18 % of the ngspice time.
+     - medium
+     - A centre or side run on the refined index enters the table as that grid point's run.
+     - The benchmark's ngspice time.
+   * - D4
+     - An interval ranked by its last miss, not its largest, so a 5 ps miss could lose its slot to five 2 ps misses.
+     - low
+     - An interval ranks by its largest miss.
+     - The refinement loop of tcl/cell.tcl.
+   * - D5
+     - The rail rule bounds the current at the window's end, not the charge still to come. nand4_1 A rising with B and C high and D low has 0.846 fC by 8.144 ns against 0.906 fC by 20 ns.
+     - low
+     - The plan states that an event ends where its current enters the band, as Part 4 defines the end point, and gives this case.
+     - Changes to the plan, event window.

@@ -36,7 +36,10 @@ Event window (Cell characterisation)
    the run and 0.75 % at 10 ns. Every window end is rounded up to a whole 8 ps. At the end the
    output must be within 1 % of VDD of its rail, and each rail current within
    1 % of its main peak of the leakage before the event. A point that is not
-   fails its job.
+   fails its job. As in Part 4, the event ends where its current enters that
+   band, and the tail after it is not counted. On the nand4_1 case above at a
+   10 ps input, 0.846 fC of VPWR charge has arrived by the window's end at
+   8.144 ns, against 0.906 fC by 20 ns.
 
 Time step study (Cell characterisation)
    We halve the step from 8 ps at the four corners of the grid, a pair of
@@ -57,19 +60,21 @@ Largest load (Inputs)
 
 Refinement (Cell characterisation)
    A grid cell whose centre misses the bilinear estimate by more than half the
-   bound has the midpoints of its four sides simulated. The centre slew joins
-   the pin's index when a side along the slew axis misses its linear estimate
-   by more than half the bound, and the centre load likewise. A cell that
-   misses only at its centre adds both. Points join largest miss first until
-   an axis holds 12. One index serves every side state and both edges of a
-   pin. Sides are simulated only along an axis that still has room. With both
-   axes open, a cell whose sides are all straight is a twist and splits on
-   both. With one axis open, only a bend along that axis adds a point. After
-   the second round the centres of the new intervals are run once more. The
-   misses whose interval was never split stand in signoff/pending, one row an
-   arc with their count and the miss furthest past its half bound.
-   ``bin/isupply listed`` fails when a standing item has no row, or a row of
-   ours no longer stands.
+   bound has the midpoints of its sides simulated, along each axis that still
+   has room. Splitting an axis puts its two side midpoints into the table, so
+   the estimate at the old centre becomes their mean. The axis whose mean meets
+   the centre within half the bound, with the least left, is split alone.
+   Where no axis does, every open axis is split. Intervals are ranked by their
+   largest miss, and points join until an axis holds 12. One index serves
+   every side state and both edges of a pin. A centre or side run that lies on
+   the refined index enters the table as that grid point's run, since a grid
+   pass would run the same deck point. Runs off the index are discarded, so
+   the points between grid points stay unseen. After the second round the
+   centres of the new intervals are run once more. The misses whose interval
+   was never split stand in signoff/pending, one row an arc with their count
+   and the miss furthest past its half bound. ``bin/isupply listed`` fails
+   when a standing item has no row, when its row says other than the build
+   measured, or when a row of ours no longer stands.
 
 Job size (Part 1)
    A job holds one edge of one arc, or one edge and one step candidate in the

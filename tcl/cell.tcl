@@ -582,33 +582,52 @@ proc cell::side_points {context description event slews loads intervals step axe
     return $points
 }
 
-# The axes along which a missed interval bends: a side midpoint against the
-# linear estimate from the side's two grid points. An interval that misses
-# only at its centre (a twist) splits on both axes.
-proc cell::bent_axes {context slews loads table sides} {
-    set axes [dict create]
+# The axes to split in each missed interval. Splitting an axis puts the two
+# side midpoints along it into the table, and the estimate at the old centre
+# becomes their mean. An axis cures the interval when that mean meets the
+# centre within half the bound for both edges and figures. The open axis that
+# cures with the least left is split alone; where none cures, every open axis
+# is split.
+proc cell::split_axes {context centres sides open} {
+    set centre_of [dict create]
+    foreach centre $centres {
+        dict set centre_of [dict get $centre interval] [dict get $centre edge] $centre
+    }
+    set pairs [dict create]
     foreach side $sides {
-        set interval [dict get $side interval]
-        lassign $interval i j
-        set edge [dict get $side edge]
-        if {[dict get $side axis] eq "slew"} {
-            set load [dict get $side load]
-            set ends [list [list [lindex $slews $i] $load] [list [lindex $slews $i+1] $load]]
-        } else {
-            set slew [dict get $side slew]
-            set ends [list [list $slew [lindex $loads $j]] [list $slew [lindex $loads $j+1]]]
+        dict lappend pairs [list [dict get $side interval] [dict get $side axis] [dict get $side edge]] $side
+    }
+    set remaining [dict create]
+    dict for {key pair} $pairs {
+        lassign $key interval axis edge
+        if {[llength $pair] != 2} {
+            error "interval $interval has [llength $pair] $axis sides at $edge, not 2"
         }
+        set centre [dict get $centre_of $interval $edge]
         foreach figure {delay transition} {
-            set sum 0.0
-            foreach end $ends {
-                set sum [expr {$sum + [cell::table_value $table $edge {*}$end $figure]}]
-            }
-            if {[lindex [cell::misses $context [expr {$sum / 2.0}] [dict get $side $figure]] 0]} {
-                dict set axes $interval [dict get $side axis] 1
+            set mean [expr {([dict get [lindex $pair 0] $figure] + [dict get [lindex $pair 1] $figure]) / 2.0}]
+            lassign [cell::misses $context $mean [dict get $centre $figure]] missed error bound
+            set ratio [expr {$error / $bound}]
+            if {![dict exists $remaining $interval $axis] || $ratio > [dict get $remaining $interval $axis]} {
+                dict set remaining $interval $axis $ratio
             }
         }
     }
-    return $axes
+    set split [dict create]
+    dict for {interval ratios} $remaining {
+        set best ""
+        foreach axis $open {
+            if {![dict exists $ratios $axis]} {
+                error "interval $interval has no $axis sides"
+            }
+            set ratio [dict get $ratios $axis]
+            if {$ratio <= 1.0 && ($best eq "" || $ratio < [dict get $ratios $best])} {
+                set best $axis
+            }
+        }
+        dict set split $interval [expr {$best ne "" ? [list $best] : $open}]
+    }
+    return $split
 }
 
 # Results of a job as table: edge -> slew -> load -> figures
@@ -750,6 +769,7 @@ proc cell::characterise {context names} {
         set results [run::jobs $root $cache $jobs]
         cell::note_keys keys $results
         set missed [dict create]
+        set centre_runs [dict create]
         foreach owner $owners {
             lassign $owner name event
             set description [dict get $descriptions $name]
@@ -762,11 +782,18 @@ proc cell::characterise {context names} {
                     [list [format %.6g [dict get $centre slew]] [format %.6g [dict get $centre load]]]
             }
             set table [dict get $tables [cell::job_name $description $event base]]
+            dict set centre_runs [list $name $event] $centres
             foreach miss [cell::centre_misses $context $pin_slews $pin_loads $table $centres] {
                 dict set miss pin $pin
                 dict set miss state $state
                 dict lappend misses $name $miss
-                dict set missed [list $name $event] [dict get $miss interval] $miss
+                # An interval ranks by its largest miss
+                set owner [list $name $event]
+                set interval [dict get $miss interval]
+                set ratio [expr {[dict get $miss error] / [dict get $miss bound]}]
+                if {![dict exists $missed $owner $interval] || $ratio > [dict get $missed $owner $interval ratio]} {
+                    dict set missed $owner $interval [dict merge $miss [dict create ratio $ratio]]
+                }
             }
         }
         if {$round > [dict get $refine rounds] || [dict size $missed] == 0} break
@@ -794,27 +821,20 @@ proc cell::characterise {context names} {
         set results [run::jobs $root $cache $jobs]
         cell::note_keys keys $results
 
-        # The centre of each bent axis joins the pin's index, largest miss first
+        # The centre of each split axis joins the pin's index, largest miss first
         set additions [dict create]
+        set side_runs [dict create]
         dict for {owner axes_open} $open {
             set intervals [dict get $missed $owner]
             lassign $owner name event
             set description [dict get $descriptions $name]
             set pin [dict get $event pin]
             lassign [dict get $description index $pin] pin_slews pin_loads
-            set table [dict get $tables [cell::job_name $description $event base]]
-            set axes [cell::bent_axes $context $pin_slews $pin_loads $table \
-                [cell::gather $results $description $event side$round]]
+            set sides [cell::gather $results $description $event side$round]
+            dict set side_runs $owner $sides
+            set split [cell::split_axes $context [dict get $centre_runs $owner] $sides $axes_open]
             dict for {interval miss} $intervals {
-                # No bent side with both axes open is a twist, and splits both
-                if {[dict exists $axes $interval]} {
-                    set bent [dict keys [dict get $axes $interval]]
-                } elseif {[llength $axes_open] == 2} {
-                    set bent {slew load}
-                } else {
-                    set bent {}
-                }
-                dict lappend additions [list $name $pin] [list $miss $bent [expr {[dict get $miss error] / [dict get $miss bound]}]]
+                dict lappend additions [list $name $pin] [list $miss [dict get $split $interval] [dict get $miss ratio]]
             }
         }
         set jobs {}
@@ -840,7 +860,18 @@ proc cell::characterise {context names} {
             set description [dict get $descriptions $name]
             foreach event [cell::arcs $description] {
                 if {[dict get $event pin] ne $pin} continue
-                set table [dict get $tables [cell::job_name $description $event base]]
+                set base [cell::job_name $description $event base]
+                # A centre or side run on the new index is that grid point's run
+                set owner [list $name $event]
+                foreach runs [list centre_runs side_runs] {
+                    if {![dict exists [set $runs] $owner]} continue
+                    foreach run [dict get [set $runs] $owner] {
+                        if {[format %.6g [dict get $run slew]] in $new_slews && [format %.6g [dict get $run load]] in $new_loads} {
+                            dict set tables $base [cell::add_points [dict get $tables $base] [list $run]]
+                        }
+                    }
+                }
+                set table [dict get $tables $base]
                 set points {}
                 foreach point [cell::grid_points $context $description $event $new_slews $new_loads [dict get $description step step]] {
                     if {![dict exists $table {*}[cell::point_key $point]]} {

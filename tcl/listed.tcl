@@ -18,8 +18,8 @@ proc listed::rows {text} {
     return $rows
 }
 
-# Every standing item must have its row, and a decided row of these cells must
-# still stand
+# Every standing item must have its row as the build words it, and a decided
+# row of these cells must still stand
 proc listed::problems {pending descriptions} {
     set rows [listed::rows $pending]
     set standing [dict create]
@@ -31,9 +31,12 @@ proc listed::problems {pending descriptions} {
         }
     }
     set problems {}
+    # A row must say what the build measured, so a changed miss shows
     dict for {key reason} $standing {
         if {![dict exists $rows $key]} {
             lappend problems "missing row: $key  $reason"
+        } elseif {[string trim [dict get $rows $key]] ne $reason} {
+            lappend problems "row differs from the build: $key  $reason"
         }
     }
     dict for {key reason} $rows {

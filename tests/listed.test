@@ -87,9 +87,14 @@ test listed-refine-2 {two misses of one interval, the worse first} -body {
 } -result [list $refine_row]
 
 test listed-refine-3 {the interval's row present} -body {
-    listed::problems "$refine_key  interval centre off by 3.1 %" [list [listed_description $nand 1 \
+    listed::problems [string range $refine_row [string length "missing row: "] end] [list [listed_description $nand 1 \
         [list [listed_miss 1.2 delay 0.9e-12] [listed_miss 3.1 transition 1.4e-12]]]]
 } -result {}
+
+test listed-refine-5 {the interval's row with another figure} -body {
+    listed::problems [string map {3.1 2.9} [string range $refine_row [string length "missing row: "] end]] [list [listed_description $nand 1 \
+        [list [listed_miss 1.2 delay 0.9e-12] [listed_miss 3.1 transition 1.4e-12]]]]
+} -result [list [string map {"missing row" "row differs from the build"} $refine_row]]
 
 test listed-refine-4 {a refinement row whose miss was split away} -body {
     listed::problems "$refine_key  interval centre off by 3.1 %" [list [listed_description $nand 1]]

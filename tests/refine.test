@@ -81,9 +81,10 @@ test refine-centre-2 {a rise delay and a fall transition off the mean} -body {
 
 # SIDES
 
-# The midpoints of the sides of interval {0 0}, linear unless a side is given
-# an offset in ps. The slew sides lie at 1 and 3 fF and the load sides at 10
-# and 30 ps.
+# The midpoints of the sides of interval {0 0} at the rise edge, linear unless
+# a side is given an offset in ps. The slew sides lie at 1 and 3 fF and the
+# load sides at 10 and 30 ps. The bilinear centre is 27.5 ps delay, 13 ps
+# transition.
 proc refine_sides {offsets} {
     set linear {
         slew 2e-11 1e-15 {20 9}   slew 2e-11 3e-15 {35 17}
@@ -103,29 +104,53 @@ proc refine_sides {offsets} {
     return $sides
 }
 
-test refine-axes-1 {slew sides bend, load sides linear} -body {
-    cell::bent_axes $context $slews $loads $table [refine_sides {
+proc refine_centre {delay {transition 13}} {
+    return [list [refine_point {0 0} rise 2e-11 2e-15 $delay $transition]]
+}
+
+test refine-axes-1 {a bend along slew is cured by the slew axis alone} -body {
+    cell::split_axes $context [refine_centre 30.5] [refine_sides {
         {slew 2e-11 1e-15} {3 0}
-        {slew 2e-11 3e-15} {0 -2}
-    }]
-} -result {{0 0} {slew 1}}
+        {slew 2e-11 3e-15} {3 0}
+    }] {slew load}
+} -result {{0 0} slew}
 
-test refine-axes-2 {load sides bend, slew sides linear} -body {
-    cell::bent_axes $context $slews $loads $table [refine_sides {
-        {load 1e-11 2e-15} {0 1.5}
-        {load 3e-11 2e-15} {-4 0}
-    }]
-} -result {{0 0} {load 1}}
+test refine-axes-2 {a bend along load is cured by the load axis alone} -body {
+    cell::split_axes $context [refine_centre 29.5] [refine_sides {
+        {load 1e-11 2e-15} {2 0}
+        {load 3e-11 2e-15} {2 0}
+    }] {slew load}
+} -result {{0 0} load}
 
-test refine-axes-3 {a twist: every side linear} -body {
-    cell::bent_axes $context $slews $loads $table [refine_sides {}]
-} -result {}
+test refine-axes-3 {a bump at the centre alone splits both} -body {
+    cell::split_axes $context [refine_centre 30.5] [refine_sides {}] {slew load}
+} -result {{0 0} {slew load}}
 
-test refine-axes-4 {sides within the half bounds} -body {
-    cell::bent_axes $context $slews $loads $table [refine_sides {
-        {slew 2e-11 1e-15} {0.49 0}
-        {load 3e-11 2e-15} {0 -0.49}
+test refine-axes-4 {both cure, the one with less left wins, in either order} -body {
+    set sides [refine_sides {
+        {slew 2e-11 1e-15} {1 0}   {slew 2e-11 3e-15} {1 0}
+        {load 1e-11 2e-15} {0.8 0} {load 3e-11 2e-15} {0.8 0}
     }]
-} -result {}
+    list [cell::split_axes $context [refine_centre 28.45] $sides {slew load}] \
+        [cell::split_axes $context [refine_centre 28.45] [lreverse $sides] {load slew}] \
+        [cell::split_axes $context [refine_centre 28.25] $sides {slew load}]
+} -result {{{0 0} slew} {{0 0} slew} {{0 0} load}}
+
+test refine-axes-5 {just inside and just past half the bound on the slew axis} -body {
+    set sides [refine_sides {{slew 2e-11 1e-15} {3 0} {slew 2e-11 3e-15} {3 0}}]
+    list [cell::split_axes $context [refine_centre 30.99] $sides {slew load}] \
+        [cell::split_axes $context [refine_centre 31.01] $sides {slew load}]
+} -result {{{0 0} slew} {{0 0} {slew load}}}
+
+test refine-axes-6 {one open axis that does not cure is still split} -body {
+    cell::split_axes $context [refine_centre 30.5] [lrange [refine_sides {
+        {slew 2e-11 1e-15} {3 0}
+        {slew 2e-11 3e-15} {3 0}
+    }] 2 3] {load}
+} -result {{0 0} load}
+
+test refine-axes-7 {a side missing fails} -body {
+    cell::split_axes $context [refine_centre 30.5] [lrange [refine_sides {}] 0 2] {slew load}
+} -returnCodes error -match glob -result {interval 0 0 has 1 load sides*}
 
 cleanupTests
