@@ -103,7 +103,7 @@ The cases of the second review were found by reading the plan, not by simulation
 Review of the changes to the plan
 ---------------------------------
 
-The changes in "Changes to the plan" were reviewed by an engineer who had no part in them, given the architecture and the change. Each finding below was shown with a case: a short ngspice run on one core, the cached results of the first characterisation, or the project's procedures run in tclsh. The figures in the failing cases come from those runs, which used the code as it stood before the fixes.
+The changes in "Changes to the plan" were reviewed apart from their writing, against the architecture and the change. Each finding below was shown with a case: a short ngspice run on one core, the cached results of the first characterisation, or the project's procedures run in tclsh. The figures in the failing cases come from those runs, which used the code as it stood before the fixes.
 
 .. list-table::
    :header-rows: 1
@@ -173,7 +173,7 @@ The changes in "Changes to the plan" were reviewed by an engineer who had no par
 Second review of the changes
 ----------------------------
 
-The later changes (job size, the refinement's axis rule and its standing rows, the hidden-event window and the rail settling rule) were reviewed by another engineer who had no part in them. The cases were worked with the project's procedures on built dicts and on the job folders and cache of the benchmark build. No ngspice was run for this review.
+The later changes (job size, the refinement's axis rule and its standing rows, the hidden-event window and the rail settling rule) were reviewed in a second pass, again apart from their writing. The cases were worked with the project's procedures on built dicts and on the job folders and cache of the benchmark build. No ngspice was run for this review.
 
 .. list-table::
    :header-rows: 1

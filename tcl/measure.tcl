@@ -21,8 +21,8 @@ proc measure::read_wave {path} {
     if {$width < 2} {
         error "waveform file $path has no vector names"
     }
-    set body [string range $text $newline+1 end]
-    set rows [regexp -all -line {^\s*\S} $body]
+    set body [string trim [string range $text $newline+1 end]]
+    set rows [expr {[regexp -all \n $body] + 1}]
     if {$rows < 2} {
         error "waveform file $path has fewer than two samples"
     }
@@ -46,12 +46,30 @@ proc measure::read_wave {path} {
         }
         error "waveform file $path is garbled"
     }
-    set variables [lmap name $names {string cat column [incr index]}]
     set wave [dict create]
-    foreach name $names variable $variables {
-        dict set wave [string tolower $name] [lmap $variables $body [list set $variable]]
+    foreach name $names column [measure::columns $width $body] {
+        dict set wave [string tolower $name] $column
     }
     return $wave
+}
+
+# Splits a flat list into width columns in one pass. The loop is made into a
+# procedure of its own for each width, because Tcl compiles a literal loop
+# body and a body built at run time is about fifty times slower.
+proc measure::columns {width values} {
+    set name ::measure::columns_$width
+    if {[info procs $name] eq ""} {
+        set variables {}
+        set appends {}
+        set results {}
+        for {set column 0} {$column < $width} {incr column} {
+            lappend variables value$column
+            append appends "lappend column$column \$value$column\n"
+            lappend results "\$column$column"
+        }
+        proc $name {values} "foreach {$variables} \$values {\n$appends}\nlist [join $results { }]"
+    }
+    return [$name $values]
 }
 
 # CROSSINGS

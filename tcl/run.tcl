@@ -68,7 +68,7 @@ proc run::jobs {root context jobs} {
     foreach entry $pending {
         lassign $entry name key folder
         append makefile "$folder/done:\n"
-        append makefile "\t@cd $folder && rm -f failed && (TIMEFORMAT='%3U %3S'; time OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1) 2> ngspice.cpu; echo \$\$? > ngspice.status; tclsh $reducer . && touch done\n"
+        append makefile "\t@cd $folder && rm -f failed && (TIMEFORMAT='%3U %3S'; time OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1) 2> ngspice.cpu; echo \$\$? > ngspice.status; (TIMEFORMAT='%3U %3S'; time tclsh $reducer . 2> reduce.err) 2> reduce.cpu; status=\$\$?; cat reduce.err >&2; test \$\$status = 0 && touch done\n"
     }
     set jobs_file [file join $build run jobs.mk]
     run::write_file $jobs_file $makefile
