@@ -9,8 +9,7 @@ vgnd vgnd 0 0
 x1 {nodes} {cell}
 cload {output} 0 1f
 .control
-set wr_singlescale
-set wr_vecnames
+set filetype=binary
 compose point_load values {loads}
 compose point_start values {starts}
 compose point_ramp_end values {ramp_ends}
@@ -32,7 +31,7 @@ while point < point_count
   meas tran charge_vpwr integ i(vpwr) from=0 to=$&const.this_stop
   meas tran charge_vgnd integ i(vgnd) from=0 to=$&const.this_stop
   echo "point $&const.point $&charge_vpwr $&charge_vgnd"
-  wrdata wave$&const.point v({input}) v({output}) i(vpwr) i(vgnd) i({stimulus})
+  write wave$&const.point v({input}) v({output}) i(vpwr) i(vgnd) i({stimulus})
   destroy
   setplot const
   let point = point + 1

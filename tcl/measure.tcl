@@ -9,6 +9,12 @@ proc measure::read_wave {path} {
     if {![file isfile $path]} {
         error "waveform file missing: $path"
     }
+    set channel [open $path rb]
+    set start [read $channel 6]
+    close $channel
+    if {$start eq "Title:"} {
+        return [measure::read_raw $path]
+    }
     set channel [open $path r]
     set text [read $channel]
     close $channel
@@ -49,6 +55,47 @@ proc measure::read_wave {path} {
     set wave [dict create]
     foreach name $names column [measure::columns $width $body] {
         dict set wave [string tolower $name] $column
+    }
+    return $wave
+}
+
+# Reads an ngspice raw file written with filetype=binary: a text header, then
+# for each point one little-endian double a variable
+proc measure::read_raw {path} {
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    set marker [string first "Binary:\n" $data]
+    if {$marker < 0} {
+        error "raw file $path has no binary section"
+    }
+    set header [string range $data 0 $marker-1]
+    if {![regexp {(?n)^Flags:\s*real\s*$} $header]} {
+        error "raw file $path is not a real transient"
+    }
+    if {![regexp {(?n)^No\. Variables:\s*([0-9]+)\s*$} $header -> width]
+        || ![regexp {(?n)^No\. Points:\s*([0-9]+)\s*$} $header -> rows]} {
+        error "raw file $path lacks its variable or point count"
+    }
+    set names {}
+    set listing [string range $header [string first "Variables:\n" $header] end]
+    foreach line [lrange [split [string trimright $listing] \n] 1 end] {
+        if {![regexp {^\s+([0-9]+)\s+(\S+)\s+\S+} $line -> index name] || $index != [llength $names]} {
+            error "raw file $path has a garbled variable line: $line"
+        }
+        lappend names [string tolower $name]
+    }
+    if {[llength $names] != $width || $width < 2 || $rows < 2} {
+        error "raw file $path names [llength $names] variables of $width over $rows points"
+    }
+    set body [string range $data $marker+8 end]
+    if {[string length $body] != $width * $rows * 8} {
+        error "raw file $path holds [string length $body] bytes of data, not [expr {$width * $rows * 8}]"
+    }
+    binary scan $body q* values
+    set wave [dict create]
+    foreach name $names column [measure::columns $width $values] {
+        dict set wave $name $column
     }
     return $wave
 }

@@ -50,31 +50,39 @@ proc energy_run {project root} {
         lead [dict get $corner window lead] vdd [dict get $corner vdd]]
 }
 
-# Hand calculation from the raw columns: VDD times the trapezoid sum of
-# -i(vpwr), less C VDD swing on an output rise, less the first sample's
-# leakage up to the input's 50 % point and the last sample's after it
+# Hand calculation from the raw binary file, read here on its own: VDD times
+# the trapezoid sum of -i(vpwr), less C VDD swing on an output rise, less the
+# first sample's current, which is the DC leakage before the input moves, over
+# the whole window
 proc hand_energy {path vdd load output_edge middle} {
-    set channel [open $path r]
-    set names [regexp -all -inline {\S+} [gets $channel]]
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    set marker [string first "Binary:\n" $data]
+    set names {}
+    foreach line [split [string range $data 0 $marker-1] \n] {
+        if {[regexp {^\t[0-9]+\t(\S+)\t} $line -> name]} {
+            lappend names $name
+        }
+    }
+    binary scan [string range $data $marker+8 end] q* values
+    set width [llength $names]
+    set rows [expr {[llength $values] / $width}]
     set charge 0.0
-    set rows 0
-    while {[gets $channel line] >= 0} {
-        set row [regexp -all -inline {\S+} $line]
-        set time [lindex $row [lsearch $names time]]
-        set current [expr {-[lindex $row [lsearch $names i(vpwr)]]}]
-        set output [lindex $row [lsearch $names v(y)]]
-        if {[incr rows] == 1} {
+    for {set row 0} {$row < $rows} {incr row} {
+        set time [lindex $values [expr {$row * $width + [lsearch $names time]}]]
+        set current [expr {-[lindex $values [expr {$row * $width + [lsearch $names i(vpwr)]}]]}]
+        set output [lindex $values [expr {$row * $width + [lsearch $names v(y)]}]]
+        if {$row == 0} {
             lassign [list $time $current $output] first_time first_current first_output
         } else {
             set charge [expr {$charge + 0.5 * ($current + $last_current) * ($time - $last_time)}]
         }
         lassign [list $time $current $output] last_time last_current last_output
     }
-    close $channel
     set swing [expr {$last_output - $first_output}]
     set load_energy [expr {$output_edge eq "rise" ? $load * $vdd * $swing : 0.0}]
-    set leakage [expr {$vdd * ($first_current * ($middle - $first_time)
-        + $last_current * ($last_time - $middle))}]
+    set leakage [expr {$vdd * $first_current * ($last_time - $first_time)}]
     return [expr {$vdd * $charge - $load_energy - $leakage}]
 }
 

@@ -248,4 +248,42 @@ test measure-read-4 {missing file} -body {
     measure::read_wave [file join $cases no_such_wave.txt]
 } -returnCodes error -match glob -result {waveform file missing: *}
 
+# A raw file as ngspice writes it with filetype=binary, made in the test
+proc raw_file {path header values} {
+    set channel [open $path wb]
+    puts -nonewline $channel "$header\nBinary:\n[binary format q* $values]"
+    close $channel
+    return $path
+}
+
+set raw_header "Title: * test\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Points: 3\nVariables:\n\t0\ttime\ttime\n\t1\ti(vpwr)\tcurrent"
+set raw_folder [file normalize [exec mktemp -d /tmp/isupply-raw.XXXXXX]]
+
+test measure-raw-1 {binary columns by name, told apart from a text file by their title} -body {
+    set wave [measure::read_wave [raw_file [file join $raw_folder good] $raw_header {0 -1e-6 1e-12 -2e-6 2e-12 -3e-6}]]
+    list [dict keys $wave] [dict get $wave time] [dict get $wave i(vpwr)]
+} -result {{time i(vpwr)} {0.0 1e-12 2e-12} {-1e-6 -2e-6 -3e-6}}
+
+test measure-raw-2 {one value short} -body {
+    measure::read_wave [raw_file [file join $raw_folder short] $raw_header {0 -1e-6 1e-12 -2e-6 2e-12}]
+} -returnCodes error -match glob -result {raw file * holds 40 bytes of data, not 48}
+
+test measure-raw-3 {no point count} -body {
+    measure::read_wave [raw_file [file join $raw_folder count] [string map {"No. Points: 3" ""} $raw_header] {0 0 1 1 2 2}]
+} -returnCodes error -match glob -result {raw file * lacks its variable or point count}
+
+test measure-raw-4 {complex data} -body {
+    measure::read_wave [raw_file [file join $raw_folder complex] [string map {real complex} $raw_header] {0 0 1 1 2 2}]
+} -returnCodes error -match glob -result {raw file * is not a real transient}
+
+test measure-raw-5 {no binary section} -body {
+    set path [file join $raw_folder text]
+    set channel [open $path w]
+    puts $channel $raw_header
+    close $channel
+    measure::read_wave $path
+} -returnCodes error -match glob -result {raw file * has no binary section}
+
+file delete -force $raw_folder
+
 cleanupTests
