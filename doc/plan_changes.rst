@@ -22,8 +22,9 @@ Internal energy (Cell characterisation)
    times the window. The load term is C VDD times the output's swing over the
    window. Once the output has settled this is C VDD^2, as the architecture
    states. An output that ends a few millivolts short of the rail would
-   otherwise leave C VDD dV in the difference of two large numbers, which at
-   1.7 pF is larger than the internal energy itself.
+   otherwise leave C VDD dV in the difference of two large numbers. At
+   1.711 pF a shortfall of 10 mV is 31 fJ, against the 52 fJ internal energy
+   of clkinv_8's output rise at a 10 ps input (case C1 of the review table).
 
 Event window (Cell characterisation)
    The input ramp starts 20 ps into the run. The window of an output arc closes
@@ -31,15 +32,18 @@ Event window (Cell characterisation)
    output slew expected from the load sweep. The window of a hidden event
    closes 8.1 ns after the ramp, or 100 ps plus four input slews when that is
    longer, because the internal nodes of a stack charge long after the input
-   has moved. On nand4_1 A rising with B and C high and D low, the VPWR current
-   at a 1.5 ns input slew is still 1.8 % of its 1.24 uA main peak 6 ns into
-   the run and 0.75 % at 10 ns. Every window end is rounded up to a whole 8 ps. At the end the
+   has moved. Every window end is rounded up to a whole 8 ps. At the end the
    output must be within 1 % of VDD of its rail, and each rail current within
    1 % of its main peak of the leakage before the event. A point that is not
    fails its job. As in Part 4, the event ends where its current enters that
-   band, and the tail after it is not counted. On the nand4_1 case above at a
-   10 ps input, 0.846 fC of VPWR charge has arrived by the window's end at
-   8.144 ns, against 0.906 fC by 20 ns.
+   band, and the tail after it is not counted.
+
+   We set the hidden-event window from one run of the base deck of nand4_1 A
+   rising with B and C high and D low, at a 0.5 ps step, with every window
+   stretched to 20 ns. At a 1.5 ns input slew the VPWR current was still 1.8 %
+   of its 1.24 uA main peak 6 ns into the run and 0.75 % at 10 ns. At a 10 ps
+   input the run gave 0.906 fC of VPWR charge by 20 ns, while the build's own
+   job for that point gives 0.846 fC by its window's end at 8.144 ns.
 
 Time step study (Cell characterisation)
    We halve the step from 8 ps at the four corners of the grid, a pair of

@@ -668,7 +668,7 @@ proc cell::standing {description} {
         }
     }
     dict for {key miss} $worst {
-        lappend rows [list $key "[dict size [dict get $intervals $key]] interval centres off the bilinear estimate by more than half the bound after the refinement limit, worst [format %.3g [dict get $miss pct]] % ([format %.3g [expr {[dict get $miss error] * 1e12}]] ps) in [dict get $miss edge] [dict get $miss figure] at [format %.3g [expr {[dict get $miss slew] * 1e12}]] ps, [format %.3g [expr {[dict get $miss load] * 1e15}]] fF"]
+        lappend rows [list $key "[dict size [dict get $intervals $key]] interval centres off the bilinear estimate by more than half the bound after the refinement limit, worst [format %.3g [dict get $miss pct]] % ([format %.3g [expr {[dict get $miss error] * 1e12}]] ps) in [dict get $miss edge] [dict get $miss figure] at [format %.4g [expr {[dict get $miss slew] * 1e12}]] ps, [format %.4g [expr {[dict get $miss load] * 1e15}]] fF"]
     }
     return $rows
 }
