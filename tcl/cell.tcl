@@ -75,6 +75,19 @@ proc cell::ramp {context slew edge} {
     return [expr {$slew * 100.0 / $span}]
 }
 
+# Placeholders that every deck of a cell fills alike
+proc cell::deck_values {context description} {
+    set corner [dict get $context corner]
+    return [dict create \
+        models [join [dict get $context models] \n] \
+        netlist [dict get $description netlist] \
+        temperature [dict get $corner temperature] \
+        gmin [dict get $corner gmin] \
+        vdd [dict get $corner vdd] \
+        nodes [join [deck::nodes [dict get $description ports]] " "] \
+        cell [dict get $description name]]
+}
+
 proc cell::sources {description event vdd} {
     set lines {}
     foreach pin [dict get $description inputs] {
@@ -147,16 +160,9 @@ proc cell::transient_job {context description event pass points {allow_unsettled
         lappend stops [dict get $point stop]
         lappend steps [dict get $point step]
     }
-    set values [dict create \
+    set values [dict merge [cell::deck_values $context $description] [dict create \
         title "$cell $pin [logic::condition [dict get $event side]] $pass" \
-        models [join [dict get $context models] \n] \
-        netlist [dict get $description netlist] \
-        temperature [dict get $corner temperature] \
-        gmin [dict get $corner gmin] \
-        vdd $vdd \
         sources [cell::sources $description $event $vdd] \
-        nodes [join [deck::nodes [dict get $description ports]] " "] \
-        cell $cell \
         output [string tolower [dict get $description output]] \
         input [string tolower $pin] \
         stimulus [deck::source_name $pin] \
@@ -166,7 +172,7 @@ proc cell::transient_job {context description event pass points {allow_unsettled
         starts [deck::vector $starts] \
         ramp_ends [deck::vector $ramp_ends] \
         stops [deck::vector $stops] \
-        steps [deck::vector $steps]]
+        steps [deck::vector $steps]]]
     set deck [deck::fill [deck::template [dict get $context root] transient] $values]
     # Points as the deck rounds them, so the reduction checks the same numbers
     set rounded {}
@@ -221,21 +227,14 @@ proc cell::leakage_job {context description} {
     foreach pin $inputs {
         lappend sources "[deck::source_name $pin] [string tolower $pin] 0 0"
     }
-    set values [dict create \
+    set values [dict merge [cell::deck_values $context $description] [dict create \
         title "$cell leakage" \
-        models [join [dict get $context models] \n] \
-        netlist [dict get $description netlist] \
-        temperature [dict get $corner temperature] \
-        gmin [dict get $corner gmin] \
-        vdd $vdd \
         sources [join $sources \n] \
-        nodes [join [deck::nodes [dict get $description ports]] " "] \
-        cell $cell \
         states [join $states \n] \
         count $count \
         alters [join $alters \n] \
         currents [join $currents \n] \
-        echoes [join $echoes " "]]
+        echoes [join $echoes " "]]]
     set deck [deck::fill [deck::template [dict get $context root] leakage] $values]
     set settings [dict create kind leakage vdd $vdd inputs $inputs points $points]
     return [dict create name "$cell.leakage" deck $deck settings $settings]
