@@ -34,7 +34,7 @@ proc reduce::point_lines {log count width} {
             error "empty measurement in: $line"
         }
         foreach word [lrange $words 1 end] {
-            if {![string is double -strict $word]} {
+            if {![reduce::finite $word]} {
                 error "unparsed value '$word' in: $line"
             }
         }
@@ -47,6 +47,12 @@ proc reduce::point_lines {log count width} {
         error "ngspice wrote [dict size $points] point lines of $count"
     }
     return $points
+}
+
+# Tcl takes nan and inf for doubles, and ngspice can print either for a
+# measurement that went wrong
+proc reduce::finite {word} {
+    return [expr {[string is double -strict $word] && ![catch {expr {abs($word) < inf}} finite] && $finite}]
 }
 
 proc reduce::negate {values} {
