@@ -5,15 +5,8 @@ namespace eval cell {}
 
 proc cell::context {root corner} {
     set header [kit::header [kit::file_of $corner liberty]]
-    set models [kit::model_lines $corner]
-    set model_files {}
-    foreach line $models {
-        if {[regexp {^\.include\s+(.+)$} $line -> path]} {
-            lappend model_files $path
-        }
-    }
     return [dict create root $root corner $corner header $header \
-        models $models model_files $model_files \
+        models [kit::model_lines $corner] model_files [kit::model_files $corner] \
         ngspice [kit::ngspice_version] \
         models_fingerprint [kit::model_fingerprint $corner] \
         code [cache::code_digest $root]]

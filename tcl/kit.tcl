@@ -159,15 +159,20 @@ proc kit::model_lines {corner} {
     return $lines
 }
 
-# SHA-256 of every model file, once a run
-proc kit::model_fingerprint {corner} {
+# The files that the expanded section includes
+proc kit::model_files {corner} {
     set files {}
     foreach line [kit::model_lines $corner] {
         if {[regexp {^\.include\s+(.+)$} $line -> path]} {
             lappend files $path
         }
     }
-    set digest [exec sha256sum {*}$files]
+    return $files
+}
+
+# SHA-256 of every model file, once a run
+proc kit::model_fingerprint {corner} {
+    set digest [exec sha256sum {*}[kit::model_files $corner]]
     return [lindex [exec sha256sum << $digest] 0]
 }
 

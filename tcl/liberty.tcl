@@ -1,5 +1,4 @@
 package require Tcl 8.6
-
 namespace eval liberty {}
 
 # UNITS
@@ -67,12 +66,9 @@ proc liberty::event_table {event edge figure slews loads scale} {
     return $rows
 }
 
-# The edges of a sense: input edge for each output edge
+# The input edge of an output edge. A unate sense maps edges both ways alike.
 proc liberty::input_edge {sense output_edge} {
-    if {$sense eq "positive_unate"} {
-        return $output_edge
-    }
-    return [expr {$output_edge eq "rise" ? "fall" : "rise"}]
+    return [logic::output_edge $sense $output_edge]
 }
 
 # Timing groups of one input pin: a group with when and sdf_cond for each side
