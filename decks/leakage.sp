@@ -1,6 +1,6 @@
 * {title}
 {models}
-.include {netlist}
+{subcircuit}
 .temp {temperature}
 .option gmin={gmin}
 vpwr vpwr 0 {vdd}

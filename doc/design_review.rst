@@ -87,7 +87,7 @@ The cases of the second review were found by reading the plan, not by simulation
    * - S3
      - A change to the code that reduces raw output leaves every deck a cache hit, so old results enter the new library.
      - not graded
-     - The cache key also covers the SHA-256 of tcl/measure.tcl and tcl/reduce.tcl, and of every file that the deck includes besides the model files (the cell netlist).
+     - The cache key also covers the SHA-256 of tcl/measure.tcl and tcl/reduce.tcl, and of every file that the deck includes besides the model files. The cell's subcircuit is written into the deck, so its text is in the key.
      - Fixed. tests/cache.test.
    * - S4
      - A CI sample without nand2_1 and buf_1 cannot map the small design, so the mapping, SDF and whole-path checks cannot run.

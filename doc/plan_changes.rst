@@ -11,11 +11,14 @@ Built with step 1
 
 Cache key (Part 1)
    The key is the SHA-256 of the deck text, the settings that the reduction
-   reads, the ngspice version, the model fingerprint, the SHA-256 of the Tcl
-   files that reduce raw output (tcl/measure.tcl and tcl/reduce.tcl) and the
-   SHA-256 of every file that the deck includes besides the model files (the
-   cell netlist). A corrected reduction therefore reruns every job, and a
-   library never mixes results reduced by two versions of the code.
+   reads, the ngspice version, the model fingerprint, the ngspice settings
+   file, the SHA-256 of the Tcl files that reduce raw output (tcl/measure.tcl
+   and tcl/reduce.tcl) and the SHA-256 of every file that the deck includes
+   besides the model files. A corrected reduction therefore reruns every job,
+   and a library never mixes results reduced by two versions of the code.
+   The cell's subcircuit is written into the deck rather than included by
+   path, so its text is in the key, and the key and the library's deck hash
+   do not depend on where the project is checked out.
 
 Internal energy (Cell characterisation)
    Leakage over the window is the mean VPWR current before the input moves,

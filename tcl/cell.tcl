@@ -54,7 +54,7 @@ proc cell::describe {context name} {
     if {[llength $outputs] != 1} {
         error "cell $name has outputs {$outputs}; one output is supported"
     }
-    return [dict create name $name netlist $path ports $ports inputs $inputs \
+    return [dict create name $name netlist $path subcircuit $text ports $ports inputs $inputs \
         output [lindex $outputs 0] function $function \
         events [logic::events $function $inputs]]
 }
@@ -68,12 +68,15 @@ proc cell::ramp {context slew edge} {
     return [expr {$slew * 100.0 / $span}]
 }
 
-# Placeholders that every deck of a cell fills alike
+# Placeholders that every deck of a cell fills alike. The subcircuit is
+# written into the deck rather than included by path, so that the deck text,
+# its key and the library's deck hash do not depend on where the project is
+# checked out.
 proc cell::deck_values {context description} {
     set corner [dict get $context corner]
     return [dict create \
         models [join [dict get $context models] \n] \
-        netlist [dict get $description netlist] \
+        subcircuit [dict get $description subcircuit] \
         temperature [dict get $corner temperature] \
         gmin [dict get $corner gmin] \
         vdd [dict get $corner vdd] \

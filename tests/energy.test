@@ -97,6 +97,14 @@ test energy-1 {the clkinv_8 job runs and keeps its waves} -body {
     lsort [glob -tails -directory [dict get $run folder] wave*]
 } -result {wave0 wave1}
 
+test energy-6 {the deck holds the subcircuit and no path of the checkout} -body {
+    set channel [open [file join [dict get $run folder] deck.sp] r]
+    set deck [read $channel]
+    close $channel
+    list [expr {[string first $energy_root $deck] < 0}] \
+        [regexp -line {^\.subckt sky130_fd_sc_hd__clkinv_8 } $deck]
+} -result {1 1}
+
 # The ramp is a straight line, so its 50 % point is lead + (slew / 0.6) / 2
 set hand {}
 catch {
