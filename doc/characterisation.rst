@@ -86,7 +86,7 @@ Results
 -------
 
 The figures below are from the CI run of ``HOME=$(mktemp -d) bash .ci/run``
-on a fresh clone of commit 9a1ea49, on 8 cores, and from ``make bench`` at
+on a fresh clone of commit df2d96c, on 8 cores, and from ``make bench`` at
 commit f51cea4.
 
 .. list-table::
@@ -130,7 +130,7 @@ commit f51cea4.
    * - cold build wall time with ISUPPLY_JOBS=2 (make bench at 9a1ea49)
      - 1814 s, ngspice CPU 3216 s, CPU outside ngspice 11.8 %
    * - CI wall time, 8 cores
-     - 9 min 8 s
+     - 9 min 43 s
 
 What is not met stands in signoff/pending: the clkinv_8 time step, the
 refinement misses of each arc, and the benchmark's overhead.

@@ -6,8 +6,8 @@ For each cell we halve the largest time step at the four corners of the grid, bo
 
 | Cell | Largest load (fF) | Chosen step (ps) | Deck hash | ngspice |
 | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__clkinv_8 | 1711 | 0.125 (smallest candidate, not settled) | 770d219a931fd6ea | ngspice-45 |
-| sky130_fd_sc_hd__nand4_1 | 112 | 0.5 | 6909e921610a21d1 | ngspice-45 |
+| sky130_fd_sc_hd__clkinv_8 | 1711 | 0.125 (smallest candidate, not settled) | 37ddab1a22f7b5df | ngspice-45 |
+| sky130_fd_sc_hd__nand4_1 | 112 | 0.5 | bb0ee7ff2cfce2d8 | ngspice-45 |
 
 ## sky130_fd_sc_hd__clkinv_8
 
