@@ -87,7 +87,7 @@ The cases of the second review were found by reading the plan, not by simulation
    * - S3
      - A change to the code that reduces raw output leaves every deck a cache hit, so old results enter the new library.
      - not graded
-     - The cache key also covers the SHA-256 of tcl/measure.tcl and tcl/reduce.tcl, and of every file that the deck includes besides the model files. The cell's subcircuit is written into the deck, so its text is in the key.
+     - The cache key also covers the SHA-256 of tcl/reduce.tcl and every file that it sources, and of every file that the deck includes besides the model files. The cell's subcircuit is written into the deck, so its text is in the key.
      - Fixed. tests/cache.test.
    * - S4
      - A CI sample without nand2_1 and buf_1 cannot map the small design, so the mapping, SDF and whole-path checks cannot run.
@@ -203,7 +203,7 @@ The later changes (job size, the refinement's axis rule and its standing rows, t
      - An interval ranked by its last miss, not its largest, so a 5 ps miss could lose its slot to five 2 ps misses.
      - low
      - An interval ranks by its largest miss.
-     - The refinement loop of tcl/cell.tcl.
+     - The refinement round of tcl/refine.tcl.
    * - D5
      - The rail rule bounds the current at the window's end, not the charge still to come. nand4_1 A rising with B and C high and D low has 0.846 fC by 8.144 ns against 0.906 fC by 20 ns.
      - low

@@ -1,9 +1,10 @@
 package require Tcl 8.6
 namespace eval cache {}
 
-# The files whose code turns raw output into stored results. A change to any
-# of them changes every key, so no result reduced by old code is reused.
-set cache::reducing_files {tcl/measure.tcl tcl/reduce.tcl}
+# The files whose code turns raw output into stored results, which are
+# tcl/reduce.tcl and every file it sources. A change to any of them changes
+# every key, so no result reduced by old code is reused.
+set cache::reducing_files {tcl/reduce.tcl tcl/files.tcl tcl/measure.tcl tcl/cache.tcl}
 
 # A file's digest is taken again only when its time or size has changed
 proc cache::file_digest {path} {
@@ -64,23 +65,13 @@ proc cache::lookup {folder key} {
     if {![file isfile $path]} {
         return ""
     }
-    set channel [open $path r]
-    set result [read $channel]
-    close $channel
+    set result [files::read $path]
     if {[catch {dict size $result}] || ![dict exists $result points]} {
         error "garbled cache entry $path"
     }
     return $result
 }
 
-# Written to a temporary name and renamed, so a killed job leaves no entry
 proc cache::store {folder key result} {
-    set path [cache::path $folder $key]
-    file mkdir [file dirname $path]
-    set temporary $path.[pid]
-    set channel [open $temporary w]
-    puts $channel $result
-    close $channel
-    file rename -force $temporary $path
-    return $path
+    return [files::write [cache::path $folder $key] $result\n]
 }

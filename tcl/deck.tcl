@@ -6,10 +6,7 @@ proc deck::template {root name} {
     if {![file isfile $path]} {
         error "deck template missing: $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [files::read $path]
 }
 
 # Fills every {name} placeholder. A placeholder with no value, or a value with

@@ -201,35 +201,6 @@ proc measure::trapezoid_whole {times values} {
     return [expr {0.5 * $sum}]
 }
 
-proc measure::value_at {times values at} {
-    set previous_time [lindex $times 0]
-    set previous_value [lindex $values 0]
-    if {$at <= $previous_time} {
-        return $previous_value
-    }
-    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
-        if {$at <= $time} {
-            return [expr {$previous_value + ($value - $previous_value) \
-                * ($at - $previous_time) / ($time - $previous_time)}]
-        }
-        set previous_time $time
-        set previous_value $value
-    }
-    return $previous_value
-}
-
-# Largest supply power, VDD times the current drawn
-proc measure::peak_power {currents vdd} {
-    if {[llength $currents] == 0} {
-        error "peak power of an empty waveform"
-    }
-    set peak -inf
-    foreach current $currents {
-        set peak [expr {max($peak, $vdd * $current)}]
-    }
-    return $peak
-}
-
 # The extremum of largest magnitude, kept with its sign
 proc measure::main_peak {values} {
     if {[llength $values] == 0} {
@@ -242,13 +213,6 @@ proc measure::main_peak {values} {
         }
     }
     return $peak
-}
-
-proc measure::average_power {times currents vdd from to} {
-    if {!($to > $from)} {
-        error "average power needs a window with to > from"
-    }
-    return [expr {$vdd / ($to - $from) * [measure::trapezoid $times $currents $from $to]}]
 }
 
 proc measure::charges_agree {first second percent absolute} {
@@ -276,46 +240,6 @@ proc measure::internal_energy {vdd charge_vpwr load output_edge leakage_energy {
 }
 
 # TABLES
-
-# Bilinear lookup with linear extrapolation past the last interval, as OpenSTA
-# does. values holds one row for each index_1 entry.
-proc measure::interpolate {index_1 index_2 values x y} {
-    if {[llength $values] != [llength $index_1]} {
-        error "table has [llength $values] rows for [llength $index_1] index_1 entries"
-    }
-    foreach row $values {
-        if {[llength $row] != [llength $index_2]} {
-            error "table row has [llength $row] values for [llength $index_2] index_2 entries"
-        }
-    }
-    lassign [measure::bracket $index_1 $x] i fraction_x
-    lassign [measure::bracket $index_2 $y] j fraction_y
-    set v00 [lindex $values $i $j]
-    set v01 [lindex $values $i [expr {$j + 1}]]
-    set v10 [lindex $values [expr {$i + 1}] $j]
-    set v11 [lindex $values [expr {$i + 1}] [expr {$j + 1}]]
-    return [expr {(1 - $fraction_x) * (1 - $fraction_y) * $v00 + (1 - $fraction_x) * $fraction_y * $v01 \
-        + $fraction_x * (1 - $fraction_y) * $v10 + $fraction_x * $fraction_y * $v11}]
-}
-
-proc measure::bracket {index value} {
-    set count [llength $index]
-    if {$count < 2} {
-        error "an index needs two entries at least"
-    }
-    for {set i 1} {$i < $count} {incr i} {
-        if {!([lindex $index $i] > [lindex $index $i-1])} {
-            error "index is not strictly increasing: $index"
-        }
-    }
-    set lower 0
-    while {$lower < $count - 2 && $value > [lindex $index $lower+1]} {
-        incr lower
-    }
-    set low [lindex $index $lower]
-    set high [lindex $index $lower+1]
-    return [list $lower [expr {($value - $low) / double($high - $low)}]]
-}
 
 # Point by point the largest of several tables of one shape
 proc measure::slowest {tables} {

@@ -35,7 +35,3 @@ proc netlist::ports {text} {
     }
     return $ports
 }
-
-proc netlist::supplies {} {
-    return {VPWR VGND VPB VNB}
-}

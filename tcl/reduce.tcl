@@ -1,15 +1,9 @@
 package require Tcl 8.6
 set reduce_root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $reduce_root tcl files.tcl]
 source [file join $reduce_root tcl measure.tcl]
 source [file join $reduce_root tcl cache.tcl]
 namespace eval reduce {}
-
-proc reduce::read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # An ngspice line that voids the job
 proc reduce::error_lines {log} {
@@ -187,9 +181,9 @@ proc reduce::leakage_point {job values} {
 # JOB
 
 proc reduce::job {folder} {
-    set job [reduce::read_file [file join $folder job.tcl]]
-    set log [reduce::read_file [file join $folder ngspice.log]]
-    set status [string trim [reduce::read_file [file join $folder ngspice.status]]]
+    set job [files::read [file join $folder job.tcl]]
+    set log [files::read [file join $folder ngspice.log]]
+    set status [string trim [files::read [file join $folder ngspice.status]]]
     if {$status ne "0"} {
         error "ngspice exited with status $status"
     }
@@ -242,12 +236,10 @@ proc reduce::job {folder} {
 if {[info exists argv0] && [file tail $argv0] eq "reduce.tcl"} {
     set folder [lindex $argv 0]
     if {[catch {reduce::job $folder} result]} {
-        set channel [open [file join $folder failed] w]
-        puts $channel $result
-        close $channel
+        files::write [file join $folder failed] $result\n
         puts stderr "job [file normalize $folder] failed: $result"
         exit 1
     }
-    set job [reduce::read_file [file join $folder job.tcl]]
+    set job [files::read [file join $folder job.tcl]]
     cache::store [dict get $job cache] [dict get $job key] $result
 }

@@ -17,79 +17,68 @@ proc run::spiceinit {} {
     return "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 }
 
-proc run::write_file {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+proc run::folder {root corner} {
+    return [file join $root build run $corner]
 }
 
-# Runs every job that the cache lacks and returns name -> result. A job is a
-# dict with name, deck and settings (what the reduction reads besides the
-# log). A failed job leaves no entry, and the stage stops naming its folder.
-proc run::jobs {root context jobs} {
-    set build [file join $root build]
-    set cache_folder [file join $build cache]
+# Runs every job that the cache lacks and returns name -> result, each with
+# the job's key and identity. A job is a dict with name, identity, deck and
+# settings (what the reduction reads besides the log). A failed job leaves no
+# entry, and the stage stops naming its folder.
+proc run::jobs {root corner context jobs} {
+    set cache_folder [file join $root build cache]
     set results [dict create]
     set pending {}
     foreach job $jobs {
         set name [dict get $job name]
         set settings [dict get $job settings]
         set key [cache::key [dict get $job deck] $settings $context]
+        set known [dict create key $key identity [dict get $job identity]]
         set cached [cache::lookup $cache_folder $key]
         if {$cached ne ""} {
-            dict set results $name [dict merge $cached [dict create key $key]]
+            dict set results $name [dict merge $cached $known]
             continue
         }
-        set folder [file join $build run $name]
+        set folder [file join [run::folder $root $corner] $name]
         file delete -force $folder
-        file mkdir $folder
-        run::write_file [file join $folder deck.sp] [dict get $job deck]
-        run::write_file [file join $folder .spiceinit] [run::spiceinit]
+        files::write [file join $folder deck.sp] [dict get $job deck]
+        files::write [file join $folder .spiceinit] [run::spiceinit]
         dict set settings key $key
         dict set settings cache $cache_folder
         dict set settings ngspice [dict get $context ngspice]
-        run::write_file [file join $folder job.tcl] $settings
-        lappend pending [list $name $key $folder]
+        files::write [file join $folder job.tcl] $settings
+        lappend pending [list $name $known $folder]
     }
     if {[llength $pending] == 0} {
         return $results
     }
 
     # One make target a job, one ngspice thread a job
-    set reducer [file join $root tcl reduce.tcl]
-    set makefile "SHELL := /bin/bash\n.PHONY: all\n"
-    set targets {}
+    set script [file join $root bin run-job]
+    set targets [lmap entry $pending {string cat [lindex $entry 2] /done}]
+    set makefile "SHELL := /bin/bash\n.PHONY: all\nall: [join $targets { }]\n"
     foreach entry $pending {
-        lassign $entry name key folder
-        lappend targets $folder/done
+        set folder [lindex $entry 2]
+        append makefile "$folder/done:\n\t@bash $script $folder\n"
     }
-    append makefile "all: [join $targets { }]\n"
-    foreach entry $pending {
-        lassign $entry name key folder
-        append makefile "$folder/done:\n"
-        append makefile "\t@cd $folder && rm -f failed && (TIMEFORMAT='%3U %3S'; time OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1) 2> ngspice.cpu; echo \$\$? > ngspice.status; (TIMEFORMAT='%3U %3S'; time tclsh $reducer . 2> reduce.err) 2> reduce.cpu; status=\$\$?; cat reduce.err >&2; test \$\$status = 0 && touch done\n"
-    }
-    set jobs_file [file join $build run jobs.mk]
-    run::write_file $jobs_file $makefile
+    set jobs_file [file join [run::folder $root $corner] jobs.mk]
+    files::write $jobs_file $makefile
     set count [run::job_count]
     puts "running [llength $pending] ngspice jobs on $count cores"
     catch {exec make -k -j $count -f $jobs_file >@ stdout 2>@ stderr}
 
     set failed {}
     foreach entry $pending {
-        lassign $entry name key folder
-        set result [cache::lookup $cache_folder $key]
+        lassign $entry name known folder
+        set result [cache::lookup $cache_folder [dict get $known key]]
         if {$result eq ""} {
             set reason "no result"
             if {[file isfile $folder/failed]} {
-                set channel [open $folder/failed r]
-                set reason [string trim [read $channel]]
-                close $channel
+                set reason [string trim [files::read $folder/failed]]
             }
             lappend failed "$folder: $reason"
         } else {
-            dict set results $name [dict merge $result [dict create key $key]]
+            dict set results $name [dict merge $result $known]
         }
     }
     if {[llength $failed] > 0} {

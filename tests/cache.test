@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 set project [file dirname [file dirname [file normalize [info script]]]]
-foreach part {kit measure cache run} {
+foreach part {files kit measure cache run} {
     source [file join $project tcl $part.tcl]
 }
 
@@ -13,7 +13,9 @@ proc write_text {path text} {
 }
 
 set cache_root [file normalize [exec mktemp -d /tmp/isupply-cache.XXXXXX]]
-file link -symbolic [file join $cache_root tcl] [file join $project tcl]
+foreach folder {bin tcl} {
+    file link -symbolic [file join $cache_root $folder] [file join $project $folder]
+}
 set netlist [file join $cache_root netlist.sp]
 write_text $netlist ".subckt cell a y\n.ends\n"
 
@@ -66,17 +68,60 @@ test cache-key-6 {code digest follows the reducing code} -body {
     list [expr {$before eq [cache::code_digest $project]}] [expr {$before ne [cache::code_digest $copy]}]
 } -result {1 1}
 
+# Every file that the reduction sources, followed through nested sources in
+# a child interpreter
+proc record_source {child path} {
+    lappend ::sources_seen [file normalize $path]
+    interp invokehidden $child source $path
+}
+
+proc reduction_sources {project} {
+    set ::sources_seen {}
+    set child [interp create]
+    interp hide $child source
+    interp alias $child source {} record_source $child
+    interp eval $child [list set argv0 test]
+    interp invokehidden $child source [file join $project tcl reduce.tcl]
+    interp delete $child
+    set files [list tcl/reduce.tcl]
+    foreach path $::sources_seen {
+        lappend files [string range $path [string length $project/] end]
+    }
+    return [lsort -unique $files]
+}
+
+test cache-code-1 {the code digest covers every file that the reduction sources} -body {
+    set missing {}
+    foreach path [reduction_sources $project] {
+        if {$path ni $cache::reducing_files} {
+            lappend missing $path
+        }
+    }
+    set missing
+} -result {}
+
+test cache-code-2 {a file sourced by the reduction and left out of the list is found} -setup {
+    set saved $cache::reducing_files
+    set cache::reducing_files [lsearch -all -inline -not $saved tcl/files.tcl]
+} -body {
+    lmap path [reduction_sources $project] {
+        expr {$path in $cache::reducing_files ? [continue] : $path}
+    }
+} -cleanup {
+    set cache::reducing_files $saved
+} -result tcl/files.tcl
+
 # BROKEN DECK
 
 test cache-broken-1 {a broken deck fails naming its folder and leaves no entry} -body {
     set channel [open [file join $project tests cases broken_deck.sp] r]
     set broken [read $channel]
     close $channel
-    set job [dict create name broken deck $broken settings \
+    set job [dict create name broken identity {cell broken pass base} deck $broken settings \
         {kind transient vdd 1.8 points {{edge rise output_edge rise slew 5e-11 load 1e-15 stop 2e-10}}}]
     set run_context [dict replace $context ngspice [kit::ngspice_version]]
-    set code [catch {run::jobs $cache_root $run_context [list $job]} message]
-    set folder [file join $cache_root build run broken]
+    set code [catch {run::jobs $cache_root tt $run_context [list $job]} message]
+    set folder [file join $cache_root build run tt broken]
     list $code [string match "*$folder: ngspice exited with status 1*" $message] \
         [glob -nocomplain -directory [file join $cache_root build cache] */*]
 } -result {1 1 {}}

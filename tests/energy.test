@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 set project [file dirname [file dirname [file normalize [info script]]]]
-foreach part {kit netlist deck logic measure cache run cell reduce} {
+foreach part {files kit netlist deck logic measure cache run job cell reduce} {
     source [file join $project tcl $part.tcl]
 }
 
@@ -14,7 +14,7 @@ proc energy_run {project root} {
         file link -symbolic [file join $root $folder] [file join $project $folder]
     }
     set cell sky130_fd_sc_hd__clkinv_8
-    run::write_file [file join $root build netlists $cell.sp] \
+    files::write [file join $root build netlists $cell.sp] \
         [netlist::extract [kit::file_of $corner spice] $cell]
     set context [cell::context $root $corner]
     set description [cell::describe $context $cell]
@@ -22,16 +22,16 @@ proc energy_run {project root} {
     dict set description sweep {0.5e-15 100e-12 1e-12 100e-12}
     set event [lindex [cell::arcs $description] 0]
     set points [lmap edge {rise fall} {
-        cell::point $context $description $event $edge 50e-12 20e-15 1e-12
+        job::point $context $description $event $edge 50e-12 20e-15 1e-12
     }]
-    set job [cell::transient_job $context $description $event base $points]
+    set job [job::transient $context $description $event base $points]
 
     set folder [file join $root build run [dict get $job name]]
-    run::write_file [file join $folder deck.sp] [dict get $job deck]
-    run::write_file [file join $folder .spiceinit] \
+    files::write [file join $folder deck.sp] [dict get $job deck]
+    files::write [file join $folder .spiceinit] \
         "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
     exec sh -c {cd "$1" && OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1} sh $folder
-    set log [reduce::read_file [file join $folder ngspice.log]]
+    set log [files::read [file join $folder ngspice.log]]
     set settings [dict get $job settings]
     set lines [reduce::point_lines $log 2 2]
 

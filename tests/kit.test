@@ -67,9 +67,13 @@ proc command_root {project corners} {
     file mkdir [file join $root bin] [file join $root config]
     file copy [file join $project bin isupply] [file join $root bin isupply]
     file link -symbolic [file join $root tcl] [file join $project tcl]
+    # Each test corner is the tt corner with its own lines after it
+    set channel [open [file join $project config tt.tcl] r]
+    set base [read $channel]
+    close $channel
     dict for {name text} $corners {
         set channel [open [file join $root config $name.tcl] w]
-        puts $channel $text
+        puts $channel $base$text
         close $channel
     }
     return $root
@@ -79,7 +83,7 @@ test kit-command-1 {netlists with kit nokit fails and writes nothing} -body {
     set root [command_root $project {nokit {
         dict set corner name nokit
         dict set corner kit nokit
-        dict set corner library sky130_fd_sc_hd
+        dict set corner cells {}
         dict set corner cells sky130_fd_sc_hd__clkinv_8 {function "!A"}
     }}]
     set code [catch {exec tclsh [file join $root bin isupply] netlists nokit} message]
@@ -92,7 +96,7 @@ test kit-command-2 {netlists with one unknown cell writes no netlist at all} -bo
     set root [command_root $project {unknown {
         dict set corner name unknown
         dict set corner kit sky130A
-        dict set corner library sky130_fd_sc_hd
+        dict set corner cells {}
         dict set corner cells sky130_fd_sc_hd__clkinv_8 {function "!A"}
         dict set corner cells sky130_fd_sc_hd__nand4 {function "!(A&B&C&D)"}
     }}]

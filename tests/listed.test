@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 set project [file dirname [file dirname [file normalize [info script]]]]
-foreach part {kit netlist deck logic measure cache run cell liberty listed} {
+foreach part {files kit netlist deck logic measure cache run job cell grid liberty pending} {
     source [file join $project tcl $part.tcl]
 }
 
@@ -26,7 +26,7 @@ set unsettled "halving 0.25 ps still delay moves 0.21 ps (0.7 %), A rise at 1e-1
 # ROWS
 
 test listed-rows-1 {comments and blank lines skipped, key and reason split at two spaces} -body {
-    listed::rows [join {
+    pending::rows [join {
         "# CELLS"
         ""
         "isupply:step:x  halving 0.25 ps  still moves"
@@ -35,28 +35,28 @@ test listed-rows-1 {comments and blank lines skipped, key and reason split at tw
 } -result {isupply:step:x {halving 0.25 ps  still moves} isupply:refine:x/A/none {interval centre off}}
 
 test listed-rows-2 {one space between key and reason} -body {
-    listed::problems [join [list "# STEPS" "isupply:step:$inverter halving never settled"] \n] \
+    pending::problems [join [list "# STEPS" "isupply:step:$inverter halving never settled"] \n] \
         [list [listed_description $inverter 1]]
 } -returnCodes error -result "pending line 2 has no key and reason: isupply:step:$inverter halving never settled"
 
 # STEPS
 
 test listed-step-1 {an unsettled step with no row} -body {
-    listed::problems "isupply:cells:sky130_fd_sc_hd__buf_1  not built yet" \
+    pending::problems "isupply:cells:sky130_fd_sc_hd__buf_1  not built yet" \
         [list [listed_description $inverter 0]]
 } -result [list "missing row: isupply:step:$inverter  $unsettled"]
 
 test listed-step-2 {an unsettled step with its row} -body {
-    listed::problems "isupply:step:$inverter  $unsettled" [list [listed_description $inverter 0]]
+    pending::problems "isupply:step:$inverter  $unsettled" [list [listed_description $inverter 0]]
 } -result {}
 
 test listed-step-3 {a row left for a step that has since settled} -body {
-    listed::problems "isupply:step:$inverter  $unsettled" \
+    pending::problems "isupply:step:$inverter  $unsettled" \
         [list [listed_description $inverter 1] [listed_description $nand 1]]
 } -result [list "row no longer stands: isupply:step:$inverter"]
 
 test listed-step-4 {rows of a cell not characterised here are left alone} -body {
-    listed::problems [join [list \
+    pending::problems [join [list \
         "isupply:step:$nand  $unsettled" \
         "isupply:refine:$nand/A/B1C1D1  interval centre off"] \n] \
         [list [listed_description $inverter 1]]
@@ -65,7 +65,7 @@ test listed-step-4 {rows of a cell not characterised here are left alone} -body 
 # The stale-row check matches ":NAME" anywhere in the key, so inv_1 also
 # claims the rows of inv_12 and inv_16
 test listed-step-5 {rows of a cell whose name extends a characterised one} -body {
-    listed::problems [join [list \
+    pending::problems [join [list \
         "isupply:step:sky130_fd_sc_hd__inv_12  $unsettled" \
         "isupply:refine:sky130_fd_sc_hd__inv_16/A/none  interval centre off"] \n] \
         [list [listed_description sky130_fd_sc_hd__inv_1 1]]
@@ -77,27 +77,27 @@ set refine_key "isupply:refine:$nand/A/B1C1D1"
 set refine_row "missing row: $refine_key  1 interval centres off the bilinear estimate by more than half the bound after the refinement limit, worst 3.1 % (1.4 ps) in rise transition at 55 ps, 2.25 fF"
 
 test listed-refine-1 {two misses of one interval, the worse last} -body {
-    listed::problems "" [list [listed_description $nand 1 \
+    pending::problems "" [list [listed_description $nand 1 \
         [list [listed_miss 1.2 delay 0.9e-12] [listed_miss 3.1 transition 1.4e-12]]]]
 } -result [list $refine_row]
 
 test listed-refine-2 {two misses of one interval, the worse first} -body {
-    listed::problems "" [list [listed_description $nand 1 \
+    pending::problems "" [list [listed_description $nand 1 \
         [list [listed_miss 3.1 transition 1.4e-12] [listed_miss 1.2 delay 0.9e-12]]]]
 } -result [list $refine_row]
 
 test listed-refine-3 {the interval's row present} -body {
-    listed::problems [string range $refine_row [string length "missing row: "] end] [list [listed_description $nand 1 \
+    pending::problems [string range $refine_row [string length "missing row: "] end] [list [listed_description $nand 1 \
         [list [listed_miss 1.2 delay 0.9e-12] [listed_miss 3.1 transition 1.4e-12]]]]
 } -result {}
 
 test listed-refine-5 {the interval's row with another figure} -body {
-    listed::problems [string map {3.1 2.9} [string range $refine_row [string length "missing row: "] end]] [list [listed_description $nand 1 \
+    pending::problems [string map {3.1 2.9} [string range $refine_row [string length "missing row: "] end]] [list [listed_description $nand 1 \
         [list [listed_miss 1.2 delay 0.9e-12] [listed_miss 3.1 transition 1.4e-12]]]]
 } -result [list [string map {"missing row" "row differs from the build"} $refine_row]]
 
 test listed-refine-4 {a refinement row whose miss was split away} -body {
-    listed::problems "$refine_key  interval centre off by 3.1 %" [list [listed_description $nand 1]]
+    pending::problems "$refine_key  interval centre off by 3.1 %" [list [listed_description $nand 1]]
 } -result [list "row no longer stands: $refine_key"]
 
 cleanupTests

@@ -15,54 +15,6 @@ proc near {expected actual {relative 1e-12}} {
     return 1
 }
 
-# TABLE LOOKUP
-
-# The bilinear formula over one cell, written as area weights
-proc bilinear {x0 x1 y0 y1 q00 q01 q10 q11 x y} {
-    expr {($q00 * ($x1 - $x) * ($y1 - $y) + $q10 * ($x - $x0) * ($y1 - $y)
-        + $q01 * ($x1 - $x) * ($y - $y0) + $q11 * ($x - $x0) * ($y - $y0))
-        / (($x1 - $x0) * ($y1 - $y0))}
-}
-
-set slews {10 20 40}
-set loads {1 2 5}
-set table {{11 17 29} {23 31 53} {37 47 83}}
-
-test measure-interpolate-1 {off the grid in both axes, first cell} -body {
-    near [bilinear 10 20 1 2 11 17 23 31 15 1.5] \
-        [measure::interpolate $slews $loads $table 15 1.5]
-} -result 1
-
-test measure-interpolate-2 {off the grid in both axes, last interval of both} -body {
-    near [bilinear 20 40 2 5 31 53 47 83 30 3.5] \
-        [measure::interpolate $slews $loads $table 30 3.5]
-} -result 1
-
-test measure-interpolate-3 {beyond both axes, linear extrapolation of the last cell} -body {
-    near [bilinear 20 40 2 5 31 53 47 83 50 8] \
-        [measure::interpolate $slews $loads $table 50 8]
-} -result 1
-
-test measure-interpolate-4 {the last grid point itself} -body {
-    measure::interpolate $slews $loads $table 40 5
-} -result 83.0
-
-test measure-interpolate-5 {repeated index entry} -body {
-    measure::interpolate {10 20 20} $loads $table 15 1.5
-} -returnCodes error -match glob -result {index is not strictly increasing*}
-
-test measure-interpolate-6 {decreasing index entry} -body {
-    measure::interpolate $slews {1 5 2} $table 15 1.5
-} -returnCodes error -match glob -result {index is not strictly increasing*}
-
-test measure-interpolate-7 {row one value short} -body {
-    measure::interpolate $slews $loads {{11 17 29} {23 31} {37 47 83}} 15 1.5
-} -returnCodes error -match glob -result {table row has 2 values for 3*}
-
-test measure-interpolate-8 {one row missing} -body {
-    measure::interpolate $slews $loads {{11 17 29} {23 31 53}} 15 1.5
-} -returnCodes error -match glob -result {table has 2 rows for 3*}
-
 # CROSSINGS
 
 # Two triangles and a rising edge: 0 to 1.8 V and back every 4 ps
@@ -143,37 +95,6 @@ test measure-charges-4 {just past 0.01 fC, both orders} -body {
     list [measure::charges_agree 1e-16 1.101e-16 0.5 1e-17] \
         [measure::charges_agree 1.101e-16 1e-16 0.5 1e-17]
 } -result {0 0}
-
-# POWER
-
-# Triangle pulse of 1 mA peak over 100 ps, then 100 ps at zero
-set pulse_times {0 50e-12 100e-12 200e-12}
-set pulse_amps {0 1e-3 0 0}
-
-test measure-power-1 {peak power} -body {
-    near 1.8e-3 [measure::peak_power $pulse_amps 1.8]
-} -result 1
-
-test measure-power-2 {average power over 200 ps} -body {
-    near [expr {1.8 * 0.5 * 1e-3 * 100e-12 / 200e-12}] \
-        [measure::average_power $pulse_times $pulse_amps 1.8 0 200e-12]
-} -result 1
-
-test measure-power-3 {average power over the pulse alone} -body {
-    near 0.9e-3 [measure::average_power $pulse_times $pulse_amps 1.8 0 100e-12]
-} -result 1
-
-test measure-power-4 {peak of an empty waveform} -body {
-    measure::peak_power {} 1.8
-} -returnCodes error -result {peak power of an empty waveform}
-
-test measure-power-5 {average of an empty waveform} -body {
-    measure::average_power {} {} 1.8 0 200e-12
-} -returnCodes error -match glob -result {trapezoid needs*}
-
-test measure-power-6 {zero window} -body {
-    measure::average_power $pulse_times $pulse_amps 1.8 100e-12 100e-12
-} -returnCodes error -result {average power needs a window with to > from}
 
 # INTERNAL ENERGY
 

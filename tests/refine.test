@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 set project [file dirname [file dirname [file normalize [info script]]]]
-foreach part {kit netlist deck logic measure cache run cell} {
+foreach part {files kit netlist deck logic measure cache run job cell grid refine} {
     source [file join $project tcl $part.tcl]
 }
 
@@ -12,7 +12,7 @@ proc refine_misses {simulated args} {
     global context
     set result {}
     foreach estimate $args {
-        lassign [cell::misses $context $estimate $simulated] missed error bound
+        lassign [refine::misses $context $estimate $simulated] missed error bound
         lappend result $missed
     }
     lappend result [format %.4g $bound]
@@ -44,7 +44,7 @@ proc refine_table {corners} {
             }
         }
     }
-    return [cell::add_points {} $points]
+    return [grid::add {} $points]
 }
 
 set table [refine_table {
@@ -68,13 +68,13 @@ proc refine_summary {misses} {
 # CENTRES
 
 test refine-centre-1 {centres at the mean of the four corners} -body {
-    cell::centre_misses $context $slews $loads $table [list \
+    refine::centre_misses $context $slews $loads $table [list \
         [refine_point {0 0} rise 2e-11 2e-15 27.5 13] \
         [refine_point {0 0} fall 2e-11 2e-15 26 15]]
 } -result {}
 
 test refine-centre-2 {a rise delay and a fall transition off the mean} -body {
-    refine_summary [cell::centre_misses $context $slews $loads $table [list \
+    refine_summary [refine::centre_misses $context $slews $loads $table [list \
         [refine_point {0 0} rise 2e-11 2e-15 30 13.4] \
         [refine_point {0 0} fall 2e-11 2e-15 26.4 16]]]
 } -result {{{0 0} rise delay 2.5e-12 5e-13 8.333 2e-11 2e-15} {{0 0} fall transition 1e-12 5e-13 6.25 2e-11 2e-15}}
@@ -109,21 +109,21 @@ proc refine_centre {delay {transition 13}} {
 }
 
 test refine-axes-1 {a bend along slew is cured by the slew axis alone} -body {
-    cell::split_axes $context [refine_centre 30.5] [refine_sides {
+    refine::split_axes $context [refine_centre 30.5] [refine_sides {
         {slew 2e-11 1e-15} {3 0}
         {slew 2e-11 3e-15} {3 0}
     }] {slew load}
 } -result {{0 0} slew}
 
 test refine-axes-2 {a bend along load is cured by the load axis alone} -body {
-    cell::split_axes $context [refine_centre 29.5] [refine_sides {
+    refine::split_axes $context [refine_centre 29.5] [refine_sides {
         {load 1e-11 2e-15} {2 0}
         {load 3e-11 2e-15} {2 0}
     }] {slew load}
 } -result {{0 0} load}
 
 test refine-axes-3 {a bump at the centre alone splits both} -body {
-    cell::split_axes $context [refine_centre 30.5] [refine_sides {}] {slew load}
+    refine::split_axes $context [refine_centre 30.5] [refine_sides {}] {slew load}
 } -result {{0 0} {slew load}}
 
 test refine-axes-4 {both cure, the one with less left wins, in either order} -body {
@@ -131,26 +131,26 @@ test refine-axes-4 {both cure, the one with less left wins, in either order} -bo
         {slew 2e-11 1e-15} {1 0}   {slew 2e-11 3e-15} {1 0}
         {load 1e-11 2e-15} {0.8 0} {load 3e-11 2e-15} {0.8 0}
     }]
-    list [cell::split_axes $context [refine_centre 28.45] $sides {slew load}] \
-        [cell::split_axes $context [refine_centre 28.45] [lreverse $sides] {load slew}] \
-        [cell::split_axes $context [refine_centre 28.25] $sides {slew load}]
+    list [refine::split_axes $context [refine_centre 28.45] $sides {slew load}] \
+        [refine::split_axes $context [refine_centre 28.45] [lreverse $sides] {load slew}] \
+        [refine::split_axes $context [refine_centre 28.25] $sides {slew load}]
 } -result {{{0 0} slew} {{0 0} slew} {{0 0} load}}
 
 test refine-axes-5 {just inside and just past half the bound on the slew axis} -body {
     set sides [refine_sides {{slew 2e-11 1e-15} {3 0} {slew 2e-11 3e-15} {3 0}}]
-    list [cell::split_axes $context [refine_centre 30.99] $sides {slew load}] \
-        [cell::split_axes $context [refine_centre 31.01] $sides {slew load}]
+    list [refine::split_axes $context [refine_centre 30.99] $sides {slew load}] \
+        [refine::split_axes $context [refine_centre 31.01] $sides {slew load}]
 } -result {{{0 0} slew} {{0 0} {slew load}}}
 
 test refine-axes-6 {one open axis that does not cure is still split} -body {
-    cell::split_axes $context [refine_centre 30.5] [lrange [refine_sides {
+    refine::split_axes $context [refine_centre 30.5] [lrange [refine_sides {
         {slew 2e-11 1e-15} {3 0}
         {slew 2e-11 3e-15} {3 0}
     }] 2 3] {load}
 } -result {{0 0} load}
 
 test refine-axes-7 {a side missing fails} -body {
-    cell::split_axes $context [refine_centre 30.5] [lrange [refine_sides {}] 0 2] {slew load}
+    refine::split_axes $context [refine_centre 30.5] [lrange [refine_sides {}] 0 2] {slew load}
 } -returnCodes error -match glob -result {interval 0 0 has 1 load sides*}
 
 cleanupTests

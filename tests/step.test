@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 set project [file dirname [file dirname [file normalize [info script]]]]
-foreach part {kit netlist deck logic measure cache run cell} {
+foreach part {files kit netlist deck logic measure cache run job cell step} {
     source [file join $project tcl $part.tcl]
 }
 
@@ -25,6 +25,8 @@ proc step_results {points} {
     foreach point $points {
         set part [dict get $point edge]-[format %.3gps [expr {[dict get $point step] * 1e12}]]
         dict update results sky130_fd_sc_hd__nand4_1.step.A.B1C1D1.$part job {
+            dict set job identity [dict create cell sky130_fd_sc_hd__nand4_1 pass step pin A \
+                state B1C1D1 edge [dict get $point edge] step [dict get $point step] piece 1]
             dict lappend job points $point
         }
     }
@@ -33,7 +35,7 @@ proc step_results {points} {
 
 proc step_compare {points} {
     global context description
-    set row [cell::compare_steps $context $description [step_results $points] 8e-12 4e-12]
+    set row [step::compare $context $description [step_results $points] 8e-12 4e-12]
     return [list [dict get $row settled] [format %.3g [dict get $row worst]] [dict get $row where]]
 }
 

@@ -1,0 +1,121 @@
+package require Tcl 8.6
+namespace eval corner {}
+
+# Keys of a corner file. A number is checked for its sign or range below.
+set corner::required {
+    name kit library section liberty vdd temperature gmin
+    {slew minimum} {slew maximum} {slew points}
+    {load minimum} {load points}
+    {largest_load input_slew} {largest_load from} {largest_load to}
+    {largest_load points} {largest_load step} {largest_load round}
+    {step candidates} {step tolerance_pct}
+    {step floors delay} {step floors transition} {step floors peak_vpwr}
+    {step floors peak_vgnd} {step floors charge_vpwr} {step floors charge_vgnd}
+    job_points
+    {refine rounds} {refine max_points} {refine bound_pct} {refine bound_ps}
+    {window lead} {window settle} {window settle_per_slew} {window hidden_settle} {window settled_pct}
+    {charge_agreement pct} {charge_agreement absolute}
+    cells
+}
+
+set corner::positive {
+    vdd gmin {slew minimum} {load minimum}
+    {largest_load input_slew} {largest_load from} {largest_load step} {largest_load round}
+    {step tolerance_pct}
+    {step floors delay} {step floors transition} {step floors peak_vpwr}
+    {step floors peak_vgnd} {step floors charge_vpwr} {step floors charge_vgnd}
+    {refine bound_pct} {refine bound_ps}
+    {window settle} {window settle_per_slew} {window hidden_settle} {window settled_pct}
+    {charge_agreement pct} {charge_agreement absolute}
+}
+
+set corner::counts {
+    {slew points} 2 {load points} 2 {largest_load points} 2 job_points 1
+    {refine rounds} 0 {refine max_points} 2
+}
+
+# The corner file config/NAME.tcl, checked before any job runs
+proc corner::read {root name} {
+    set path [file join $root config $name.tcl]
+    if {![file isfile $path]} {
+        error "unknown corner $name: no $path"
+    }
+    return [corner::load $path $name]
+}
+
+proc corner::load {path name} {
+    set corner [dict create]
+    if {[catch {source $path} message]} {
+        error "corner file $path: $message"
+    }
+    corner::check $path $corner $name
+    return $corner
+}
+
+proc corner::check {path corner name} {
+    set problems {}
+    foreach key $corner::required {
+        if {[catch {dict exists $corner {*}$key} found] || !$found} {
+            lappend problems "lacks $key"
+        }
+    }
+    if {[llength $problems] > 0} {
+        error "corner file $path: [join $problems {, }]"
+    }
+    if {[dict get $corner name] ne $name} {
+        lappend problems "name [dict get $corner name] is not the file's name $name"
+    }
+    foreach key [concat $corner::positive {temperature {window lead}}] {
+        set value [dict get $corner {*}$key]
+        if {![string is double -strict $value]} {
+            lappend problems "$key '$value' is not a number"
+        } elseif {$key ni {temperature {window lead}} && $value <= 0} {
+            lappend problems "$key $value is not above 0"
+        }
+    }
+    foreach {key least} $corner::counts {
+        set value [dict get $corner {*}$key]
+        if {![string is integer -strict $value] || $value < $least} {
+            lappend problems "$key '$value' is not a whole number of at least $least"
+        }
+    }
+    if {[llength $problems] > 0} {
+        error "corner file $path: [join $problems {, }]"
+    }
+    foreach {low high} {{slew minimum} {slew maximum} {largest_load from} {largest_load to}} {
+        set a [dict get $corner {*}$low]
+        set b [dict get $corner {*}$high]
+        if {![string is double -strict $b]} {
+            lappend problems "$high '$b' is not a number"
+        } elseif {$b <= $a} {
+            lappend problems "$low $a is not below $high $b"
+        }
+    }
+    # The step study compares each candidate with the next, its half
+    set candidates [dict get $corner step candidates]
+    if {[llength $candidates] < 2} {
+        lappend problems "step candidates {$candidates} hold fewer than two steps"
+    }
+    set previous ""
+    foreach candidate $candidates {
+        if {![string is double -strict $candidate] || $candidate <= 0} {
+            lappend problems "step candidate '$candidate' is not above 0"
+            break
+        }
+        if {$previous ne "" && abs($candidate - $previous / 2.0) > 1e-9 * $previous} {
+            lappend problems "step candidate $candidate is not half of $previous"
+        }
+        set previous $candidate
+    }
+    if {[dict size [dict get $corner cells]] == 0} {
+        lappend problems "cells is empty"
+    }
+    dict for {cell settings} [dict get $corner cells] {
+        if {[catch {dict exists $settings function} found] || !$found} {
+            lappend problems "cell $cell lacks function"
+        }
+    }
+    if {[llength $problems] > 0} {
+        error "corner file $path: [join $problems {, }]"
+    }
+}

@@ -1,0 +1,262 @@
+package require Tcl 8.6
+namespace eval job {}
+
+# DECK VALUES
+
+proc job::ramp {context slew edge} {
+    set header [dict get $context header]
+    set span [expr {[dict get $header slew_upper_threshold_pct_$edge] \
+        - [dict get $header slew_lower_threshold_pct_$edge]}]
+    return [expr {$slew * 100.0 / $span}]
+}
+
+# Placeholders that every deck of a cell fills alike. The subcircuit is
+# written into the deck rather than included by path, so that the deck text,
+# its key and the library's deck hash do not depend on where the project is
+# checked out.
+proc job::deck_values {context description} {
+    set corner [dict get $context corner]
+    return [dict create \
+        models [join [dict get $context models] \n] \
+        subcircuit [dict get $description subcircuit] \
+        temperature [dict get $corner temperature] \
+        gmin [dict get $corner gmin] \
+        vdd [dict get $corner vdd] \
+        nodes [join [deck::nodes [dict get $description ports]] " "] \
+        cell [dict get $description name]]
+}
+
+proc job::sources {description event vdd} {
+    set lines {}
+    foreach pin [dict get $description inputs] {
+        set source [deck::source_name $pin]
+        set node [string tolower $pin]
+        if {$pin eq [dict get $event pin]} {
+            lappend lines "$source $node 0 pwl(0 0 1e-9 0)"
+        } else {
+            set level [expr {[dict get $event side $pin] ? $vdd : 0}]
+            lappend lines "$source $node 0 $level"
+        }
+    }
+    return [join $lines \n]
+}
+
+# TRANSIENT JOBS
+
+proc job::identity {description event pass} {
+    return [dict create cell [dict get $description name] pass $pass \
+        pin [dict get $event pin] state [logic::state_name [dict get $event side]]]
+}
+
+proc job::name {identity} {
+    return [join [dict values $identity] .]
+}
+
+# One job a part of the points (an edge, or an edge and a step), so that the
+# parts of one arc run on several cores
+proc job::transients {context description event pass points {parts edge} {allow_unsettled 0}} {
+    set groups [dict create]
+    foreach point $points {
+        set part [lmap key $parts {dict get $point $key}]
+        dict lappend groups $part $point
+    }
+    # A part longer than the corner's count of points a job is cut in pieces
+    set size [dict get $context corner job_points]
+    set jobs {}
+    dict for {part group} $groups {
+        set pieces [expr {([llength $group] + $size - 1) / $size}]
+        set label [join [lmap key $parts value $part {
+            expr {$key eq "step" ? [format %.3gps [expr {$value * 1e12}]] : $value}
+        }] -]
+        for {set piece 0} {$piece < $pieces} {incr piece} {
+            set points [lrange $group [expr {$piece * $size}] [expr {($piece + 1) * $size - 1}]]
+            set job [job::transient $context $description $event $pass $points $allow_unsettled]
+            foreach key $parts value $part {
+                dict set job identity $key $value
+            }
+            dict set job identity piece [expr {$piece + 1}]
+            dict set job name [dict get $job name].$label[expr {$pieces > 1 ? "-[expr {$piece + 1}]" : ""}]
+            lappend jobs $job
+        }
+    }
+    return $jobs
+}
+
+proc job::transient {context description event pass points {allow_unsettled 0}} {
+    set corner [dict get $context corner]
+    set vdd [dict get $corner vdd]
+    set lead [dict get $corner window lead]
+    set cell [dict get $description name]
+    set pin [dict get $event pin]
+    set loads {}
+    set starts {}
+    set ramp_ends {}
+    set stops {}
+    set steps {}
+    foreach point $points {
+        lappend loads [dict get $point load]
+        lappend starts [expr {[dict get $point edge] eq "rise" ? 0 : $vdd}]
+        lappend ramp_ends [expr {$lead + [job::ramp $context [dict get $point slew] [dict get $point edge]]}]
+        lappend stops [dict get $point stop]
+        lappend steps [dict get $point step]
+    }
+    set values [dict merge [job::deck_values $context $description] [dict create \
+        title "$cell $pin [logic::condition [dict get $event side]] $pass" \
+        sources [job::sources $description $event $vdd] \
+        output [string tolower [dict get $description output]] \
+        input [string tolower $pin] \
+        stimulus [deck::source_name $pin] \
+        lead [deck::number $lead] \
+        count [llength $points] \
+        loads [deck::vector $loads] \
+        starts [deck::vector $starts] \
+        ramp_ends [deck::vector $ramp_ends] \
+        stops [deck::vector $stops] \
+        steps [deck::vector $steps]]]
+    set deck [deck::fill [deck::template [dict get $context root] transient] $values]
+    # Points as the deck rounds them, so the reduction checks the same numbers
+    set rounded {}
+    foreach point $points {
+        foreach key {load stop} {
+            dict set point $key [deck::number [dict get $point $key]]
+        }
+        lappend rounded $point
+    }
+    set settings [dict create kind transient vdd $vdd header [dict get $context header] \
+        input $pin output [dict get $description output] stimulus [deck::source_name $pin] \
+        settled_pct [dict get $corner window settled_pct] \
+        charge_agreement [dict get $corner charge_agreement] \
+        lead $lead allow_unsettled $allow_unsettled points $rounded \
+        invariant [expr {$pass eq "step" ? "record" : "fatal"}]]
+    set identity [job::identity $description $event $pass]
+    return [dict create name [job::name $identity] identity $identity deck $deck settings $settings]
+}
+
+# Points of every part of a pass of one event, in the order of the job names
+proc job::gather {results description event pass} {
+    set wanted [job::identity $description $event $pass]
+    set points {}
+    foreach name [lsort [dict keys $results]] {
+        set identity [dict get $results $name identity]
+        set match 1
+        dict for {key value} $wanted {
+            if {![dict exists $identity $key] || [dict get $identity $key] ne $value} {
+                set match 0
+                break
+            }
+        }
+        if {$match} {
+            lappend points {*}[dict get $results $name points]
+        }
+    }
+    if {[llength $points] == 0} {
+        error "no results for [job::name $wanted]"
+    }
+    return $points
+}
+
+# LEAKAGE JOB
+
+proc job::leakage {context description} {
+    set corner [dict get $context corner]
+    set vdd [dict get $corner vdd]
+    set cell [dict get $description name]
+    set inputs [dict get $description inputs]
+    set count [expr {1 << [llength $inputs]}]
+    set points {}
+    for {set code 0} {$code < $count} {incr code} {
+        set point {}
+        set bit [expr {[llength $inputs] - 1}]
+        foreach pin $inputs {
+            dict set point $pin [expr {($code >> $bit) & 1}]
+            incr bit -1
+        }
+        lappend points $point
+    }
+    set states {}
+    set alters {}
+    set currents {}
+    set echoes {}
+    foreach pin $inputs {
+        set source [deck::source_name $pin]
+        set levels {}
+        foreach point $points {
+            lappend levels [expr {[dict get $point $pin] ? $vdd : 0}]
+        }
+        lappend states "compose state_$source values [join $levels { }]"
+        lappend alters "  let this_$source = state_${source}\[point\]"
+        lappend alters "  alter $source dc = \$&this_$source"
+        lappend currents "  let current_$source = i($source)"
+        lappend echoes "\$&current_$source"
+    }
+    set sources {}
+    foreach pin $inputs {
+        lappend sources "[deck::source_name $pin] [string tolower $pin] 0 0"
+    }
+    set values [dict merge [job::deck_values $context $description] [dict create \
+        title "$cell leakage" \
+        sources [join $sources \n] \
+        states [join $states \n] \
+        count $count \
+        alters [join $alters \n] \
+        currents [join $currents \n] \
+        echoes [join $echoes " "]]]
+    set deck [deck::fill [deck::template [dict get $context root] leakage] $values]
+    set settings [dict create kind leakage vdd $vdd inputs $inputs points $points]
+    set identity [dict create cell $cell pass leakage]
+    return [dict create name [job::name $identity] identity $identity deck $deck settings $settings]
+}
+
+# POINTS AND WINDOWS
+
+# Window end: the ramp, a fixed settle, and a multiple of the expected output
+# slew, taken from the load sweep at 100 ps (or the input slew, if slower).
+# The end is rounded up to a whole count of the largest step candidate, which
+# every candidate divides. ngspice otherwise shortens the last step to meet an
+# odd end and can stop with "timestep too small" there.
+proc job::stop {context slew edge expected_slew} {
+    set window [dict get $context corner window]
+    set stop [expr {[dict get $window lead] + [job::ramp $context $slew $edge] \
+        + [dict get $window settle] + [dict get $window settle_per_slew] * max($expected_slew, $slew)}]
+    set grain [lindex [dict get $context corner step candidates] 0]
+    return [expr {ceil($stop / $grain - 1e-9) * $grain}]
+}
+
+proc job::expected_slew {sweep load} {
+    set loads [dict keys $sweep]
+    set slews [dict values $sweep]
+    if {$load <= [lindex $loads 0]} {
+        return [lindex $slews 0]
+    }
+    for {set i 1} {$i < [llength $loads]} {incr i} {
+        if {$load <= [lindex $loads $i] || $i == [llength $loads] - 1} {
+            set x0 [lindex $loads $i-1]
+            set x1 [lindex $loads $i]
+            set y0 [lindex $slews $i-1]
+            set y1 [lindex $slews $i]
+            return [expr {$y0 + ($y1 - $y0) * ($load - $x0) / ($x1 - $x0)}]
+        }
+    }
+}
+
+proc job::output_edge {event edge} {
+    if {[dict get $event kind] eq "hidden"} {
+        return none
+    }
+    return [logic::output_edge [dict get $event sense] $edge]
+}
+
+proc job::point {context description event edge slew load step} {
+    set output_edge [job::output_edge $event $edge]
+    set point [dict create edge $edge output_edge $output_edge slew $slew load $load step $step]
+    if {$output_edge eq "none"} {
+        # Internal nodes of a stack charge long after the input has moved
+        dict set point output_level [dict get $event output]
+        set expected [expr {[dict get $context corner window hidden_settle] \
+            / [dict get $context corner window settle_per_slew]}]
+    } else {
+        set expected [job::expected_slew [dict get $description sweep] $load]
+    }
+    dict set point stop [job::stop $context $slew $edge $expected]
+    return $point
+}

@@ -1,0 +1,82 @@
+package require Tcl 8.6
+namespace eval pending {}
+
+# Keys of the rows that our own build decides: steps and refinement misses
+set pending::decided {^isupply:(step|refine):}
+
+proc pending::rows {text} {
+    set rows [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        if {![regexp {^(\S+) {2,}(\S.*)$} $line -> key reason]} {
+            error "pending line $number has no key and reason: $line"
+        }
+        dict set rows $key $reason
+    }
+    return $rows
+}
+
+# Every standing item must have its row as the build words it, and a decided
+# row of these cells must still stand
+proc pending::problems {pending descriptions} {
+    set rows [pending::rows $pending]
+    set standing [dict create]
+    set cells {}
+    foreach description $descriptions {
+        lappend cells [dict get $description name]
+        foreach row [pending::standing $description] {
+            dict set standing [lindex $row 0] [lindex $row 1]
+        }
+    }
+    set problems {}
+    # A row must say what the build measured, so a changed miss shows
+    dict for {key reason} $standing {
+        if {![dict exists $rows $key]} {
+            lappend problems "missing row: $key  $reason"
+        } elseif {[string trim [dict get $rows $key]] ne $reason} {
+            lappend problems "row differs from the build: $key  $reason"
+        }
+    }
+    dict for {key reason} $rows {
+        if {![regexp $pending::decided $key] || [dict exists $standing $key]} continue
+        foreach cell $cells {
+            if {[regexp "^isupply:(step|refine):[string map {. \\.} $cell](/|\$)" $key]} {
+                lappend problems "row no longer stands: $key"
+                break
+            }
+        }
+    }
+    return $problems
+}
+
+# STANDING ITEMS
+
+# Rows for signoff/pending: a step that never settled, and for each arc the
+# refinement misses whose interval was never split, counted by interval and
+# described by the one furthest past its half bound
+proc pending::standing {description} {
+    set name [dict get $description name]
+    set rows {}
+    set step [dict get $description step]
+    if {![dict get $step converged]} {
+        set last [lindex [dict get $step study] end]
+        lappend rows [list "isupply:step:$name" \
+            "halving [format %.3g [expr {[dict get $last step] * 1e12}]] ps still [dict get $last where]; the smallest candidate step is used"]
+    }
+    set worst [dict create]
+    set intervals [dict create]
+    foreach miss [dict get $description misses] {
+        set key "isupply:refine:$name/[dict get $miss pin]/[dict get $miss state]"
+        dict set intervals $key [list [dict get $miss slew] [dict get $miss load]] 1
+        set ratio [expr {[dict get $miss error] / [dict get $miss bound]}]
+        if {![dict exists $worst $key] || $ratio > [dict get $worst $key error] / [dict get $worst $key bound]} {
+            dict set worst $key $miss
+        }
+    }
+    dict for {key miss} $worst {
+        lappend rows [list $key "[dict size [dict get $intervals $key]] interval centres off the bilinear estimate by more than half the bound after the refinement limit, worst [format %.3g [dict get $miss pct]] % ([format %.3g [expr {[dict get $miss error] * 1e12}]] ps) in [dict get $miss edge] [dict get $miss figure] at [format %.4g [expr {[dict get $miss slew] * 1e12}]] ps, [format %.4g [expr {[dict get $miss load] * 1e15}]] fF"]
+    }
+    return $rows
+}

@@ -1,0 +1,310 @@
+package require Tcl 8.6
+namespace eval refine {}
+
+# MISSES
+
+# The half bound of delay and slew
+proc refine::misses {context estimate simulated} {
+    set refine [dict get $context corner refine]
+    set error [expr {abs($estimate - $simulated)}]
+    set bound [expr {max([dict get $refine bound_ps] / 2.0 * 1e-12, [dict get $refine bound_pct] / 200.0 * abs($simulated))}]
+    return [list [expr {$error > $bound}] $error $bound]
+}
+
+# Bilinear estimate at each interval centre against the simulated centre
+proc refine::centre_misses {context slews loads table centres} {
+    set misses {}
+    foreach centre $centres {
+        lassign [dict get $centre interval] i j
+        set edge [dict get $centre edge]
+        foreach figure {delay transition} {
+            set sum 0.0
+            foreach di {0 1} {
+                foreach dj {0 1} {
+                    set sum [expr {$sum + [grid::value $table $edge \
+                        [lindex $slews $i+$di] [lindex $loads $j+$dj] $figure]}]
+                }
+            }
+            set simulated [dict get $centre $figure]
+            lassign [refine::misses $context [expr {$sum / 4.0}] $simulated] missed error bound
+            if {$missed} {
+                lappend misses [dict create interval [list $i $j] edge $edge \
+                    figure $figure error $error bound $bound \
+                    slew [dict get $centre slew] load [dict get $centre load] \
+                    pct [expr {$error / max(abs($simulated), 1e-30) * 100.0}]]
+            }
+        }
+    }
+    return $misses
+}
+
+# POINTS
+
+proc refine::centre_points {context description event slews loads tested step} {
+    set points {}
+    for {set i 0} {$i < [llength $slews] - 1} {incr i} {
+        for {set j 0} {$j < [llength $loads] - 1} {incr j} {
+            set slew [expr {([lindex $slews $i] + [lindex $slews $i+1]) / 2.0}]
+            set load [expr {([lindex $loads $j] + [lindex $loads $j+1]) / 2.0}]
+            if {[grid::keys [list $slew $load]] in $tested} continue
+            foreach edge {rise fall} {
+                set point [job::point $context $description $event $edge $slew $load $step]
+                dict set point interval [list $i $j]
+                lappend points $point
+            }
+        }
+    }
+    return $points
+}
+
+# The midpoints of a missed interval's four sides, both edges
+proc refine::side_points {context description event slews loads intervals step axes} {
+    set points {}
+    foreach interval $intervals {
+        lassign $interval i j
+        set slew_centre [expr {([lindex $slews $i] + [lindex $slews $i+1]) / 2.0}]
+        set load_centre [expr {([lindex $loads $j] + [lindex $loads $j+1]) / 2.0}]
+        foreach edge {rise fall} {
+            foreach {axis slew load} [list \
+                slew $slew_centre [lindex $loads $j] slew $slew_centre [lindex $loads $j+1] \
+                load [lindex $slews $i] $load_centre load [lindex $slews $i+1] $load_centre] {
+                if {$axis ni $axes} continue
+                set point [job::point $context $description $event $edge $slew $load $step]
+                dict set point interval $interval
+                dict set point axis $axis
+                lappend points $point
+            }
+        }
+    }
+    return $points
+}
+
+# The axes to split in each missed interval. Splitting an axis puts the two
+# side midpoints along it into the table, and the estimate at the old centre
+# becomes their mean. An axis cures the interval when that mean meets the
+# centre within half the bound for both edges and figures. The open axis that
+# cures with the least left is split alone; where none cures, every open axis
+# is split.
+proc refine::split_axes {context centres sides open} {
+    set centre_of [dict create]
+    foreach centre $centres {
+        dict set centre_of [dict get $centre interval] [dict get $centre edge] $centre
+    }
+    set pairs [dict create]
+    foreach side $sides {
+        dict lappend pairs [list [dict get $side interval] [dict get $side axis] [dict get $side edge]] $side
+    }
+    set remaining [dict create]
+    dict for {key pair} $pairs {
+        lassign $key interval axis edge
+        if {[llength $pair] != 2} {
+            error "interval $interval has [llength $pair] $axis sides at $edge, not 2"
+        }
+        set centre [dict get $centre_of $interval $edge]
+        foreach figure {delay transition} {
+            set mean [expr {([dict get [lindex $pair 0] $figure] + [dict get [lindex $pair 1] $figure]) / 2.0}]
+            lassign [refine::misses $context $mean [dict get $centre $figure]] missed error bound
+            set ratio [expr {$error / $bound}]
+            if {![dict exists $remaining $interval $axis] || $ratio > [dict get $remaining $interval $axis]} {
+                dict set remaining $interval $axis $ratio
+            }
+        }
+    }
+    set split [dict create]
+    dict for {interval ratios} $remaining {
+        set best ""
+        foreach axis $open {
+            if {![dict exists $ratios $axis]} {
+                error "interval $interval has no $axis sides"
+            }
+            set ratio [dict get $ratios $axis]
+            if {$ratio <= 1.0 && ($best eq "" || $ratio < [dict get $ratios $best])} {
+                set best $axis
+            }
+        }
+        dict set split $interval [expr {$best ne "" ? [list $best] : $open}]
+    }
+    return $split
+}
+
+# ONE ROUND
+
+# Centres of the intervals not tested yet. Returns the missed intervals of
+# each arc, ranked by their largest miss, and the centre runs, or nothing
+# when no interval is left to test.
+proc refine::centres {context state_variable round} {
+    upvar 1 $state_variable state
+    set jobs {}
+    set owners {}
+    dict for {name description} [dict get $state descriptions] {
+        set step [dict get $description step step]
+        foreach event [cell::arcs $description] {
+            set pin [dict get $event pin]
+            lassign [dict get $description index $pin] pin_slews pin_loads
+            set key [list $name $pin [logic::state_name [dict get $event side]]]
+            set done [expr {[dict exists $state tested $key] ? [dict get $state tested $key] : {}}]
+            set points [refine::centre_points $context $description $event $pin_slews $pin_loads $done $step]
+            if {[llength $points] == 0} continue
+            lappend jobs {*}[job::transients $context $description $event centre$round $points]
+            lappend owners [list $name $event]
+        }
+    }
+    if {[llength $jobs] == 0} {
+        return {}
+    }
+    set results [cell::run $context state $jobs]
+    set missed [dict create]
+    set centre_runs [dict create]
+    foreach owner $owners {
+        lassign $owner name event
+        set description [dict get $state descriptions $name]
+        set pin [dict get $event pin]
+        set side_state [logic::state_name [dict get $event side]]
+        lassign [dict get $description index $pin] pin_slews pin_loads
+        set centres [job::gather $results $description $event centre$round]
+        foreach centre $centres {
+            dict update state tested tested {
+                dict lappend tested [list $name $pin $side_state] \
+                    [grid::keys [list [dict get $centre slew] [dict get $centre load]]]
+            }
+        }
+        set table [dict get $state tables [job::name [job::identity $description $event base]]]
+        dict set centre_runs $owner $centres
+        foreach miss [refine::centre_misses $context $pin_slews $pin_loads $table $centres] {
+            dict set miss pin $pin
+            dict set miss state $side_state
+            dict update state misses misses {
+                dict lappend misses $name $miss
+            }
+            # An interval ranks by its largest miss
+            set interval [dict get $miss interval]
+            set ratio [expr {[dict get $miss error] / [dict get $miss bound]}]
+            if {![dict exists $missed $owner $interval] || $ratio > [dict get $missed $owner $interval ratio]} {
+                dict set missed $owner $interval [dict merge $miss [dict create ratio $ratio]]
+            }
+        }
+    }
+    return [list $missed $centre_runs]
+}
+
+# Sides of the missed intervals tell the axis that bends. Only axes with room
+# for a point are simulated. Returns arc and interval -> axes to split, and
+# the side runs.
+proc refine::sides {context state_variable round missed centre_runs} {
+    upvar 1 $state_variable state
+    set max_points [dict get $context corner refine max_points]
+    set jobs {}
+    set open [dict create]
+    dict for {owner intervals} $missed {
+        lassign $owner name event
+        set description [dict get $state descriptions $name]
+        lassign [dict get $description index [dict get $event pin]] pin_slews pin_loads
+        set axes {}
+        foreach {axis index} [list slew $pin_slews load $pin_loads] {
+            if {[llength $index] < $max_points} {
+                lappend axes $axis
+            }
+        }
+        if {[llength $axes] == 0} continue
+        dict set open $owner $axes
+        set points [refine::side_points $context $description $event $pin_slews $pin_loads \
+            [dict keys $intervals] [dict get $description step step] $axes]
+        lappend jobs {*}[job::transients $context $description $event side$round $points]
+    }
+    set results [cell::run $context state $jobs]
+    set splits [dict create]
+    set side_runs [dict create]
+    dict for {owner axes_open} $open {
+        lassign $owner name event
+        set description [dict get $state descriptions $name]
+        set sides [job::gather $results $description $event side$round]
+        dict set side_runs $owner $sides
+        dict set splits $owner [refine::split_axes $context [dict get $centre_runs $owner] $sides $axes_open]
+    }
+    return [list $splits $side_runs]
+}
+
+# The centre of each split axis joins the pin's index, largest miss first.
+# The arcs of the pin then run the new grid points that no centre or side
+# run already holds.
+proc refine::extend {context state_variable round missed splits centre_runs side_runs} {
+    upvar 1 $state_variable state
+    set max_points [dict get $context corner refine max_points]
+    set additions [dict create]
+    dict for {owner split} $splits {
+        lassign $owner name event
+        dict for {interval miss} [dict get $missed $owner] {
+            dict lappend additions [list $name [dict get $event pin]] \
+                [list $miss [dict get $split $interval] [dict get $miss ratio]]
+        }
+    }
+    set jobs {}
+    dict for {owner found} $additions {
+        lassign $owner name pin
+        lassign [dict get $state descriptions $name index $pin] new_slews new_loads
+        foreach entry [lsort -real -decreasing -index 2 $found] {
+            lassign $entry miss bent
+            set slew [grid::key [dict get $miss slew]]
+            set load [grid::key [dict get $miss load]]
+            if {"slew" in $bent && $slew ni $new_slews && [llength $new_slews] < $max_points} {
+                lappend new_slews $slew
+            }
+            if {"load" in $bent && $load ni $new_loads && [llength $new_loads] < $max_points} {
+                lappend new_loads $load
+            }
+        }
+        set new_slews [lsort -real $new_slews]
+        set new_loads [lsort -real $new_loads]
+        puts "$name $pin: round $round, [llength $found] intervals off, index now [llength $new_slews] slews by [llength $new_loads] loads"
+        dict set state descriptions $name index $pin [list $new_slews $new_loads]
+        set description [dict get $state descriptions $name]
+        foreach event [cell::arcs $description] {
+            if {[dict get $event pin] ne $pin} continue
+            set base [job::name [job::identity $description $event base]]
+            # A centre or side run on the new index is that grid point's run
+            set owner [list $name $event]
+            foreach runs [list $centre_runs $side_runs] {
+                if {![dict exists $runs $owner]} continue
+                foreach run [dict get $runs $owner] {
+                    if {[grid::key [dict get $run slew]] in $new_slews && [grid::key [dict get $run load]] in $new_loads} {
+                        dict set state tables $base [grid::add [dict get $state tables $base] [list $run]]
+                    }
+                }
+            }
+            set table [dict get $state tables $base]
+            set points {}
+            foreach point [grid::points $context $description $event $new_slews $new_loads [dict get $description step step]] {
+                if {![dict exists $table {*}[grid::point_key $point]]} {
+                    lappend points $point
+                }
+            }
+            if {[llength $points] > 0} {
+                lappend jobs {*}[job::transients $context $description $event grid$round $points]
+            }
+        }
+    }
+    set results [cell::run $context state $jobs]
+    dict for {name result} $results {
+        set identity [dict get $result identity]
+        dict set identity pass base
+        set base [job::name [dict filter $identity key cell pass pin state]]
+        dict set state tables $base [grid::add [dict get $state tables $base] [dict get $result points]]
+    }
+}
+
+# PASS
+
+# Refinement at half the bounds, a round at a time. The last round only
+# measures the centres, so that its misses are known.
+proc refine::pass {context state_variable} {
+    upvar 1 $state_variable state
+    set rounds [dict get $context corner refine rounds]
+    for {set round 1} {$round <= $rounds + 1} {incr round} {
+        set found [refine::centres $context state $round]
+        if {[llength $found] == 0} break
+        lassign $found missed centre_runs
+        if {$round > $rounds || [dict size $missed] == 0} break
+        lassign [refine::sides $context state $round $missed $centre_runs] splits side_runs
+        refine::extend $context state $round $missed $splits $centre_runs $side_runs
+    }
+}
