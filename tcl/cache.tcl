@@ -6,7 +6,7 @@ namespace eval cache {}
 # every key, so no result reduced by old code is reused.
 set cache::reducing_files {tcl/reduce.tcl tcl/files.tcl tcl/measure.tcl tcl/cache.tcl}
 
-# A file's digest is taken again only when its time or size has changed
+# Digest kept by time and size
 proc cache::file_digest {path} {
     variable digests
     if {![file isfile $path]} {
@@ -34,7 +34,7 @@ proc cache::code_digest {root} {
     return [cache::text_digest [join $digests \n]]
 }
 
-# The files a deck includes besides the model files, such as the cell netlist
+# Included files besides models
 proc cache::included_digests {deck models} {
     set digests {}
     foreach line [split $deck \n] {
@@ -45,7 +45,7 @@ proc cache::included_digests {deck models} {
     return $digests
 }
 
-# context holds ngspice, the model fingerprint and the code digest
+# Key of one job
 proc cache::key {deck settings context} {
     set text [list deck $deck settings $settings \
         ngspice [dict get $context ngspice] \

@@ -24,7 +24,7 @@ proc cell::netlist_path {root cell} {
     return [file join $root build netlists $cell.sp]
 }
 
-# Pins, output and events of one cell, from its netlist and function
+# Pins, output and events
 proc cell::describe {context name} {
     set root [dict get $context root]
     set corner [dict get $context corner]
@@ -36,6 +36,8 @@ proc cell::describe {context name} {
         error "netlist of $name missing: $path (run bin/isupply netlists [dict get $corner name])"
     }
     set text [files::read $path]
+
+    # Inputs named by the function
     set ports [netlist::ports $text]
     set function [dict get $corner cells $name function]
     set signals [lsearch -all -inline -not -regexp $ports {^(VPWR|VGND|VPB|VNB)$}]
@@ -63,7 +65,7 @@ proc cell::arcs {description} {
     }]
 }
 
-# Runs the jobs of a pass and notes each cell's deck keys
+# Run a pass, note deck keys
 proc cell::run {context state_variable jobs} {
     upvar 1 $state_variable state
     set results [run::jobs [dict get $context root] [dict get $context corner name] \
@@ -78,9 +80,8 @@ proc cell::run {context state_variable jobs} {
 
 # THE DRIVER
 
-# Every pass runs the jobs of all cells together, so the cores stay busy.
-# The state carries the descriptions, the tables of each arc by base job
-# name, the tested refinement centres and the misses.
+# Each pass runs the jobs of all cells together, so that the cores stay
+# busy while one cell has few jobs left.
 proc cell::characterise {context names} {
     set state [dict create descriptions {} tables {} tested {} misses {} keys {}]
     foreach name $names {
@@ -93,7 +94,7 @@ proc cell::characterise {context names} {
     return [cell::results $state]
 }
 
-# Tables into the events, the misses still standing and the deck keys
+# Tables, standing misses, keys
 proc cell::results {state} {
     set output [dict create]
     dict for {name description} [dict get $state descriptions] {
@@ -103,7 +104,7 @@ proc cell::results {state} {
             lappend events $event
         }
         dict set description events $events
-        # A miss stands while neither its centre slew nor its centre load joined the index
+        # Misses whose centre joined no index
         set standing {}
         if {[dict exists $state misses $name]} {
             foreach miss [dict get $state misses $name] {

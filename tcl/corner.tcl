@@ -1,7 +1,7 @@
 package require Tcl 8.6
 namespace eval corner {}
 
-# Keys of a corner file. A number is checked for its sign or range below.
+# Required keys
 set corner::required {
     name kit library section liberty vdd temperature gmin
     {slew minimum} {slew maximum} {slew points}
@@ -18,6 +18,7 @@ set corner::required {
     cells
 }
 
+# Numbers above zero
 set corner::positive {
     vdd gmin {slew minimum} {load minimum}
     {largest_load input_slew} {largest_load from} {largest_load step} {largest_load round}
@@ -29,12 +30,13 @@ set corner::positive {
     {charge_agreement pct} {charge_agreement absolute}
 }
 
+# Counts and their least values
 set corner::counts {
     {slew points} 2 {load points} 2 {largest_load points} 2 job_points 1
     {refine rounds} 0 {refine max_points} 2
 }
 
-# The corner file config/NAME.tcl, checked before any job runs
+# Corner file, checked before any job
 proc corner::read {root name} {
     set path [file join $root config $name.tcl]
     if {![file isfile $path]} {
@@ -53,6 +55,7 @@ proc corner::load {path name} {
 }
 
 proc corner::check {path corner name} {
+    # Missing keys
     set problems {}
     foreach key $corner::required {
         if {[catch {dict exists $corner {*}$key} found] || !$found} {
@@ -62,6 +65,7 @@ proc corner::check {path corner name} {
     if {[llength $problems] > 0} {
         error "corner file $path: [join $problems {, }]"
     }
+    # Numbers and counts
     if {[dict get $corner name] ne $name} {
         lappend problems "name [dict get $corner name] is not the file's name $name"
     }
@@ -82,6 +86,7 @@ proc corner::check {path corner name} {
     if {[llength $problems] > 0} {
         error "corner file $path: [join $problems {, }]"
     }
+    # Ranges of the grids
     foreach {low high} {{slew minimum} {slew maximum} {largest_load from} {largest_load to}} {
         set a [dict get $corner {*}$low]
         set b [dict get $corner {*}$high]
@@ -91,7 +96,7 @@ proc corner::check {path corner name} {
             lappend problems "$low $a is not below $high $b"
         }
     }
-    # The step study compares each candidate with the next, its half
+    # Each candidate halves the last
     set candidates [dict get $corner step candidates]
     if {[llength $candidates] < 2} {
         lappend problems "step candidates {$candidates} hold fewer than two steps"
@@ -107,6 +112,7 @@ proc corner::check {path corner name} {
         }
         set previous $candidate
     }
+    # Cell functions
     if {[dict size [dict get $corner cells]] == 0} {
         lappend problems "cells is empty"
     }

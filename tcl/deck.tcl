@@ -32,7 +32,7 @@ proc deck::fill {template values} {
     return [string map $map $template]
 }
 
-# Numbers as SPICE reads them, short and exact enough for a cache key
+# Six-digit SPICE numbers
 proc deck::number {value} {
     return [format %.6g $value]
 }
@@ -54,7 +54,7 @@ proc deck::vector {values} {
     return [deck::numbers $values]
 }
 
-# Port to node map: wells tie to their rails
+# Wells tied to their rails
 proc deck::nodes {ports} {
     set nodes {}
     foreach port $ports {

@@ -1,6 +1,7 @@
 package require Tcl 8.6
 namespace eval files {}
 
+# Whole file as text
 proc files::read {path} {
     if {![file isfile $path]} {
         error "file missing: $path"

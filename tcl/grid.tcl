@@ -21,7 +21,7 @@ proc grid::value {table edge slew load figure} {
     return [dict get $table $edge [grid::key $slew] [grid::key $load] $figure]
 }
 
-# Table of points: edge -> slew -> load -> figures
+# Table by edge, slew and load
 proc grid::add {table points} {
     foreach point $points {
         dict set table {*}[grid::point_key $point] $point
@@ -31,6 +31,7 @@ proc grid::add {table points} {
 
 # POINTS
 
+# Points of one event
 proc grid::points {context description event slews loads step} {
     set points {}
     foreach edge {rise fall} {
@@ -51,7 +52,7 @@ proc grid::points {context description event slews loads step} {
 
 # PASS
 
-# The base grid of every event, and the leakage states
+# Base grid and leakage
 proc grid::pass {context state_variable} {
     upvar 1 $state_variable state
     set corner [dict get $context corner]

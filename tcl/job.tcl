@@ -43,6 +43,7 @@ proc job::sources {description event vdd} {
 
 # TRANSIENT JOBS
 
+# Cell, pass, pin and side state
 proc job::identity {description event pass} {
     return [dict create cell [dict get $description name] pass $pass \
         pin [dict get $event pin] state [logic::state_name [dict get $event side]]]
@@ -52,15 +53,14 @@ proc job::name {identity} {
     return [join [dict values $identity] .]
 }
 
-# One job a part of the points (an edge, or an edge and a step), so that the
-# parts of one arc run on several cores
+# One job an edge or step
 proc job::transients {context description event pass points {parts edge} {allow_unsettled 0}} {
     set groups [dict create]
     foreach point $points {
         set part [lmap key $parts {dict get $point $key}]
         dict lappend groups $part $point
     }
-    # A part longer than the corner's count of points a job is cut in pieces
+    # Long parts cut in pieces
     set size [dict get $context corner job_points]
     set jobs {}
     dict for {part group} $groups {
@@ -114,7 +114,7 @@ proc job::transient {context description event pass points {allow_unsettled 0}} 
         stops [deck::vector $stops] \
         steps [deck::vector $steps]]]
     set deck [deck::fill [deck::template [dict get $context root] transient] $values]
-    # Points as the deck rounds them, so the reduction checks the same numbers
+    # Points as the deck rounds them
     set rounded {}
     foreach point $points {
         foreach key {load stop} {
@@ -132,7 +132,7 @@ proc job::transient {context description event pass points {allow_unsettled 0}} 
     return [dict create name [job::name $identity] identity $identity deck $deck settings $settings]
 }
 
-# Points of every part of a pass of one event, in the order of the job names
+# Points of one pass and event
 proc job::gather {results description event pass} {
     set wanted [job::identity $description $event $pass]
     set points {}
@@ -157,6 +157,7 @@ proc job::gather {results description event pass} {
 
 # LEAKAGE JOB
 
+# Every input state in one deck
 proc job::leakage {context description} {
     set corner [dict get $context corner]
     set vdd [dict get $corner vdd]
@@ -250,7 +251,7 @@ proc job::point {context description event edge slew load step} {
     set output_edge [job::output_edge $event $edge]
     set point [dict create edge $edge output_edge $output_edge slew $slew load $load step $step]
     if {$output_edge eq "none"} {
-        # Internal nodes of a stack charge long after the input has moved
+        # Stack nodes charge long after the input
         dict set point output_level [dict get $event output]
         set expected [expr {[dict get $context corner window hidden_settle] \
             / [dict get $context corner window settle_per_slew]}]

@@ -1,7 +1,7 @@
 package require Tcl 8.6
 namespace eval kit {}
 
-# Header attributes that every table we write depends on
+# Header attributes we depend on
 set kit::numeric_attributes {
     input_threshold_pct_rise input_threshold_pct_fall
     output_threshold_pct_rise output_threshold_pct_fall
@@ -41,7 +41,7 @@ proc kit::file_of {corner what} {
     return $path
 }
 
-# Reads the library header, up to the first cell, and nothing of the tables
+# Header up to the first cell
 proc kit::header {path} {
     set channel [open $path r]
     set text ""
@@ -92,7 +92,7 @@ proc kit::unit_scale {text} {
     error "garbled unit '$text'"
 }
 
-# The first SIZE between MACRO cell and END cell
+# First SIZE of the MACRO
 proc kit::area {path cell} {
     set channel [open $path r]
     set inside 0
@@ -159,7 +159,7 @@ proc kit::model_lines {corner} {
     return $lines
 }
 
-# The files that the expanded section includes
+# Files the section includes
 proc kit::model_files {corner} {
     set files {}
     foreach line [kit::model_lines $corner] {
@@ -170,7 +170,7 @@ proc kit::model_files {corner} {
     return $files
 }
 
-# SHA-256 of every model file, once a run
+# Model fingerprint
 proc kit::model_fingerprint {corner} {
     set digest [exec sha256sum {*}[kit::model_files $corner]]
     return [lindex [exec sha256sum << $digest] 0]

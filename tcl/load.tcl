@@ -1,6 +1,7 @@
 package require Tcl 8.6
 namespace eval load {}
 
+# Load sweep at one input slew
 proc load::jobs {context description} {
     set corner [dict get $context corner]
     set study [dict get $corner largest_load]
@@ -22,8 +23,7 @@ proc load::jobs {context description} {
     return $jobs
 }
 
-# The smallest load at which any arc's output slew reaches the largest grid
-# slew, by linear interpolation between the swept loads
+# Smallest load reaching the largest slew
 proc load::largest {context description results} {
     set corner [dict get $context corner]
     set target [dict get $corner slew maximum]

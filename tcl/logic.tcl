@@ -60,7 +60,7 @@ proc logic::evaluate {expression levels pins} {
     return [expr "($expression) ? 1 : 0"]
 }
 
-# Every (pin, side state) with its output edge or a hidden event
+# Arcs and hidden events
 proc logic::events {function pins} {
     set expression [logic::expression $function $pins]
     set events {}
@@ -95,7 +95,7 @@ proc logic::levels {pins side pin level} {
     return $levels
 }
 
-# Liberty condition of a side state, "B&!C"
+# Liberty condition, as B&!C
 proc logic::condition {side} {
     set terms {}
     dict for {pin level} $side {
@@ -107,7 +107,7 @@ proc logic::condition {side} {
     return [join $terms &]
 }
 
-# Short name of a side state for folders, "B1C0"
+# Folder name, as B1C0
 proc logic::state_name {side} {
     set name ""
     dict for {pin level} $side {

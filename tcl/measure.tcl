@@ -3,8 +3,7 @@ namespace eval measure {}
 
 # WAVEFORM FILES
 
-# Reads a wrdata file written with wr_singlescale and wr_vecnames: a line of
-# vector names, then one time column and one column a vector.
+# Text waves from wrdata
 proc measure::read_wave {path} {
     if {![file isfile $path]} {
         error "waveform file missing: $path"
@@ -59,8 +58,7 @@ proc measure::read_wave {path} {
     return $wave
 }
 
-# Reads an ngspice raw file written with filetype=binary: a text header, then
-# for each point one little-endian double a variable
+# Binary raw file
 proc measure::read_raw {path} {
     set channel [open $path rb]
     set data [read $channel]
@@ -121,9 +119,7 @@ proc measure::columns {width values} {
 
 # CROSSINGS
 
-# Time at which values cross level in the given direction, by linear
-# interpolation between samples. which is first or last; only crossings at or
-# after the time after count.
+# Crossing time, interpolated linearly
 proc measure::crossing {times values level direction {which first} {after -inf}} {
     if {$direction ni {rise fall}} {
         error "crossing direction must be rise or fall, not $direction"
@@ -201,7 +197,7 @@ proc measure::trapezoid_whole {times values} {
     return [expr {0.5 * $sum}]
 }
 
-# The extremum of largest magnitude, kept with its sign
+# Largest extremum, with its sign
 proc measure::main_peak {values} {
     if {[llength $values] == 0} {
         error "main peak of an empty waveform"
@@ -241,7 +237,7 @@ proc measure::internal_energy {vdd charge_vpwr load output_edge leakage_energy {
 
 # TABLES
 
-# Point by point the largest of several tables of one shape
+# Pointwise largest of tables
 proc measure::slowest {tables} {
     if {[llength $tables] == 0} {
         error "slowest of no tables"

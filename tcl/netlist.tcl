@@ -1,7 +1,7 @@
 package require Tcl 8.6
 namespace eval netlist {}
 
-# The subcircuit of one cell, taken from the kit's SPICE as it stands
+# Subcircuit as the kit has it
 proc netlist::extract {path cell} {
     set channel [open $path r]
     set lines {}
@@ -25,6 +25,7 @@ proc netlist::extract {path cell} {
     return [join $lines \n]\n
 }
 
+# Ports of the subcircuit line
 proc netlist::ports {text} {
     set first [lindex [split $text \n] 0]
     set words [regexp -all -inline {\S+} $first]

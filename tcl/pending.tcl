@@ -1,9 +1,10 @@
 package require Tcl 8.6
 namespace eval pending {}
 
-# Keys of the rows that our own build decides: steps and refinement misses
+# Rows our build decides
 set pending::decided {^isupply:(step|refine):}
 
+# Key and reason a row
 proc pending::rows {text} {
     set rows [dict create]
     set number 0
@@ -18,8 +19,7 @@ proc pending::rows {text} {
     return $rows
 }
 
-# Every standing item must have its row as the build words it, and a decided
-# row of these cells must still stand
+# Rows against standing items
 proc pending::problems {pending descriptions} {
     set rows [pending::rows $pending]
     set standing [dict create]
@@ -31,7 +31,7 @@ proc pending::problems {pending descriptions} {
         }
     }
     set problems {}
-    # A row must say what the build measured, so a changed miss shows
+    # Rows worded as the build
     dict for {key reason} $standing {
         if {![dict exists $rows $key]} {
             lappend problems "missing row: $key  $reason"
@@ -39,6 +39,7 @@ proc pending::problems {pending descriptions} {
             lappend problems "row differs from the build: $key  $reason"
         }
     }
+    # Decided rows still standing
     dict for {key reason} $rows {
         if {![regexp $pending::decided $key] || [dict exists $standing $key]} continue
         foreach cell $cells {
@@ -53,18 +54,19 @@ proc pending::problems {pending descriptions} {
 
 # STANDING ITEMS
 
-# Rows for signoff/pending: a step that never settled, and for each arc the
-# refinement misses whose interval was never split, counted by interval and
-# described by the one furthest past its half bound
+# Standing rows of one cell
 proc pending::standing {description} {
     set name [dict get $description name]
     set rows {}
+
+    # Unsettled step
     set step [dict get $description step]
     if {![dict get $step converged]} {
         set last [lindex [dict get $step study] end]
         lappend rows [list "isupply:step:$name" \
             "halving [format %.3g [expr {[dict get $last step] * 1e12}]] ps still [dict get $last where]; the smallest candidate step is used"]
     }
+    # Worst miss an arc
     set worst [dict create]
     set intervals [dict create]
     foreach miss [dict get $description misses] {

@@ -5,7 +5,7 @@ source [file join $reduce_root tcl measure.tcl]
 source [file join $reduce_root tcl cache.tcl]
 namespace eval reduce {}
 
-# An ngspice line that voids the job
+# Lines that void the job
 proc reduce::error_lines {log} {
     set found {}
     foreach line [split $log \n] {
@@ -16,7 +16,7 @@ proc reduce::error_lines {log} {
     return $found
 }
 
-# The point lines, each checked for its count of values
+# Point lines, counted
 proc reduce::point_lines {log count width} {
     set points [dict create]
     set declared ""
@@ -84,7 +84,7 @@ proc reduce::transient_point {job index point charges} {
     set supply [reduce::negate [dict get $wave i(vpwr)]]
     set ground [dict get $wave i(vgnd)]
 
-    # Charge invariant: trapezoid over the samples against ngspice's integral
+    # Charge invariant
     set charge_vpwr [measure::trapezoid $times $supply 0 $stop]
     set charge_vgnd [measure::trapezoid $times $ground 0 $stop]
     lassign $charges integral_vpwr integral_vgnd
@@ -101,6 +101,7 @@ proc reduce::transient_point {job index point charges} {
         }
     }
 
+    # Input crossing, peaks, input charge
     set input_level [reduce::threshold $job input_threshold_pct $edge]
     set input_time [measure::crossing $times [dict get $wave $input] $input_level $edge first]
     set result [dict merge $point [dict create invariant $invariant \
@@ -109,7 +110,7 @@ proc reduce::transient_point {job index point charges} {
         peak_vpwr [measure::main_peak $supply] peak_vgnd [measure::main_peak $ground] \
         input_charge [expr {abs([measure::trapezoid $times [dict get $wave $stimulus] 0 $stop])}]]]
 
-    # Settled output at the window's end
+    # Settled output
     set final [lindex [dict get $wave $output] end]
     switch -- $output_edge {
         rise    { set target $vdd }
@@ -137,6 +138,7 @@ proc reduce::transient_point {job index point charges} {
         error "point $index: not settled by $stop s ($why)"
     }
 
+    # Delay and slew
     if {$output_edge ne "none" && ($settled || [dict get $job allow_unsettled])} {
         set out [dict get $wave $output]
         set delay_level [reduce::threshold $job output_threshold_pct $output_edge]
@@ -158,7 +160,7 @@ proc reduce::transient_point {job index point charges} {
         }
     }
 
-    # Leakage: the mean VPWR current before the input moves, over the window
+    # Leakage before the input moves
     set leakage_energy [expr {$vdd * $leakage(VPWR) * $stop}]
     dict set result leakage_energy $leakage_energy
     set swing [expr {[lindex [dict get $wave $output] end] - [lindex [dict get $wave $output] 0]}]
@@ -187,6 +189,7 @@ proc reduce::job {folder} {
     if {$status ne "0"} {
         error "ngspice exited with status $status"
     }
+    # ngspice status and errors
     set errors [reduce::error_lines $log]
     if {[llength $errors] > 0} {
         error "ngspice printed: [lindex $errors 0]"

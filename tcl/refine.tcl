@@ -3,7 +3,7 @@ namespace eval refine {}
 
 # MISSES
 
-# The half bound of delay and slew
+# Half bound of delay and slew
 proc refine::misses {context estimate simulated} {
     set refine [dict get $context corner refine]
     set error [expr {abs($estimate - $simulated)}]
@@ -11,7 +11,7 @@ proc refine::misses {context estimate simulated} {
     return [list [expr {$error > $bound}] $error $bound]
 }
 
-# Bilinear estimate at each interval centre against the simulated centre
+# Centres against the bilinear estimate
 proc refine::centre_misses {context slews loads table centres} {
     set misses {}
     foreach centre $centres {
@@ -40,6 +40,7 @@ proc refine::centre_misses {context slews loads table centres} {
 
 # POINTS
 
+# Centres, both edges
 proc refine::centre_points {context description event slews loads tested step} {
     set points {}
     for {set i 0} {$i < [llength $slews] - 1} {incr i} {
@@ -57,7 +58,7 @@ proc refine::centre_points {context description event slews loads tested step} {
     return $points
 }
 
-# The midpoints of a missed interval's four sides, both edges
+# Side midpoints, both edges
 proc refine::side_points {context description event slews loads intervals step axes} {
     set points {}
     foreach interval $intervals {
@@ -129,9 +130,7 @@ proc refine::split_axes {context centres sides open} {
 
 # ONE ROUND
 
-# Centres of the intervals not tested yet. Returns the missed intervals of
-# each arc, ranked by their largest miss, and the centre runs, or nothing
-# when no interval is left to test.
+# Centres of untested intervals
 proc refine::centres {context state_variable round} {
     upvar 1 $state_variable state
     set jobs {}
@@ -153,6 +152,8 @@ proc refine::centres {context state_variable round} {
         return {}
     }
     set results [cell::run $context state $jobs]
+
+    # Misses and tested centres
     set missed [dict create]
     set centre_runs [dict create]
     foreach owner $owners {
@@ -176,7 +177,7 @@ proc refine::centres {context state_variable round} {
             dict update state misses misses {
                 dict lappend misses $name $miss
             }
-            # An interval ranks by its largest miss
+            # Interval ranked by largest miss
             set interval [dict get $miss interval]
             set ratio [expr {[dict get $miss error] / [dict get $miss bound]}]
             if {![dict exists $missed $owner $interval] || $ratio > [dict get $missed $owner $interval ratio]} {
@@ -187,9 +188,7 @@ proc refine::centres {context state_variable round} {
     return [list $missed $centre_runs]
 }
 
-# Sides of the missed intervals tell the axis that bends. Only axes with room
-# for a point are simulated. Returns arc and interval -> axes to split, and
-# the side runs.
+# Sides of missed intervals
 proc refine::sides {context state_variable round missed centre_runs} {
     upvar 1 $state_variable state
     set max_points [dict get $context corner refine max_points]
@@ -212,6 +211,8 @@ proc refine::sides {context state_variable round missed centre_runs} {
         lappend jobs {*}[job::transients $context $description $event side$round $points]
     }
     set results [cell::run $context state $jobs]
+
+    # Axes to split
     set splits [dict create]
     set side_runs [dict create]
     dict for {owner axes_open} $open {
@@ -224,9 +225,7 @@ proc refine::sides {context state_variable round missed centre_runs} {
     return [list $splits $side_runs]
 }
 
-# The centre of each split axis joins the pin's index, largest miss first.
-# The arcs of the pin then run the new grid points that no centre or side
-# run already holds.
+# Split axes join the index
 proc refine::extend {context state_variable round missed splits centre_runs side_runs} {
     upvar 1 $state_variable state
     set max_points [dict get $context corner refine max_points]
@@ -238,6 +237,7 @@ proc refine::extend {context state_variable round missed splits centre_runs side
                 [list $miss [dict get $split $interval] [dict get $miss ratio]]
         }
     }
+    # New index and its grid points
     set jobs {}
     dict for {owner found} $additions {
         lassign $owner name pin
@@ -261,7 +261,7 @@ proc refine::extend {context state_variable round missed splits centre_runs side
         foreach event [cell::arcs $description] {
             if {[dict get $event pin] ne $pin} continue
             set base [job::name [job::identity $description $event base]]
-            # A centre or side run on the new index is that grid point's run
+            # Centre and side runs reused
             set owner [list $name $event]
             foreach runs [list $centre_runs $side_runs] {
                 if {![dict exists $runs $owner]} continue
@@ -284,6 +284,8 @@ proc refine::extend {context state_variable round missed splits centre_runs side
         }
     }
     set results [cell::run $context state $jobs]
+
+    # New points into the tables
     dict for {name result} $results {
         set identity [dict get $result identity]
         dict set identity pass base
@@ -294,8 +296,8 @@ proc refine::extend {context state_variable round missed splits centre_runs side
 
 # PASS
 
-# Refinement at half the bounds, a round at a time. The last round only
-# measures the centres, so that its misses are known.
+# The last round only measures the centres, so that the misses left after
+# the round limit are known and listed.
 proc refine::pass {context state_variable} {
     upvar 1 $state_variable state
     set rounds [dict get $context corner refine rounds]

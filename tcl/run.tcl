@@ -1,6 +1,7 @@
 package require Tcl 8.6
 namespace eval run {}
 
+# Parallel jobs
 proc run::job_count {} {
     if {[info exists ::env(ISUPPLY_JOBS)] && $::env(ISUPPLY_JOBS) ne ""} {
         set count $::env(ISUPPLY_JOBS)
@@ -12,21 +13,20 @@ proc run::job_count {} {
     return [exec nproc]
 }
 
-# The kit's ngspice settings, and one thread a job
+# Kit settings, one thread
 proc run::spiceinit {} {
     return "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 }
 
+# Run folders of a corner
 proc run::folder {root corner} {
     return [file join $root build run $corner]
 }
 
-# Runs every job that the cache lacks and returns name -> result, each with
-# the job's key and identity. A job is a dict with name, identity, deck and
-# settings (what the reduction reads besides the log). A failed job leaves no
-# entry, and the stage stops naming its folder.
+# A failed job leaves no cache entry, and the pass stops naming its folder
 proc run::jobs {root corner context jobs} {
     set cache_folder [file join $root build cache]
+    # Cache hits and run folders
     set results [dict create]
     set pending {}
     foreach job $jobs {
@@ -53,7 +53,7 @@ proc run::jobs {root corner context jobs} {
         return $results
     }
 
-    # One make target a job, one ngspice thread a job
+    # One make target a job
     set script [file join $root bin run-job]
     set targets [lmap entry $pending {string cat [lindex $entry 2] /done}]
     set makefile "SHELL := /bin/bash\n.PHONY: all\nall: [join $targets { }]\n"
@@ -67,6 +67,7 @@ proc run::jobs {root corner context jobs} {
     puts "running [llength $pending] ngspice jobs on $count cores"
     catch {exec make -k -j $count -f $jobs_file >@ stdout 2>@ stderr}
 
+    # Results and failures
     set failed {}
     foreach entry $pending {
         lassign $entry name known folder

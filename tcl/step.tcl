@@ -1,6 +1,7 @@
 package require Tcl 8.6
 namespace eval step {}
 
+# Halving pairs at the grid corners
 proc step::jobs {context description steps} {
     set corner [dict get $context corner]
     set slews [list [dict get $corner slew minimum] [dict get $corner slew maximum]]
@@ -59,7 +60,7 @@ proc step::compare {context description results step half} {
 
 # PASS
 
-# The largest step whose halving settles, a pair of candidates a run
+# Largest settled step
 proc step::pass {context state_variable} {
     upvar 1 $state_variable state
     set candidates [dict get $context corner step candidates]
