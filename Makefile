@@ -49,6 +49,7 @@ check: deps
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
 	$(MAKE) --no-print-directory lib || status=1; \
+	$(ISUPPLY) abc $(CORNER) || status=1; \
 	$(ISUPPLY) listed $(CORNER) || status=1; \
 	signoff run signoff/sky130hd_$(CORNER).toml || status=1; \
 	signoff run signoff/sky130hd_$(CORNER).toml -D view=merged || status=1; \

@@ -33,6 +33,9 @@ Each stage reads the previous stage's files from build/ and writes its own.
    * - Standing items
      - ``bin/isupply listed tt``
      - nothing; fails when signoff/pending does not hold the build's own rows
+   * - ABC check
+     - ``bin/isupply abc tt``
+     - nothing; fails when ABC cannot read a library under build/lib/tt
 
 The characterisation runs its passes for all cells together, so that one
 ``make -j`` keeps every core busy. A pass writes its jobs into build/run/jobs.mk.
@@ -77,10 +80,52 @@ Measured figures
    * - leakage
      - power of all sources at DC for every input state, at gmin 1e-15 S
 
+Liberty
+-------
+
 Liberty holds one timing group with ``when`` and ``sdf_cond`` for each side
 state and, for each sense of a pin, one default group that holds that sense's
-slowest state point by point. Hidden events give the input pins'
-internal_power, one table on slew a side state.
+slowest state point by point. A pin without side pins, such as clkinv_8's A,
+has only the default group, and only one internal_power group. Hidden events
+give the input pins' internal_power, one table on slew a side state.
+
+Every table carries its own index_1 and index_2. The header declares one
+template for each kind and size of table that the library holds, named by its
+size, for instance ``isupply_delay_12x12``, ``isupply_energy_12x12`` and
+``isupply_hidden_energy_7``. A template's indexes are the ordinals 1 to N, so
+that they have as many points as its tables. The merged library declares the
+templates of every cell, and the merge stops when two cells declare one
+template name with different text or when their headers differ elsewhere.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Attribute
+     - Value
+   * - ``max_transition`` on every pin, ``default_max_transition``
+     - the corner's largest grid slew, 1.5 ns at tt, where every pin's index must end
+   * - ``capacitance``
+     - the larger of rise_capacitance and fall_capacitance
+   * - ``rise_capacitance``, ``fall_capacitance``
+     - the largest over side states, as in "Measured figures"
+   * - ``rise_capacitance_range``, ``fall_capacitance_range``
+     - the least and the greatest over the same side states
+
+We take the load's C VDD^2 off the internal energy of the rising output edge
+only, as ``measure::internal_energy`` does, and nothing off the falling edge.
+Many libraries take half of it off each edge instead. The sum over one rising
+and one falling edge agrees between the two conventions, but the value of each
+edge does not. The library comment states our convention.
+
+``make check`` runs ``bin/isupply abc tt``, which reads every library under
+build/lib/tt with ABC's Liberty reader (``yosys-abc -c "read_lib LIB"``).
+ABC exits with status 0 after most failures, so the check reads its messages.
+A library passes when ABC has read all of its cells and printed no message
+that we do not know. ABC refuses a library of fewer than three cell classes
+after parsing it ("Library with only 2 cell classes cannot be used."), and the
+check reports that as ``too-few-classes`` and passes it. Anything else fails,
+including a missing yosys-abc and a run longer than 60 s.
 
 Results
 -------

@@ -33,10 +33,103 @@ proc liberty::deck_hash {descriptions} {
     return [cache::text_digest [join [lsort -unique $keys] \n]]
 }
 
+# TEMPLATES
+
+# One template a kind and size. Every table carries its own index_1 and
+# index_2, so a template's indexes only give the number of points, as
+# ordinals. ABC stops on a table whose index length differs from its
+# template's.
+proc liberty::template_name {kind args} {
+    switch -- $kind {
+        delay - energy { set counts 2 }
+        hidden_energy  { set counts 1 }
+        default        { error "unknown table kind $kind" }
+    }
+    if {[llength $args] != $counts} {
+        error "a $kind template takes $counts point counts, not [llength $args]"
+    }
+    return isupply_${kind}_[join $args x]
+}
+
+# Kind and point counts of a template name
+proc liberty::template_size {name} {
+    if {[regexp {^isupply_(delay|energy)_([1-9][0-9]*)x([1-9][0-9]*)$} $name -> kind rows columns]} {
+        return [list $kind $rows $columns]
+    }
+    if {[regexp {^isupply_(hidden_energy)_([1-9][0-9]*)$} $name -> kind points]} {
+        return [list $kind $points]
+    }
+    error "unknown template $name"
+}
+
+proc liberty::ordinals {count} {
+    set values {}
+    for {set i 1} {$i <= $count} {incr i} {
+        lappend values $i
+    }
+    return [join $values ", "]
+}
+
+proc liberty::template {name} {
+    lassign [liberty::template_size $name] kind count_1 count_2
+    switch -- $kind {
+        delay {
+            set text "    lu_table_template (\"$name\") \{\n"
+            append text "        variable_1 : \"input_net_transition\";\n"
+            append text "        variable_2 : \"total_output_net_capacitance\";\n"
+        }
+        energy {
+            set text "    power_lut_template (\"$name\") \{\n"
+            append text "        variable_1 : \"input_transition_time\";\n"
+            append text "        variable_2 : \"total_output_net_capacitance\";\n"
+        }
+        hidden_energy {
+            set text "    power_lut_template (\"$name\") \{\n"
+            append text "        variable_1 : \"input_transition_time\";\n"
+        }
+    }
+    append text "        index_1 (\"[liberty::ordinals $count_1]\");\n"
+    if {$count_2 ne ""} {
+        append text "        index_2 (\"[liberty::ordinals $count_2]\");\n"
+    }
+    append text "    \}\n"
+    return $text
+}
+
+# Delay, energy, then hidden energy, each by size
+proc liberty::template_compare {a b} {
+    set kinds {delay energy hidden_energy}
+    set key_a [liberty::template_size $a]
+    set key_b [liberty::template_size $b]
+    lset key_a 0 [lsearch $kinds [lindex $key_a 0]]
+    lset key_b 0 [lsearch $kinds [lindex $key_b 0]]
+    foreach x $key_a y $key_b {
+        if {$x != $y} {
+            return [expr {$x < $y ? -1 : 1}]
+        }
+    }
+    return 0
+}
+
+proc liberty::template_order {names} {
+    return [lsort -unique -command liberty::template_compare $names]
+}
+
+# Names of the templates that the tables in a text refer to
+proc liberty::used_templates {text} {
+    set names {}
+    foreach {line name} [regexp -all -inline -line \
+        {^ +(?:cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power) \("([^"]*)"\) \{$} $text] {
+        lappend names $name
+    }
+    return [lsort -unique $names]
+}
+
 # TABLES
 
-proc liberty::table_2d {name index_1 index_2 rows scales} {
-    set text "                $name (\"isupply_delay\") \{\n"
+proc liberty::table_2d {name kind index_1 index_2 rows scales} {
+    set template [liberty::template_name $kind [llength $index_1] [llength $index_2]]
+    set text "                $name (\"$template\") \{\n"
     append text "                    index_1(\"[liberty::list_text $index_1 [dict get $scales time]]\");\n"
     append text "                    index_2(\"[liberty::list_text $index_2 [dict get $scales capacitance]]\");\n"
     append text "                    values("
@@ -73,7 +166,7 @@ proc liberty::input_edge {sense output_edge} {
 
 # Timing groups of one input pin: a group with when and sdf_cond for each side
 # state, and for each sense one default group holding the sense's slowest state
-# point by point.
+# point by point. A pin without side pins has only the default group.
 proc liberty::timing_groups {description pin scales} {
     lassign [dict get $description index $pin] slews loads
     set arcs {}
@@ -95,7 +188,9 @@ proc liberty::timing_groups {description pin scales} {
                 [liberty::input_edge $sense $output_edge] $figure $slews $loads [dict get $scales $scale]]
         }
         dict lappend by_sense $sense $tables
-        lappend groups [list [logic::condition [dict get $event side]] $sense $tables]
+        if {[dict size [dict get $event side]] > 0} {
+            lappend groups [list [logic::condition [dict get $event side]] $sense $tables]
+        }
     }
     dict for {sense table_sets} $by_sense {
         set merged [dict create]
@@ -116,7 +211,7 @@ proc liberty::timing_groups {description pin scales} {
             append text "                sdf_cond : \"$condition\";\n"
         }
         foreach name {cell_rise rise_transition cell_fall fall_transition} {
-            append text [liberty::table_2d $name $slews $loads [dict get $tables $name] $scales]
+            append text [liberty::table_2d $name delay $slews $loads [dict get $tables $name] $scales]
         }
         append text "            \}\n"
     }
@@ -139,8 +234,7 @@ proc liberty::output_power {description pin scales} {
         foreach {name output_edge} {rise_power rise fall_power fall} {
             set rows [liberty::event_table $event [liberty::input_edge $sense $output_edge] \
                 energy $slews $loads [dict get $scales energy]]
-            set table [liberty::table_2d $name $slews $loads $rows $scales]
-            append text [string map {isupply_delay isupply_energy} $table]
+            append text [liberty::table_2d $name energy $slews $loads $rows $scales]
         }
         append text "            \}\n"
     }
@@ -153,13 +247,16 @@ proc liberty::hidden_power {description pin scales} {
     set text ""
     foreach event [dict get $description events] {
         if {[dict get $event kind] ne "hidden" || [dict get $event pin] ne $pin} continue
+        if {[dict size [dict get $event side]] == 0} {
+            error "hidden event of pin $pin has no side state"
+        }
         set load [lindex [dict get $description index $pin] 1 0]
         append text "            internal_power () \{\n"
         append text "                related_pg_pin : \"VPWR\";\n"
         append text "                when : \"[logic::condition [dict get $event side]]\";\n"
         foreach {name edge} {rise_power rise fall_power fall} {
             set row [lmap values [liberty::event_table $event $edge energy $slews [list $load] [dict get $scales energy]] {lindex $values 0}]
-            append text "                $name (\"isupply_hidden_energy\") \{\n"
+            append text "                $name (\"[liberty::template_name hidden_energy [llength $slews]]\") \{\n"
             append text "                    index_1(\"[liberty::list_text $slews [dict get $scales time]]\");\n"
             append text "                    values(\"[join [lmap value $row {liberty::number $value}] {, }]\");\n"
             append text "                \}\n"
@@ -170,9 +267,10 @@ proc liberty::hidden_power {description pin scales} {
 }
 
 # Charge over swing at the middle grid point, rise and fall apart, the largest
-# over side states
+# and the least over side states
 proc liberty::pin_capacitance {description pin vdd scales} {
-    set largest [dict create rise 0.0 fall 0.0]
+    set largest [dict create]
+    set least [dict create]
     foreach event [dict get $description events] {
         if {[dict get $event pin] ne $pin} continue
         if {[dict get $event kind] eq "arc"} {
@@ -186,20 +284,56 @@ proc liberty::pin_capacitance {description pin vdd scales} {
         foreach edge {rise fall} {
             set point [dict get [dict get $event table] $edge [format %.6g $slew] [format %.6g $load]]
             set capacitance [expr {[dict get $point input_charge] / $vdd}]
-            if {$capacitance > [dict get $largest $edge]} {
+            if {![dict exists $largest $edge] || $capacitance > [dict get $largest $edge]} {
                 dict set largest $edge $capacitance
             }
+            if {![dict exists $least $edge] || $capacitance < [dict get $least $edge]} {
+                dict set least $edge $capacitance
+            }
         }
+    }
+    if {[dict size $largest] == 0} {
+        error "pin $pin has no events"
     }
     set scale [dict get $scales capacitance]
     set rise [expr {[dict get $largest rise] / $scale}]
     set fall [expr {[dict get $largest fall] / $scale}]
-    return [list [expr {max($rise, $fall)}] $rise $fall]
+    return [dict create capacitance [expr {max($rise, $fall)}] rise $rise fall $fall \
+        rise_least [expr {[dict get $least rise] / $scale}] \
+        fall_least [expr {[dict get $least fall] / $scale}]]
+}
+
+# The largest slew of the grid in library units. Every pin's index must end
+# there, so that max_transition is the edge of the characterised range.
+proc liberty::max_transition {corner descriptions scales} {
+    set maximum [dict get $corner slew maximum]
+    foreach description $descriptions {
+        foreach pin [dict get $description inputs] {
+            set ends [list [lindex [dict get $description index $pin] 0 end]]
+            if {[dict exists $description hidden_slews]} {
+                lappend ends [lindex [dict get $description hidden_slews] end]
+            }
+            foreach end $ends {
+                if {$end eq "" || abs($end - $maximum) > 1e-9 * $maximum} {
+                    error "[dict get $description name] pin $pin index ends at $end s, not at the slew maximum $maximum s"
+                }
+            }
+        }
+    }
+    return [expr {$maximum / [dict get $scales time]}]
+}
+
+# The comment names the provenance and the internal-energy convention
+proc liberty::comment {descriptions} {
+    set first [lindex $descriptions 0]
+    set text "isupply-datasheet, deck hash [liberty::deck_hash $descriptions], [dict get $first ngspice]."
+    append text " Internal energy takes the load's C VDD^2 off the rising output edge only, none off the falling edge."
+    return $text
 }
 
 # CELL AND LIBRARY
 
-proc liberty::cell {corner description scales} {
+proc liberty::cell {corner description scales max_transition} {
     set name [dict get $description name]
     set vdd [dict get $corner vdd]
     set text "    cell (\"$name\") \{\n"
@@ -232,14 +366,20 @@ proc liberty::cell {corner description scales} {
         append text "        \}\n"
     }
     foreach pin [dict get $description inputs] {
-        lassign [liberty::pin_capacitance $description $pin $vdd $scales] capacitance rise fall
+        set capacitance [liberty::pin_capacitance $description $pin $vdd $scales]
         append text "        pin (\"$pin\") \{\n"
         append text "            direction : \"input\";\n"
         append text "            related_power_pin : \"VPWR\";\n"
         append text "            related_ground_pin : \"VGND\";\n"
-        append text "            capacitance : [liberty::number $capacitance];\n"
-        append text "            rise_capacitance : [liberty::number $rise];\n"
-        append text "            fall_capacitance : [liberty::number $fall];\n"
+        append text "            capacitance : [liberty::number [dict get $capacitance capacitance]];\n"
+        append text "            rise_capacitance : [liberty::number [dict get $capacitance rise]];\n"
+        append text "            fall_capacitance : [liberty::number [dict get $capacitance fall]];\n"
+        foreach edge {rise fall} {
+            set least [liberty::number [dict get $capacitance ${edge}_least]]
+            set largest [liberty::number [dict get $capacitance $edge]]
+            append text "            ${edge}_capacitance_range ($least, $largest);\n"
+        }
+        append text "            max_transition : [liberty::number $max_transition];\n"
         append text [liberty::hidden_power $description $pin $scales]
         append text "        \}\n"
     }
@@ -250,6 +390,7 @@ proc liberty::cell {corner description scales} {
     append text "            related_power_pin : \"VPWR\";\n"
     append text "            related_ground_pin : \"VGND\";\n"
     append text "            max_capacitance : [liberty::number [expr {[dict get $description largest_load] / [dict get $scales capacitance]}]];\n"
+    append text "            max_transition : [liberty::number $max_transition];\n"
     foreach pin [dict get $description inputs] {
         append text [liberty::timing_groups $description $pin $scales]
         append text [liberty::output_power $description $pin $scales]
@@ -259,7 +400,7 @@ proc liberty::cell {corner description scales} {
     return $text
 }
 
-proc liberty::header {corner header name comment} {
+proc liberty::header {corner header name comment max_transition templates} {
     set vdd [dict get $corner vdd]
     set temperature [dict get $corner temperature]
     set conditions "[dict get $corner name]_[format %03d [expr {int($temperature)}]]C_[string map {. v} [format %.2f $vdd]]"
@@ -290,25 +431,13 @@ proc liberty::header {corner header name comment} {
     append text "        temperature : $temperature;\n"
     append text "    \}\n"
     append text "    default_operating_conditions : \"$conditions\";\n"
+    append text "    default_max_transition : [liberty::number $max_transition];\n"
     foreach {supply value} [list VPWR $vdd VGND 0 VPB $vdd VNB 0] {
         append text "    voltage_map (\"$supply\", $value);\n"
     }
-    append text "    lu_table_template (\"isupply_delay\") \{\n"
-    append text "        variable_1 : \"input_net_transition\";\n"
-    append text "        variable_2 : \"total_output_net_capacitance\";\n"
-    append text "        index_1 (\"1, 2\");\n"
-    append text "        index_2 (\"1, 2\");\n"
-    append text "    \}\n"
-    append text "    power_lut_template (\"isupply_energy\") \{\n"
-    append text "        variable_1 : \"input_transition_time\";\n"
-    append text "        variable_2 : \"total_output_net_capacitance\";\n"
-    append text "        index_1 (\"1, 2\");\n"
-    append text "        index_2 (\"1, 2\");\n"
-    append text "    \}\n"
-    append text "    power_lut_template (\"isupply_hidden_energy\") \{\n"
-    append text "        variable_1 : \"input_transition_time\";\n"
-    append text "        index_1 (\"1, 2\");\n"
-    append text "    \}\n"
+    foreach template [liberty::template_order $templates] {
+        append text [liberty::template $template]
+    }
     return $text
 }
 
@@ -316,24 +445,28 @@ proc liberty::library {corner descriptions} {
     set first [lindex $descriptions 0]
     set header [dict get $first header]
     set scales [liberty::scales $header]
-    set comment "isupply-datasheet, deck hash [liberty::deck_hash $descriptions], [dict get $first ngspice]"
     if {[llength $descriptions] == 1} {
         set name [dict get $first name]_[dict get $corner name]
     } else {
         set name isupply_[dict get $corner name]
     }
-    set text [liberty::header $corner $header $name $comment]
+    set max_transition [liberty::max_transition $corner $descriptions $scales]
+    set cells ""
     foreach description $descriptions {
-        append text [liberty::cell $corner $description $scales]
+        append cells [liberty::cell $corner $description $scales $max_transition]
     }
-    append text "\}\n"
+    set text [liberty::header $corner $header $name [liberty::comment $descriptions] \
+        $max_transition [liberty::used_templates $cells]]
+    append text $cells "\}\n"
     return $text
 }
 
 # MERGED LIBRARY
 
 # Joins per-cell libraries under one header. The headers must agree but for
-# the library name and comment.
+# the library name, the comment and the templates. The merged header declares
+# the templates of every cell, and a template declared by two libraries must
+# read the same in both.
 proc liberty::split_library {text} {
     set start [string first "\n    cell (" $text]
     set end [string last "\n\}" $text]
@@ -343,21 +476,156 @@ proc liberty::split_library {text} {
     return [list [string range $text 0 $start] [string range $text $start+1 $end]]
 }
 
+# The header without its templates, and the template groups by name
+proc liberty::split_templates {header} {
+    set pattern {\n    (?:lu_table_template|power_lut_template) \("([^"]*)"\) \{\n(?:        [^\n]*\n)*?    \}(?=\n)}
+    set templates [dict create]
+    foreach {group name} [regexp -all -inline $pattern $header] {
+        if {[dict exists $templates $name]} {
+            error "template $name is declared twice"
+        }
+        dict set templates $name "[string range $group 1 end]\n"
+    }
+    set rest [regsub -all $pattern $header ""]
+    if {[regexp -line {^.*_template.*$} $rest line]} {
+        error "unreadable template group: $line"
+    }
+    return [list $rest $templates]
+}
+
 proc liberty::merge {texts name comment} {
     set reference ""
     set cells ""
+    set templates [dict create]
+    set owners [dict create]
     foreach text $texts {
         lassign [liberty::split_library $text] header body
-        set plain [regsub -all -line {^(library \(.*|    comment : .*)$} $header ""]
+        if {![regexp -line {^library \("([^"]*)"\) \{$} $header -> library]} {
+            error "library has no name"
+        }
+        lassign [liberty::split_templates $header] rest declared
+        set plain [regsub -all -line {^(library \(.*|    comment : .*)$} $rest ""]
         if {$reference eq ""} {
             set reference $plain
-            set first $header
+            set first $library
+            set first_header $rest
         } elseif {$plain ne $reference} {
-            error "per-cell library headers differ"
+            error "headers of $first and $library differ"
+        }
+        foreach template [liberty::used_templates $body] {
+            if {![dict exists $declared $template]} {
+                error "$library uses template $template but does not declare it"
+            }
+        }
+        dict for {template group} $declared {
+            if {[dict exists $templates $template]} {
+                if {[dict get $templates $template] ne $group} {
+                    error "template $template differs between [dict get $owners $template] and $library"
+                }
+            } else {
+                dict set templates $template $group
+                dict set owners $template $library
+            }
         }
         append cells $body
     }
-    set header [regsub -line {^library \(.*$} $first "library (\"$name\") \{"]
+    set header [regsub -line {^library \(.*$} $first_header "library (\"$name\") \{"]
     set header [regsub -line {^    comment : .*$} $header "    comment : \"$comment\";"]
+    foreach template [liberty::template_order [dict keys $templates]] {
+        append header [dict get $templates $template]
+    }
     return "$header$cells\}\n"
+}
+
+# ABC
+
+# Runs ABC's Liberty reader on a library. Returns parsed, too-few-classes or
+# failed, with the reason. ABC exits 0 after most failures, so every line it
+# prints must be one we know, and it must have read every cell of the file.
+# ABC refuses a library of fewer than three cell classes after parsing it.
+proc liberty::abc_read {path {program yosys-abc} {seconds 60}} {
+    if {![file isfile $path]} {
+        return [list failed "no library at $path"]
+    }
+    if {[regexp {[\s"';]} $path]} {
+        return [list failed "ABC cannot take the path $path"]
+    }
+    set channel [open $path r]
+    set cells [regexp -all -line {^\s*cell\s*\(} [read $channel]]
+    close $channel
+    if {$cells == 0} {
+        return [list failed "no cell group in $path"]
+    }
+    set errors [file tempfile error_path]
+    close $errors
+    set status [catch {
+        exec timeout --kill-after=5 $seconds $program -c "read_lib $path" 2> $error_path
+    } output options]
+    set channel [open $error_path r]
+    set error_text [read $channel]
+    close $channel
+    file delete $error_path
+    set error_lines [lsearch -all -inline -not -exact [split [string trim $error_text] \n] ""]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] == 124} {
+            return [list failed "$program timed out after $seconds s"]
+        }
+        if {[lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] in {126 127}} {
+            return [list failed "$program cannot be run: [join $error_lines { }]"]
+        }
+        if {[llength $error_lines] > 0} {
+            return [list failed [lindex $error_lines 0]]
+        }
+        return [list failed "$program stopped: $output"]
+    }
+
+    set read ""
+    set classes ""
+    foreach line [split $output \n] {
+        if {$line eq "" || [string match "======== ABC command line *" $line]} continue
+        if {[regexp {^Library ".*" from ".*" has ([0-9]+) cells \(([0-9]+) skipped:} $line -> count skipped]} {
+            set read [expr {$count + $skipped}]
+        } elseif {![regexp {^Warnings: genlib library reader cannot detect the .* gates?\.$} $line]
+                && $line ne "Some parts of the supergate-based technology mapper may not work correctly."} {
+            return [list failed $line]
+        }
+    }
+    foreach line $error_lines {
+        if {![regexp {^Library with only ([0-9]+) cell classes cannot be used\.$} $line -> classes]} {
+            return [list failed $line]
+        }
+    }
+    if {$read eq ""} {
+        return [list failed "ABC reported no library"]
+    }
+    if {$read != $cells} {
+        return [list failed "ABC read $read of the $cells cells in $path"]
+    }
+    if {$classes ne ""} {
+        if {$classes >= 3} {
+            return [list failed "ABC refused $classes cell classes"]
+        }
+        return [list too-few-classes "ABC found $classes cell classes and needs three"]
+    }
+    return [list parsed "ABC read $cells cells"]
+}
+
+# ABC's outcome on every library under a corner's folder, as report lines,
+# and the count of libraries that failed
+proc liberty::abc_folder {folder {program yosys-abc}} {
+    set paths [lsort [glob -nocomplain -directory $folder -- cells/*.lib merged/*.lib]]
+    if {[llength $paths] == 0} {
+        return [list [list "failed $folder: no library"] 1]
+    }
+    set lines {}
+    set failed 0
+    foreach path $paths {
+        lassign [liberty::abc_read $path $program] outcome reason
+        lappend lines "$outcome $path: $reason"
+        if {$outcome ni {parsed too-few-classes}} {
+            incr failed
+        }
+    }
+    return [list $lines $failed]
 }
