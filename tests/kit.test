@@ -107,4 +107,21 @@ test kit-command-2 {netlists with one unknown cell writes no netlist at all} -bo
     file delete -force $root
 } -result {1 1 0}
 
+test kit-command-3 {liberty without a cell says that a cell is needed} -body {
+    set root [command_root $project {tt {}}]
+    set code [catch {exec tclsh [file join $root bin isupply] liberty tt} message]
+    list $code [string match "*liberty needs a corner and a cell, as in: bin/isupply liberty tt sky130_fd_sc_hd__clkinv_8*" $message]
+} -cleanup {
+    file delete -force $root
+} -result {1 1}
+
+test kit-command-4 {a missing netlist names the command that writes it} -body {
+    set root [command_root $project {tt {}}]
+    set code [catch {exec tclsh [file join $root bin isupply] characterise tt} message]
+    list $code [string match "*netlist of sky130_fd_sc_hd__clkinv_8 missing: * (run bin/isupply netlists tt)*" $message] \
+        [file exists [file join $root build run]]
+} -cleanup {
+    file delete -force $root
+} -result {1 1 0}
+
 cleanupTests

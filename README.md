@@ -8,7 +8,7 @@ isupply-datasheet is a Tcl 8.6 characteriser for the sky130 standard cells. We r
 | --- | --- | --- |
 | ngspice | `ngspice` | every transistor run |
 | OpenSTA | `sta` | reads the Liberty files in sign-off, times the small design |
-| Yosys | `yosys` | reads the Liberty files, maps the small design |
+| Yosys | `yosys`, `yosys-abc` | reads the Liberty files, maps the small design; ABC's Liberty reader in `make check` |
 | Icarus Verilog | `iverilog` | the test of how SDF COND entries are applied |
 | tcllib | `tclsh` packages | tests (tcltest), cache keys (sha256), the device fitter (math::optimize) |
 | gnuplot | `gnuplot` | profile and spectrum plots |
@@ -21,7 +21,7 @@ A library is signed off only when the last line of `signoff` reads SIGNOFF PASS.
 | Command | What it does |
 | --- | --- |
 | `make` | runs the main job on the default corner (tt) and writes build/lib/tt/cells/<cell>.lib and build/lib/tt/merged/isupply_tt.lib |
-| `make check` | runs the tests (tcltest, closing line "N passed, N failed"), builds the default corner, runs `signoff run signoff/sky130hd_tt.toml` for the per-cell view and then with `-D view=merged`, and prints signoff/pending last |
+| `make check` | runs the tests (tcltest, closing line "N passed, N failed"), builds the default corner, reads every library with ABC's Liberty reader (`bin/isupply abc tt`), checks signoff/pending against the build (`bin/isupply listed tt`), runs `signoff run signoff/sky130hd_tt.toml` for the per-cell view and then with `-D view=merged`, and prints signoff/pending last |
 
 On a fresh Debian machine both commands install what is missing when run as root, and otherwise stop with the exact command to run. The check is bin/install-deps. OpenSTA and `signoff` are not Debian packages, so it stops and names them when they are missing.
 
@@ -35,7 +35,7 @@ On a fresh Debian machine both commands install what is missing when run as root
 | samples/sky130_fd_sc_hd__nand4_1_tt.lib | a committed copy of the generated nand4_1 library |
 | reports/steps_tt.md | the committed time step study |
 
-Each committed generated file names its generator in its first lines. Every library names in its comment the hash over the deck keys that fed it and the ngspice version. The parts that are not built yet and every item that is not met stand in signoff/pending, one row each, and `make check` fails when a step that never settled or a refinement miss of the build has no row there. doc/characterisation.rst describes the method as built, and doc/plan_changes.rst where it departs from the architecture.
+Each committed generated file names its generator in its first lines. Every library names in its comment the hash over the deck keys that fed it and the ngspice version. The parts that are not built yet and every item that is not met stand in signoff/pending, one row each, and `make check` fails when a step that never settled or a refinement miss of the build has no row there. doc/characterisation.rst describes the method as built, doc/plan_changes.rst where it departs from the architecture, and DEVELOPERS.md the layout of the code.
 
 ## Environment
 
