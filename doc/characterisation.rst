@@ -133,8 +133,10 @@ Results
 -------
 
 The figures below are from the CI run of ``HOME=$(mktemp -d) bash .ci/run``
-on a fresh clone of commit df2d96c, on 8 cores, and from ``make bench`` at
-commit f51cea4.
+on a fresh clone of commit bed9e3a, on 8 cores, and from ``make bench`` at
+commit f51cea4. The split of the code by stage at 8c8371b gave libraries equal
+to those of 42d05f4 apart from the deck hash in the comment, so the bench
+figures still hold.
 
 .. list-table::
    :header-rows: 1
@@ -163,9 +165,9 @@ commit f51cea4.
    * - Figure
      - Value
    * - signoff, per-cell view and merged view
-     - SIGNOFF PASS, 98 of 98 arcs items
+     - SIGNOFF PASS, 90 of 90 arcs items
    * - kit median error at tt, plain netlists
-     - 9.21 % (bound 25 %)
+     - 8.41 % (bound 25 %), clkinv_8 furthest at 17.7 %
    * - cold build wall time, 8 cores (make bench)
      - 578 s
    * - ngspice CPU of the cold build
@@ -177,7 +179,7 @@ commit f51cea4.
    * - cold build wall time with ISUPPLY_JOBS=2 (make bench at 9a1ea49)
      - 1814 s, ngspice CPU 3216 s, CPU outside ngspice 11.8 %
    * - CI wall time, 8 cores
-     - 9 min 43 s
+     - 7 min 44 s
 
 What is not met stands in signoff/pending: the clkinv_8 time step, the
 refinement misses of each arc, and the benchmark's overhead.

@@ -6,8 +6,8 @@ For each cell we halve the largest time step at the four corners of the grid, bo
 
 | Cell | Largest load (fF) | Chosen step (ps) | Deck hash | ngspice |
 | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__clkinv_8 | 1711 | 0.125 (smallest candidate, not settled) | 37ddab1a22f7b5df | ngspice-45 |
-| sky130_fd_sc_hd__nand4_1 | 112 | 0.5 | bb0ee7ff2cfce2d8 | ngspice-45 |
+| sky130_fd_sc_hd__clkinv_8 | 1711 | 0.125 (smallest candidate, not settled) | 589d6a669b6d8a49 | ngspice-45 |
+| sky130_fd_sc_hd__nand4_1 | 112 | 0.5 | ae87469857f9c2ad | ngspice-45 |
 
 ## sky130_fd_sc_hd__clkinv_8
 
