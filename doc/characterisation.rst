@@ -135,8 +135,8 @@ Results
 The figures below are from the CI run of ``HOME=$(mktemp -d) bash .ci/run``
 on a fresh clone of commit bed9e3a, on 8 cores, and from ``make bench`` at
 commit f51cea4. The split of the code by stage at 8c8371b gave libraries equal
-to those of 42d05f4 apart from the deck hash in the comment, so the bench
-figures still hold.
+to those of 42d05f4 apart from the deck hash in the comment. We did not run
+``make bench`` again after the split.
 
 .. list-table::
    :header-rows: 1
