@@ -17,12 +17,18 @@ dict set corner load {minimum 0.5e-15 points 7}
 # is interpolated, then rounded up to a whole femtofarad.
 dict set corner largest_load {input_slew 100e-12 from 1e-15 to 4e-12 points 16 step 2e-12 round 1e-15}
 
-# Time step study at the grid corners, largest first. A figure settles when
-# halving moves it by at most the tolerance or its floor.
+# Time step of each point: the largest candidate not above the input ramp
+# over the event's ratio R, nor above the point's output transition from a
+# coarse run over transition_divisor. The study runs every candidate and
+# one halving below the last, at the two fastest slews and both extreme
+# loads. A figure settles when halving moves it by at most the tolerance or
+# its floor.
 dict set corner step {
-    candidates {8e-12 4e-12 2e-12 1e-12 0.5e-12 0.25e-12 0.125e-12}
+    candidates {8e-12 4e-12 2e-12 1e-12 0.5e-12 0.25e-12 0.125e-12 0.0625e-12}
+    coarse 8e-12
+    transition_divisor 10
     tolerance_pct 0.5
-    floors {delay 0.1e-12 transition 0.1e-12 peak_vpwr 1e-6 peak_vgnd 1e-6 charge_vpwr 0.01e-15 charge_vgnd 0.01e-15}
+    floors {delay 0.1e-12 transition 0.1e-12 peak_vpwr 1e-6 peak_vgnd 1e-6 opposite_vpwr 1e-6 opposite_vgnd 1e-6 charge_vpwr 0.01e-15 charge_vgnd 0.01e-15}
 }
 
 # Points an ngspice job, so that the passes of a cell with few arcs still
@@ -35,9 +41,15 @@ dict set corner refine {rounds 2 max_points 12 bound_pct 2.5 bound_ps 1.0}
 # Stimulus timing: the input ramp starts at lead, and the window closes
 # settle after the ramp ends plus settle_per_slew times the larger of the input
 # and expected output slews. A hidden event's window gets hidden_settle. At the
-# end the output must be within settled_pct of its rail and each rail current
-# within settled_pct of its main peak around the leakage before the event.
-dict set corner window {lead 20e-12 settle 100e-12 settle_per_slew 4 hidden_settle 8e-9 settled_pct 1}
+# end the output must be within settled_pct of its rail. Each rail current of
+# an arc must be within settled_pct of its main peak around the leakage before
+# the event. Each rail charge of a hidden event, net of that leakage, must move
+# by at most charge_pct or charge_floor over the last charge_stretch of the
+# window, and a hidden window is doubled up to extensions times until it does.
+dict set corner window {
+    lead 20e-12 settle 100e-12 settle_per_slew 4 hidden_settle 8e-9 settled_pct 1
+    charge_stretch 2e-9 charge_pct 0.5 charge_floor 0.01e-15 extensions 3
+}
 
 # Energy, capacitance and the charge invariant
 dict set corner charge_agreement {pct 0.5 absolute 0.01e-15}

@@ -51,14 +51,71 @@ Passes
 
 1. Largest load. Sixteen loads from 1 fF to 4 pF with a 100 ps input. The
    largest load is where the slowest arc's output slew reaches 1.5 ns.
-2. Time step. Candidates from 8 ps down to 0.125 ps at the grid's four
-   corners, a pair a pass, until a halving settles.
-3. Base grid. Seven slews from 10 ps to 1.5 ns by seven loads from 0.5 fF to
+2. Step study. The full halving ladder at the two fastest slews and the
+   smallest and largest loads, which sets the ratio R of every arc and of the
+   hidden events of each pin and edge (see "Time steps").
+3. Rule check. Coarse 8 ps runs of every base grid point give the output
+   transitions, and the grid's four corners and centre of every arc edge and
+   hidden event halve from their rule steps until a pair settles.
+4. Base grid. Seven slews from 10 ps to 1.5 ns by seven loads from 0.5 fF to
    the largest load, both edges of every arc; seven slews for every hidden
-   event; every input state for leakage.
-4. Refinement. Interval centres at half the bounds of delay and slew, the
+   event; every input state for leakage. A hidden event whose rail charge still
+   moves at the window's end runs again with its window doubled.
+5. Refinement. Interval centres at half the bounds of delay and slew, the
    sides of missed intervals, new grid points, for two rounds and a last
-   test of the new intervals.
+   test of the new intervals. Each new point gets its own coarse run and its
+   rule step.
+
+Time steps
+----------
+
+Every point runs at its own largest time step, the largest candidate from
+8 ps down to the floor of 0.0625 ps that is not above the input ramp (0 to
+100 %) over the ratio R of its event, nor above the point's output transition
+over 10. The output transition comes from a coarse 8 ps run of the point
+itself, which records the charge invariant and does not enforce it. A hidden
+event has no output transition and uses the ramp term alone.
+
+A step settles when halving it moves no delay, slew, main or opposite-sign
+rail peak, or rail charge by more than 0.5 % or its floor (0.1 ps, 1 uA,
+0.01 fC), and both runs keep the charge invariant. A step is safe when it and
+every halving below it settle, and one halving below the floor is run so
+that the floor itself can be proved.
+
+* R of an arc is the largest ramp over safe step at the two fastest slews and
+  the smallest and largest loads, over both edges.
+* The hidden events of one pin and edge share an R. We pick the one with the
+  largest rail peak in a coarse run at the fastest slew and study it alone,
+  because the full ladder over an 8 ns window costs about 20 s to 40 s of
+  ngspice a point. The rule check then runs on every hidden event, so a
+  hidden event that the shared R does not cover raises its own R.
+* At each check point the rule's step and its half are run. Where the pair
+  does not settle, the point halves on until one does, R of its event rises
+  so that the rule gives that step, and the event's other check points are
+  checked again at their new steps.
+* A study or check point that does not settle at the floor runs at the floor
+  and stands in signoff/pending by name with its figure.
+
+reports/steps_tt.md holds R of every arc and hidden event, the study and
+check points, and the ngspice CPU of each pass.
+
+Hidden-event windows
+--------------------
+
+A hidden event's window is 8 ns after the ramp. Its stack nodes charge through
+off transistors with a current that falls about as 1/t, so the rail current
+enters a 1 % band of its peak long before the charge stops growing. The
+window therefore ends when each rail charge, net of the leakage before the
+event, moves by at most 0.5 % or 0.01 fC over the window's last 2 ns. A point
+that fails runs again with the window doubled, at most three times, and a
+point that still fails stops the build.
+
+On nand4_1 A rising with B and C high and D low, 10 ps into 0.5 fF at 0.5 ps
+(tests/hidden.test), the VPWR charge is 0.846 fC in the 8 ns window, which
+fails the rule, and 0.893 fC in the 16 ns window, which passes it. The charge
+goes on growing by about 0.04 fC each time the window doubles (0.935 fC by
+32 ns), so the rule bounds the charge still to come within a stretch and not
+in total.
 
 Measured figures
 ----------------

@@ -207,5 +207,46 @@ The later changes (job size, the refinement's axis rule and its standing rows, t
    * - D5
      - The rail rule bounds the current at the window's end, not the charge still to come. nand4_1 A rising with B and C high and D low has 0.846 fC by 8.144 ns against 0.906 fC by 20 ns.
      - low
-     - The plan states that an event ends where its current enters the band, as Part 4 defines the end point, and gives this case.
-     - Changes to the plan, event window.
+     - A hidden event's window now ends where each rail charge moves by at most 0.5 % or 0.01 fC over its last 2 ns, and a window that fails is doubled. This case ends at 16.1 ns with 0.893 fC. Output arcs keep the band, as Part 4 defines the end point.
+     - tests/hidden.test. Changes to the plan, event window.
+
+Review of the per-point time step
+---------------------------------
+
+The review of the architecture's per-point time step gave the cases P1 to P5. Each row below names the test or the run that covers it in the build. The cases are the review's, and the figures in them are from its runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The output transition was taken from the largest-load sweep, so nand4_1 A at 53 ps into 0.5 fF got 4 ps where 2 ps is needed.
+     - high
+     - The transition comes from a coarse 8 ps run of the point itself, which records the charge invariant and does not enforce it.
+     - tests/step.test (step-rule-5, the measured transitions of 22.7 and 31.5 ps give 2 ps). The rule check of every arc edge in the build, in reports/steps_tt.md.
+   * - P2
+     - clkinv_8 A rise at 53 ps into 1711 fF settles at 8/4, 4/2 and 2/1 ps and fails at 1/0.5 ps, so R from the fast corner alone and a single halving at a check point both miss it.
+     - high
+     - R comes from the full ladder at the two fastest slews and both extreme loads. A check point halves until a pair settles, and R of its event follows.
+     - tests/step.test (step-safe-2) and tests/check.test (check-2, check-4).
+   * - P3
+     - The floor of 0.125 ps could not be proved, since 0.125 to 0.0625 ps moves the VGND peak of clkinv_8 fall at 10 ps into 1711 fF by 1.59 uA.
+     - medium
+     - The ladder runs one halving below the floor of 0.0625 ps. A point whose floor pair fails stands in signoff/pending.
+     - tests/step.test (step-safe-3, step-safe-4, step-pending-1), tests/check.test (check-3). The study's CPU in reports/steps_tt.md and in ``make bench``.
+   * - P4
+     - Hidden events had no R. nand4_1 A rise with B and C high and D low at 10 ps moves the VPWR charge 2.3 % from 2 to 1 ps and its opposite lobe 5.3 % from 1 to 0.5 ps.
+     - medium
+     - Hidden events get R from the study of the fastest hidden event of their pin and edge, and the rule check on every hidden event raises R where it does not cover. The opposite-sign peak of each rail is a settling figure.
+     - tests/step.test (step-pair-4). The check rows of every hidden event in reports/steps_tt.md.
+   * - P5
+     - Committed refined indexes for a slow CI would go stale with no signal.
+     - medium
+     - CI builds the refined indexes afresh, and no committed index is used, so there is nothing to fingerprint yet.
+     - No code. Pending row isupply:ci:sample-keeps-eight-cells carries the mode until it is used.
+

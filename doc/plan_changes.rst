@@ -38,27 +38,57 @@ Event window (Cell characterisation)
    has moved. Every window end is rounded up to a whole 8 ps. At the end the
    output must be within 1 % of VDD of its rail, and each rail current within
    1 % of its main peak of the leakage before the event. A point that is not
-   fails its job. As in Part 4, the event ends where its current enters that
-   band, and the tail after it is not counted.
+   fails its job. As in Part 4, the event of an output arc ends where its
+   current enters that band, and the tail after it is not counted.
 
-   We set the hidden-event window from one run of the base deck of nand4_1 A
-   rising with B and C high and D low, at a 0.5 ps step, with every window
-   stretched to 20 ns. At a 1.5 ns input slew the VPWR current was still 1.8 %
-   of its 1.24 uA main peak 6 ns into the run and 0.75 % at 10 ns. At a 10 ps
-   input the run gave 0.906 fC of VPWR charge by 20 ns, while the build's own
-   job for that point gives 0.846 fC by its window's end at 8.144 ns.
+   A hidden event's window ends instead where each rail charge, net of the
+   leakage before the event, has stopped moving: by at most 0.5 % or 0.01 fC
+   over the window's last 2 ns. A point that fails runs again with its window
+   doubled, up to three times, and one that still fails stops the build.
+   Nothing in the architecture fixes the length of that stretch. The stack
+   nodes of nand4_1 charge through off transistors with a current that falls
+   about as 1/t, so the charge grows by about 0.04 fC each time the window
+   doubles, and no stretch that grows with the window would ever settle. A
+   fixed stretch bounds the rate of the tail rather than its total. On
+   nand4_1 A rising with B and C high and D low at 10 ps, the rule ends the
+   window at 16.1 ns with 0.893 fC, against 0.846 fC at the old 8.1 ns end,
+   0.906 fC by 20 ns and 0.935 fC by 32 ns (tests/hidden.test).
 
-Time step study (Cell characterisation)
-   We halve the step from 8 ps at the four corners of the grid, a pair of
-   candidates a pass, and keep the first step whose halving moves no delay,
-   slew, main rail peak or rail charge by more than 0.5 % or the figure's
-   floor (0.1 ps, 1 uA, 0.01 fC). The floors judge a figure near zero on its
-   size rather than on a share of nearly nothing. The main peak is the
-   extremum of largest magnitude kept with its sign, as Part 4 defines it.
-   Both steps of a pair must keep the charge invariant. Where no pair
-   settles, the smallest candidate is used and the cell stands in
-   signoff/pending with its largest remaining change. The largest supply power
-   is not stored, because no step settles it.
+   We found the 1/t tail from one run of that point at 1 ps to 100 ns and one
+   at 8 ps to 2 us. The net VPWR charge was 0.840 fC at 8 ns, 0.901 fC at
+   20 ns and 0.995 fC at 100 ns in the first, and 1.024 fC at 1 us in the
+   second. The leakage currents of the states before and after the event
+   differ by 0.11 pA, far too little to explain it.
+
+Time step (Cell characterisation)
+   Every point runs at its own step, by the architecture's rule, from
+   candidates that halve from 8 ps to 0.0625 ps. The study that sets R runs
+   the full ladder and one halving below the floor in one pass. The figures
+   that must settle are the delay, the slew, the main and the opposite-sign
+   peak of each rail and each rail charge, within 0.5 % or their floors
+   (0.1 ps, 1 uA, 0.01 fC). The opposite-sign peak is the extremum of the
+   other sign from the main peak, and zero where the current never changes
+   sign. A figure measured at one step of a pair and not the other does not
+   settle.
+
+   The hidden events of one pin and edge share R, as the issue that asked for
+   the rule allows. The shared R comes from the study of the event with the
+   largest rail peak in a coarse run at the fastest slew and smallest load.
+   The rule check runs on every hidden event at its first, middle and last
+   slew, both edges, and raises R of an event that the shared R does not
+   cover. A hidden event has one load, so these three slews stand for the
+   grid's corners and centre.
+
+   When a check point settles only at a step below its rule step, R of its
+   event rises to the ramp over that step, on both edges of an arc and on the
+   one edge of a hidden event, and every check point of the event whose rule
+   step fell is checked again. R therefore only rises, and the loop ends at
+   the floor. A study point or check point whose floor pair does not settle
+   stands in signoff/pending as
+   isupply:step:<cell>/<pin>/<state>/<edge>/<slew>/<load>.
+
+   Refinement points get their own coarse run and rule step, as the base grid
+   does.
 
 Largest load (Inputs)
    We sweep 16 loads geometrically from 1 fF to 4 pF with a 100 ps input,

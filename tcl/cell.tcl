@@ -70,10 +70,18 @@ proc cell::run {context state_variable jobs} {
     upvar 1 $state_variable state
     set results [run::jobs [dict get $context root] [dict get $context corner name] \
         [cell::cache_context $context] $jobs]
-    dict update state keys keys {
-        dict for {name result} $results {
-            dict lappend keys [dict get $result identity cell] [dict get $result key]
+    dict for {name result} $results {
+        set cell [dict get $result identity cell]
+        dict update state keys keys {
+            dict lappend keys $cell [dict get $result key]
         }
+        # ngspice CPU by kind of pass
+        set pass [regsub {[0-9]+$} [regsub {^coarse-.*$} [dict get $result identity pass] coarse] ""]
+        set seconds [dict get $result cpu]
+        if {[dict exists $state cpu $cell $pass]} {
+            set seconds [expr {$seconds + [dict get $state cpu $cell $pass]}]
+        }
+        dict set state cpu $cell $pass $seconds
     }
     return $results
 }
@@ -83,7 +91,7 @@ proc cell::run {context state_variable jobs} {
 # Each pass runs the jobs of all cells together, so that the cores stay
 # busy while one cell has few jobs left.
 proc cell::characterise {context names} {
-    set state [dict create descriptions {} tables {} tested {} misses {} keys {}]
+    set state [dict create descriptions {} tables {} tested {} misses {} keys {} coarse {} cpu {}]
     foreach name $names {
         dict set state descriptions $name [cell::describe $context $name]
     }
@@ -116,6 +124,7 @@ proc cell::results {state} {
         }
         dict set description misses $standing
         dict set description deck_keys [lsort -unique [dict get $state keys $name]]
+        dict set description cpu [dict get $state cpu $name]
         dict set output $name $description
     }
     return $output

@@ -8,12 +8,14 @@ set corner::required {
     {load minimum} {load points}
     {largest_load input_slew} {largest_load from} {largest_load to}
     {largest_load points} {largest_load step} {largest_load round}
-    {step candidates} {step tolerance_pct}
+    {step candidates} {step coarse} {step transition_divisor} {step tolerance_pct}
     {step floors delay} {step floors transition} {step floors peak_vpwr}
-    {step floors peak_vgnd} {step floors charge_vpwr} {step floors charge_vgnd}
+    {step floors peak_vgnd} {step floors opposite_vpwr} {step floors opposite_vgnd}
+    {step floors charge_vpwr} {step floors charge_vgnd}
     job_points
     {refine rounds} {refine max_points} {refine bound_pct} {refine bound_ps}
     {window lead} {window settle} {window settle_per_slew} {window hidden_settle} {window settled_pct}
+    {window charge_stretch} {window charge_pct} {window charge_floor} {window extensions}
     {charge_agreement pct} {charge_agreement absolute}
     cells
 }
@@ -22,18 +24,20 @@ set corner::required {
 set corner::positive {
     vdd gmin {slew minimum} {load minimum}
     {largest_load input_slew} {largest_load from} {largest_load step} {largest_load round}
-    {step tolerance_pct}
+    {step coarse} {step transition_divisor} {step tolerance_pct}
     {step floors delay} {step floors transition} {step floors peak_vpwr}
-    {step floors peak_vgnd} {step floors charge_vpwr} {step floors charge_vgnd}
+    {step floors peak_vgnd} {step floors opposite_vpwr} {step floors opposite_vgnd}
+    {step floors charge_vpwr} {step floors charge_vgnd}
     {refine bound_pct} {refine bound_ps}
     {window settle} {window settle_per_slew} {window hidden_settle} {window settled_pct}
+    {window charge_stretch} {window charge_pct} {window charge_floor}
     {charge_agreement pct} {charge_agreement absolute}
 }
 
 # Counts and their least values
 set corner::counts {
     {slew points} 2 {load points} 2 {largest_load points} 2 job_points 1
-    {refine rounds} 0 {refine max_points} 2
+    {refine rounds} 0 {refine max_points} 2 {window extensions} 0
 }
 
 # Corner file, checked before any job
@@ -111,6 +115,12 @@ proc corner::check {path corner name} {
             lappend problems "step candidate $candidate is not half of $previous"
         }
         set previous $candidate
+    }
+    if {[lindex $candidates 0] ne "" && [dict get $corner step coarse] != [lindex $candidates 0]} {
+        lappend problems "step coarse [dict get $corner step coarse] is not the first candidate [lindex $candidates 0]"
+    }
+    if {[dict get $corner window charge_stretch] >= [dict get $corner window hidden_settle]} {
+        lappend problems "window charge_stretch [dict get $corner window charge_stretch] is not below window hidden_settle [dict get $corner window hidden_settle]"
     }
     # Cell functions
     if {[dict size [dict get $corner cells]] == 0} {

@@ -54,7 +54,7 @@ proc job::name {identity} {
 }
 
 # One job an edge or step
-proc job::transients {context description event pass points {parts edge} {allow_unsettled 0}} {
+proc job::transients {context description event pass points {parts edge} {options {}}} {
     set groups [dict create]
     foreach point $points {
         set part [lmap key $parts {dict get $point $key}]
@@ -70,7 +70,7 @@ proc job::transients {context description event pass points {parts edge} {allow_
         }] -]
         for {set piece 0} {$piece < $pieces} {incr piece} {
             set points [lrange $group [expr {$piece * $size}] [expr {($piece + 1) * $size - 1}]]
-            set job [job::transient $context $description $event $pass $points $allow_unsettled]
+            set job [job::transient $context $description $event $pass $points $options]
             foreach key $parts value $part {
                 dict set job identity $key $value
             }
@@ -82,7 +82,10 @@ proc job::transients {context description event pass points {parts edge} {allow_
     return $jobs
 }
 
-proc job::transient {context description event pass points {allow_unsettled 0}} {
+# Options: allow_unsettled 1 keeps a point whose window did not settle, and
+# invariant record keeps a point whose two charge integrals disagree
+proc job::transient {context description event pass points {options {}}} {
+    set options [dict merge {allow_unsettled 0 invariant fatal} $options]
     set corner [dict get $context corner]
     set vdd [dict get $corner vdd]
     set lead [dict get $corner window lead]
@@ -125,9 +128,12 @@ proc job::transient {context description event pass points {allow_unsettled 0}} 
     set settings [dict create kind transient vdd $vdd header [dict get $context header] \
         input $pin output [dict get $description output] stimulus [deck::source_name $pin] \
         settled_pct [dict get $corner window settled_pct] \
+        charge_stretch [dict get $corner window charge_stretch] \
+        charge_pct [dict get $corner window charge_pct] \
+        charge_floor [dict get $corner window charge_floor] \
         charge_agreement [dict get $corner charge_agreement] \
-        lead $lead allow_unsettled $allow_unsettled points $rounded \
-        invariant [expr {$pass eq "step" ? "record" : "fatal"}]]
+        lead $lead allow_unsettled [dict get $options allow_unsettled] points $rounded \
+        invariant [dict get $options invariant]]
     set identity [job::identity $description $event $pass]
     return [dict create name [job::name $identity] identity $identity deck $deck settings $settings]
 }
@@ -247,14 +253,16 @@ proc job::output_edge {event edge} {
     return [logic::output_edge [dict get $event sense] $edge]
 }
 
-proc job::point {context description event edge slew load step} {
+# A hidden event's window grows by extension doublings
+proc job::point {context description event edge slew load step {extension 0}} {
     set output_edge [job::output_edge $event $edge]
     set point [dict create edge $edge output_edge $output_edge slew $slew load $load step $step]
     if {$output_edge eq "none"} {
         # Stack nodes charge long after the input
         dict set point output_level [dict get $event output]
-        set expected [expr {[dict get $context corner window hidden_settle] \
+        set expected [expr {[dict get $context corner window hidden_settle] * (1 << $extension) \
             / [dict get $context corner window settle_per_slew]}]
+        dict set point extension $extension
     } else {
         set expected [job::expected_slew [dict get $description sweep] $load]
     }

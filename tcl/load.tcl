@@ -18,7 +18,7 @@ proc load::jobs {context description} {
                     stop [job::stop $context $slew $edge [expr {2 * $slew_max}]]]
             }
         }
-        lappend jobs {*}[job::transients $context $description $event load $points edge 1]
+        lappend jobs {*}[job::transients $context $description $event load $points edge {allow_unsettled 1}]
     }
     return $jobs
 }

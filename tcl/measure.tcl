@@ -211,6 +211,20 @@ proc measure::main_peak {values} {
     return $peak
 }
 
+# Largest extremum of the other sign
+proc measure::opposite_peak {values main} {
+    if {[llength $values] == 0} {
+        error "opposite peak of an empty waveform"
+    }
+    set peak 0.0
+    foreach value $values {
+        if {($main >= 0 && $value < $peak) || ($main < 0 && $value > $peak)} {
+            set peak $value
+        }
+    }
+    return $peak
+}
+
 proc measure::charges_agree {first second percent absolute} {
     set difference [expr {abs($first - $second)}]
     set scale [expr {max(abs($first), abs($second))}]

@@ -59,13 +59,15 @@ proc pending::standing {description} {
     set name [dict get $description name]
     set rows {}
 
-    # Unsettled step
-    set step [dict get $description step]
-    if {![dict get $step converged]} {
-        set last [lindex [dict get $step study] end]
-        lappend rows [list "isupply:step:$name" \
-            "halving [format %.3g [expr {[dict get $last step] * 1e12}]] ps still [dict get $last where]; the smallest candidate step is used"]
+    # Points whose floor step is not proved
+    if {[dict exists $description unproved]} {
+        dict for {place where} [dict get $description unproved] {
+            lassign [split $place /] pin state edge slew load
+            lappend rows [list "isupply:step:$name/$pin/$state/$edge/[format %.4g [expr {$slew * 1e12}]]ps/[format %.4g [expr {$load * 1e15}]]fF" \
+                "halving the floor step still moves $where; the point runs at the floor"]
+        }
     }
+
     # Worst miss an arc
     set worst [dict create]
     set intervals [dict create]

@@ -107,7 +107,10 @@ proc reduce::transient_point {job index point charges} {
     set result [dict merge $point [dict create invariant $invariant \
         charge_vpwr $charge_vpwr charge_vgnd $charge_vgnd \
         integral_vpwr $integral_vpwr integral_vgnd $integral_vgnd \
-        peak_vpwr [measure::main_peak $supply] peak_vgnd [measure::main_peak $ground] \
+        peak_vpwr [set main_vpwr [measure::main_peak $supply]] \
+        peak_vgnd [set main_vgnd [measure::main_peak $ground]] \
+        opposite_vpwr [measure::opposite_peak $supply $main_vpwr] \
+        opposite_vgnd [measure::opposite_peak $ground $main_vgnd] \
         input_charge [expr {abs([measure::trapezoid $times [dict get $wave $stimulus] 0 $stop])}]]]
 
     # Settled output
@@ -121,16 +124,29 @@ proc reduce::transient_point {job index point charges} {
     set settled [expr {abs($final - $target) <= $band * $vdd}]
     set why "output at [format %.4g $final] V against $target V"
 
-    # Rail currents back within the band of their main peak, around the
-    # leakage before the event, so that internal nodes have finished charging
+    # Rail currents of an arc back within the band of their main peak, around
+    # the leakage before the event. A hidden event's stack nodes charge through
+    # off transistors with a current that falls as 1/t, so its rail charges
+    # must instead stop moving over the last stretch of the window.
     set lead [dict get $job lead]
     foreach {name rail} [list VPWR $supply VGND $ground] {
         set leakage($name) [expr {[measure::trapezoid $times $rail 0 $lead] / $lead}]
-        set peak [measure::main_peak $rail]
-        set rest [expr {abs([lindex $rail end] - $leakage($name))}]
-        if {$rest > $band * abs($peak)} {
-            set settled 0
-            append why ", $name [format %.4g $rest] A off its leakage"
+        if {$output_edge eq "none"} {
+            set from [expr {$stop - [dict get $job charge_stretch]}]
+            set total [expr {[measure::trapezoid $times $rail 0 $stop] - $leakage($name) * $stop}]
+            set last [expr {[measure::trapezoid $times $rail $from $stop] - $leakage($name) * ($stop - $from)}]
+            set allowed [expr {max([dict get $job charge_pct] / 100.0 * abs($total), [dict get $job charge_floor])}]
+            if {abs($last) > $allowed} {
+                set settled 0
+                append why ", $name charge moves [format %.4g $last] C over the last [format %.4g [expr {$stop - $from}]] s"
+            }
+        } else {
+            set peak [measure::main_peak $rail]
+            set rest [expr {abs([lindex $rail end] - $leakage($name))}]
+            if {$rest > $band * abs($peak)} {
+                set settled 0
+                append why ", $name [format %.4g $rest] A off its leakage"
+            }
         }
     }
     dict set result settled $settled
@@ -181,6 +197,15 @@ proc reduce::leakage_point {job values} {
 }
 
 # JOB
+
+# ngspice's user and system seconds, as bin/run-job records them
+proc reduce::cpu {folder} {
+    set words [regexp -all -inline {\S+} [files::read [file join $folder ngspice.cpu]]]
+    if {[llength $words] != 2 || ![reduce::finite [lindex $words 0]] || ![reduce::finite [lindex $words 1]]} {
+        error "garbled ngspice.cpu: $words"
+    }
+    return [expr {[lindex $words 0] + [lindex $words 1]}]
+}
 
 proc reduce::job {folder} {
     set job [files::read [file join $folder job.tcl]]
@@ -233,7 +258,7 @@ proc reduce::job {folder} {
         }
         cd $here
     }
-    return [dict create points $results ngspice [dict get $job ngspice]]
+    return [dict create points $results ngspice [dict get $job ngspice] cpu [reduce::cpu $folder]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "reduce.tcl"} {

@@ -41,7 +41,7 @@ proc refine::centre_misses {context slews loads table centres} {
 # POINTS
 
 # Centres, both edges
-proc refine::centre_points {context description event slews loads tested step} {
+proc refine::centre_points {context description event slews loads tested} {
     set points {}
     for {set i 0} {$i < [llength $slews] - 1} {incr i} {
         for {set j 0} {$j < [llength $loads] - 1} {incr j} {
@@ -49,7 +49,7 @@ proc refine::centre_points {context description event slews loads tested step} {
             set load [expr {([lindex $loads $j] + [lindex $loads $j+1]) / 2.0}]
             if {[grid::keys [list $slew $load]] in $tested} continue
             foreach edge {rise fall} {
-                set point [job::point $context $description $event $edge $slew $load $step]
+                set point [job::point $context $description $event $edge $slew $load ""]
                 dict set point interval [list $i $j]
                 lappend points $point
             }
@@ -59,7 +59,7 @@ proc refine::centre_points {context description event slews loads tested step} {
 }
 
 # Side midpoints, both edges
-proc refine::side_points {context description event slews loads intervals step axes} {
+proc refine::side_points {context description event slews loads intervals axes} {
     set points {}
     foreach interval $intervals {
         lassign $interval i j
@@ -70,7 +70,7 @@ proc refine::side_points {context description event slews loads intervals step a
                 slew $slew_centre [lindex $loads $j] slew $slew_centre [lindex $loads $j+1] \
                 load [lindex $slews $i] $load_centre load [lindex $slews $i+1] $load_centre] {
                 if {$axis ni $axes} continue
-                set point [job::point $context $description $event $edge $slew $load $step]
+                set point [job::point $context $description $event $edge $slew $load ""]
                 dict set point interval $interval
                 dict set point axis $axis
                 lappend points $point
@@ -133,25 +133,24 @@ proc refine::split_axes {context centres sides open} {
 # Centres of untested intervals
 proc refine::centres {context state_variable round} {
     upvar 1 $state_variable state
-    set jobs {}
+    set requests {}
     set owners {}
     dict for {name description} [dict get $state descriptions] {
-        set step [dict get $description step step]
         foreach event [cell::arcs $description] {
             set pin [dict get $event pin]
             lassign [dict get $description index $pin] pin_slews pin_loads
             set key [list $name $pin [logic::state_name [dict get $event side]]]
             set done [expr {[dict exists $state tested $key] ? [dict get $state tested $key] : {}}]
-            set points [refine::centre_points $context $description $event $pin_slews $pin_loads $done $step]
+            set points [refine::centre_points $context $description $event $pin_slews $pin_loads $done]
             if {[llength $points] == 0} continue
-            lappend jobs {*}[job::transients $context $description $event centre$round $points]
+            lappend requests [list $name $event $points]
             lappend owners [list $name $event]
         }
     }
-    if {[llength $jobs] == 0} {
+    if {[llength $requests] == 0} {
         return {}
     }
-    set results [cell::run $context state $jobs]
+    set results [refine::run $context state $requests centre$round]
 
     # Misses and tested centres
     set missed [dict create]
@@ -192,7 +191,7 @@ proc refine::centres {context state_variable round} {
 proc refine::sides {context state_variable round missed centre_runs} {
     upvar 1 $state_variable state
     set max_points [dict get $context corner refine max_points]
-    set jobs {}
+    set requests {}
     set open [dict create]
     dict for {owner intervals} $missed {
         lassign $owner name event
@@ -207,10 +206,10 @@ proc refine::sides {context state_variable round missed centre_runs} {
         if {[llength $axes] == 0} continue
         dict set open $owner $axes
         set points [refine::side_points $context $description $event $pin_slews $pin_loads \
-            [dict keys $intervals] [dict get $description step step] $axes]
-        lappend jobs {*}[job::transients $context $description $event side$round $points]
+            [dict keys $intervals] $axes]
+        lappend requests [list $name $event $points]
     }
-    set results [cell::run $context state $jobs]
+    set results [refine::run $context state $requests side$round]
 
     # Axes to split
     set splits [dict create]
@@ -238,7 +237,7 @@ proc refine::extend {context state_variable round missed splits centre_runs side
         }
     }
     # New index and its grid points
-    set jobs {}
+    set requests {}
     dict for {owner found} $additions {
         lassign $owner name pin
         lassign [dict get $state descriptions $name index $pin] new_slews new_loads
@@ -273,17 +272,17 @@ proc refine::extend {context state_variable round missed splits centre_runs side
             }
             set table [dict get $state tables $base]
             set points {}
-            foreach point [grid::points $context $description $event $new_slews $new_loads [dict get $description step step]] {
+            foreach point [grid::points $context $description $event $new_slews $new_loads] {
                 if {![dict exists $table {*}[grid::point_key $point]]} {
                     lappend points $point
                 }
             }
             if {[llength $points] > 0} {
-                lappend jobs {*}[job::transients $context $description $event grid$round $points]
+                lappend requests [list $name $event $points]
             }
         }
     }
-    set results [cell::run $context state $jobs]
+    set results [refine::run $context state $requests grid$round]
 
     # New points into the tables
     dict for {name result} $results {
@@ -292,6 +291,18 @@ proc refine::extend {context state_variable round missed splits centre_runs side
         set base [job::name [dict filter $identity key cell pass pin state]]
         dict set state tables $base [grid::add [dict get $state tables $base] [dict get $result points]]
     }
+}
+
+# Runs the points of several requests, each {name event points}, at the
+# rule's steps
+proc refine::run {context state_variable requests pass} {
+    upvar 1 $state_variable state
+    set jobs {}
+    foreach request $requests points [step::assign $context state $requests $pass] {
+        lassign $request name event
+        lappend jobs {*}[job::transients $context [dict get $state descriptions $name] $event $pass $points]
+    }
+    return [cell::run $context state $jobs]
 }
 
 # PASS

@@ -1,102 +1,490 @@
 package require Tcl 8.6
 namespace eval step {}
 
-# Halving pairs at the grid corners
-proc step::jobs {context description steps} {
+# RULE
+
+# Candidates and the proof step below the floor
+proc step::ladder {corner} {
+    set candidates [dict get $corner step candidates]
+    return [concat $candidates [expr {[lindex $candidates end] / 2.0}]]
+}
+
+# The largest candidate not above the ramp over R nor the output transition
+# over the divisor, and the floor where none is
+proc step::rule {corner ramp ratio {transition ""}} {
+    set limit [expr {$ramp / $ratio}]
+    if {$transition ne ""} {
+        set limit [expr {min($limit, $transition / [dict get $corner step transition_divisor])}]
+    }
+    set candidates [dict get $corner step candidates]
+    foreach candidate $candidates {
+        if {$candidate <= $limit * (1 + 1e-9)} {
+            return $candidate
+        }
+    }
+    return [lindex $candidates end]
+}
+
+proc step::key {event} {
+    return [dict get $event pin]/[logic::state_name [dict get $event side]]
+}
+
+proc step::step_key {step} {
+    return [format %.4g $step]
+}
+
+# PAIRS
+
+# A figure settles when halving moves it by at most the tolerance or its
+# floor, so that a charge of a few hundredths of a femtocoulomb is judged on
+# its size and not on a share of nearly nothing. Both steps must keep the
+# charge invariant, and a figure measured at one step only does not settle.
+proc step::pair {corner coarse fine} {
+    set tolerance [expr {[dict get $corner step tolerance_pct] / 100.0}]
+    if {![dict get $coarse invariant] || ![dict get $fine invariant]} {
+        return [dict create settled 0 worst inf where "charge invariant broken"]
+    }
+    set worst 0.0
+    set where ""
+    dict for {figure floor} [dict get $corner step floors] {
+        set in_coarse [dict exists $coarse $figure]
+        set in_fine [dict exists $fine $figure]
+        if {!$in_coarse && !$in_fine} continue
+        if {$in_coarse != $in_fine} {
+            return [dict create settled 0 worst inf where "$figure measured at one step only"]
+        }
+        set a [dict get $coarse $figure]
+        set b [dict get $fine $figure]
+        set change [expr {abs($a - $b)}]
+        set excess [expr {$change / max($tolerance * abs($b), $floor)}]
+        if {$excess > $worst} {
+            set worst $excess
+            set where "$figure moves [format %.3g $change] ([format %.3g [expr {100.0 * $change / max(abs($b), 1e-30)}]] %)"
+        }
+    }
+    return [dict create settled [expr {$worst <= 1.0}] worst $worst where $where]
+}
+
+# Largest safe step of one point from its runs over the ladder. A step is
+# safe when it and every halving below it settle, because a coarse pair can
+# agree by chance. The floor is proved by its own halving.
+proc step::safe {corner runs} {
+    set ladder [step::ladder $corner]
+    set by_step [dict create]
+    foreach run $runs {
+        dict set by_step [step::step_key [dict get $run step]] $run
+    }
+    set pairs {}
+    for {set i 0} {$i < [llength $ladder] - 1} {incr i} {
+        foreach step [lrange $ladder $i $i+1] {
+            if {![dict exists $by_step [step::step_key $step]]} {
+                error "no run at [format %.4g [expr {$step * 1e12}]] ps"
+            }
+        }
+        set pair [step::pair $corner [dict get $by_step [step::step_key [lindex $ladder $i]]] \
+            [dict get $by_step [step::step_key [lindex $ladder $i+1]]]]
+        lappend pairs [dict merge $pair [dict create step [lindex $ladder $i] half [lindex $ladder $i+1]]]
+    }
+    set safe ""
+    for {set i [expr {[llength $pairs] - 1}]} {$i >= 0} {incr i -1} {
+        if {![dict get [lindex $pairs $i] settled]} break
+        set safe [lindex $ladder $i]
+    }
+    set proved [expr {$safe ne ""}]
+    if {!$proved} {
+        set safe [lindex $ladder end-1]
+    }
+    return [dict create step $safe proved $proved pairs $pairs]
+}
+
+# COARSE RUNS
+
+proc step::coarse_key {name event point} {
+    return [list $name [step::key $event] {*}[grid::point_key $point]]
+}
+
+# Steps for the points of several requests, each {name event points}. An arc
+# point takes its output transition from a coarse run of the point itself,
+# which records the charge invariant and does not enforce it.
+proc step::assign {context state_variable requests tag} {
+    upvar 1 $state_variable state
     set corner [dict get $context corner]
-    set slews [list [dict get $corner slew minimum] [dict get $corner slew maximum]]
-    set loads [list [dict get $corner load minimum] [dict get $description largest_load]]
+    set coarse [dict get $corner step coarse]
     set jobs {}
-    foreach event [cell::arcs $description] {
+    foreach request $requests {
+        lassign $request name event points
+        if {[dict get $event kind] ne "arc"} continue
+        set description [dict get $state descriptions $name]
+        set missing {}
+        foreach point $points {
+            set key [step::coarse_key $name $event $point]
+            if {![dict exists $state coarse $key] && $key ni [lmap p $missing {step::coarse_key $name $event $p}]} {
+                lappend missing [dict replace $point step $coarse]
+            }
+        }
+        if {[llength $missing] > 0} {
+            lappend jobs {*}[job::transients $context $description $event coarse-$tag $missing edge \
+                {allow_unsettled 1 invariant record}]
+        }
+    }
+    if {[llength $jobs] > 0} {
+        set results [cell::run $context state $jobs]
+        foreach request $requests {
+            lassign $request name event
+            if {[dict get $event kind] ne "arc"} continue
+            set description [dict get $state descriptions $name]
+            if {[catch {job::gather $results $description $event coarse-$tag} runs]} continue
+            foreach run $runs {
+                if {![dict exists $run transition]} {
+                    error "$name [step::key $event] [dict get $run edge] at [dict get $run slew] s, [dict get $run load] F: the coarse run has no output transition"
+                }
+                dict set state coarse [step::coarse_key $name $event $run] [dict get $run transition]
+            }
+        }
+    }
+    set assigned {}
+    foreach request $requests {
+        lassign $request name event points
+        set ratios [dict get $state descriptions $name ratios [step::key $event]]
+        lappend assigned [lmap point $points {
+            set ramp [job::ramp $context [dict get $point slew] [dict get $point edge]]
+            set transition ""
+            if {[dict get $event kind] eq "arc"} {
+                set transition [dict get $state coarse [step::coarse_key $name $event $point]]
+            }
+            dict replace $point step [step::rule $corner $ramp [dict get $ratios [dict get $point edge]] $transition]
+        }]
+    }
+    return $assigned
+}
+
+# STUDY
+
+proc step::study_slews {corner} {
+    set slews [measure::geometric [dict get $corner slew minimum] [dict get $corner slew maximum] [dict get $corner slew points]]
+    return [lrange $slews 0 1]
+}
+
+proc step::study_loads {corner description event} {
+    if {[dict get $event kind] eq "hidden"} {
+        return [list [dict get $corner load minimum]]
+    }
+    return [list [dict get $corner load minimum] [dict get $description largest_load]]
+}
+
+proc step::options {event} {
+    if {[dict get $event kind] eq "hidden"} {
+        return {allow_unsettled 1 invariant record}
+    }
+    return {invariant record}
+}
+
+# The hidden event of each pin and edge with the largest rail peak at the
+# fastest slew, from coarse runs. Its study sets R for every hidden event of
+# that pin and edge, and the rule check covers the rest.
+proc step::fastest_hidden {context state_variable} {
+    upvar 1 $state_variable state
+    set corner [dict get $context corner]
+    set slew [dict get $corner slew minimum]
+    set load [dict get $corner load minimum]
+    set jobs {}
+    dict for {name description} [dict get $state descriptions] {
+        foreach event [dict get $description events] {
+            if {[dict get $event kind] ne "hidden"} continue
+            set points [lmap edge {rise fall} {
+                job::point $context $description $event $edge $slew $load [dict get $corner step coarse]
+            }]
+            lappend jobs {*}[job::transients $context $description $event select $points edge \
+                {allow_unsettled 1 invariant record}]
+        }
+    }
+    set results [cell::run $context state $jobs]
+    set fastest [dict create]
+    dict for {name description} [dict get $state descriptions] {
+        foreach event [dict get $description events] {
+            if {[dict get $event kind] ne "hidden"} continue
+            foreach run [job::gather $results $description $event select] {
+                set peak [expr {max(abs([dict get $run peak_vpwr]), abs([dict get $run peak_vgnd]))}]
+                set slot [list $name [dict get $event pin] [dict get $run edge]]
+                if {![dict exists $fastest $slot] || $peak > [lindex [dict get $fastest $slot] 1]} {
+                    dict set fastest $slot [list $event $peak]
+                }
+            }
+        }
+    }
+    return $fastest
+}
+
+# R for every arc over both edges, and for every hidden event by edge from
+# the fastest hidden event of its pin. All pairs of all studies run in one
+# pass.
+proc step::study {context state_variable} {
+    upvar 1 $state_variable state
+    set corner [dict get $context corner]
+    set ladder [step::ladder $corner]
+    set fastest [step::fastest_hidden $context state]
+
+    # Studied events and edges
+    set studied {}
+    dict for {name description} [dict get $state descriptions] {
+        foreach event [cell::arcs $description] {
+            lappend studied [list $name $event {rise fall}]
+        }
+        set by_event [dict create]
+        dict for {slot found} $fastest {
+            lassign $slot cell pin edge
+            if {$cell ne $name} continue
+            dict lappend by_event [lindex $found 0] $edge
+        }
+        dict for {event edges} $by_event {
+            lappend studied [list $name $event $edges]
+        }
+    }
+
+    # The ladder at the study points
+    set jobs {}
+    foreach entry $studied {
+        lassign $entry name event edges
+        set description [dict get $state descriptions $name]
         set points {}
-        foreach edge {rise fall} {
-            foreach slew $slews {
-                foreach load $loads {
-                    foreach step $steps {
+        foreach edge $edges {
+            foreach slew [step::study_slews $corner] {
+                foreach load [step::study_loads $corner $description $event] {
+                    foreach step $ladder {
                         lappend points [job::point $context $description $event $edge $slew $load $step]
                     }
                 }
             }
         }
-        lappend jobs {*}[job::transients $context $description $event step $points {edge step}]
+        lappend jobs {*}[job::transients $context $description $event study $points {edge step} [step::options $event]]
     }
-    return $jobs
+    set results [cell::run $context state $jobs]
+
+    # Safe steps and ratios
+    set studied_ratio [dict create]
+    foreach entry $studied {
+        lassign $entry name event edges
+        set description [dict get $state descriptions $name]
+        set runs [dict create]
+        foreach run [job::gather $results $description $event study] {
+            dict lappend runs [grid::point_key $run] $run
+        }
+        set ratio [dict create]
+        dict for {point_key point_runs} $runs {
+            lassign $point_key edge slew load
+            set safe [step::safe $corner $point_runs]
+            set ramp [job::ramp $context $slew $edge]
+            set needed [expr {$ramp / [dict get $safe step]}]
+            if {![dict exists $ratio $edge] || $needed > [dict get $ratio $edge]} {
+                dict set ratio $edge $needed
+            }
+            set row [dict create key [step::key $event] kind [dict get $event kind] edge $edge \
+                slew $slew load $load safe [dict get $safe step] proved [dict get $safe proved] ratio $needed]
+            if {![dict get $safe proved]} {
+                set last [lindex [dict get $safe pairs] end]
+                dict set row where [dict get $last where]
+                dict set state descriptions $name unproved [step::key $event]/$edge/$slew/$load [dict get $last where]
+            }
+            dict update state descriptions descriptions {
+                dict update descriptions $name description {
+                    dict lappend description study $row
+                }
+            }
+        }
+        if {[dict get $event kind] eq "arc"} {
+            set both [expr {max([dict get $ratio rise], [dict get $ratio fall])}]
+            dict set state descriptions $name ratios [step::key $event] [dict create rise $both fall $both]
+        } else {
+            dict for {edge value} $ratio {
+                dict set studied_ratio [list $name [dict get $event pin] $edge] [list $value [step::key $event]]
+            }
+        }
+    }
+
+    # Hidden events take the ratio of their pin and edge
+    dict for {name description} [dict get $state descriptions] {
+        foreach event [dict get $description events] {
+            if {[dict get $event kind] ne "hidden"} continue
+            foreach edge {rise fall} {
+                lassign [dict get $studied_ratio [list $name [dict get $event pin] $edge]] value source
+                dict set state descriptions $name ratios [step::key $event] $edge $value
+                dict set state descriptions $name shared [step::key $event] $edge $source
+            }
+        }
+    }
 }
 
-# Compares a step with its half at the grid corners. A figure settles when
-# the change is within the tolerance or the figure's floor, so that a charge
-# of a few hundredths of a femtocoulomb is judged on its size and not on a
-# share of nearly nothing. Both steps must keep the charge invariant.
-proc step::compare {context description results step half} {
-    set study [dict get $context corner step]
-    set tolerance [expr {[dict get $study tolerance_pct] / 100.0}]
-    set floors [dict get $study floors]
-    set worst 0.0
-    set where ""
-    foreach event [cell::arcs $description] {
-        set by_step [dict create]
-        foreach point [job::gather $results $description $event step] {
-            dict lappend by_step [format %.4g [dict get $point step]] $point
+# RULE CHECK
+
+# The grid's four corners and its centre, both edges. A hidden event has
+# one load, so its corners are the two end slews.
+proc step::check_points {context description event slews loads} {
+    set last_slew [expr {[llength $slews] - 1}]
+    set last_load [expr {[llength $loads] - 1}]
+    set middle_slew [expr {[llength $slews] / 2}]
+    set middle_load [expr {[llength $loads] / 2}]
+    if {[dict get $event kind] eq "hidden"} {
+        set places [list [list 0 0] [list $middle_slew 0] [list $last_slew 0]]
+    } else {
+        set places [list [list 0 0] [list 0 $last_load] [list $last_slew 0] \
+            [list $last_slew $last_load] [list $middle_slew $middle_load]]
+    }
+    set points {}
+    foreach edge {rise fall} {
+        foreach place $places {
+            lassign $place i j
+            lappend points [job::point $context $description $event $edge \
+                [lindex $slews $i] [lindex $loads $j] ""]
         }
-        foreach coarse [dict get $by_step [format %.4g $step]] fine [dict get $by_step [format %.4g $half]] {
-            set at "[dict get $event pin] [dict get $coarse edge] at [format %.3g [dict get $coarse slew]] s, [format %.3g [dict get $coarse load]] F"
-            if {![dict get $coarse invariant] || ![dict get $fine invariant]} {
-                return [dict create step $step half $half settled 0 worst inf where "charge invariant broken, $at"]
+    }
+    return $points
+}
+
+# Each check point halves from its rule step until a pair settles. Where it
+# needs a smaller step than the rule gave, R of its event is raised so that
+# the rule gives that step, and the event's other check points are checked
+# again at their new rule steps. A point that does not settle at the floor
+# is listed.
+proc step::check {context state_variable grids} {
+    upvar 1 $state_variable state
+    set corner [dict get $context corner]
+    set floor [lindex [dict get $corner step candidates] end]
+
+    # Check points and their rule steps
+    set checks [dict create]
+    set requests {}
+    dict for {name description} [dict get $state descriptions] {
+        foreach event [dict get $description events] {
+            lassign [dict get $grids $name [step::key $event]] slews loads
+            lappend requests [list $name $event [step::check_points $context $description $event $slews $loads]]
+        }
+    }
+    set assigned [step::assign $context state $requests check]
+    foreach request $requests points $assigned {
+        lassign $request name event
+        foreach point $points {
+            dict set checks [list $name [step::key $event] {*}[grid::point_key $point]] \
+                [dict create name $name event $event point $point rule [dict get $point step] \
+                    trial [dict get $point step] status open]
+        }
+    }
+
+    set runs [dict create]
+    set round 0
+    while {1} {
+        # Runs that the open checks lack
+        set wanted [dict create]
+        dict for {id check} $checks {
+            if {[dict get $check status] ne "open"} continue
+            set trial [dict get $check trial]
+            foreach step [list $trial [expr {$trial / 2.0}]] {
+                set run_id [list {*}$id [step::step_key $step]]
+                if {![dict exists $runs $run_id]} {
+                    dict lappend wanted [list [dict get $check name] [dict get $check event]] \
+                        [dict replace [dict get $check point] step $step]
+                }
             }
-            dict for {figure floor} $floors {
-                set a [dict get $coarse $figure]
-                set b [dict get $fine $figure]
-                set change [expr {abs($a - $b)}]
-                set excess [expr {$change / max($tolerance * abs($b), $floor)}]
-                if {$excess > $worst} {
-                    set worst $excess
-                    set where "$figure moves [format %.3g $change] ([format %.3g [expr {100.0 * $change / max(abs($b), 1e-30)}]] %), $at"
+        }
+        if {[dict size $wanted] == 0} break
+        incr round
+        set jobs {}
+        dict for {owner points} $wanted {
+            lassign $owner name event
+            lappend jobs {*}[job::transients $context [dict get $state descriptions $name] $event check$round \
+                $points {edge step} [step::options $event]]
+        }
+        set results [cell::run $context state $jobs]
+        dict for {owner points} $wanted {
+            lassign $owner name event
+            foreach run [job::gather $results [dict get $state descriptions $name] $event check$round] {
+                dict set runs [list $name [step::key $event] {*}[grid::point_key $run] [step::step_key [dict get $run step]]] $run
+            }
+        }
+
+        # Pairs of the open checks
+        set raised {}
+        dict for {id check} $checks {
+            if {[dict get $check status] ne "open"} continue
+            set trial [dict get $check trial]
+            set coarse [dict get $runs [list {*}$id [step::step_key $trial]]]
+            set fine [dict get $runs [list {*}$id [step::step_key [expr {$trial / 2.0}]]]]
+            set pair [step::pair $corner $coarse $fine]
+            dict set checks $id where [dict get $pair where]
+            if {[dict get $pair settled]} {
+                dict set checks $id status settled
+                dict set checks $id step $trial
+            } elseif {$trial <= $floor * (1 + 1e-9)} {
+                dict set checks $id status unproved
+                dict set checks $id step $floor
+            } else {
+                dict set checks $id trial [expr {$trial / 2.0}]
+                continue
+            }
+            set step [dict get $checks $id step]
+            if {$step < [dict get $check rule] * (1 - 1e-9)} {
+                # R follows the step that the point needed
+                set name [dict get $check name]
+                set event [dict get $check event]
+                set point [dict get $check point]
+                set needed [expr {[job::ramp $context [dict get $point slew] [dict get $point edge]] / $step}]
+                set key [step::key $event]
+                set edges [expr {[dict get $event kind] eq "arc" ? {rise fall} : [list [dict get $point edge]]}]
+                foreach edge $edges {
+                    if {$needed > [dict get $state descriptions $name ratios $key $edge]} {
+                        dict set state descriptions $name ratios $key $edge $needed
+                        lappend raised [list $name $key]
+                    }
+                }
+            }
+        }
+
+        # Check points of a raised event at their new rule steps
+        foreach owner [lsort -unique $raised] {
+            lassign $owner name key
+            dict for {id check} $checks {
+                if {[lrange $id 0 1] ne $owner} continue
+                set point [dict get $check point]
+                set event [dict get $check event]
+                set transition ""
+                if {[dict get $event kind] eq "arc"} {
+                    set transition [dict get $state coarse [step::coarse_key $name $event $point]]
+                }
+                set ramp [job::ramp $context [dict get $point slew] [dict get $point edge]]
+                set rule [step::rule $corner $ramp [dict get $state descriptions $name ratios $key [dict get $point edge]] $transition]
+                if {$rule < [dict get $check rule] * (1 - 1e-9)} {
+                    dict set checks $id rule $rule
+                    if {[dict get $check status] eq "settled" && [dict get $check step] <= $rule * (1 + 1e-9)} continue
+                    dict set checks $id trial $rule
+                    dict set checks $id status open
                 }
             }
         }
     }
-    return [dict create step $step half $half settled [expr {$worst <= 1.0}] worst $worst where $where]
+
+    # Rows for the report and the pending list
+    dict for {id check} $checks {
+        set name [dict get $check name]
+        set point [dict get $check point]
+        set row [dict create key [step::key [dict get $check event]] edge [dict get $point edge] \
+            slew [dict get $point slew] load [dict get $point load] rule [dict get $check rule] \
+            step [dict get $check step] status [dict get $check status] where [dict get $check where]]
+        dict update state descriptions descriptions {
+            dict update descriptions $name description {
+                dict lappend description checks $row
+            }
+        }
+        if {[dict get $check status] eq "unproved"} {
+            dict set state descriptions $name unproved \
+                [dict get $row key]/[dict get $row edge]/[dict get $row slew]/[dict get $row load] [dict get $row where]
+        }
+    }
 }
 
 # PASS
 
-# Largest settled step
 proc step::pass {context state_variable} {
     upvar 1 $state_variable state
-    set candidates [dict get $context corner step candidates]
-    set choices [dict create]
-    set studies [dict create]
-    set descriptions [dict get $state descriptions]
-    for {set i 0} {$i < [llength $candidates] - 1} {incr i} {
-        set pair [lrange $candidates $i $i+1]
-        set jobs {}
-        dict for {name description} $descriptions {
-            if {![dict exists $choices $name]} {
-                lappend jobs {*}[step::jobs $context $description $pair]
-            }
-        }
-        if {[llength $jobs] == 0} break
-        set results [cell::run $context state $jobs]
-        dict for {name description} $descriptions {
-            if {[dict exists $choices $name]} continue
-            set row [step::compare $context $description $results {*}$pair]
-            dict lappend studies $name $row
-            if {[dict get $row settled]} {
-                dict set choices $name [dict create step [lindex $pair 0] converged 1]
-            } elseif {$i == [llength $candidates] - 2} {
-                dict set choices $name [dict create step [lindex $pair 1] converged 0]
-            }
-        }
-    }
-    dict for {name choice} $choices {
-        dict set choice study [dict get $studies $name]
-        dict set state descriptions $name step $choice
-        puts "$name: time step [format %.3g [expr {[dict get $choice step] * 1e12}]] ps[expr {[dict get $choice converged] ? "" : " (halving never settled)"}]"
-        foreach row [dict get $choice study] {
-            puts [format "  %5.3g ps against %5.3g ps: %s" \
-                [expr {[dict get $row step] * 1e12}] [expr {[dict get $row half] * 1e12}] [dict get $row where]]
-        }
-    }
+    step::study $context state
 }
 
 # REPORT
@@ -104,27 +492,48 @@ proc step::pass {context state_variable} {
 proc step::report {corner descriptions} {
     set name [dict get $corner name]
     set floors [dict get $corner step floors]
-    set lines [list "# Time step study at $name" ""]
+    set candidates [dict get $corner step candidates]
+    set lines [list "# Time steps at $name" ""]
     lappend lines "Generated by `make reports/steps_$name.md` (bin/isupply steps $name) from the characterisation in build/char/$name/. Do not edit."
     lappend lines ""
-    lappend lines "For each cell we halve the largest time step at the four corners of the grid, both edges of every arc, and keep the largest step whose halving moves no delay, slew, main rail peak or rail charge by more than [dict get $corner step tolerance_pct] % or the figure's floor ([format %.3g [expr {[dict get $floors delay] * 1e12}]] ps, [format %.3g [expr {[dict get $floors peak_vpwr] * 1e6}]] uA, [format %.3g [expr {[dict get $floors charge_vpwr] * 1e15}]] fC). A pair in which the trapezoid and ngspice's integral of a rail charge disagree does not settle. The ratio is the largest change divided by what the tolerance or floor allows, so a pair settles at 1 or below."
+    lappend lines "Each point runs at the largest candidate step not above its input ramp over the ratio R of its event, nor above its output transition from a coarse [format %.3g [expr {[dict get $corner step coarse] * 1e12}]] ps run over [dict get $corner step transition_divisor]. The candidates halve from [format %.3g [expr {[lindex $candidates 0] * 1e12}]] ps to [format %.3g [expr {[lindex $candidates end] * 1e12}]] ps. A step settles when halving it moves no delay, slew, main or opposite rail peak or rail charge by more than [dict get $corner step tolerance_pct] % or the figure's floor ([format %.3g [expr {[dict get $floors delay] * 1e12}]] ps, [format %.3g [expr {[dict get $floors peak_vpwr] * 1e6}]] uA, [format %.3g [expr {[dict get $floors charge_vpwr] * 1e15}]] fC) and keeps the charge invariant. The study runs every candidate and one halving below the last at the two fastest slews and the smallest and largest loads, and a step is safe when it and every halving below it settle. R is the largest ramp over safe step. The check points are the grid's four corners and its centre on both edges, and each halves from its rule step until a pair settles."
     lappend lines ""
-    lappend lines "| Cell | Largest load (fF) | Chosen step (ps) | Deck hash | ngspice |"
+    lappend lines "| Cell | Largest load (fF) | Deck hash | ngspice | CPU by pass (s) |"
     lappend lines "| --- | --- | --- | --- | --- |"
     foreach description $descriptions {
-        set step [dict get $description step]
-        set chosen [format %.3g [expr {[dict get $step step] * 1e12}]]
-        if {![dict get $step converged]} {
-            append chosen " (smallest candidate, not settled)"
-        }
-        lappend lines "| [dict get $description name] | [format %.4g [expr {[dict get $description largest_load] * 1e15}]] | $chosen | [string range [liberty::deck_hash [list $description]] 0 15] | [dict get $description ngspice] |"
+        set cpu [join [lmap {pass seconds} [dict get $description cpu] {format "%s %.0f" $pass $seconds}] ", "]
+        lappend lines "| [dict get $description name] | [format %.4g [expr {[dict get $description largest_load] * 1e15}]] | [string range [liberty::deck_hash [list $description]] 0 15] | [dict get $description ngspice] | $cpu |"
     }
     foreach description $descriptions {
         lappend lines "" "## [dict get $description name]" ""
-        lappend lines "| Step (ps) | Halved (ps) | Ratio | Largest change |"
+        lappend lines "| Event | R rise | R fall | Study of |"
         lappend lines "| --- | --- | --- | --- |"
-        foreach row [dict get $description step study] {
-            lappend lines "| [format %.3g [expr {[dict get $row step] * 1e12}]] | [format %.3g [expr {[dict get $row half] * 1e12}]] | [format %.3g [dict get $row worst]] | [dict get $row where] |"
+        dict for {key ratio} [dict get $description ratios] {
+            set source "itself"
+            if {[dict exists $description shared $key]} {
+                set source [join [lmap {edge from} [dict get $description shared $key] {string cat "$edge $from"}] ", "]
+            }
+            lappend lines "| $key | [format %.3g [dict get $ratio rise]] | [format %.3g [dict get $ratio fall]] | $source |"
+        }
+        lappend lines "" "Study points, safe step and the R each needs:" ""
+        lappend lines "| Event | Edge | Slew (ps) | Load (fF) | Safe step (ps) | R |"
+        lappend lines "| --- | --- | --- | --- | --- | --- |"
+        foreach row [dict get $description study] {
+            set safe [format %.4g [expr {[dict get $row safe] * 1e12}]]
+            if {![dict get $row proved]} {
+                append safe " (floor not proved: [dict get $row where])"
+            }
+            lappend lines "| [dict get $row key] | [dict get $row edge] | [format %.4g [expr {[dict get $row slew] * 1e12}]] | [format %.4g [expr {[dict get $row load] * 1e15}]] | $safe | [format %.3g [dict get $row ratio]] |"
+        }
+        lappend lines "" "Check points, the rule's step and the step at which halving settled:" ""
+        lappend lines "| Event | Edge | Slew (ps) | Load (fF) | Rule (ps) | Settled at (ps) | Largest change of that pair |"
+        lappend lines "| --- | --- | --- | --- | --- | --- | --- |"
+        foreach row [dict get $description checks] {
+            set settled [format %.4g [expr {[dict get $row step] * 1e12}]]
+            if {[dict get $row status] eq "unproved"} {
+                set settled "not at the floor"
+            }
+            lappend lines "| [dict get $row key] | [dict get $row edge] | [format %.4g [expr {[dict get $row slew] * 1e12}]] | [format %.4g [expr {[dict get $row load] * 1e15}]] | [format %.4g [expr {[dict get $row rule] * 1e12}]] | $settled | [dict get $row where] |"
         }
     }
     return [join $lines \n]

@@ -5,13 +5,14 @@ foreach part {files kit netlist deck logic measure cache run job cell grid liber
     source [file join $project tcl $part.tcl]
 }
 
-# A characterised cell with its step study and its standing refinement misses
-proc listed_description {name converged {misses {}}} {
-    set study [list [dict create step 0.25e-12 half 0.125e-12 settled $converged worst 1.4 \
-        where "delay moves 0.21 ps (0.7 %), A rise at 1e-11 s, 5e-16 F"]]
-    return [dict create name $name \
-        step [dict create step [expr {$converged ? 0.25e-12 : 0.125e-12}] converged $converged study $study] \
-        misses $misses]
+# A characterised cell with its unproved step points and its standing
+# refinement misses
+proc listed_description {name proved {misses {}}} {
+    set unproved [dict create]
+    if {!$proved} {
+        dict set unproved A/none/rise/1e-11/5e-16 "delay moves 2.1e-13 (0.7 %)"
+    }
+    return [dict create name $name unproved $unproved misses $misses]
 }
 
 proc listed_miss {pct figure error} {
@@ -21,7 +22,8 @@ proc listed_miss {pct figure error} {
 
 set inverter sky130_fd_sc_hd__clkinv_8
 set nand sky130_fd_sc_hd__nand4_1
-set unsettled "halving 0.25 ps still delay moves 0.21 ps (0.7 %), A rise at 1e-11 s, 5e-16 F; the smallest candidate step is used"
+set unsettled "halving the floor step still moves delay moves 2.1e-13 (0.7 %); the point runs at the floor"
+set step_row "isupply:step:$inverter/A/none/rise/10ps/0.5fF"
 
 # ROWS
 
@@ -41,19 +43,19 @@ test listed-rows-2 {one space between key and reason} -body {
 
 # STEPS
 
-test listed-step-1 {an unsettled step with no row} -body {
+test listed-step-1 {an unproved floor with no row} -body {
     pending::problems "isupply:cells:sky130_fd_sc_hd__buf_1  not built yet" \
         [list [listed_description $inverter 0]]
-} -result [list "missing row: isupply:step:$inverter  $unsettled"]
+} -result [list "missing row: $step_row  $unsettled"]
 
-test listed-step-2 {an unsettled step with its row} -body {
-    pending::problems "isupply:step:$inverter  $unsettled" [list [listed_description $inverter 0]]
+test listed-step-2 {an unproved floor with its row} -body {
+    pending::problems "$step_row  $unsettled" [list [listed_description $inverter 0]]
 } -result {}
 
-test listed-step-3 {a row left for a step that has since settled} -body {
-    pending::problems "isupply:step:$inverter  $unsettled" \
+test listed-step-3 {a row left for a floor that has since been proved} -body {
+    pending::problems "$step_row  $unsettled" \
         [list [listed_description $inverter 1] [listed_description $nand 1]]
-} -result [list "row no longer stands: isupply:step:$inverter"]
+} -result [list "row no longer stands: $step_row"]
 
 test listed-step-4 {rows of a cell not characterised here are left alone} -body {
     pending::problems [join [list \

@@ -53,4 +53,34 @@ test reduce-log-7 {error lines void a job, notes do not} -body {
     } \n]
 } -result {{Error: no such vector a} {doAnalyses: TRAN:  Timestep too small; time = 8.6e-09} {meas tran q integ i(vpwr) from=0 to=1e-9 failed!} {Warning: singular matrix:  check node y} {tran simulation(s) aborted}}
 
+# NGSPICE CPU
+
+proc reduce_cpu {text} {
+    set folder [file normalize [exec mktemp -d /tmp/isupply-reduce.XXXXXX]]
+    try {
+        if {$text ne "missing"} {
+            files::write [file join $folder ngspice.cpu] $text
+        }
+        return [reduce::cpu $folder]
+    } finally {
+        file delete -force $folder
+    }
+}
+
+test reduce-cpu-1 {user and system seconds add} -body {
+    reduce_cpu "1.250 0.125\n"
+} -result 1.375
+
+test reduce-cpu-2 {one figure only} -body {
+    reduce_cpu "1.250\n"
+} -returnCodes error -result {garbled ngspice.cpu: 1.250}
+
+test reduce-cpu-3 {a word that is no number} -body {
+    reduce_cpu "1.250 0.1s\n"
+} -returnCodes error -result {garbled ngspice.cpu: 1.250 0.1s}
+
+test reduce-cpu-4 {no file} -body {
+    reduce_cpu missing
+} -returnCodes error -match glob -result {file missing: */ngspice.cpu}
+
 cleanupTests

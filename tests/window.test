@@ -18,15 +18,17 @@ proc window_trapezoid {times values} {
     return $sum
 }
 
-# A hidden event of input A rising with Y held high. The ramp runs from 20 to
-# 40 ps after 0.4 uA of VPWR leakage, VPWR peaks at 100 uA and VGND at 60 uA,
-# and the window closes at 400 ps.
+# Input A rising over 20 to 40 ps after 0.4 uA of VPWR leakage. VPWR peaks
+# at 100 uA and VGND at 60 uA, and the window closes at 400 ps. As an arc the
+# output falls over 30 to 60 ps, as a hidden event it stays high.
 set window_times {0 1e-11 2e-11 3e-11 4e-11 6e-11 1e-10 2e-10 4e-10}
 set window_leakage 0.4e-6
 set window_input {0 0 0 0.9 1.8 1.8 1.8 1.8 1.8}
 set window_supply {0.4e-6 0.4e-6 0.4e-6 100e-6 40e-6 10e-6 3e-6 1.5e-6}
-set window_ground {0.3e-6 0.3e-6 0.3e-6 20e-6 60e-6 15e-6 2e-6 0.5e-6 0.3e-6}
+set window_ground {0.3e-6 0.3e-6 0.3e-6 20e-6 60e-6 15e-6 2e-6 0.3e-6 0.3e-6}
 set window_stimulus {0 0 0 -5e-6 5e-6 0 0 0 0}
+set window_falling {1.8 1.8 1.8 1.8 0.9 0 0 0}
+set window_high {1.8 1.8 1.8 1.8 1.8 1.8 1.8 1.8}
 
 set window_job [dict create kind transient vdd 1.8 \
     header {input_threshold_pct_rise 50 input_threshold_pct_fall 50
@@ -35,17 +37,19 @@ set window_job [dict create kind transient vdd 1.8 \
         slew_upper_threshold_pct_rise 80 slew_upper_threshold_pct_fall 80
         slew_derate_from_library 1} \
     input A output Y stimulus vin_a settled_pct 1 lead 20e-12 \
-    charge_agreement {pct 0.5 absolute 1e-17} allow_unsettled 0 invariant fatal \
-    points [list [dict create edge rise output_edge none output_level 1 \
-        slew 16e-12 load 5e-16 step 1e-12 stop 4e-10]]]
+    charge_stretch 200e-12 charge_pct 0.5 charge_floor 2e-16 \
+    charge_agreement {pct 0.5 absolute 1e-17} allow_unsettled 0 invariant fatal]
+set window_arc [dict replace $window_job points [list [dict create edge rise output_edge fall \
+    slew 16e-12 load 5e-16 step 1e-12 stop 4e-10]]]
+set window_hidden [dict replace $window_job points [list [dict create edge rise output_edge none output_level 1 \
+    slew 16e-12 load 5e-16 step 1e-12 stop 4e-10]]]
 
-# Writes wave0 with the given last VPWR current drawn and last output voltage,
-# and reduces it with the charges that ngspice's meas integ would print
-proc window_reduce {job supply_end output_end} {
+# Writes wave0 with the given last VPWR current drawn and output, and reduces
+# it with the charges that ngspice's meas integ would print
+proc window_reduce {job supply_end output} {
     global window_times window_input window_supply window_ground window_stimulus
     set supply [concat $window_supply [list $supply_end]]
     set vpwr [lmap current $supply {expr {-$current}}]
-    set output [lreplace [lrepeat [llength $window_times] 1.8] end end $output_end]
     set lines [list " time v(a) v(y) i(vpwr) i(vgnd) i(vin_a)"]
     foreach time $window_times a $window_input y $output power $vpwr ground $window_ground input $window_stimulus {
         lappend lines " $time $a $y $power $ground $input"
@@ -65,11 +69,28 @@ proc window_reduce {job supply_end output_end} {
     }
 }
 
-# SETTLING
+# The last VPWR current at which the net VPWR charge of the last 200 ps is
+# share times the allowance: the larger of charge_pct of the net charge of
+# the window and the floor
+proc window_supply_end {share floor} {
+    global window_times window_supply window_leakage
+    set leak_last [expr {$window_leakage * 200e-12}]
+    set leak_all [expr {$window_leakage * 4e-10}]
+    set base [expr {[window_trapezoid $window_times [concat $window_supply 0.0]] - $leak_all}]
+    set last_base [expr {0.5 * 1.5e-6 * 200e-12 - $leak_last}]
+    # Both the net charge and the last stretch grow by 100 ps times the end current
+    set end [expr {($share * 0.005 * $base - $last_base) / (100e-12 * (1 - $share * 0.005))}]
+    if {$share * 0.005 * ($base + 100e-12 * $end) < $floor} {
+        set end [expr {($share * $floor - $last_base) / 100e-12}]
+    }
+    return $end
+}
+
+# SETTLING OF AN ARC
 
 test window-settle-1 {VPWR ends 0.99 % of its peak above the leakage} -body {
     set supply_end [expr {$window_leakage + 0.99e-6}]
-    set result [window_reduce $window_job $supply_end 1.8]
+    set result [window_reduce $window_arc $supply_end [concat $window_falling 0]]
     set charge [window_trapezoid $window_times [concat $window_supply [list $supply_end]]]
     set leakage_energy [expr {1.8 * $window_leakage * 4e-10}]
     list [dict get $result settled] [near $leakage_energy [dict get $result leakage_energy]] \
@@ -77,17 +98,38 @@ test window-settle-1 {VPWR ends 0.99 % of its peak above the leakage} -body {
 } -result {1 1 1}
 
 test window-settle-2 {VPWR ends 1.01 % of its peak above the leakage} -body {
-    window_reduce $window_job [expr {$window_leakage + 1.01e-6}] 1.8
-} -returnCodes error -result {point 0: not settled by 4e-10 s (output at 1.8 V against 1.8 V, VPWR 1.01e-06 A off its leakage)}
+    window_reduce $window_arc [expr {$window_leakage + 1.01e-6}] [concat $window_falling 0]
+} -returnCodes error -result {point 0: not settled by 4e-10 s (output at 0 V against 0.0 V, VPWR 1.01e-06 A off its leakage)}
 
-test window-settle-3 {output 1.5 % below its rail} -body {
-    window_reduce $window_job [expr {$window_leakage + 0.5e-6}] 1.773
-} -returnCodes error -result {point 0: not settled by 4e-10 s (output at 1.773 V against 1.8 V)}
+test window-settle-3 {output 1.5 % above its rail} -body {
+    window_reduce $window_arc [expr {$window_leakage + 0.5e-6}] [concat $window_falling 0.027]
+} -returnCodes error -result {point 0: not settled by 4e-10 s (output at 0.027 V against 0.0 V)}
 
 test window-settle-4 {VPWR 1.01 % off with unsettled points allowed} -body {
-    dict get [window_reduce [dict replace $window_job allow_unsettled 1] \
-        [expr {$window_leakage + 1.01e-6}] 1.8] settled
+    dict get [window_reduce [dict replace $window_arc allow_unsettled 1] \
+        [expr {$window_leakage + 1.01e-6}] [concat $window_falling 0]] settled
 } -result 0
+
+# SETTLING OF A HIDDEN EVENT
+
+test window-charge-1 {the last stretch moves 0.99 of the floor} -body {
+    dict get [window_reduce $window_hidden [window_supply_end 0.99 2e-16] [concat $window_high 1.8]] settled
+} -result 1
+
+test window-charge-2 {the last stretch moves 1.01 of the floor} -body {
+    window_reduce $window_hidden [window_supply_end 1.01 2e-16] [concat $window_high 1.8]
+} -returnCodes error -match glob -result {point 0: not settled by 4e-10 s (output at 1.8 V against 1.8 V, VPWR charge moves 2.02e-16 C over the last 2e-10 s)}
+
+test window-charge-3 {0.99 and 1.01 of charge_pct of the net charge, the floor set below it} -body {
+    set job [dict replace $window_hidden charge_floor 1e-20 allow_unsettled 1]
+    list [dict get [window_reduce $job [window_supply_end 0.99 1e-20] [concat $window_high 1.8]] settled] \
+        [dict get [window_reduce $job [window_supply_end 1.01 1e-20] [concat $window_high 1.8]] settled]
+} -result {1 0}
+
+test window-charge-4 {a VPWR current 1.01 % of its peak off the leakage does not matter to a hidden event} -body {
+    set job [dict replace $window_hidden charge_floor 3e-16]
+    dict get [window_reduce $job [expr {$window_leakage + 1.01e-6}] [concat $window_high 1.8]] settled
+} -result 1
 
 # COMPOSE VECTORS
 

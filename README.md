@@ -33,7 +33,7 @@ On a fresh Debian machine both commands install what is missing when run as root
 | build/lib/tt/merged/isupply_tt.lib | the per-cell libraries under one header, made from them by make |
 | build/char/tt/<cell>.tcl | the measured tables, indexes, step study and standing items of a cell |
 | samples/sky130_fd_sc_hd__nand4_1_tt.lib | a committed copy of the generated nand4_1 library |
-| reports/steps_tt.md | the committed time step study |
+| reports/steps_tt.md | the committed time steps: R of every arc and hidden event, the study and check points, and the ngspice CPU of each pass |
 
 Each committed generated file names its generator in its first lines. Every library names in its comment the hash over the deck keys that fed it and the ngspice version. The parts that are not built yet and every item that is not met stand in signoff/pending, one row each, and `make check` fails when a step that never settled or a refinement miss of the build has no row there. doc/characterisation.rst describes the method as built, doc/plan_changes.rst where it departs from the architecture, and DEVELOPERS.md the layout of the code.
 
