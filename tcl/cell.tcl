@@ -91,7 +91,7 @@ proc cell::run {context state_variable jobs} {
 # Each pass runs the jobs of all cells together, so that the cores stay
 # busy while one cell has few jobs left.
 proc cell::characterise {context names} {
-    set state [dict create descriptions {} tables {} tested {} misses {} keys {} coarse {} cpu {}]
+    set state [dict create descriptions {} tables {} tested {} misses {} keys {} coarse {} overrides {} cpu {}]
     foreach name $names {
         dict set state descriptions $name [cell::describe $context $name]
     }

@@ -37,8 +37,11 @@ proc step::step_key {step} {
 
 # A figure settles when halving moves it by at most the tolerance or its
 # floor, so that a charge of a few hundredths of a femtocoulomb is judged on
-# its size and not on a share of nearly nothing. Both steps must keep the
-# charge invariant, and a figure measured at one step only does not settle.
+# its size and not on a share of nearly nothing. An opposite-sign peak is
+# also allowed the tolerance of its rail's main peak, because a lobe of a few
+# microamps beside a milliamp peak moves by more than 1 uA at any step. Both
+# steps must keep the charge invariant, and a figure measured at one step
+# only does not settle.
 proc step::pair {corner coarse fine} {
     set tolerance [expr {[dict get $corner step tolerance_pct] / 100.0}]
     if {![dict get $coarse invariant] || ![dict get $fine invariant]} {
@@ -56,6 +59,9 @@ proc step::pair {corner coarse fine} {
         set a [dict get $coarse $figure]
         set b [dict get $fine $figure]
         set change [expr {abs($a - $b)}]
+        if {[regexp {^opposite_(.*)$} $figure -> rail] && [dict exists $fine peak_$rail]} {
+            set floor [expr {max($floor, $tolerance * abs([dict get $fine peak_$rail]))}]
+        }
         set excess [expr {$change / max($tolerance * abs($b), $floor)}]
         if {$excess > $worst} {
             set worst $excess
@@ -152,7 +158,12 @@ proc step::assign {context state_variable requests tag} {
             if {[dict get $event kind] eq "arc"} {
                 set transition [dict get $state coarse [step::coarse_key $name $event $point]]
             }
-            dict replace $point step [step::rule $corner $ramp [dict get $ratios [dict get $point edge]] $transition]
+            set step [step::rule $corner $ramp [dict get $ratios [dict get $point edge]] $transition]
+            set key [step::coarse_key $name $event $point]
+            if {[dict exists $state overrides $key]} {
+                set step [expr {min($step, [dict get $state overrides $key])}]
+            }
+            dict replace $point step $step
         }]
     }
     return $assigned
@@ -414,8 +425,14 @@ proc step::check {context state_variable grids} {
                 dict set checks $id status settled
                 dict set checks $id step $trial
             } elseif {$trial <= $floor * (1 + 1e-9)} {
+                # An unproved point runs at the floor and stands in the
+                # pending list. It leaves R alone, because R at the floor of
+                # a slow corner would put every point of the event there.
                 dict set checks $id status unproved
                 dict set checks $id step $floor
+                dict set state overrides [step::coarse_key [dict get $check name] [dict get $check event] \
+                    [dict get $check point]] $floor
+                continue
             } else {
                 dict set checks $id trial [expr {$trial / 2.0}]
                 continue
@@ -453,8 +470,16 @@ proc step::check {context state_variable grids} {
                 set rule [step::rule $corner $ramp [dict get $state descriptions $name ratios $key [dict get $point edge]] $transition]
                 if {$rule < [dict get $check rule] * (1 - 1e-9)} {
                     dict set checks $id rule $rule
-                    if {[dict get $check status] eq "settled" && [dict get $check step] <= $rule * (1 + 1e-9)} continue
-                    dict set checks $id trial $rule
+                    switch -- [dict get $check status] {
+                        settled {
+                            if {[dict get $check step] <= $rule * (1 + 1e-9)} continue
+                            dict set checks $id trial $rule
+                        }
+                        open {
+                            dict set checks $id trial [expr {min([dict get $check trial], $rule)}]
+                        }
+                        unproved continue
+                    }
                     dict set checks $id status open
                 }
             }
@@ -463,6 +488,9 @@ proc step::check {context state_variable grids} {
 
     # Rows for the report and the pending list
     dict for {id check} $checks {
+        if {[dict get $check status] eq "open"} {
+            error "check of [dict get $check name] [lrange $id 1 end] left open at [dict get $check trial] s"
+        }
         set name [dict get $check name]
         set point [dict get $check point]
         set row [dict create key [step::key [dict get $check event]] edge [dict get $point edge] \

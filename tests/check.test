@@ -7,7 +7,8 @@ foreach part {files kit netlist deck logic measure cache run job cell grid step}
 
 # The rule check of step.tcl on one arc, with the runner replaced by a model
 # of the figures: every pair settles except where check_jumps says that the
-# delay of a point jumps below a step, or moves in proportion to the step
+# delay of a point jumps by 10 ps below each of some steps, or moves in
+# proportion to the step
 
 set floors {delay 0.1e-12 transition 0.1e-12 peak_vpwr 1e-6 peak_vgnd 1e-6 opposite_vpwr 1e-6 opposite_vgnd 1e-6 charge_vpwr 0.01e-15 charge_vgnd 0.01e-15}
 set check_corner [dict create name tt \
@@ -36,8 +37,12 @@ proc cell::run {context state_variable jobs} {
             dict for {place model} $check_jumps {
                 if {[grid::point_key $point] ne $place} continue
                 lassign $model kind value
-                if {$kind eq "below" && [dict get $point step] <= $value * (1 + 1e-9)} {
-                    set delay 110e-12
+                if {$kind eq "below"} {
+                    foreach threshold $value {
+                        if {[dict get $point step] <= $threshold * (1 + 1e-9)} {
+                            set delay [expr {$delay + 10e-12}]
+                        }
+                    }
                 } elseif {$kind eq "slope"} {
                     set delay [expr {100e-12 + $value * [dict get $point step]}]
                 }
@@ -50,15 +55,18 @@ proc cell::run {context state_variable jobs} {
     return $results
 }
 
-# One check of the arc with R at first 16.67, so that the 10 ps slew, whose
-# ramp is 16.67 ps, gets 1 ps. Returns R and the check rows as
+# One check of the arc with R at first 16.67 unless given, so that the 10 ps
+# slew, whose ramp is 16.67 ps, gets 1 ps. Returns R and the check rows as
 # edge slew load rule settled-step status, in ps.
-proc check_run {jumps} {
+proc check_run {jumps {ratio {}}} {
+    if {$ratio eq ""} {
+        set ratio [expr {50.0 / 3}]
+    }
     global check_jumps check_context check_event check_slews check_loads
     set check_jumps $jumps
     set name sky130_fd_sc_hd__clkinv_8
     set description [dict create name $name events [list $check_event] \
-        sweep {1e-15 1e-10 1e-12 1e-9} ratios [dict create A/none [dict create rise [expr {50.0 / 3}] fall [expr {50.0 / 3}]]]]
+        sweep {1e-15 1e-10 1e-12 1e-9} ratios [dict create A/none [dict create rise $ratio fall $ratio]]]
     set state [dict create descriptions [dict create $name $description] coarse {}]
     foreach edge {rise fall} {
         foreach slew $check_slews {
@@ -88,14 +96,21 @@ test check-2 {P2, a check point halves on and R follows} -body {
     check_run [dict create [list rise [grid::key 1e-11] [grid::key 1e-13]] {below 0.5e-12}]
 } -result {33.33 {{fall 10 1 0.5 0.5 settled} {fall 10 100 0.5 0.5 settled} {fall 100 10 4 4 settled} {fall 1e+03 1 8 8 settled} {fall 1e+03 100 8 8 settled} {rise 10 1 0.5 0.5 settled} {rise 10 100 0.5 0.5 settled} {rise 100 10 4 4 settled} {rise 1e+03 1 8 8 settled} {rise 1e+03 100 8 8 settled}}}
 
-test check-3 {a point whose delay moves with every halving is unproved at the floor} -body {
+test check-3 {a point whose delay moves with every halving is unproved, runs at the floor and leaves R} -body {
     check_run [dict create [list fall [grid::key 1e-10] [grid::key 1e-14]] {slope 20}]
-} -result {2667 {{fall 10 1 0.0625 0.0625 settled} {fall 10 100 0.0625 0.0625 settled} {fall 100 10 0.0625 0.0625 unproved} {fall 1e+03 1 0.5 0.5 settled} {fall 1e+03 100 0.5 0.5 settled} {rise 10 1 0.0625 0.0625 settled} {rise 10 100 0.0625 0.0625 settled} {rise 100 10 0.0625 0.0625 settled} {rise 1e+03 1 0.5 0.5 settled} {rise 1e+03 100 0.5 0.5 settled}}}
+} -result {16.67 {{fall 10 1 1 1 settled} {fall 10 100 1 1 settled} {fall 100 10 8 0.0625 unproved} {fall 1e+03 1 8 8 settled} {fall 1e+03 100 8 8 settled} {rise 10 1 1 1 settled} {rise 10 100 1 1 settled} {rise 100 10 8 8 settled} {rise 1e+03 1 8 8 settled} {rise 1e+03 100 8 8 settled}}}
 
 test check-4 {a slow point that needs 4 ps raises R past a fast point that needs 0.5 ps} -body {
     check_run [dict create [list rise [grid::key 1e-11] [grid::key 1e-13]] {below 0.5e-12} \
         [list fall [grid::key 1e-9] [grid::key 1e-15]] {below 4e-12}]
 } -result {416.7 {{fall 10 1 0.0625 0.0625 settled} {fall 10 100 0.0625 0.0625 settled} {fall 100 10 0.25 0.25 settled} {fall 1e+03 1 4 4 settled} {fall 1e+03 100 4 4 settled} {rise 10 1 0.0625 0.0625 settled} {rise 10 100 0.0625 0.0625 settled} {rise 100 10 0.25 0.25 settled} {rise 1e+03 1 4 4 settled} {rise 1e+03 100 4 4 settled}}}
+
+# Review case F5: a check that is still halving when another raises R keeps
+# its own trial rather than going back up to its new rule step
+test check-5 {an open check keeps its trial when R rises} -body {
+    check_run [dict create [list rise [grid::key 1e-9] [grid::key 1e-15]] {below {4e-12 2e-12}} \
+        [list rise [grid::key 1e-10] [grid::key 1e-14]] {below 0.5e-12}] 150
+} -result {833.3 {{fall 10 1 0.0625 0.0625 settled} {fall 10 100 0.0625 0.0625 settled} {fall 100 10 0.125 0.125 settled} {fall 1e+03 1 2 2 settled} {fall 1e+03 100 2 2 settled} {rise 10 1 0.0625 0.0625 settled} {rise 10 100 0.0625 0.0625 settled} {rise 100 10 0.125 0.125 settled} {rise 1e+03 1 2 2 settled} {rise 1e+03 100 2 2 settled}}}
 
 # The real runner and jobs for the files that follow in one interpreter
 foreach part {job cell} {
