@@ -102,13 +102,15 @@ check points, and the ngspice CPU of each pass.
 Hidden-event windows
 --------------------
 
-A hidden event's window is 8 ns after the ramp. Its stack nodes charge through
+A hidden event's window closes 8.1 ns after the ramp. Its stack nodes charge through
 off transistors with a current that falls about as 1/t, so the rail current
 enters a 1 % band of its peak long before the charge stops growing. The
 window therefore ends when each rail charge, net of the leakage before the
-event, moves by at most 0.5 % or 0.01 fC over the window's last 2 ns. A point
-that fails runs again with the window doubled, at most three times, and a
-point that still fails stops the build.
+event, moves by at most 0.5 % or 0.01 fC over the window's last 2 ns. The
+0.01 fC floor is the one that binds on the events we have run, so the rule
+reads as a mean net current below 5 pA over the last 2 ns. A point that fails
+runs again with the 8 ns part of its window doubled, to 16.1, 32.1 and
+64.1 ns, and a point that still fails stops the build.
 
 On nand4_1 A rising with B and C high and D low, 10 ps into 0.5 fF at 0.5 ps
 (tests/hidden.test), the VPWR charge is 0.846 fC in the 8 ns window, which

@@ -37,11 +37,8 @@ proc step::step_key {step} {
 
 # A figure settles when halving moves it by at most the tolerance or its
 # floor, so that a charge of a few hundredths of a femtocoulomb is judged on
-# its size and not on a share of nearly nothing. An opposite-sign peak is
-# also allowed the tolerance of its rail's main peak, because a lobe of a few
-# microamps beside a milliamp peak moves by more than 1 uA at any step. Both
-# steps must keep the charge invariant, and a figure measured at one step
-# only does not settle.
+# its size and not on a share of nearly nothing. Both steps must keep the
+# charge invariant, and a figure measured at one step only does not settle.
 proc step::pair {corner coarse fine} {
     set tolerance [expr {[dict get $corner step tolerance_pct] / 100.0}]
     if {![dict get $coarse invariant] || ![dict get $fine invariant]} {
@@ -59,9 +56,6 @@ proc step::pair {corner coarse fine} {
         set a [dict get $coarse $figure]
         set b [dict get $fine $figure]
         set change [expr {abs($a - $b)}]
-        if {[regexp {^opposite_(.*)$} $figure -> rail] && [dict exists $fine peak_$rail]} {
-            set floor [expr {max($floor, $tolerance * abs([dict get $fine peak_$rail]))}]
-        }
         set excess [expr {$change / max($tolerance * abs($b), $floor)}]
         if {$excess > $worst} {
             set worst $excess

@@ -65,19 +65,9 @@ test step-pair-3 {a 0.05 fC charge moving 0.009 fC and 0.011 fC} -body {
     list [step_pair charge_vgnd 0.059e-15] [step_pair charge_vpwr 0.039e-15]
 } -result {{1 0.9 {charge_vgnd moves 9e-18 (18 %)}} {0 1.1 {charge_vpwr moves 1.1e-17 (22 %)}}}
 
-# Review case P4: a small opposite lobe is judged on its own floor, or on
-# the tolerance of its rail's main peak where that is larger
-test step-pair-4 {an opposite lobe beside a 1 mA peak moving 4.9 uA and 5.1 uA} -body {
-    list [step_pair opposite_vgnd 34.9e-6] [step_pair opposite_vgnd 35.1e-6]
-} -result {{1 0.98 {opposite_vgnd moves 4.9e-06 (16.3 %)}} {0 1.02 {opposite_vgnd moves 5.1e-06 (17 %)}}}
-
-test step-pair-8 {an opposite lobe beside a 100 uA peak moving 0.9 uA and 1.1 uA} -body {
-    global corner
-    lmap lobe {30.9e-6 31.1e-6} {
-        set pair [step::pair $corner [step_point 8e-12 opposite_vgnd $lobe peak_vgnd -100e-6] \
-            [step_point 4e-12 peak_vgnd -100e-6]]
-        list [dict get $pair settled] [format %.3g [dict get $pair worst]] [dict get $pair where]
-    }
+# Review case P4: a small opposite lobe is judged on its own floor
+test step-pair-4 {an opposite lobe moving 0.9 uA and 1.1 uA} -body {
+    list [step_pair opposite_vgnd 30.9e-6] [step_pair opposite_vgnd 31.1e-6]
 } -result {{1 0.9 {opposite_vgnd moves 9e-07 (3 %)}} {0 1.1 {opposite_vgnd moves 1.1e-06 (3.67 %)}}}
 
 test step-pair-5 {the invariant broken at either step} -body {
