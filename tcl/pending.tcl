@@ -64,7 +64,7 @@ proc pending::standing {description} {
         dict for {place where} [dict get $description unproved] {
             lassign [split $place /] pin state edge slew load
             lappend rows [list "isupply:step:$name/$pin/$state/$edge/[format %.4g [expr {$slew * 1e12}]]ps/[format %.4g [expr {$load * 1e15}]]fF" \
-                "halving the floor step still moves $where; the point runs at the floor"]
+                "the floor step is not proved ($where when halved); the point runs at the floor"]
         }
     }
 

@@ -22,7 +22,7 @@ proc listed_miss {pct figure error} {
 
 set inverter sky130_fd_sc_hd__clkinv_8
 set nand sky130_fd_sc_hd__nand4_1
-set unsettled "halving the floor step still moves delay moves 2.1e-13 (0.7 %); the point runs at the floor"
+set unsettled "the floor step is not proved (delay moves 2.1e-13 (0.7 %) when halved); the point runs at the floor"
 set step_row "isupply:step:$inverter/A/none/rise/10ps/0.5fF"
 
 # ROWS

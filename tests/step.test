@@ -149,6 +149,6 @@ test step-safe-6 {a rung of the ladder missing} -body {
 test step-pending-1 {an unproved floor stands by point} -body {
     pending::standing [dict create name sky130_fd_sc_hd__clkinv_8 misses {} \
         unproved [dict create A/none/fall/1e-11/1.711e-12 "peak_vgnd moves 1.59e-06 (0.576 %)"]]
-} -result {{isupply:step:sky130_fd_sc_hd__clkinv_8/A/none/fall/10ps/1711fF {halving the floor step still moves peak_vgnd moves 1.59e-06 (0.576 %); the point runs at the floor}}}
+} -result {{isupply:step:sky130_fd_sc_hd__clkinv_8/A/none/fall/10ps/1711fF {the floor step is not proved (peak_vgnd moves 1.59e-06 (0.576 %) when halved); the point runs at the floor}}}
 
 cleanupTests
