@@ -250,3 +250,73 @@ The review of the architecture's per-point time step gave the cases P1 to P5. Ea
      - CI builds the refined indexes afresh, and no committed index is used, so there is nothing to fingerprint yet.
      - No code. Pending row isupply:ci:sample-keeps-eight-cells carries the mode until it is used.
 
+
+Review of the per-point time step as built
+------------------------------------------
+
+A reviewer who had no part in the change read the plan, its review and the change as built at commit 7319f43 (doc/plan_changes.rst, doc/characterisation.rst and the code), and worked the cases below. The reviewer ran its own ngspice jobs one at a time with the project's procedures, read the study results in the cache of the ``make bench`` build of that commit, and worked the costs by hand from the rule. F5 was shown with a stand-in simulator run through the real check loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The opposite-sign peak does not settle against its 1 uA floor, so R is pinned at ramp over floor. nand4_1 A rise 10 ps into 112 fF reads 3.87, 5.49, 5.50, 6.93, 5.82 and 5.74 uA from 1 ps down to 0.03125 ps. Four of clkinv_8's eight study points are unproved.
+     - high
+     - Not adopted. We tried judging an opposite lobe against the tolerance of its rail's main peak, and R did not change in the rebuild. Our own runs put these lobes at the corners of the ideal input ramp (clkinv_8 rise 10 ps into 0.5 fF peaks 0.2 ps after the ramp ends, and 122 ps into 29 fF exactly at its end), where the current follows a kink of the stimulus. Judging them needs a plan change, such as peaks measured away from the stimulus corners, and the plan keeps the 1 uA floor until then.
+     - Pending rows isupply:step:<cell>/... for the unproved points and isupply:bench:step-cpu for the cost.
+   * - F2
+     - One check point raises R for every slew. clkinv_8 rise at the grid centre (122 ps, 29.25 fF) needs 0.0625 ps, and R rises from 615 to 3266 on both edges, so the grid runs 2.09 M time points.
+     - medium
+     - Not adopted. The plan keeps one R for each pin and side state. R as a function of slew is a plan change.
+     - Pending row isupply:bench:step-cpu.
+   * - F3
+     - A check point accepts one settled pair. The same centre settles at 0.5/0.25 ps and then fails at 0.25/0.125 and 0.125/0.0625 ps.
+     - medium
+     - Not adopted. The plan defines the check as halving until the point settles. A full ladder at every check point costs about as much again as the study.
+     - Named in the closing note.
+   * - F4
+     - Points off the check list are not checked. clkinv_8 rise 53 ps into 1711 fF at R 614.7 runs at 0.125 ps, where its halving moves the opposite VPWR lobe 2.52 uA. F2's raise happens to cover it in this build.
+     - medium
+     - Not adopted, as for F3.
+     - Named in the closing note.
+   * - F5
+     - The check loop could end with a check still open and stop with "key step not known". A check reopened after a raise of R went back up to its new rule step, whose runs already existed.
+     - medium
+     - A reopened check keeps the smaller of its trial and its new rule step, and the loop fails when a check is left open.
+     - tests/check.test (check-5).
+   * - F6
+     - An unproved check point raised R to ramp over floor, so a 1.5 ns corner would put every point of its event at the floor.
+     - low
+     - An unproved point runs at the floor, stands in signoff/pending and leaves R alone.
+     - tests/check.test (check-3).
+   * - F7
+     - The hidden-event rule is decided by its floor. 0.01 fC over 2 ns is a mean net current of 5 pA, the 0.5 % term never binds, and the charge still to come is unbounded. A corner where the leakage changes by more than 5 pA across the event could never settle.
+     - medium
+     - The rule is stated as a mean current in doc/characterisation.rst. At tt the largest change of leakage across a hidden event is 0.108 pA, by the reviewer's DC run of all 16 states. Subtracting the leakage of the state after the event is left for the corners.
+     - tests/hidden.test. Pending rows isupply:window:... and isupply:corners:ss, isupply:corners:ff.
+   * - F8
+     - The fastest hidden event is chosen by its coarse rail peak, which says little about the step it needs. Peaks within one pin and edge span only 116 to 160 uA. No failure was found.
+     - low
+     - Not adopted. The rule check on every hidden event covers the choice at three slews.
+     - The check rows of reports/steps_tt.md.
+   * - F9
+     - doc/characterisation.rst gave the hidden window as 8 ns after the ramp, where the code closes it at 8.1 ns and extends it to 16.1, 32.1 and 64.1 ns.
+     - low
+     - The text gives the code's figures.
+     - doc/characterisation.rst.
+   * - F10
+     - The committed reports/steps_tt.md was the report of one step a cell.
+     - low
+     - The report is generated again from the build of this change.
+     - reports/steps_tt.md.
+   * - F11
+     - The plan says that R is lowered after a failed check. The build raises it, which gives the smaller step that the plan means.
+     - low
+     - None needed. doc/plan_changes.rst says that R rises.
+     - tests/check.test (check-2).
