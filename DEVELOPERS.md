@@ -9,8 +9,8 @@ Each file under tcl/ is one part of the method or one service that the parts sha
 | tcl/cell.tcl | context of a run, description of a cell, and the driver that calls one pass after another |
 | tcl/job.tcl | deck values, stimulus sources, transient and leakage jobs, points and their windows, gathering results by job identity |
 | tcl/load.tcl | the largest-load sweep |
-| tcl/step.tcl | the time step study and its report |
-| tcl/grid.tcl | table keys, grid points and the base grid pass |
+| tcl/step.tcl | the time step rule, the study that sets R, coarse runs, the rule check and the step report |
+| tcl/grid.tcl | table keys, grid points, the base grid pass and the doubling of hidden-event windows |
 | tcl/refine.tcl | centre and side points, misses, the axis split and one refinement round |
 | tcl/pending.tcl | the standing items of a cell and the check of signoff/pending |
 | tcl/liberty.tcl | per-cell and merged Liberty |
