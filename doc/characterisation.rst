@@ -192,10 +192,9 @@ Results
 -------
 
 The figures below are from the CI run of ``HOME=$(mktemp -d) bash .ci/run``
-on a fresh clone of commit bed9e3a, on 8 cores, and from ``make bench`` at
-commit f51cea4. The split of the code by stage at 8c8371b gave libraries equal
-to those of 42d05f4 apart from the deck hash in the comment. We did not run
-``make bench`` again after the split.
+on a fresh clone of commit 23d899c, on 8 cores, and from ``make bench`` on
+this machine's 8 cores. reports/steps_tt.md holds R of every event and the
+study and check points of the same build.
 
 .. list-table::
    :header-rows: 1
@@ -207,9 +206,12 @@ to those of 42d05f4 apart from the deck hash in the comment. We did not run
    * - largest load
      - 1711 fF
      - 112 fF
-   * - time step
-     - 0.125 ps, not settled
-     - 0.5 ps
+   * - R of the arcs
+     - 3266 (A), raised by its grid centre
+     - 267 (A, B, C), 307 (D)
+   * - points whose floor step is not proved
+     - 4
+     - 2
    * - index after refinement (pin A)
      - 12 slews by 12 loads
      - 12 slews by 12 loads
@@ -226,19 +228,23 @@ to those of 42d05f4 apart from the deck hash in the comment. We did not run
    * - signoff, per-cell view and merged view
      - SIGNOFF PASS, 90 of 90 arcs items
    * - kit median error at tt, plain netlists
-     - 8.41 % (bound 25 %), clkinv_8 furthest at 17.7 %
-   * - cold build wall time, 8 cores (make bench)
-     - 578 s
-   * - ngspice CPU of the cold build
-     - 3401 s in 382 jobs
-   * - CPU outside ngspice
-     - 392 s, 11.5 % (target 10 %)
-   * - warm rebuild, every deck cached
-     - 3.4 s
-   * - cold build wall time with ISUPPLY_JOBS=2 (make bench at 9a1ea49)
-     - 1814 s, ngspice CPU 3216 s, CPU outside ngspice 11.8 %
+     - 8.41 % (bound 25 %)
    * - CI wall time, 8 cores
-     - 7 min 44 s
+     - 12 min 30 s
+   * - ``make bench``, one step a cell, commit 7d5736a, machine otherwise idle
+     - wall 463 s, ngspice CPU 2700 s in 382 jobs, CPU outside ngspice 299 s (11.1 %), warm rebuild 2.4 s
+   * - ``make bench``, per-point step, commit 7319f43, one review ngspice job at a time beside it
+     - wall 692 s, ngspice CPU 3752 s in 1100 jobs, CPU outside ngspice 591 s (15.8 %), warm rebuild 8.4 s
+   * - ``make bench``, per-point step, commit 39ac241, two helpers' short ngspice runs beside it
+     - wall 770 s, ngspice CPU 4263 s in 1100 jobs, CPU outside ngspice 680 s (16.0 %), warm rebuild 8.7 s
 
-What is not met stands in signoff/pending: the clkinv_8 time step, the
-refinement misses of each arc, and the benchmark's overhead.
+By pass, the 7319f43 build spent 43 s of ngspice CPU in the load sweep, 14 s
+in choosing the fastest hidden events, 742 s in the study, 563 s in the rule
+check, 153 s in coarse runs, 661 s in the base grid and the doubled hidden
+windows and 1574 s in refinement. The per-point step costs more than one step
+a cell here because the opposite-sign rail peaks at the corners of the input
+ramp do not settle, which raises R (doc/design_review.rst, F1 and F2).
+
+What is not met stands in signoff/pending: the points whose floor step is not
+proved, the hidden-event window of nand4_1 A with B and C high and D low, the
+refinement misses of each arc, and the benchmark's CPU and overhead.
