@@ -57,3 +57,40 @@ dict set corner charge_agreement {pct 0.5 absolute 0.01e-15}
 # CELLS
 dict set corner cells sky130_fd_sc_hd__clkinv_8 {function "!A"}
 dict set corner cells sky130_fd_sc_hd__nand4_1 {function "!(A&B&C&D)"}
+
+# DEVICES
+# The hd devices are swept at every model, width and length that these
+# cells' netlists use, so they are read from the netlists and not listed here.
+dict set corner devices cells {
+    sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__nor3_2 sky130_fd_sc_hd__mux2i_1
+    sky130_fd_sc_hd__xnor2_1 sky130_fd_sc_hd__nand4_1 sky130_fd_sc_hd__clkinv_8
+    sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_1
+}
+
+# Chain devices, W and L in um. The architecture fixes only L and the supply.
+# We take the hd cells' 0.65 um n and 1.0 um p widths, because each lies in a
+# model bin of its device at its length. The bins run from 0.42 to 1 um for
+# nfet_01v8_lvt at 0.15 um, 1 to 3 um for pfet_01v8_lvt at 0.35 um, 0.42 to
+# 0.75 um for nfet_g5v0d10v5 and 1 to 3 um for pfet_g5v0d10v5 at 0.5 um. A bin
+# holds its lower edge, so ngspice takes 1.0 um into the 1 to 3 um bin, as it
+# does for the hd cells' pfets.
+dict set corner devices chains {
+    nfet_01v8_lvt {w 0.65 l 0.15 vdd 1.8}
+    pfet_01v8_lvt {w 1.0 l 0.35 vdd 1.8}
+    nfet_g5v0d10v5 {w 0.65 l 0.5 vdd 5.0}
+    pfet_g5v0d10v5 {w 1.0 l 0.5 vdd 5.0}
+}
+
+# Each size is swept in steps of step V from 0 to its supply, with curves
+# Id(Vds) curves from half the supply to the supply, and the charge ramps
+# move one step each ramp_step s. The models are quasi-static, so the
+# ramp rate does not change the charge, and a fast ramp keeps the off current
+# out of the drain charge. The reduction fails when the off current at the
+# full supply, over the whole ramp, would carry more than leakage_pct of the
+# drain charge.
+dict set corner devices sweep {step 0.01 vds_linear 0.05 curves 5 ramp_step 1e-12 leakage_pct 1}
+
+# The check of the charges takes the small-signal capacitance from one .ac
+# point at frequency Hz at each of biases evenly spaced biases from 0 to the
+# supply
+dict set corner devices small_signal {frequency 1e6 biases 19}

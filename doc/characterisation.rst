@@ -36,6 +36,9 @@ Each stage reads the previous stage's files from build/ and writes its own.
    * - ABC check
      - ``bin/isupply abc tt``
      - nothing; fails when ABC cannot read a library under build/lib/tt
+   * - Device sweeps
+     - ``bin/isupply devices tt``
+     - build/devices/tt/<device>_w<W>_l<L>.sweep, described in doc/device_sweeps.rst
 
 The characterisation runs its passes for all cells together, so that one
 ``make -j`` keeps every core busy. A pass writes its jobs into

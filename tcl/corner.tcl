@@ -18,6 +18,10 @@ set corner::required {
     {window charge_stretch} {window charge_pct} {window charge_floor} {window extensions}
     {charge_agreement pct} {charge_agreement absolute}
     cells
+    {devices cells} {devices chains}
+    {devices sweep step} {devices sweep vds_linear} {devices sweep curves}
+    {devices sweep ramp_step} {devices sweep leakage_pct}
+    {devices small_signal frequency} {devices small_signal biases}
 }
 
 # Numbers above zero
@@ -32,12 +36,15 @@ set corner::positive {
     {window settle} {window settle_per_slew} {window hidden_settle} {window settled_pct}
     {window charge_stretch} {window charge_pct} {window charge_floor}
     {charge_agreement pct} {charge_agreement absolute}
+    {devices sweep step} {devices sweep vds_linear} {devices sweep ramp_step}
+    {devices sweep leakage_pct} {devices small_signal frequency}
 }
 
 # Counts and their least values
 set corner::counts {
     {slew points} 2 {load points} 2 {largest_load points} 2 job_points 1
     {refine rounds} 0 {refine max_points} 2 {window extensions} 0
+    {devices sweep curves} 2 {devices small_signal biases} 2
 }
 
 # Corner file, checked before any job
@@ -129,6 +136,46 @@ proc corner::check {path corner name} {
     dict for {cell settings} [dict get $corner cells] {
         if {[catch {dict exists $settings function} found] || !$found} {
             lappend problems "cell $cell lacks function"
+        }
+    }
+    if {[llength $problems] > 0} {
+        error "corner file $path: [join $problems {, }]"
+    }
+    corner::check_devices $path $corner
+}
+
+# Device cells, chain sizes and the sweep step
+proc corner::check_devices {path corner} {
+    set problems {}
+    if {[llength [dict get $corner devices cells]] == 0} {
+        lappend problems "devices cells is empty"
+    }
+    set supplies [list [dict get $corner vdd]]
+    if {[catch {dict size [dict get $corner devices chains]}]} {
+        lappend problems "devices chains is not a dict"
+    } else {
+        dict for {device size} [dict get $corner devices chains] {
+            foreach key {w l vdd} {
+                if {[catch {dict get $size $key} value]} {
+                    lappend problems "chain device $device lacks $key"
+                } elseif {![string is double -strict $value] || $value <= 0} {
+                    lappend problems "chain device $device $key '$value' is not above 0"
+                } elseif {$key eq "vdd"} {
+                    lappend supplies $value
+                }
+            }
+        }
+    }
+    # Whole steps to each supply
+    set step [dict get $corner devices sweep step]
+    set linear [dict get $corner devices sweep vds_linear]
+    foreach supply [lsort -unique -real $supplies] {
+        set steps [expr {$supply / $step}]
+        if {abs($steps - round($steps)) > 1e-6} {
+            lappend problems "devices sweep step $step does not divide the supply $supply V"
+        }
+        if {$linear >= $supply} {
+            lappend problems "devices sweep vds_linear $linear is not below the supply $supply V"
         }
     }
     if {[llength $problems] > 0} {

@@ -3,6 +3,7 @@ set reduce_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $reduce_root tcl files.tcl]
 source [file join $reduce_root tcl measure.tcl]
 source [file join $reduce_root tcl cache.tcl]
+source [file join $reduce_root tcl sweep.tcl]
 namespace eval reduce {}
 
 # Lines that void the job
@@ -219,13 +220,13 @@ proc reduce::job {folder} {
     if {[llength $errors] > 0} {
         error "ngspice printed: [lindex $errors 0]"
     }
-    set points [dict get $job points]
     set results {}
     set here [pwd]
     cd $folder
     try {
         switch -- [dict get $job kind] {
             transient {
+                set points [dict get $job points]
                 set lines [reduce::point_lines $log [llength $points] 2]
                 set index 0
                 foreach point $points {
@@ -234,6 +235,7 @@ proc reduce::job {folder} {
                 }
             }
             leakage {
+                set points [dict get $job points]
                 set width [expr {1 + [llength [dict get $job inputs]]}]
                 set lines [reduce::point_lines $log [llength $points] $width]
                 set index 0
@@ -248,12 +250,21 @@ proc reduce::job {folder} {
                     incr index
                 }
             }
+            sweep {
+                set results [list [sweep::reduce $job]]
+            }
+            operating_point {
+                set results [list [sweep::operating_point $job $log]]
+            }
+            small_signal {
+                set results [list [sweep::small_signal $job $log]]
+            }
             default {
                 error "unknown job kind [dict get $job kind]"
             }
         }
     } finally {
-        foreach wave [glob -nocomplain wave*] {
+        foreach wave [glob -nocomplain wave* {*}$sweep::files] {
             file delete $wave
         }
         cd $here

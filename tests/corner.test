@@ -85,4 +85,35 @@ test corner-13 {the command fails on a bad corner before any job} -setup {
     file delete -force $root
 } -result {1 1 0}
 
+# DEVICES
+
+test corner-14 {a missing device sweep key} -body {
+    set corner $tt
+    dict unset corner devices sweep step
+    catch {corner::check config/tt.tcl $corner tt} message
+    set message
+} -result {corner file config/tt.tcl: lacks devices sweep step}
+
+test corner-15 {a sweep step that misses whole steps to the supplies by 1e-8, and one that misses by 1e-9} -body {
+    list [corner_problem {devices sweep step} 0.0100000001] [corner_problem {devices sweep step} 0.01000000001]
+} -result {{corner file config/tt.tcl: devices sweep step 0.0100000001 does not divide the supply 1.8 V, devices sweep step 0.0100000001 does not divide the supply 5.0 V} {}}
+
+test corner-16 {a linear Vds equal to the supply, and just below it} -body {
+    list [corner_problem {devices sweep vds_linear} 1.8] [corner_problem {devices sweep vds_linear} 1.79]
+} -result {{corner file config/tt.tcl: devices sweep vds_linear 1.8 is not below the supply 1.8 V} {}}
+
+test corner-17 {a chain device without its supply, and one of zero width} -body {
+    list [corner_problem {devices chains nfet_01v8_lvt} {w 0.65 l 0.15}] \
+        [corner_problem {devices chains pfet_01v8_lvt w} 0]
+} -result {{corner file config/tt.tcl: chain device nfet_01v8_lvt lacks vdd} {corner file config/tt.tcl: chain device pfet_01v8_lvt w '0' is not above 0}}
+
+test corner-18 {one Id(Vds) curve or one bias fails, two pass} -body {
+    list [corner_problem {devices sweep curves} 1] [corner_problem {devices sweep curves} 2] \
+        [corner_problem {devices small_signal biases} 1]
+} -result {{corner file config/tt.tcl: devices sweep curves '1' is not a whole number of at least 2} {} {corner file config/tt.tcl: devices small_signal biases '1' is not a whole number of at least 2}}
+
+test corner-19 {no device cells} -body {
+    corner_problem {devices cells} {}
+} -result {corner file config/tt.tcl: devices cells is empty}
+
 cleanupTests

@@ -1,0 +1,337 @@
+package require Tcl 8.6
+namespace eval device {}
+
+# MODEL FILES
+
+# SPICE number with its scale suffix: 650000u -> 0.65, 1e+06u -> 1.0
+proc device::number {text} {
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?[a-z]*$} $text -> value suffix]} {
+        error "garbled SPICE number '$text'"
+    }
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
+    set scale 1.0
+    if {$suffix ne ""} {
+        set scale [dict get $scales [string tolower $suffix]]
+    }
+    return [expr {$value * $scale}]
+}
+
+# Subcircuit names and the scale option of the corner's model files, with the
+# files that they include in turn, read once a run
+proc device::models {corner} {
+    variable models
+    set pending [kit::model_files $corner]
+    if {[info exists models($pending)]} {
+        return $models($pending)
+    }
+    set first $pending
+    set seen {}
+    set names {}
+    set scales {}
+    while {[llength $pending] > 0} {
+        set path [file normalize [lindex $pending 0]]
+        set pending [lrange $pending 1 end]
+        if {$path in $seen} continue
+        lappend seen $path
+        foreach line [split [files::read $path] \n] {
+            if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+                lappend names [string tolower $name]
+            } elseif {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> included]} {
+                lappend pending [file join [file dirname $path] $included]
+            } elseif {[regexp -nocase {^\s*\.options?\s.*\mscale\s*=\s*(\S+)} $line -> scale]} {
+                lappend scales [device::number $scale]
+            }
+        }
+    }
+    set scales [lsort -unique -real $scales]
+    if {[llength $scales] > 1} {
+        error "model files of section [dict get $corner section] set scale to each of {$scales}"
+    }
+    # SPICE's own scale when no file sets one
+    if {[llength $scales] == 0} {
+        set scales 1.0
+    }
+    set models($first) [dict create names [lsort -unique $names] scale [lindex $scales 0]]
+    return $models($first)
+}
+
+# Kit name of a device
+proc device::model {device} {
+    return sky130_fd_pr__$device
+}
+
+proc device::polarity {device} {
+    switch -glob -- $device {
+        nfet_* { return n }
+        pfet_* { return p }
+        default { error "device $device is neither an nfet nor a pfet" }
+    }
+}
+
+proc device::defined {models device} {
+    if {[string tolower [device::model $device]] ni [dict get $models names]} {
+        error "device $device: the model files define no subcircuit [device::model $device]"
+    }
+}
+
+# SIZES
+
+# Transistors of a cell netlist as {device w l}, W and L in SPICE units. The
+# kit writes them as w=650000u l=150000u, which are 0.65 and 0.15 before the
+# scale option of the model files.
+proc device::instances {text cell} {
+    regsub -all {\n\+} $text " " text
+    set found {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![regexp -nocase {^x} [lindex $words 0]]} continue
+        set parameters [lsearch -all -inline [lrange $words 1 end] *=*]
+        set nodes [lsearch -all -inline -not [lrange $words 1 end] *=*]
+        set model [lindex $nodes end]
+        if {![regexp -nocase {^sky130_fd_pr__(.+)$} $model -> device]} {
+            error "cell $cell: instance [lindex $words 0] of $model is no kit device"
+        }
+        set size [dict create]
+        foreach parameter $parameters {
+            lassign [split $parameter =] name value
+            set name [string tolower $name]
+            if {$name ni {w l}} {
+                error "cell $cell: instance [lindex $words 0] sets $name, which the sweeps do not follow"
+            }
+            dict set size $name [device::number $value]
+        }
+        foreach name {w l} {
+            if {![dict exists $size $name]} {
+                error "cell $cell: instance [lindex $words 0] has no $name"
+            }
+        }
+        lappend found [list [string tolower $device] [dict get $size w] [dict get $size l]]
+    }
+    if {[llength $found] == 0} {
+        error "cell $cell: no transistors in its netlist"
+    }
+    return $found
+}
+
+# Every device size to sweep, as dicts {device polarity w l vdd}, W and L in
+# um. The hd sizes come from the netlists of the devices cells, the chain
+# sizes from the corner.
+proc device::sizes {context} {
+    set root [dict get $context root]
+    set corner [dict get $context corner]
+    set models [device::models $corner]
+    set microns_per_unit [expr {[dict get $models scale] / 1e-6}]
+    set found {}
+    foreach cell [dict get $corner devices cells] {
+        set path [cell::netlist_path $root $cell]
+        if {![file isfile $path]} {
+            error "netlist of $cell missing: $path (run bin/isupply netlists [dict get $corner name])"
+        }
+        foreach instance [device::instances [files::read $path] $cell] {
+            lassign $instance device w l
+            lappend found [list $device [expr {$w * $microns_per_unit}] [expr {$l * $microns_per_unit}] \
+                [dict get $corner vdd]]
+        }
+    }
+    dict for {device size} [dict get $corner devices chains] {
+        lappend found [list $device [dict get $size w] [dict get $size l] [dict get $size vdd]]
+    }
+    set sizes {}
+    set supplies [dict create]
+    foreach entry [lsort -unique [lmap entry $found {
+        lassign $entry device w l vdd
+        list $device [deck::number $w] [deck::number $l] [deck::number $vdd]
+    }]] {
+        lassign $entry device w l vdd
+        device::defined $models $device
+        set size [dict create device $device polarity [device::polarity $device] w $w l $l vdd $vdd]
+        # One supply a size, because the key and the job name hold none
+        dict lappend supplies [device::key $size] $vdd
+        if {[llength [dict get $supplies [device::key $size]]] > 1} {
+            error "device size [device::key $size] is asked for at each of\
+                [join [dict get $supplies [device::key $size]] { and }] V"
+        }
+        lappend sizes $size
+    }
+    return [lsort -command device::compare $sizes]
+}
+
+# By device, then L, then W
+proc device::compare {a b} {
+    foreach key {device l w} {
+        set x [dict get $a $key]
+        set y [dict get $b $key]
+        set order [expr {$key eq "device" ? [string compare $x $y] : ($x < $y ? -1 : ($x > $y ? 1 : 0))}]
+        if {$order != 0} {
+            return $order
+        }
+    }
+    return 0
+}
+
+# nfet_01v8/w0.42/l0.15
+proc device::key {size} {
+    return [dict get $size device]/w[dict get $size w]/l[dict get $size l]
+}
+
+proc device::sweep_path {root corner size} {
+    return [file join $root build devices $corner \
+        [dict get $size device]_w[dict get $size w]_l[dict get $size l].sweep]
+}
+
+# JOBS
+
+# Placeholders of every device deck. W and L go in as SPICE values before
+# the models' scale option.
+proc device::deck_values {context size title} {
+    set corner [dict get $context corner]
+    set units_per_micron [expr {1e-6 / [dict get [device::models $corner] scale]}]
+    return [dict create title $title \
+        models [join [dict get $context models] \n] \
+        temperature [dict get $corner temperature] \
+        gmin [dict get $corner gmin] \
+        model [device::model [dict get $size device]] \
+        w [deck::number [expr {[dict get $size w] * $units_per_micron}]] \
+        l [deck::number [expr {[dict get $size l] * $units_per_micron}]]]
+}
+
+# Sign of the terminal voltages: negative for a pfet, whose source and body
+# stay at ground
+proc device::sign {size} {
+    return [expr {[dict get $size polarity] eq "p" ? -1 : 1}]
+}
+
+proc device::identity {size pass} {
+    return [dict create device [dict get $size device] w [dict get $size w] l [dict get $size l] pass $pass]
+}
+
+proc device::job_name {size pass} {
+    return $pass.[dict get $size device].w[dict get $size w].l[dict get $size l]
+}
+
+# Every sweep of one size in one ngspice session
+proc device::sweep_job {context size} {
+    set sweep [dict get $context corner devices sweep]
+    set sign [device::sign $size]
+    set vdd [dict get $size vdd]
+    set step [dict get $sweep step]
+    set count [expr {round($vdd / $step) + 1}]
+    set curves [dict get $sweep curves]
+    set ramp [expr {($count - 1) * [dict get $sweep ramp_step]}]
+    set values [dict merge [device::deck_values $context $size "[device::key $size] sweeps"] [dict create \
+        vdd [deck::number [expr {$sign * $vdd}]] \
+        step [deck::number [expr {$sign * $step}]] \
+        vds_linear [deck::number [expr {$sign * [dict get $sweep vds_linear]}]] \
+        vgs_first [deck::number [expr {$sign * $vdd / 2.0}]] \
+        vgs_step [deck::number [expr {$sign * $vdd / 2.0 / ($curves - 1)}]] \
+        ramp [deck::number $ramp] \
+        ramp_step [deck::number [dict get $sweep ramp_step]]]]
+    set deck [deck::fill [deck::template [dict get $context root] sweep] $values]
+    set settings [dict merge $size [dict create kind sweep step $step count $count curves $curves \
+        vds_linear [dict get $sweep vds_linear] ramp $ramp leakage_pct [dict get $sweep leakage_pct]]]
+    return [dict create name [device::job_name $size sweep] identity [device::identity $size sweep] \
+        deck $deck settings $settings]
+}
+
+# Drain current at one bias, magnitudes of Vgs and Vds in V
+proc device::operating_point_job {context size vgs vds} {
+    set sign [device::sign $size]
+    set values [dict merge [device::deck_values $context $size "[device::key $size] Id at $vgs V, $vds V"] \
+        [dict create vgs [deck::number [expr {$sign * $vgs}]] vds [deck::number [expr {$sign * $vds}]]]]
+    set deck [deck::fill [deck::template [dict get $context root] operating_point] $values]
+    set settings [dict merge $size [dict create kind operating_point \
+        vgs [deck::number [expr {$sign * $vgs}]] vds [deck::number [expr {$sign * $vds}]]]]
+    set name [device::job_name $size current]
+    return [dict create name $name identity [device::identity $size current] deck $deck settings $settings]
+}
+
+# Small-signal capacitance of the gate (source and drain tied) or of the
+# drain (gate off) over biases from 0 to the supply. The deck gets the
+# magnitudes and the sign apart, because compose reads "0 -0.1" as one
+# difference.
+proc device::small_signal_job {context size terminal} {
+    set settings [dict get $context corner devices small_signal]
+    set sign [device::sign $size]
+    set vdd [dict get $size vdd]
+    set count [dict get $settings biases]
+    set magnitudes {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend magnitudes [deck::number [expr {double($vdd) * $index / ($count - 1)}]]
+    }
+    set biases [lmap magnitude $magnitudes {
+        expr {$magnitude == 0 ? 0 : [deck::number [expr {$sign * $magnitude}]]}
+    }]
+    switch -- $terminal {
+        gate    { lassign {vg 1 0} source gate_ac drain_ac }
+        drain   { lassign {vd 0 1} source gate_ac drain_ac }
+        default { error "small-signal terminal must be gate or drain, not $terminal" }
+    }
+    set values [dict merge [device::deck_values $context $size "[device::key $size] $terminal capacitance"] \
+        [dict create source $source gate_ac $gate_ac drain_ac $drain_ac \
+            magnitudes [deck::vector $magnitudes] sign $sign count $count \
+            frequency [deck::number [dict get $settings frequency]]]]
+    set deck [deck::fill [deck::template [dict get $context root] small_signal] $values]
+    set job_settings [dict merge $size [dict create kind small_signal terminal $terminal \
+        biases $biases frequency [dict get $settings frequency]]]
+    set pass ${terminal}_capacitance
+    return [dict create name [device::job_name $size $pass] identity [device::identity $size $pass] \
+        deck $deck settings $job_settings]
+}
+
+# RUNS
+
+proc device::run {context jobs} {
+    return [run::jobs [dict get $context root] [dict get $context corner name] \
+        [cell::cache_context $context] $jobs]
+}
+
+# The one result of a pass of a size
+proc device::result {results size pass} {
+    set wanted [device::identity $size $pass]
+    dict for {name result} $results {
+        if {[dict get $result identity] eq $wanted} {
+            return [lindex [dict get $result points] 0]
+        }
+    }
+    error "no $pass result for [device::key $size]"
+}
+
+# Sweeps of every size in one run, keyed by device, W and L. The ngspice
+# seconds of the jobs go to the variable named by cpu_variable.
+proc device::sweeps {context {cpu_variable ""}} {
+    set sizes [device::sizes $context]
+    set results [device::run $context [lmap size $sizes {device::sweep_job $context $size}]]
+    if {$cpu_variable ne ""} {
+        upvar 1 $cpu_variable cpu
+        set cpu [device::cpu $results]
+    }
+    set sweeps [dict create]
+    foreach size $sizes {
+        dict set sweeps [device::key $size] [device::result $results $size sweep]
+    }
+    return $sweeps
+}
+
+# ngspice seconds of a set of results
+proc device::cpu {results} {
+    set seconds 0.0
+    dict for {name result} $results {
+        set seconds [expr {$seconds + [dict get $result cpu]}]
+    }
+    return $seconds
+}
+
+# SECOND SIMULATIONS
+
+# Drain current at |Vgs| = vgs and |Vds| = vds by an operating point
+proc device::current {context size vgs vds} {
+    set results [device::run $context [list [device::operating_point_job $context $size $vgs $vds]]]
+    return [dict get [device::result $results $size current] id]
+}
+
+# Small-signal capacitance at each bias and its mean over the swing
+proc device::capacitance {context size terminal} {
+    set job [device::small_signal_job $context $size $terminal]
+    set results [device::run $context [list $job]]
+    return [device::result $results $size ${terminal}_capacitance]
+}

@@ -19,6 +19,8 @@ Each file under tcl/ is one part of the method or one service that the parts sha
 | tcl/reduce.tcl | reduction of one job folder, run by bin/run-job after ngspice |
 | tcl/measure.tcl | wave readers, crossings, integrals and energy |
 | tcl/corner.tcl | reading and checking a corner file |
+| tcl/device.tcl | device sizes from the netlists and the corner, sweep jobs and their driver, the second simulations |
+| tcl/sweep.tcl | reduction of sweep, operating-point and small-signal jobs, sourced by tcl/reduce.tcl |
 | tcl/kit.tcl, tcl/netlist.tcl, tcl/deck.tcl, tcl/logic.tcl | the kit's files, subcircuits, deck templates and cell functions |
 | tcl/files.tcl | the one file reader and the one atomic writer |
 

@@ -32,6 +32,7 @@ On a fresh Debian machine both commands install what is missing when run as root
 | build/lib/tt/cells/<cell>.lib | one Liberty library a cell, with the kit header's units and thresholds |
 | build/lib/tt/merged/isupply_tt.lib | the per-cell libraries under one header, made from them by make |
 | build/char/tt/<cell>.tcl | the measured tables, indexes, step study and standing items of a cell |
+| build/devices/tt/<device>_w<W>_l<L>.sweep | the I-V and charge sweeps of one device size, written by `bin/isupply devices tt` (doc/device_sweeps.rst) |
 | samples/sky130_fd_sc_hd__nand4_1_tt.lib | a committed copy of the generated nand4_1 library |
 | reports/steps_tt.md | the committed time steps: R of every arc and hidden event, the study and check points, and the ngspice CPU of each pass |
 
