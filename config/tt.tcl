@@ -94,3 +94,8 @@ dict set corner devices sweep {step 0.01 vds_linear 0.05 curves 5 ramp_step 1e-1
 # point at frequency Hz at each of biases evenly spaced biases from 0 to the
 # supply
 dict set corner devices small_signal {frequency 1e6 biases 19}
+
+# The first-pass fit of each size stops on Nelder-Mead's tolerance or after
+# this count of iterations, whichever comes first. A fit whose saturation
+# residual (RMS) passes target_pct stands in signoff/pending.
+dict set corner devices fit {iterations 2000 target_pct 10}

@@ -1,15 +1,18 @@
 Device sweeps at tt
 ===================
 
-This note describes the device sweeps as built, the first half of Part 2 of
-the architecture. The alpha-power fitter is not part of this note.
+This note describes the device sweeps and the first-pass fits as built, Part 2
+of the architecture. The second pass, which tunes B and alpha to a reference
+inverter, needs the inverter integrator of Part 3 and is not built yet.
 
 Design
 ------
 
-``bin/isupply devices tt`` sweeps every device size in one call of the
-runner, one ngspice job a size, and writes one Tcl dict a size to
-build/devices/tt/<device>_w<W>_l<L>.sweep. The jobs go through the cache like
+``bin/isupply devices tt`` (``make devices``) sweeps every device size in one
+call of the runner, one ngspice job a size, fits each size, and writes one Tcl
+dict a size to build/devices/tt/<device>_w<W>_l<L>.sweep and one to
+build/devices/tt/<device>_w<W>_l<L>.fit. ``make reports/devices_tt.md``
+writes the committed table of fits. The jobs go through the cache like
 the cell jobs, and tcl/reduce.tcl reduces them with the job kind ``sweep``
 (tcl/sweep.tcl).
 
@@ -189,3 +192,48 @@ Cost
 ----
 
 The nine sweep jobs took 2.5 s of ngspice CPU in all.
+
+Fits
+----
+
+tcl/fit.tcl fits each size on its own sweeps with the alpha-power law of
+Sakurai and Newton, on magnitudes for a pfet. In saturation
+Id = B (W/L) (Vgs - Vth0)^alpha (1 + lambda Vds), the saturation voltage is
+Kv (Vgs - Vth0)^(alpha/2), and below it the current follows the parabola
+Idsat (2 - x) x with x = Vds/Vdsat. lambda enters the parabola as well, so
+that the current and its slope are continuous at Vdsat. Below Vth0 the model
+gives no current.
+
+* The start comes from the sweeps. Vth0 is the maximum-transconductance
+  extrapolation of Id(Vgs) at Vds = 0.05 V, less Vds/2. alpha and B come from
+  the top of the Id(Vgs) curve at Vds = VDD, Kv from the knee of the Id(Vds)
+  curve at Vgs = VDD, and lambda from the slope of its top.
+* The fitter is tcllib's Nelder-Mead on the sum of squared relative current
+  errors of every Id point with Vgs above the start's Vth0 + 0.1 V. It stops
+  on its tolerance (1e-8) or after ``devices fit iterations`` iterations
+  (2000 at tt), whichever comes first, and reports which. The installed
+  math::optimize counts two for each pass of the simplex, so the fitter asks
+  for twice the count and reports passes.
+* A current of the wrong sign for the polarity fails the fit, naming the
+  device and the curve, unless it is below 1 pA. ngspice leaves about
+  1e-21 A of either sign where Vds is 0.
+* The residuals are the RMS and worst relative current error over three sets
+  of points: saturation (Vgs above the fitted Vth0 + 0.1 V, Vds above Vdsat),
+  the linear region (Vds below Vdsat) and output conductance (the Id(Vds)
+  points above Vdsat). Cg and Cj are the end charge of the gate and drain
+  ramps over the swing per um of width.
+* A fit whose saturation RMS passes ``devices fit target_pct`` (10 %) stands
+  in signoff/pending as isupply:fit:<device>/w<W>/l<L>, and
+  ``bin/isupply listed`` fails when such a row is missing or stale.
+
+tests/device.test checks one size of each kind of figure against a second
+simulation. On nfet_01v8 at W 0.65 um the fitted current at
+Vgs = Vds = 1.8 V is 330 uA against 296 uA by an operating point, 11.5 % high.
+That is inside the worst saturation residual that the fit reports (23.4 %)
+and outside the first-pass target of 10 %, and it stands in signoff/pending
+as isupply:devices:fit-at-vdd. The fitted Cg and Cj times the width meet the
+mean small-signal capacitance of 19 ``.ac`` biases within 2 %.
+
+reports/devices_tt.md gives the parameters, residuals and iteration counts of
+every size, with the ngspice CPU of the sweeps and the Tcl time of the fits.
+

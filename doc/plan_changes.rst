@@ -124,6 +124,36 @@ Make (Part 1)
    so an edit to either reaches the cache, which then reruns only the decks
    whose key changed. The ngspice settings file of each job is part of the key.
 
+Built with step 2
+-----------------
+
+Chain device widths (Part 2, Inverter chains)
+   The architecture fixes the lengths and supplies of the chain devices but no
+   width. We sweep nfet_01v8_lvt and nfet_g5v0d10v5 at 0.65 um and
+   pfet_01v8_lvt and pfet_g5v0d10v5 at 1.0 um, the widths of the hd cells,
+   because each lies in a model bin of its device at its length. The chains
+   of Part 3 take the same widths.
+
+Fit stop (Part 2)
+   The fitter stops on Nelder-Mead's tolerance (1e-8) or after the corner's
+   count of iterations (2000), whichever comes first, and says which. Both
+   are counts and values, never times. Every size at tt stops on its
+   tolerance, after 140 to 340 iterations.
+
+Points of the fit (Part 2)
+   The fit uses every Id point with Vgs above the start's threshold plus
+   0.1 V, each weighted alike by its relative error, so the five Id(Vds)
+   curves outweigh the two Id(Vgs) curves. The model has no subthreshold
+   current. A wrong-sign current below 1 pA counts as zero, because ngspice
+   leaves about 1e-21 A of either sign where Vds is 0.
+
+Capacitance sweeps (Part 2)
+   Gate and drain charge come from integrating the terminal current of a
+   10 V/ns ramp, not from a ``.dc`` sweep. ngspice's ``.dc`` gate capacitance
+   of BSIM4 sat 0.32 fF below the ``.ac`` figure at every bias we checked,
+   while the ramp's charge meets it. The models are quasi-static, so the rate
+   does not change the charge.
+
 Not built yet
 -------------
 

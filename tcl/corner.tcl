@@ -22,6 +22,7 @@ set corner::required {
     {devices sweep step} {devices sweep vds_linear} {devices sweep curves}
     {devices sweep ramp_step} {devices sweep leakage_pct}
     {devices small_signal frequency} {devices small_signal biases}
+    {devices fit iterations} {devices fit target_pct}
 }
 
 # Numbers above zero
@@ -37,14 +38,14 @@ set corner::positive {
     {window charge_stretch} {window charge_pct} {window charge_floor}
     {charge_agreement pct} {charge_agreement absolute}
     {devices sweep step} {devices sweep vds_linear} {devices sweep ramp_step}
-    {devices sweep leakage_pct} {devices small_signal frequency}
+    {devices sweep leakage_pct} {devices small_signal frequency} {devices fit target_pct}
 }
 
 # Counts and their least values
 set corner::counts {
     {slew points} 2 {load points} 2 {largest_load points} 2 job_points 1
     {refine rounds} 0 {refine max_points} 2 {window extensions} 0
-    {devices sweep curves} 2 {devices small_signal biases} 2
+    {devices sweep curves} 2 {devices small_signal biases} 2 {devices fit iterations} 1
 }
 
 # Corner file, checked before any job

@@ -150,7 +150,9 @@ proc fit::number {device name key value polarity sign} {
     if {![string is double -strict $value]} {
         error "$device $name: $key value '$value' is not a number"
     }
-    if {$key ne "q" && $sign * $value < 0} {
+    # ngspice leaves a current of about 1e-21 A of either sign where Vds is 0
+    set noise [expr {$key eq "id" ? 1e-12 : 1e-6}]
+    if {$key ne "q" && $sign * $value < -$noise} {
         error "$device $name: $key value $value has the wrong sign for polarity $polarity"
     }
 }

@@ -2,7 +2,7 @@ package require Tcl 8.6
 namespace eval pending {}
 
 # Rows our build decides
-set pending::decided {^isupply:(step|refine):}
+set pending::decided {^isupply:(step|refine|fit):}
 
 # Key and reason a row
 proc pending::rows {text} {
@@ -20,13 +20,20 @@ proc pending::rows {text} {
 }
 
 # Rows against standing items
-proc pending::problems {pending descriptions} {
+proc pending::problems {pending descriptions {fits {}} {target_pct 10}} {
     set rows [pending::rows $pending]
     set standing [dict create]
     set cells {}
     foreach description $descriptions {
         lappend cells [dict get $description name]
         foreach row [pending::standing $description] {
+            dict set standing [lindex $row 0] [lindex $row 1]
+        }
+    }
+    set sizes {}
+    foreach fit $fits {
+        lappend sizes [pending::fit_key $fit]
+        foreach row [pending::fit_rows $fit $target_pct] {
             dict set standing [lindex $row 0] [lindex $row 1]
         }
     }
@@ -47,6 +54,9 @@ proc pending::problems {pending descriptions} {
                 lappend problems "row no longer stands: $key"
                 break
             }
+        }
+        if {[string match isupply:fit:* $key] && $key in $sizes} {
+            lappend problems "row no longer stands: $key"
         }
     }
     return $problems
@@ -84,3 +94,20 @@ proc pending::standing {description} {
     }
     return $rows
 }
+
+# FITS
+
+proc pending::fit_key {fit} {
+    return "isupply:fit:[dict get $fit device]/w[format %g [dict get $fit w]]/l[format %g [dict get $fit l]]"
+}
+
+# A first-pass fit whose saturation residual passes the target
+proc pending::fit_rows {fit target_pct} {
+    set saturation [dict get $fit residuals saturation]
+    if {[dict get $saturation rms] <= $target_pct} {
+        return {}
+    }
+    return [list [list [pending::fit_key $fit] \
+        "saturation residual [format %.3g [dict get $saturation rms]] % RMS, worst [format %.3g [dict get $saturation worst]] %, against the first-pass target of $target_pct %"]]
+}
+

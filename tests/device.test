@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 set project [file dirname [file dirname [file normalize [info script]]]]
-foreach part {files corner kit netlist deck logic measure cache run job cell reduce device} {
+foreach part {files corner kit netlist deck logic measure cache run job cell reduce fit device} {
     source [file join $project tcl $part.tcl]
 }
 
@@ -203,14 +203,14 @@ test device-run-3 {a second call is served from the cache} -body {
     list [expr {$again eq $device_sweeps}] [file exists [file join $device_root build run tt]]
 } -result {1 0}
 
-test device-run-4 {the command writes one file a size from the cache} -body {
+test device-run-4 {the command writes a sweep and a fit a size from the cache} -body {
     set output [exec tclsh [file join $device_root bin isupply] devices tt]
     set folder [file join $device_root build devices tt]
-    list [string match "9 device sizes swept, ngspice CPU * s" $output] \
-        [lsort [glob -tails -directory $folder *]] \
+    list [regexp -all {stopped on (tolerance|count)} $output] \
+        [lsort [glob -tails -directory $folder *.sweep]] \
         [expr {[files::read [file join $folder nfet_01v8_w0.65_l0.15.sweep]] eq "[dict get $device_sweeps nfet_01v8/w0.65/l0.15]\n"}] \
         [file exists [file join $device_root build run tt]]
-} -result {1 {nfet_01v8_lvt_w0.65_l0.15.sweep nfet_01v8_w0.42_l0.15.sweep nfet_01v8_w0.52_l0.15.sweep nfet_01v8_w0.65_l0.15.sweep nfet_g5v0d10v5_w0.65_l0.5.sweep pfet_01v8_hvt_w0.79_l0.15.sweep pfet_01v8_hvt_w1_l0.15.sweep pfet_01v8_lvt_w1_l0.35.sweep pfet_g5v0d10v5_w1_l0.5.sweep} 1 0}
+} -result {9 {nfet_01v8_lvt_w0.65_l0.15.sweep nfet_01v8_w0.42_l0.15.sweep nfet_01v8_w0.52_l0.15.sweep nfet_01v8_w0.65_l0.15.sweep nfet_g5v0d10v5_w0.65_l0.5.sweep pfet_01v8_hvt_w0.79_l0.15.sweep pfet_01v8_hvt_w1_l0.15.sweep pfet_01v8_lvt_w1_l0.35.sweep pfet_g5v0d10v5_w1_l0.5.sweep} 1 0}
 
 # SECOND SIMULATIONS AGAINST THE SWEEPS
 
@@ -248,6 +248,51 @@ test device-check-3 {mean small-signal Cj within 2 % of the drain charge over th
     list [llength [dict get $drain bias]] [device_within $mean $charge 2] \
         [device_within [expr {2 * $mean}] $charge 2] [device_within [expr {$mean / 2}] $charge 2]
 } -result {19 1 0 0}
+
+# SECOND SIMULATIONS AGAINST THE FIT
+
+# The first-pass fit of nfet_01v8 W 0.65 um. Its saturation current at
+# Vgs = Vds = VDD must meet the operating point within the worst saturation
+# residual that the fit reports, and its Cg and Cj times the width the mean
+# small-signal capacitance within 2 %. Twice and half each fitted figure must
+# fail.
+set device_fit [fit::fit $device_data [dict get $device_corner devices fit iterations]]
+
+test device-fit-1 {the fitted saturation current at VDD against an operating point} -body {
+    set current [device::current $device_context $device_nfet 1.8 1.8]
+    set fitted [fit::current $device_fit 0.65 0.15 1.8 1.8]
+    set worst [dict get $device_fit residuals saturation worst]
+    list [device_within $fitted $current $worst] [device_within [expr {2 * $fitted}] $current $worst] \
+        [device_within [expr {$fitted / 2}] $current $worst]
+} -result {1 0 0}
+
+# Our run puts the fitted current 11.5 % above the operating point, outside
+# the first-pass target of 10 %. signoff/pending lists it as
+# isupply:devices:fit-at-vdd, and this case fails when the fit comes inside.
+test device-fit-5 {the fitted saturation current at VDD misses the 10 % target} -body {
+    set current [device::current $device_context $device_nfet 1.8 1.8]
+    device_within [fit::current $device_fit 0.65 0.15 1.8 1.8] $current 10
+} -result 0
+
+test device-fit-2 {the fitted Cg against the mean small-signal gate capacitance} -body {
+    set mean [dict get [device::capacitance $device_context $device_nfet gate] mean]
+    set fitted [expr {[dict get $device_fit residuals cg] * 1e-15 * 0.65}]
+    list [device_within $fitted $mean 2] [device_within [expr {2 * $fitted}] $mean 2] \
+        [device_within [expr {$fitted / 2}] $mean 2]
+} -result {1 0 0}
+
+test device-fit-3 {the fitted Cj against the mean small-signal drain capacitance} -body {
+    set mean [dict get [device::capacitance $device_context $device_nfet drain] mean]
+    set fitted [expr {[dict get $device_fit residuals cj] * 1e-15 * 0.65}]
+    list [device_within $fitted $mean 2] [device_within [expr {2 * $fitted}] $mean 2] \
+        [device_within [expr {$fitted / 2}] $mean 2]
+} -result {1 0 0}
+
+test device-fit-4 {the report holds every size} -body {
+    set fits [lmap path [lsort [glob -directory [file join $device_root build devices tt] *.fit]] {files::read $path}]
+    set report [device::report $device_corner $fits]
+    list [llength $fits] [regexp -all -line {^\| [np]fet_} $report]
+} -result {9 9}
 
 file delete -force $device_root
 cleanupTests

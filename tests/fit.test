@@ -276,6 +276,17 @@ test fit-sign-3 {pfet currents of the wrong sign under right voltages} -body {
     fit::start [dict replace $pfet idvg_lin $curve]
 } -returnCodes error -match glob -result {pfet_01v8_hvt idvg_lin: id value * has the wrong sign for polarity p}
 
+# ngspice leaves about 1e-21 A of either sign where Vds is 0
+test fit-sign-4 {a wrong-sign current of 0.9 pA passes, 1.1 pA fails} -body {
+    set curve [dict get $nfet idvg_lin]
+    set results {}
+    foreach current {-0.9e-12 -1.1e-12} {
+        dict set curve id [lreplace [dict get $curve id] 0 0 $current]
+        lappend results [catch {fit::start [dict replace $nfet idvg_lin $curve]} message]
+    }
+    set results
+} -result {0 1}
+
 test fit-data-1 {a missing curve} -body {
     fit::fit [dict remove $nfet drain_charge] 100
 } -returnCodes error -result {nfet_01v8: no drain_charge}

@@ -102,4 +102,27 @@ test listed-refine-4 {a refinement row whose miss was split away} -body {
     pending::problems "$refine_key  interval centre off by 3.1 %" [list [listed_description $nand 1]]
 } -result [list "row no longer stands: $refine_key"]
 
+# FITS
+
+proc listed_fit {rms} {
+    return [dict create device nfet_01v8 w 0.65 l 0.15 \
+        residuals [dict create saturation [dict create points 800 rms $rms worst 23.4 at {}]]]
+}
+
+test listed-fit-1 {a saturation residual of 10.1 % stands, 9.9 % does not} -body {
+    list [pending::fit_rows [listed_fit 10.1] 10] [pending::fit_rows [listed_fit 9.9] 10]
+} -result {{{isupply:fit:nfet_01v8/w0.65/l0.15 {saturation residual 10.1 % RMS, worst 23.4 %, against the first-pass target of 10 %}}} {}}
+
+test listed-fit-2 {a standing fit without its row} -body {
+    pending::problems "" {} [list [listed_fit 12]] 10
+} -result {{missing row: isupply:fit:nfet_01v8/w0.65/l0.15  saturation residual 12 % RMS, worst 23.4 %, against the first-pass target of 10 %}}
+
+test listed-fit-3 {a row left for a fit that now meets the target} -body {
+    pending::problems "isupply:fit:nfet_01v8/w0.65/l0.15  saturation residual 12 % RMS" {} [list [listed_fit 6]] 10
+} -result {{row no longer stands: isupply:fit:nfet_01v8/w0.65/l0.15}}
+
+test listed-fit-4 {a fit row of a size that this build does not fit is left alone} -body {
+    pending::problems "isupply:fit:nfet_01v8/w0.42/l0.15  saturation residual 12 % RMS" {} [list [listed_fit 6]] 10
+} -result {}
+
 cleanupTests

@@ -21,6 +21,7 @@ Each file under tcl/ is one part of the method or one service that the parts sha
 | tcl/corner.tcl | reading and checking a corner file |
 | tcl/device.tcl | device sizes from the netlists and the corner, sweep jobs and their driver, the second simulations |
 | tcl/sweep.tcl | reduction of sweep, operating-point and small-signal jobs, sourced by tcl/reduce.tcl |
+| tcl/fit.tcl | the alpha-power model, its start from the sweeps, the Nelder-Mead fit and the residuals |
 | tcl/kit.tcl, tcl/netlist.tcl, tcl/deck.tcl, tcl/logic.tcl | the kit's files, subcircuits, deck templates and cell functions |
 | tcl/files.tcl | the one file reader and the one atomic writer |
 
