@@ -320,3 +320,48 @@ A reviewer who had no part in the change read the plan, its review and the chang
      - low
      - None needed. doc/plan_changes.rst says that R rises.
      - tests/check.test (check-2).
+
+Review of the device sweeps and fits
+------------------------------------
+
+A reviewer who had no part in step 2 read the plan, its review and the change as built at commit b43b9eb (doc/plan_changes.rst, doc/device_sweeps.rst, the code and the tests) and worked the cases below. The reviewer ran the nine sweeps, eight charge ramps and six inverter transients in ngspice, and worked the rest in Tcl and Python from the sweeps, including restarts of the fitter and a simple integrator of an inverter built from the fits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The first pass overstates the current at full drive and drops it near threshold. At Vgs = Vds = VDD the fit is 11.2 to 11.5 % high for nfet_01v8, 7.8 to 8.5 % for the lvt and hvt devices and 3 to 4 % for the 5 V devices. pfet_01v8_hvt at W 1.0 um gives 0.26 uA against 3.62 uA at |Vgs| = 0.9 V. The reviewer's inverter integrator on these fits gives delays 7 to 9 % short at a 10 ps input. The model has no drain pull on the threshold, so lambda stands in for it.
+     - high
+     - Not fixed in the first pass. Each fit is now judged at Vgs = Vds = VDD as well, and a size more than 10 % off stands in signoff/pending. The second pass, which tunes B and alpha to a reference inverter, is the plan's answer and comes with step 3. Fitting only the switching trajectory brought Idsat to within 1.4 to 3.2 % in the reviewer's trial, and a threshold term in Vds would be a change to the model of Part 2.
+     - Pending rows isupply:fit:nfet_01v8/... and isupply:devices:second-pass. tests/listed.test (listed-fit-5, listed-fit-6).
+   * - G2
+     - The residuals chose their points with the fitted threshold, the fit with the start's. nfet_g5v0d10v5 reported 2.96 % RMS, worst 38.4 %, against 4.96 % and 83.7 % over the fit's own points.
+     - medium
+     - The residuals cover the points that the fit used.
+     - tests/fit.test (fit-residuals-points-1).
+   * - G3
+     - The start's threshold also picks the fit's points, and the maximum-transconductance extrapolation is ill-conditioned on pfet_01v8_lvt (0.27 to 0.48 V as the evaluation point moves). Restarts from the result and six other starts reached the same objective on every size, so the optimiser itself is sound.
+     - medium
+     - Not fixed. Choosing the points by a fixed overdrive is part of the second pass's rework.
+     - Named in the closing note.
+   * - G4
+     - With no drain area the drain charge is mostly gate-drain overlap. 62 % of the nfet's drain charge returns through the gate. With the drain falling while the gate rises, the gate charge of nfet_01v8 at W 0.65 um is 19.6 % above the swept figure.
+     - medium
+     - Carried to step 3, where the equivalent inverter needs the gate-drain coupling between input and output.
+     - Pending row isupply:equinv:reduction.
+   * - G5
+     - The full-drive miss was listed for one size only. W 0.42 and 0.52 um miss by 11.2 and 11.4 %.
+     - low
+     - Every size is judged at full drive and stands by its own row.
+     - Pending rows isupply:fit:nfet_01v8/w0.42/l0.15 and isupply:fit:nfet_01v8/w0.52/l0.15.
+   * - G6
+     - The second simulations used nfet_01v8 only, and the fit's current was bounded by its own worst residual (23.4 %).
+     - low
+     - A pfet_01v8_hvt case of the operating point and of the fitted current within 10 %.
+     - tests/device.test (device-fit-1, device-check-4).

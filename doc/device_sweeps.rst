@@ -217,22 +217,29 @@ gives no current.
 * A current of the wrong sign for the polarity fails the fit, naming the
   device and the curve, unless it is below 1 pA. ngspice leaves about
   1e-21 A of either sign where Vds is 0.
-* The residuals are the RMS and worst relative current error over three sets
-  of points: saturation (Vgs above the fitted Vth0 + 0.1 V, Vds above Vdsat),
-  the linear region (Vds below Vdsat) and output conductance (the Id(Vds)
-  points above Vdsat). Cg and Cj are the end charge of the gate and drain
-  ramps over the swing per um of width.
-* A fit whose saturation RMS passes ``devices fit target_pct`` (10 %) stands
-  in signoff/pending as isupply:fit:<device>/w<W>/l<L>, and
-  ``bin/isupply listed`` fails when such a row is missing or stale.
+* The residuals are the RMS and worst relative current error over the points
+  that the fit used, split into saturation (Vds above Vdsat), the linear
+  region (Vds below Vdsat) and output conductance (the Id(Vds) points above
+  Vdsat). Cg and Cj are the end charge of the gate and drain ramps over the
+  swing per um of width.
+* The fit is also judged where a switching cell's output starts to move: the
+  fitted current at Vgs = Vds = VDD against the sweep's.
+* A fit whose saturation RMS or current at VDD passes ``devices fit
+  target_pct`` (10 %) stands in signoff/pending as
+  isupply:fit:<device>/w<W>/l<L>, and ``bin/isupply listed`` fails when such
+  a row is missing or stale. At tt the three nfet_01v8 sizes stand, 11.2 to
+  11.5 % high at VDD. The model has no term for the drain's pull on the
+  threshold, so lambda stands in for it and tilts the top Id(Vds) curve. The
+  second pass, which tunes B and alpha to a reference inverter, is the plan's
+  answer to that.
 
-tests/device.test checks one size of each kind of figure against a second
-simulation. On nfet_01v8 at W 0.65 um the fitted current at
-Vgs = Vds = 1.8 V is 330 uA against 296 uA by an operating point, 11.5 % high.
-That is inside the worst saturation residual that the fit reports (23.4 %)
-and outside the first-pass target of 10 %, and it stands in signoff/pending
-as isupply:devices:fit-at-vdd. The fitted Cg and Cj times the width meet the
-mean small-signal capacitance of 19 ``.ac`` biases within 2 %.
+tests/device.test checks each kind of figure against a second simulation.
+The fitted current of pfet_01v8_hvt at W 1.0 um at Vgs = Vds = -1.8 V meets
+an operating point within 10 %. The fitted Cg and Cj of nfet_01v8 at W
+0.65 um times the width meet the mean small-signal capacitance of 19 ``.ac``
+biases within 2 %. On nfet_01v8 at W 0.65 um the fitted current at VDD is
+330 uA against 296 uA by an operating point, 11.5 % high, and that case is
+kept as the listed miss.
 
 reports/devices_tt.md gives the parameters, residuals and iteration counts of
 every size, with the ngspice CPU of the sweeps and the Tcl time of the fits.

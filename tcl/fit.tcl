@@ -371,19 +371,25 @@ proc fit::fit {data iterations} {
     set result [dict merge $result $params]
     dict set result iterations [expr {[dict get $found nIter] / 2}]
     dict set result stopped [expr {[dict get $found status] eq "ok" ? "tolerance" : "count"}]
-    dict set result residuals [fit::region_errors $data $params]
+    dict set result selection_vth [dict get $start vth0]
+    dict set result residuals [fit::region_errors $data $params [dict get $start vth0]]
     return $result
 }
 
 # RESIDUALS
 
+# Over the points that the fit used, which its start's threshold chose
 proc fit::residuals {data params} {
-    return [fit::region_errors [fit::magnitudes $data] $params]
+    set selection ""
+    if {[dict exists $params selection_vth]} {
+        set selection [dict get $params selection_vth]
+    }
+    return [fit::region_errors [fit::magnitudes $data] $params $selection]
 }
 
 # Relative current error in % over saturation, the linear region and the
 # Id(Vds) points past the knee, with the worst point of each, and Cg and Cj
-proc fit::region_errors {data params} {
+proc fit::region_errors {data params {selection ""}} {
     set device [dict get $data device]
     foreach name {vth0 b alpha kv lambda} {
         if {![dict exists $params $name]} {
@@ -397,7 +403,10 @@ proc fit::region_errors {data params} {
     }
     set ratio [expr {[dict get $data w] / [dict get $data l]}]
     set regions [dict create saturation {} linear {} output {}]
-    foreach {name vgs vds id} [fit::points $data $vth0] {
+    if {$selection eq ""} {
+        set selection $vth0
+    }
+    foreach {name vgs vds id} [fit::points $data $selection] {
         set knee [expr {$kv * ($vgs - $vth0) ** (0.5 * $alpha)}]
         set error [expr {100.0 * ([fit::model $vth0 $b $alpha $kv $lambda $ratio $vgs $vds] - $id) / $id}]
         set point [list $error [dict create curve $name vgs $vgs vds $vds]]

@@ -101,13 +101,20 @@ proc pending::fit_key {fit} {
     return "isupply:fit:[dict get $fit device]/w[format %g [dict get $fit w]]/l[format %g [dict get $fit l]]"
 }
 
-# A first-pass fit whose saturation residual passes the target
+# A first-pass fit whose saturation residual or whose current at full drive
+# passes the target
 proc pending::fit_rows {fit target_pct} {
     set saturation [dict get $fit residuals saturation]
-    if {[dict get $saturation rms] <= $target_pct} {
+    set error [dict get $fit full_drive error_pct]
+    set misses {}
+    if {[dict get $saturation rms] > $target_pct} {
+        lappend misses "saturation residual [format %.3g [dict get $saturation rms]] % RMS, worst [format %.3g [dict get $saturation worst]] %"
+    }
+    if {abs($error) > $target_pct} {
+        lappend misses "fitted current at Vgs = Vds = VDD [format %.4g [expr {[dict get $fit full_drive fitted] * 1e6}]] uA against [format %.4g [expr {[dict get $fit full_drive measured] * 1e6}]] uA in the sweep ([format %+.3g $error] %)"
+    }
+    if {[llength $misses] == 0} {
         return {}
     }
-    return [list [list [pending::fit_key $fit] \
-        "saturation residual [format %.3g [dict get $saturation rms]] % RMS, worst [format %.3g [dict get $saturation worst]] %, against the first-pass target of $target_pct %"]]
+    return [list [list [pending::fit_key $fit] "[join $misses {, }], against the first-pass target of $target_pct %"]]
 }
-

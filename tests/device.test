@@ -258,17 +258,30 @@ test device-check-3 {mean small-signal Cj within 2 % of the drain charge over th
 # fail.
 set device_fit [fit::fit $device_data [dict get $device_corner devices fit iterations]]
 
-test device-fit-1 {the fitted saturation current at VDD against an operating point} -body {
-    set current [device::current $device_context $device_nfet 1.8 1.8]
-    set fitted [fit::current $device_fit 0.65 0.15 1.8 1.8]
-    set worst [dict get $device_fit residuals saturation worst]
-    list [device_within $fitted $current $worst] [device_within [expr {2 * $fitted}] $current $worst] \
-        [device_within [expr {$fitted / 2}] $current $worst]
+# pfet_01v8_hvt at W 1.0 um: its fitted current at full drive meets the
+# operating point within the first-pass target of 10 %, and twice or half
+# it does not. The operating point of a pfet is at negative bias, so a
+# swapped polarity gives no current to compare.
+set device_pfet {device pfet_01v8_hvt polarity p w 1.0 l 0.15 vdd 1.8}
+set device_pfet_data [dict get $device_sweeps pfet_01v8_hvt/w1/l0.15]
+set device_pfet_fit [fit::fit $device_pfet_data [dict get $device_corner devices fit iterations]]
+
+test device-fit-1 {the fitted pfet current at VDD against an operating point} -body {
+    set current [expr {abs([device::current $device_context $device_pfet 1.8 1.8])}]
+    set fitted [fit::current $device_pfet_fit 1.0 0.15 1.8 1.8]
+    list [device_within $fitted $current 10] [device_within [expr {2 * $fitted}] $current 10] \
+        [device_within [expr {$fitted / 2}] $current 10]
 } -result {1 0 0}
+
+test device-check-4 {the pfet operating-point current is negative and equals the sweep's} -body {
+    set current [device::current $device_context $device_pfet 1.8 1.8]
+    list [expr {$current < 0}] [device_within $current [lindex [dict get $device_pfet_data idvg_sat id] end] 1e-7]
+} -result {1 1}
 
 # Our run puts the fitted current 11.5 % above the operating point, outside
 # the first-pass target of 10 %. signoff/pending lists it as
-# isupply:devices:fit-at-vdd, and this case fails when the fit comes inside.
+# isupply:fit:nfet_01v8/w0.65/l0.15, and this case fails when the fit comes
+# inside.
 test device-fit-5 {the fitted saturation current at VDD misses the 10 % target} -body {
     set current [device::current $device_context $device_nfet 1.8 1.8]
     device_within [fit::current $device_fit 0.65 0.15 1.8 1.8] $current 10

@@ -448,4 +448,11 @@ test fit-capacitance-5 {pfet gate charge of the wrong sign in a device set} -bod
     fit::residuals [dict replace $pfet gate_charge $curve] $pfet_params
 } -returnCodes error -result {pfet_01v8_hvt gate_charge: charge moves by -1.8e-15 C over a swing of 1.8 V}
 
+test fit-residuals-points-1 {the residuals cover the points that the fit used} -body {
+    set result [fit::fit $nfet 2000]
+    set used [expr {[llength [fit::points [fit::magnitudes $nfet] [dict get $result selection_vth]]] / 4}]
+    set residuals [dict get $result residuals]
+    expr {[dict get $residuals saturation points] + [dict get $residuals linear points] == $used}
+} -result 1
+
 cleanupTests

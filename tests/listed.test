@@ -104,14 +104,24 @@ test listed-refine-4 {a refinement row whose miss was split away} -body {
 
 # FITS
 
-proc listed_fit {rms} {
+proc listed_fit {rms {error 0.0}} {
     return [dict create device nfet_01v8 w 0.65 l 0.15 \
-        residuals [dict create saturation [dict create points 800 rms $rms worst 23.4 at {}]]]
+        residuals [dict create saturation [dict create points 800 rms $rms worst 23.4 at {}]] \
+        full_drive [dict create fitted [expr {296e-6 * (1 + $error / 100.0)}] measured 296e-6 error_pct $error]]
 }
 
 test listed-fit-1 {a saturation residual of 10.1 % stands, 9.9 % does not} -body {
     list [pending::fit_rows [listed_fit 10.1] 10] [pending::fit_rows [listed_fit 9.9] 10]
 } -result {{{isupply:fit:nfet_01v8/w0.65/l0.15 {saturation residual 10.1 % RMS, worst 23.4 %, against the first-pass target of 10 %}}} {}}
+
+test listed-fit-5 {a current at full drive 10.1 % high or low stands, 9.9 % does not} -body {
+    list [pending::fit_rows [listed_fit 6 10.1] 10] [pending::fit_rows [listed_fit 6 -10.1] 10] \
+        [pending::fit_rows [listed_fit 6 9.9] 10] [pending::fit_rows [listed_fit 6 -9.9] 10]
+} -result {{{isupply:fit:nfet_01v8/w0.65/l0.15 {fitted current at Vgs = Vds = VDD 325.9 uA against 296 uA in the sweep (+10.1 %), against the first-pass target of 10 %}}} {{isupply:fit:nfet_01v8/w0.65/l0.15 {fitted current at Vgs = Vds = VDD 266.1 uA against 296 uA in the sweep (-10.1 %), against the first-pass target of 10 %}}} {} {}}
+
+test listed-fit-6 {both misses in one row} -body {
+    lindex [pending::fit_rows [listed_fit 12 11] 10] 0 1
+} -result {saturation residual 12 % RMS, worst 23.4 %, fitted current at Vgs = Vds = VDD 328.6 uA against 296 uA in the sweep (+11 %), against the first-pass target of 10 %}
 
 test listed-fit-2 {a standing fit without its row} -body {
     pending::problems "" {} [list [listed_fit 12]] 10
