@@ -6,8 +6,8 @@ Each point runs at the largest candidate step not above its input ramp over the 
 
 | Cell | Largest load (fF) | Deck hash | ngspice | CPU by pass (s) |
 | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__clkinv_8 | 1711 | c3876f8a952e4486 | ngspice-45 | load 22, study 198, coarse 43, check 92, base 184, leakage 0, centre 671, side 296, grid 210 |
-| sky130_fd_sc_hd__nand4_1 | 112 | f2047f588cbaf0f4 | ngspice-45 | load 43, select 20, study 700, coarse 118, check 445, base 347, leakage 0, extend 91, centre 374, side 89, grid 150 |
+| sky130_fd_sc_hd__clkinv_8 | 1711 | f3db117256a0b3f4 | ngspice-45 | load 16, study 138, coarse 36, check 98, base 219, leakage 0, centre 612, side 215, grid 134 |
+| sky130_fd_sc_hd__nand4_1 | 112 | c723eeec71c9b5fa | ngspice-45 | load 33, select 16, study 627, coarse 102, check 511, base 382, leakage 0, extend 90, centre 355, side 62, grid 104 |
 
 ## sky130_fd_sc_hd__clkinv_8
 
