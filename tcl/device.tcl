@@ -285,15 +285,20 @@ proc device::run {context jobs} {
         [cell::cache_context $context] $jobs]
 }
 
-# The one result of a pass of a size
-proc device::result {results size pass} {
+# The one result of a pass of a size, with its key and CPU
+proc device::found {results size pass} {
     set wanted [device::identity $size $pass]
     dict for {name result} $results {
         if {[dict get $result identity] eq $wanted} {
-            return [lindex [dict get $result points] 0]
+            return $result
         }
     }
     error "no $pass result for [device::key $size]"
+}
+
+# Its one point
+proc device::result {results size pass} {
+    return [lindex [dict get [device::found $results $size $pass] points] 0]
 }
 
 # Sweeps of every size in one run, keyed by device, W and L. The ngspice
@@ -347,16 +352,7 @@ proc device::fits {context} {
     set results [device::run $context [lmap size $sizes {device::sweep_job $context $size}]]
     set fits [dict create]
     foreach size $sizes {
-        set wanted [device::identity $size sweep]
-        set found ""
-        dict for {name result} $results {
-            if {[dict get $result identity] eq $wanted} {
-                set found $result
-            }
-        }
-        if {$found eq ""} {
-            error "no sweep result for [device::key $size]"
-        }
+        set found [device::found $results $size sweep]
         set data [lindex [dict get $found points] 0]
         set start [clock microseconds]
         set fit [fit::fit $data $iterations]

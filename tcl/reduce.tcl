@@ -108,10 +108,10 @@ proc reduce::transient_point {job index point charges} {
     set result [dict merge $point [dict create invariant $invariant \
         charge_vpwr $charge_vpwr charge_vgnd $charge_vgnd \
         integral_vpwr $integral_vpwr integral_vgnd $integral_vgnd \
-        peak_vpwr [set main_vpwr [measure::main_peak $supply]] \
-        peak_vgnd [set main_vgnd [measure::main_peak $ground]] \
-        opposite_vpwr [measure::opposite_peak $supply $main_vpwr] \
-        opposite_vgnd [measure::opposite_peak $ground $main_vgnd] \
+        peak_vpwr [set main(VPWR) [measure::main_peak $supply]] \
+        peak_vgnd [set main(VGND) [measure::main_peak $ground]] \
+        opposite_vpwr [measure::opposite_peak $supply $main(VPWR)] \
+        opposite_vgnd [measure::opposite_peak $ground $main(VGND)] \
         input_charge [expr {abs([measure::trapezoid $times [dict get $wave $stimulus] 0 $stop])}]]]
 
     # Settled output
@@ -142,9 +142,8 @@ proc reduce::transient_point {job index point charges} {
                 append why ", $name charge moves [format %.4g $last] C over the last [format %.4g [expr {$stop - $from}]] s"
             }
         } else {
-            set peak [measure::main_peak $rail]
             set rest [expr {abs([lindex $rail end] - $leakage($name))}]
-            if {$rest > $band * abs($peak)} {
+            if {$rest > $band * abs($main($name))} {
                 set settled 0
                 append why ", $name [format %.4g $rest] A off its leakage"
             }
@@ -211,11 +210,12 @@ proc reduce::cpu {folder} {
 proc reduce::job {folder} {
     set job [files::read [file join $folder job.tcl]]
     set log [files::read [file join $folder ngspice.log]]
+
+    # ngspice status and errors
     set status [string trim [files::read [file join $folder ngspice.status]]]
     if {$status ne "0"} {
         error "ngspice exited with status $status"
     }
-    # ngspice status and errors
     set errors [reduce::error_lines $log]
     if {[llength $errors] > 0} {
         error "ngspice printed: [lindex $errors 0]"

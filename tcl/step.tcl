@@ -111,30 +111,29 @@ proc step::assign {context state_variable requests tag} {
     set corner [dict get $context corner]
     set coarse [dict get $corner step coarse]
     set jobs {}
+    set owners {}
     foreach request $requests {
         lassign $request name event points
         if {[dict get $event kind] ne "arc"} continue
         set description [dict get $state descriptions $name]
-        set missing {}
+        set missing [dict create]
         foreach point $points {
             set key [step::coarse_key $name $event $point]
-            if {![dict exists $state coarse $key] && $key ni [lmap p $missing {step::coarse_key $name $event $p}]} {
-                lappend missing [dict replace $point step $coarse]
+            if {![dict exists $state coarse $key]} {
+                dict set missing $key [dict replace $point step $coarse]
             }
         }
-        if {[llength $missing] > 0} {
-            lappend jobs {*}[job::transients $context $description $event coarse-$tag $missing edge \
+        if {[dict size $missing] > 0} {
+            lappend jobs {*}[job::transients $context $description $event coarse-$tag [dict values $missing] edge \
                 {allow_unsettled 1 invariant record}]
+            lappend owners [list $name $event]
         }
     }
     if {[llength $jobs] > 0} {
         set results [cell::run $context state $jobs]
-        foreach request $requests {
-            lassign $request name event
-            if {[dict get $event kind] ne "arc"} continue
-            set description [dict get $state descriptions $name]
-            if {[catch {job::gather $results $description $event coarse-$tag} runs]} continue
-            foreach run $runs {
+        foreach owner $owners {
+            lassign $owner name event
+            foreach run [job::gather $results [dict get $state descriptions $name] $event coarse-$tag] {
                 if {![dict exists $run transition]} {
                     error "$name [step::key $event] [dict get $run edge] at [dict get $run slew] s, [dict get $run load] F: the coarse run has no output transition"
                 }
@@ -145,22 +144,28 @@ proc step::assign {context state_variable requests tag} {
     set assigned {}
     foreach request $requests {
         lassign $request name event points
-        set ratios [dict get $state descriptions $name ratios [step::key $event]]
         lappend assigned [lmap point $points {
-            set ramp [job::ramp $context [dict get $point slew] [dict get $point edge]]
-            set transition ""
-            if {[dict get $event kind] eq "arc"} {
-                set transition [dict get $state coarse [step::coarse_key $name $event $point]]
-            }
-            set step [step::rule $corner $ramp [dict get $ratios [dict get $point edge]] $transition]
-            set key [step::coarse_key $name $event $point]
-            if {[dict exists $state overrides $key]} {
-                set step [expr {min($step, [dict get $state overrides $key])}]
-            }
-            dict replace $point step $step
+            dict replace $point step [step::point_step $context $state $name $event $point]
         }]
     }
     return $assigned
+}
+
+# The rule's step of one point, from R of its event and edge, the coarse
+# transition of an arc point, and the floor of an unproved check point
+proc step::point_step {context state name event point} {
+    set ramp [job::ramp $context [dict get $point slew] [dict get $point edge]]
+    set key [step::coarse_key $name $event $point]
+    set transition ""
+    if {[dict get $event kind] eq "arc"} {
+        set transition [dict get $state coarse $key]
+    }
+    set ratio [dict get $state descriptions $name ratios [step::key $event] [dict get $point edge]]
+    set step [step::rule [dict get $context corner] $ramp $ratio $transition]
+    if {[dict exists $state overrides $key]} {
+        set step [expr {min($step, [dict get $state overrides $key])}]
+    }
+    return $step
 }
 
 # STUDY
@@ -451,17 +456,10 @@ proc step::check {context state_variable grids} {
 
         # Check points of a raised event at their new rule steps
         foreach owner [lsort -unique $raised] {
-            lassign $owner name key
+            set name [lindex $owner 0]
             dict for {id check} $checks {
                 if {[lrange $id 0 1] ne $owner} continue
-                set point [dict get $check point]
-                set event [dict get $check event]
-                set transition ""
-                if {[dict get $event kind] eq "arc"} {
-                    set transition [dict get $state coarse [step::coarse_key $name $event $point]]
-                }
-                set ramp [job::ramp $context [dict get $point slew] [dict get $point edge]]
-                set rule [step::rule $corner $ramp [dict get $state descriptions $name ratios $key [dict get $point edge]] $transition]
+                set rule [step::point_step $context $state $name [dict get $check event] [dict get $check point]]
                 if {$rule < [dict get $check rule] * (1 - 1e-9)} {
                     dict set checks $id rule $rule
                     switch -- [dict get $check status] {

@@ -35,7 +35,6 @@ proc inverter_like::description {name function sense} {
     return [dict create name $name netlist $name.sp \
         ports {A VGND VNB VPB VPWR Y} inputs A output Y function $function \
         events $events largest_load 1e-14 sweep {1e-15 2e-11 1e-14 9e-11} \
-        step {step 1e-12 converged 1 study {}} \
         index [dict create A [list $slews $loads]] \
         hidden_slews $slews leakage $leakage misses {} deck_keys {} \
         header {library isupply_inverter_like input_threshold_pct_rise 50 input_threshold_pct_fall 50

@@ -73,7 +73,6 @@ proc xnor_like::description {} {
     return [dict create name isupply_xnor3_like netlist isupply_xnor3_like.sp \
         ports {A B C VGND VNB VPB VPWR Y} inputs $pins output Y function "!(A^B^C)" \
         events $events largest_load 1e-14 sweep {1e-15 2e-11 1e-14 9e-11} \
-        step {step 1e-12 converged 1 study {}} \
         index [dict create A [list $slews $loads] B [list $slews $loads] C [list $slews $loads]] \
         hidden_slews $slews leakage $leakage misses {} deck_keys {} \
         header {library isupply_xnor3_like input_threshold_pct_rise 50 input_threshold_pct_fall 50
