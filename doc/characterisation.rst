@@ -195,7 +195,7 @@ Results
 -------
 
 The figures below are from the CI run of ``HOME=$(mktemp -d) bash .ci/run``
-on a fresh clone of commit 3096246, on 8 cores, and from ``make bench`` on
+on a fresh clone of commit bb3b279, on 8 cores, and from ``make bench`` on
 this machine's 8 cores. reports/steps_tt.md holds R of every event and the
 study and check points of the same build.
 
@@ -233,7 +233,7 @@ study and check points of the same build.
    * - kit median error at tt, plain netlists
      - 8.41 % (bound 25 %)
    * - CI wall time, 8 cores
-     - 11 min 51 s, with the device sweeps and fits
+     - 10 min 56 s, with the device sweeps and fits
    * - ``make bench``, one step a cell, commit 7d5736a, machine otherwise idle
      - wall 463 s, ngspice CPU 2700 s in 382 jobs, CPU outside ngspice 299 s (11.1 %), warm rebuild 2.4 s
    * - ``make bench``, per-point step, commit 7319f43, one review ngspice job at a time beside it

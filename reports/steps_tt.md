@@ -6,8 +6,8 @@ Each point runs at the largest candidate step not above its input ramp over the 
 
 | Cell | Largest load (fF) | Deck hash | ngspice | CPU by pass (s) |
 | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__clkinv_8 | 1711 | f3db117256a0b3f4 | ngspice-45 | load 16, study 138, coarse 36, check 98, base 219, leakage 0, centre 612, side 215, grid 134 |
-| sky130_fd_sc_hd__nand4_1 | 112 | c723eeec71c9b5fa | ngspice-45 | load 33, select 16, study 627, coarse 102, check 511, base 382, leakage 0, extend 90, centre 355, side 62, grid 104 |
+| sky130_fd_sc_hd__clkinv_8 | 1711 | 41b47e9554f4edf0 | ngspice-45 | load 16, study 153, coarse 37, check 84, base 177, leakage 0, centre 540, side 237, grid 134 |
+| sky130_fd_sc_hd__nand4_1 | 112 | 9d156e2afb8c4e8a | ngspice-45 | load 30, select 16, study 663, coarse 95, check 469, base 323, leakage 0, extend 77, centre 297, side 68, grid 113 |
 
 ## sky130_fd_sc_hd__clkinv_8
 
