@@ -38,6 +38,12 @@ dict set corner job_points 16
 # Refinement at half the bounds of delay and slew
 dict set corner refine {rounds 2 max_points 12 bound_pct 2.5 bound_ps 1.0}
 
+# Input edge: the straight ramp of the grid slew with each corner replaced by
+# a quadratic blend over blend of the ramp time, centred on the corner and
+# drawn with segments straight pieces. A sharp corner stops the gate current
+# within one time point and leaves a rail lobe that no step settles.
+dict set corner edge {blend 0.1 segments 16}
+
 # Stimulus timing: the input ramp starts at lead, and the window closes
 # settle after the ramp ends plus settle_per_slew times the larger of the input
 # and expected output slews. A hidden event's window gets hidden_settle. At the

@@ -12,7 +12,10 @@ cload {output} 0 1f
 set filetype=binary
 compose point_load values {loads}
 compose point_start values {starts}
-compose point_ramp_end values {ramp_ends}
+compose point_ramp values {ramps}
+compose edge_pairs values {edge_pairs}
+compose edge_times values {edge_times}
+compose edge_shares values {edge_shares}
 compose point_stop values {stops}
 compose point_step values {steps}
 let point_count = {count}
@@ -22,11 +25,12 @@ while point < point_count
   let this_load = point_load[point]
   let this_start = point_start[point]
   let this_end = {vdd} - this_start
-  let this_ramp_end = point_ramp_end[point]
+  let this_ramp = point_ramp[point]
   let this_stop = point_stop[point]
   let this_step = point_step[point]
   alter cload = $&this_load
-  alter @{stimulus}[pwl] = [ 0 $&this_start {lead} $&this_start $&this_ramp_end $&this_end ]
+  let edge_wave = edge_times * ({lead} + edge_pairs * this_ramp) + edge_shares * (this_start + edge_pairs * (this_end - this_start))
+  alter @{stimulus}[pwl] = edge_wave
   tran $&this_step $&this_stop 0 $&this_step
   meas tran charge_vpwr integ i(vpwr) from=0 to=$&const.this_stop
   meas tran charge_vgnd integ i(vgnd) from=0 to=$&const.this_stop

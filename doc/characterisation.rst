@@ -69,6 +69,37 @@ Passes
    test of the new intervals. Each new point gets its own coarse run and its
    rule step.
 
+Input edge
+----------
+
+Every transient deck drives its input with the same edge. It is the straight
+ramp whose 20 % to 80 % time is the grid slew, with each end replaced by a
+quadratic blend over 10 % of the ramp time, centred on the straight ramp's
+corner and drawn with 16 PWL segments. Between 5 % and 95 % of the swing the
+edge is the straight ramp itself, so the input's threshold crossings are where
+the straight ramp puts them, and its slope is continuous to within 1/16 of the
+ramp's slope. The edge starts at the window's 20 ps lead and takes 1.1 ramp
+times.
+
+* tcl/deck.tcl draws the shape once, normalised to the ramp time, and the
+  transient deck scales it by each point's ramp and swing. The corner file
+  holds the blend's share of the ramp and the segment count.
+* The Liberty header declares the shape as ``normalized_driver_waveform`` at
+  the least and greatest grid slew. OpenSTA 3.1.0 and Yosys read it with no
+  warning.
+* signoff/sky130hd_tt.toml gives the same shape to ``signoff`` as
+  ``[models] waveform``, written by ``bin/isupply waveform tt``, and
+  tests/edge.test fails when the two differ.
+
+A straight ramp's corner stops the gate current of the input within one time
+point, and the rail current overshoots after it by an amount that no step
+resolves. At clkinv_8 A rise, 122.5 ps into 29.25 fF, the straight ramp's
+opposite VPWR lobe reads 20.6, 21.9 and 21.5 uA at 1, 0.5 and 0.25 ps, and the
+rounded edge's reads 7.24, 7.36 and 7.39 uA (tests/edge.test, which also runs
+the fall edge). Against the straight ramp at 0.125 ps, the rounded edge moves
+the delay by at most 0.07 % and the slew by at most 0.18 % at clkinv_8
+(122.5 ps, 29.25 fF) and nand4_1 (10 ps, 0.5 fF), both edges.
+
 Time steps
 ----------
 
@@ -194,10 +225,12 @@ including a missing yosys-abc and a run longer than 60 s.
 Results
 -------
 
-The figures below are from the CI run of ``HOME=$(mktemp -d) bash .ci/run``
-on a fresh clone of commit bb3b279, on 8 cores, and from ``make bench`` on
-this machine's 8 cores. reports/steps_tt.md holds R of every event and the
-study and check points of the same build.
+The figures below are from ``make bench`` on this machine's 8 cores, run the
+same day on the change that rounds the input edge, with nothing else running
+beside it, and on commit 9ba85ee before it, with our short ngspice tests and
+a helper's profiling runs beside it, and from the CI run named in the last
+table. reports/steps_tt.md holds R of every event and the study
+and check points of the bench build of the change.
 
 .. list-table::
    :header-rows: 1
@@ -210,44 +243,58 @@ study and check points of the same build.
      - 1711 fF
      - 112 fF
    * - R of the arcs
-     - 3266 (A), raised by its grid centre
-     - 267 (A, B, C), 307 (D)
+     - 76.8 (A), from the study
+     - 66.7 (A), 154 (B, C), 38.4 (D)
    * - points whose floor step is not proved
-     - 4
-     - 2
+     - 0
+     - 0
    * - index after refinement (pin A)
      - 12 slews by 12 loads
      - 12 slews by 12 loads
    * - standing refinement misses (pin A)
-     - 49 intervals, worst 3.96 %
-     - 24 intervals, worst 2.28 %
+     - 45 intervals, worst 3.96 %
+     - 23 intervals, worst 2.27 %
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 40
+   :widths: 40 30 30
 
-   * - Figure
-     - Value
-   * - signoff, per-cell view and merged view
-     - SIGNOFF PASS, 90 of 90 arcs items
-   * - kit median error at tt, plain netlists
-     - 8.41 % (bound 25 %)
-   * - CI wall time, 8 cores
-     - 10 min 56 s, with the device sweeps and fits
-   * - ``make bench``, one step a cell, commit 7d5736a, machine otherwise idle
-     - wall 463 s, ngspice CPU 2700 s in 382 jobs, CPU outside ngspice 299 s (11.1 %), warm rebuild 2.4 s
-   * - ``make bench``, per-point step, commit 7319f43, one review ngspice job at a time beside it
-     - wall 692 s, ngspice CPU 3752 s in 1100 jobs, CPU outside ngspice 591 s (15.8 %), warm rebuild 8.4 s
-   * - ``make bench``, per-point step, commit 39ac241, two helpers' short ngspice runs beside it
-     - wall 770 s, ngspice CPU 4263 s in 1100 jobs, CPU outside ngspice 680 s (16.0 %), warm rebuild 8.7 s
+   * - ``make bench``, 8 cores
+     - 9ba85ee, straight ramp
+     - rounded edge
+   * - wall time
+     - 1252 s
+     - 553 s
+   * - ngspice CPU, jobs
+     - 6641 s, 1100
+     - 3441 s, 1066
+   * - CPU outside ngspice, of it reduction
+     - 1144 s (17.2 %), 1115 s
+     - 320 s (9.3 %), 292 s
+   * - warm rebuild
+     - 11.3 s
+     - 9.3 s
 
-By pass, the 7319f43 build spent 43 s of ngspice CPU in the load sweep, 14 s
-in choosing the fastest hidden events, 742 s in the study, 563 s in the rule
-check, 153 s in coarse runs, 661 s in the base grid and the doubled hidden
-windows and 1574 s in refinement. The per-point step costs more than one step
-a cell here because the opposite-sign rail peaks at the corners of the input
-ramp do not settle, which raises R (doc/design_review.rst, F1 and F2).
+By pass, the bench build of the change spent 102 s of ngspice CPU in the
+load sweeps, 31 s in choosing the fastest hidden events, 1538 s in the study,
+516 s in the rule check, 256 s in coarse runs, 421 s in the base grid and the
+doubled hidden windows and 579 s in refinement. The study's two finest rungs,
+0.0625 and 0.03125 ps, take 1104 s, although every study point is safe at
+0.125 ps or coarser. We tried a stop rule on the same study runs, which ends
+the ladder when two successive halvings shrink every figure's change by at
+least a quarter and Richardson's estimate of the change still to come keeps
+it within its tolerance. It would have cut the study by 12 %, and it chose
+2 ps where the full ladder gives 0.25 ps at nand4_1 B with A, C and D high,
+rise, 23.05 ps into 0.5 fF, whose opposite VPWR lobe settles from 2 to 0.5 ps
+and then moves 1.47 uA from 0.5 to 0.25 ps. The study keeps the full ladder.
 
-What is not met stands in signoff/pending: the points whose floor step is not
-proved, the hidden-event window of nand4_1 A with B and C high and D low, the
-refinement misses of each arc, and the benchmark's CPU and overhead.
+The reduction's time was mostly spent reading the binary waves as text,
+calling Tcl's max and min for every sample of a window, and taking each
+figure in its own pass over the samples. The rewrite reads the data as
+bytes, integrates each rail and finds both of its peaks in one pass, and
+reduces every cached point to the same figures as before, which
+tests/reduce.test holds at three recorded points.
+
+What is not met stands in signoff/pending: the hidden-event window of nand4_1
+A with B and C high and D low, the refinement misses of each arc, and the
+benchmark's ngspice CPU.

@@ -365,3 +365,23 @@ A reviewer who had no part in step 2 read the plan, its review and the change as
      - low
      - A pfet_01v8_hvt case of the operating point and of the fitted current within 10 %.
      - tests/device.test (device-fit-1, device-check-4).
+
+The rounded input edge
+----------------------
+
+The design review of the plan covers the rounded edge in its third round. The row below enters the edge's failing case as our build met it, with the runs and tests that cover it here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - With the straight ramp, the opposite rail lobe at the ramp's end corner never settles. clkinv_8 A rise, 122.5 ps into 29.25 fF, reads 20.6, 21.9 and 21.5 uA on VPWR at 1, 0.5 and 0.25 ps. R of clkinv_8 A rose to 3266, and six study and check points stood unproved at the floor (F1, F2).
+     - high
+     - Every transient deck drives the straight ramp with both corners rounded by a quadratic blend over 10 % of the ramp time (16 PWL segments). The same lobe reads 7.24, 7.36 and 7.39 uA. In the rebuild every study point is proved, R of clkinv_8 A is 76.8, and no isupply:step row stands.
+     - tests/edge.test (edge-ngspice-1 with the straight ramp recorded beside it in edge-ngspice-2, and edge-ngspice-3 against the straight ramp). reports/steps_tt.md.

@@ -154,6 +154,18 @@ Capacitance sweeps (Part 2)
    while the ramp's charge meets it. The models are quasi-static, so the rate
    does not change the charge.
 
+Built with the rounded input edge
+---------------------------------
+
+Input edge (Cell characterisation)
+   Every transient deck drives the straight ramp of the grid slew with each
+   corner replaced by a quadratic blend over 10 % of the ramp time, centred on
+   the corner and drawn with 16 PWL segments, as the architecture now gives
+   it. The edge starts at the window's lead, so the straight ramp's corner
+   sits 5 % of a ramp time after it, and the window closes after the whole
+   edge (1.1 ramp times) rather than after the straight ramp. The ramp time of
+   a slew includes the library's slew derate, which is 1 at tt.
+
 Not built yet
 -------------
 

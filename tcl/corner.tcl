@@ -16,6 +16,7 @@ set corner::required {
     {refine rounds} {refine max_points} {refine bound_pct} {refine bound_ps}
     {window lead} {window settle} {window settle_per_slew} {window hidden_settle} {window settled_pct}
     {window charge_stretch} {window charge_pct} {window charge_floor} {window extensions}
+    {edge blend} {edge segments}
     {charge_agreement pct} {charge_agreement absolute}
     cells
     {devices cells} {devices chains}
@@ -36,7 +37,7 @@ set corner::positive {
     {refine bound_pct} {refine bound_ps}
     {window settle} {window settle_per_slew} {window hidden_settle} {window settled_pct}
     {window charge_stretch} {window charge_pct} {window charge_floor}
-    {charge_agreement pct} {charge_agreement absolute}
+    {edge blend} {charge_agreement pct} {charge_agreement absolute}
     {devices sweep step} {devices sweep vds_linear} {devices sweep ramp_step}
     {devices sweep leakage_pct} {devices small_signal frequency} {devices fit target_pct}
 }
@@ -44,7 +45,7 @@ set corner::positive {
 # Counts and their least values
 set corner::counts {
     {slew points} 2 {load points} 2 {largest_load points} 2 job_points 1
-    {refine rounds} 0 {refine max_points} 2 {window extensions} 0
+    {refine rounds} 0 {refine max_points} 2 {window extensions} 0 {edge segments} 1
     {devices sweep curves} 2 {devices small_signal biases} 2 {devices fit iterations} 1
 }
 
@@ -143,6 +144,15 @@ proc corner::check {path corner name} {
         error "corner file $path: [join $problems {, }]"
     }
     corner::check_devices $path $corner
+    corner::check_edge $path $corner
+}
+
+# The two blends of an edge must not meet
+proc corner::check_edge {path corner} {
+    set blend [dict get $corner edge blend]
+    if {$blend >= 1} {
+        error "corner file $path: edge blend $blend is not below 1"
+    }
 }
 
 # Device cells, chain sizes and the sweep step

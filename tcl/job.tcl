@@ -7,7 +7,7 @@ proc job::ramp {context slew edge} {
     set header [dict get $context header]
     set span [expr {[dict get $header slew_upper_threshold_pct_$edge] \
         - [dict get $header slew_lower_threshold_pct_$edge]}]
-    return [expr {$slew * 100.0 / $span}]
+    return [expr {$slew * [dict get $header slew_derate_from_library] * 100.0 / $span}]
 }
 
 # Placeholders that every deck of a cell fills alike. The subcircuit is
@@ -56,8 +56,12 @@ proc job::name {identity} {
 # One job an edge or step
 proc job::transients {context description event pass points {parts edge} {options {}}} {
     set groups [dict create]
+    # Steps grouped by value, because the corner writes 0.5e-12 where
+    # halving gives 5e-13, and two groups would share one job name
     foreach point $points {
-        set part [lmap key $parts {dict get $point $key}]
+        set part [lmap key $parts {
+            expr {$key eq "step" ? [deck::number [dict get $point $key]] : [dict get $point $key]}
+        }]
         dict lappend groups $part $point
     }
     # Long parts cut in pieces
@@ -91,15 +95,16 @@ proc job::transient {context description event pass points {options {}}} {
     set lead [dict get $corner window lead]
     set cell [dict get $description name]
     set pin [dict get $event pin]
+    set shape [deck::edge_vectors [dict get $corner edge blend] [dict get $corner edge segments]]
     set loads {}
     set starts {}
-    set ramp_ends {}
+    set ramps {}
     set stops {}
     set steps {}
     foreach point $points {
         lappend loads [dict get $point load]
         lappend starts [expr {[dict get $point edge] eq "rise" ? 0 : $vdd}]
-        lappend ramp_ends [expr {$lead + [job::ramp $context [dict get $point slew] [dict get $point edge]]}]
+        lappend ramps [job::ramp $context [dict get $point slew] [dict get $point edge]]
         lappend stops [dict get $point stop]
         lappend steps [dict get $point step]
     }
@@ -113,7 +118,10 @@ proc job::transient {context description event pass points {options {}}} {
         count [llength $points] \
         loads [deck::vector $loads] \
         starts [deck::vector $starts] \
-        ramp_ends [deck::vector $ramp_ends] \
+        ramps [deck::vector $ramps] \
+        edge_pairs [dict get $shape pairs] \
+        edge_times [dict get $shape times] \
+        edge_shares [dict get $shape shares] \
         stops [deck::vector $stops] \
         steps [deck::vector $steps]]]
     set deck [deck::fill [deck::template [dict get $context root] transient] $values]
@@ -216,14 +224,15 @@ proc job::leakage {context description} {
 
 # POINTS AND WINDOWS
 
-# Window end: the ramp, a fixed settle, and a multiple of the expected output
+# Window end: the input edge, a fixed settle, and a multiple of the expected output
 # slew, taken from the load sweep at 100 ps (or the input slew, if slower).
 # The end is rounded up to a whole count of the largest step candidate, which
 # every candidate divides. ngspice otherwise shortens the last step to meet an
 # odd end and can stop with "timestep too small" there.
 proc job::stop {context slew edge expected_slew} {
     set window [dict get $context corner window]
-    set stop [expr {[dict get $window lead] + [job::ramp $context $slew $edge] \
+    set edge_time [deck::edge_time [dict get $context corner edge blend] [job::ramp $context $slew $edge]]
+    set stop [expr {[dict get $window lead] + $edge_time \
         + [dict get $window settle] + [dict get $window settle_per_slew] * max($expected_slew, $slew)}]
     set grain [lindex [dict get $context corner step candidates] 0]
     return [expr {ceil($stop / $grain - 1e-9) * $grain}]

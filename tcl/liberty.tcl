@@ -41,7 +41,7 @@ proc liberty::deck_hash {descriptions} {
 # template's.
 proc liberty::template_name {kind args} {
     switch -- $kind {
-        delay - energy { set counts 2 }
+        delay - energy - driver_waveform { set counts 2 }
         hidden_energy  { set counts 1 }
         default        { error "unknown table kind $kind" }
     }
@@ -53,7 +53,7 @@ proc liberty::template_name {kind args} {
 
 # Kind and point counts of a template name
 proc liberty::template_size {name} {
-    if {[regexp {^isupply_(delay|energy)_([1-9][0-9]*)x([1-9][0-9]*)$} $name -> kind rows columns]} {
+    if {[regexp {^isupply_(delay|energy|driver_waveform)_([1-9][0-9]*)x([1-9][0-9]*)$} $name -> kind rows columns]} {
         return [list $kind $rows $columns]
     }
     if {[regexp {^isupply_(hidden_energy)_([1-9][0-9]*)$} $name -> kind points]} {
@@ -87,6 +87,11 @@ proc liberty::template {name} {
             set text "    power_lut_template (\"$name\") \{\n"
             append text "        variable_1 : \"input_transition_time\";\n"
         }
+        driver_waveform {
+            set text "    lu_table_template (\"$name\") \{\n"
+            append text "        variable_1 : \"input_net_transition\";\n"
+            append text "        variable_2 : \"normalized_voltage\";\n"
+        }
     }
     append text "        index_1 (\"[liberty::ordinals $count_1]\");\n"
     if {$count_2 ne ""} {
@@ -98,7 +103,7 @@ proc liberty::template {name} {
 
 # Order by kind and size
 proc liberty::template_compare {a b} {
-    set kinds {delay energy hidden_energy}
+    set kinds {delay energy hidden_energy driver_waveform}
     set key_a [liberty::template_size $a]
     set key_b [liberty::template_size $b]
     lset key_a 0 [lsearch $kinds [lindex $key_a 0]]
@@ -123,6 +128,33 @@ proc liberty::used_templates {text} {
         lappend names $name
     }
     return [lsort -unique $names]
+}
+
+# The characterisation's input edge at the least and greatest grid slew.
+# Times scale with the slew, so OpenSTA's interpolation between the two is
+# exact.
+proc liberty::driver_waveform {corner header scales} {
+    foreach edge {rise fall} {
+        set span($edge) [expr {[dict get $header slew_upper_threshold_pct_$edge] \
+            - [dict get $header slew_lower_threshold_pct_$edge]}]
+    }
+    if {$span(rise) != $span(fall)} {
+        error "slew thresholds span $span(rise) % rising and $span(fall) % falling, and one driver waveform serves both"
+    }
+    set shape [deck::edge_shape [dict get $corner edge blend] [dict get $corner edge segments]]
+    set slews [list [dict get $corner slew minimum] [dict get $corner slew maximum]]
+    set name [liberty::template_name driver_waveform [llength $slews] [llength $shape]]
+    set rows {}
+    foreach slew $slews {
+        set ramp [expr {$slew * [dict get $header slew_derate_from_library] * 100.0 / $span(rise)}]
+        lappend rows "\"[liberty::list_text [lmap point $shape {expr {[lindex $point 0] * $ramp}}] [dict get $scales time]]\""
+    }
+    set text "    normalized_driver_waveform (\"$name\") \{\n"
+    append text "        index_1 (\"[liberty::list_text $slews [dict get $scales time]]\");\n"
+    append text "        index_2 (\"[liberty::list_text [lmap point $shape {lindex $point 1}] 1]\");\n"
+    append text "        values ([join $rows ", \\\n            "]);\n"
+    append text "    \}\n"
+    return [dict create name $name text $text]
 }
 
 # TABLES
@@ -434,9 +466,11 @@ proc liberty::header {corner header name comment max_transition templates} {
     foreach {supply value} [list VPWR $vdd VGND 0 VPB $vdd VNB 0] {
         append text "    voltage_map (\"$supply\", $value);\n"
     }
-    foreach template [liberty::template_order $templates] {
+    set waveform [liberty::driver_waveform $corner $header [liberty::scales $header]]
+    foreach template [liberty::template_order [concat $templates [dict get $waveform name]]] {
         append text [liberty::template $template]
     }
+    append text [dict get $waveform text]
     return $text
 }
 
@@ -530,8 +564,15 @@ proc liberty::merge {texts name comment} {
     }
     set header [regsub -line {^library \(.*$} $first_header "library (\"$name\") \{"]
     set header [regsub -line {^    comment : .*$} $header "    comment : \"$comment\";"]
+    # The driver waveform follows the templates, its own among them
+    set pattern {\n    normalized_driver_waveform \("[^"]*"\) \{\n(?:        [^\n]*\n)*?    \}(?=\n)}
+    set waveforms [regexp -all -inline $pattern $header]
+    set header [regsub -all $pattern $header ""]
     foreach template [liberty::template_order [dict keys $templates]] {
         append header [dict get $templates $template]
+    }
+    foreach waveform $waveforms {
+        append header "[string range $waveform 1 end]\n"
     }
     return "$header$cells\}\n"
 }

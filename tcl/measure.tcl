@@ -58,16 +58,31 @@ proc measure::read_wave {path} {
     return $wave
 }
 
-# Binary raw file
+# Binary raw file. The header is read a line at a time and the data in one
+# read, so that the data stays a byte array. Searched as a string, the data
+# was turned into characters and back into bytes for binary scan, at about
+# three times the cost of the scan.
 proc measure::read_raw {path} {
     set channel [open $path rb]
-    set data [read $channel]
-    close $channel
-    set marker [string first "Binary:\n" $data]
-    if {$marker < 0} {
+    try {
+        set header ""
+        set found 0
+        while {[gets $channel line] >= 0} {
+            # The marker ends in a newline, so a last line without one is no marker
+            if {[string match *Binary: $line] && ![eof $channel]} {
+                append header [string range $line 0 end-7]
+                set found 1
+                break
+            }
+            append header $line\n
+        }
+        set body [read $channel]
+    } finally {
+        close $channel
+    }
+    if {!$found} {
         error "raw file $path has no binary section"
     }
-    set header [string range $data 0 $marker-1]
     if {![regexp {(?n)^Flags:\s*real\s*$} $header]} {
         error "raw file $path is not a real transient"
     }
@@ -86,7 +101,6 @@ proc measure::read_raw {path} {
     if {[llength $names] != $width || $width < 2 || $rows < 2} {
         error "raw file $path names [llength $names] variables of $width over $rows points"
     }
-    set body [string range $data $marker+8 end]
     if {[string length $body] != $width * $rows * 8} {
         error "raw file $path holds [string length $body] bytes of data, not [expr {$width * $rows * 8}]"
     }
@@ -119,6 +133,18 @@ proc measure::columns {width values} {
 
 # CROSSINGS
 
+# A NaN or infinite sample fails, since comparisons with NaN are false and
+# a crossing search would pass over it
+proc measure::finite {name values} {
+    set index 0
+    foreach value $values {
+        if {!($value > -Inf && $value < Inf)} {
+            error "$name sample $index is $value"
+        }
+        incr index
+    }
+}
+
 # Crossing time, interpolated linearly
 proc measure::crossing {times values level direction {which first} {after -inf}} {
     if {$direction ni {rise fall}} {
@@ -127,16 +153,18 @@ proc measure::crossing {times values level direction {which first} {after -inf}}
     if {[llength $times] != [llength $values] || [llength $times] < 2} {
         error "crossing needs two equal lists of at least two samples"
     }
+    set rising [expr {$direction eq "rise"}]
     set found {}
+    set count [llength $times]
     set previous_time [lindex $times 0]
     set previous_value [lindex $values 0]
-    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
-        if {$direction eq "rise"} {
-            set crossed [expr {$previous_value < $level && $value >= $level}]
-        } else {
-            set crossed [expr {$previous_value > $level && $value <= $level}]
-        }
-        if {$crossed} {
+    # By index, because the first crossing is often near the start and
+    # copies of the whole lists would cost more than the search
+    for {set index 1} {$index < $count} {incr index} {
+        set time [lindex $times $index]
+        set value [lindex $values $index]
+        if {$rising ? ($previous_value < $level && $value >= $level)
+                : ($previous_value > $level && $value <= $level)} {
             set at [expr {$previous_time + ($level - $previous_value) \
                 * ($time - $previous_time) / ($value - $previous_value)}]
             if {$at >= $after} {
@@ -155,6 +183,49 @@ proc measure::crossing {times values level direction {which first} {after -inf}}
     return $found
 }
 
+# Last crossing of each level, in one pass. A sample pair can cross a level
+# only if it reaches from beyond the lowest level to the highest, which is
+# tested first.
+proc measure::last_crossings {times values levels direction} {
+    if {$direction ni {rise fall}} {
+        error "crossing direction must be rise or fall, not $direction"
+    }
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "crossing needs two equal lists of at least two samples"
+    }
+    if {[llength $levels] == 0} {
+        error "crossings of no levels"
+    }
+    set rising [expr {$direction eq "rise"}]
+    set lowest [tcl::mathfunc::min {*}$levels]
+    set highest [tcl::mathfunc::max {*}$levels]
+    set found [lrepeat [llength $levels] {}]
+    set previous_time [lindex $times 0]
+    set previous_value [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$rising ? ($previous_value < $highest && $value >= $lowest)
+                : ($previous_value > $lowest && $value <= $highest)} {
+            set which 0
+            foreach level $levels {
+                if {$rising ? ($previous_value < $level && $value >= $level)
+                        : ($previous_value > $level && $value <= $level)} {
+                    lset found $which [expr {$previous_time + ($level - $previous_value) \
+                        * ($time - $previous_time) / ($value - $previous_value)}]
+                }
+                incr which
+            }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    foreach level $levels at $found {
+        if {$at eq ""} {
+            error "no $direction crossing of $level"
+        }
+    }
+    return $found
+}
+
 # INTEGRALS AND POWER
 
 proc measure::trapezoid {times values {from -inf} {to inf}} {
@@ -164,12 +235,23 @@ proc measure::trapezoid {times values {from -inf} {to inf}} {
     if {$from <= [lindex $times 0] && $to >= [lindex $times end]} {
         return [measure::trapezoid_whole $times $values]
     }
+    # Intervals that end at or before from add nothing, so the sum starts
+    # after them. The loop runs by index, as a window is often short.
+    set count [llength $times]
+    set first 1
+    while {$first < $count && [lindex $times $first] <= $from} {
+        incr first
+    }
     set sum 0.0
-    set previous_time [lindex $times 0]
-    set previous_value [lindex $values 0]
-    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
-        set start [expr {max($previous_time, $from)}]
-        set end [expr {min($time, $to)}]
+    set previous_time [lindex $times $first-1]
+    set previous_value [lindex $values $first-1]
+    for {set index $first} {$index < $count} {incr index} {
+        set time [lindex $times $index]
+        set value [lindex $values $index]
+        # The larger and the smaller as max() and min() give them, which
+        # are Tcl procedures and cost more than the rest of the loop
+        set start [expr {$from > $previous_time ? $from : $previous_time}]
+        set end [expr {$to < $time ? $to : $time}]
         if {$end > $start} {
             set span [expr {$time - $previous_time}]
             set slope [expr {($value - $previous_value) / $span}]
@@ -203,9 +285,14 @@ proc measure::main_peak {values} {
         error "main peak of an empty waveform"
     }
     set peak 0.0
+    set size 0.0
     foreach value $values {
-        if {abs($value) > abs($peak)} {
+        if {$value > $size} {
             set peak $value
+            set size $value
+        } elseif {-$value > $size} {
+            set peak $value
+            set size [expr {-$value}]
         }
     }
     return $peak
@@ -217,12 +304,71 @@ proc measure::opposite_peak {values main} {
         error "opposite peak of an empty waveform"
     }
     set peak 0.0
-    foreach value $values {
-        if {($main >= 0 && $value < $peak) || ($main < 0 && $value > $peak)} {
-            set peak $value
+    if {$main >= 0} {
+        foreach value $values {
+            if {$value < $peak} {
+                set peak $value
+            }
+        }
+    } else {
+        foreach value $values {
+            if {$value > $peak} {
+                set peak $value
+            }
         }
     }
     return $peak
+}
+
+# Integral from..to, main peak and opposite peak of a rail current, as
+# trapezoid, main_peak and opposite_peak give them, in one pass when the
+# integral covers every sample
+proc measure::rail {times values from to} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "rail needs two equal lists of at least two samples"
+    }
+    if {!($from <= [lindex $times 0] && $to >= [lindex $times end])} {
+        set main [measure::main_peak $values]
+        return [list [measure::trapezoid $times $values $from $to] $main [measure::opposite_peak $values $main]]
+    }
+    set sum 0.0
+    set previous_time [lindex $times 0]
+    set previous_value [lindex $values 0]
+    set main 0.0
+    set size 0.0
+    set least 0.0
+    set greatest 0.0
+    # First sample
+    if {$previous_value > 0} {
+        set main $previous_value
+        set size $previous_value
+        set greatest $previous_value
+    } elseif {$previous_value < 0} {
+        set main $previous_value
+        set size [expr {-$previous_value}]
+        set least $previous_value
+    }
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set sum [expr {$sum + ($value + $previous_value) * ($time - $previous_time)}]
+        set previous_time $time
+        set previous_value $value
+        if {$value > $size} {
+            set main $value
+            set size $value
+        } elseif {-$value > $size} {
+            set main $value
+            set size [expr {-$value}]
+        }
+        if {$value < $least} {
+            set least $value
+        } elseif {$value > $greatest} {
+            set greatest $value
+        }
+    }
+    if {$main >= 0} {
+        return [list [expr {0.5 * $sum}] $main $least]
+    }
+    return [list [expr {0.5 * $sum}] $main $greatest]
 }
 
 proc measure::charges_agree {first second percent absolute} {

@@ -4,9 +4,13 @@ namespace eval pending {}
 # Rows our build decides
 set pending::decided {^isupply:(step|refine|fit):}
 
+# Share of the build's number that a standing row may be off by
+set pending::tolerance_pct 0.5
+
 # Key and reason a row
 proc pending::rows {text} {
     set rows [dict create]
+    set lines [dict create]
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -14,13 +18,18 @@ proc pending::rows {text} {
         if {![regexp {^(\S+) {2,}(\S.*)$} $line -> key reason]} {
             error "pending line $number has no key and reason: $line"
         }
+        # A row is found by its key, so a second row of one key would go unread
+        if {[dict exists $lines $key]} {
+            error "pending line $number repeats the key of line [dict get $lines $key]: $key"
+        }
+        dict set lines $key $number
         dict set rows $key $reason
     }
     return $rows
 }
 
 # Rows against standing items
-proc pending::problems {pending descriptions {fits {}} {target_pct 10}} {
+proc pending::problems {pending descriptions {fits {}} {target_pct 10} {floors {}}} {
     set rows [pending::rows $pending]
     set standing [dict create]
     set cells {}
@@ -38,12 +47,14 @@ proc pending::problems {pending descriptions {fits {}} {target_pct 10}} {
         }
     }
     set problems {}
-    # Rows worded as the build
+    # Rows agreeing with the build
     dict for {key reason} $standing {
         if {![dict exists $rows $key]} {
             lappend problems "missing row: $key  $reason"
-        } elseif {[string trim [dict get $rows $key]] ne $reason} {
-            lappend problems "row differs from the build: $key  $reason"
+        } elseif {[catch {pending::disagreement $key [dict get $rows $key] $reason $floors} why]} {
+            lappend problems "row cannot be compared ($why): $key  $reason"
+        } elseif {$why ne ""} {
+            lappend problems "row differs from the build ($why): $key  $reason"
         }
     }
     # Decided rows still standing
@@ -60,6 +71,88 @@ proc pending::problems {pending descriptions {fits {}} {target_pct 10}} {
         }
     }
     return $problems
+}
+
+# AGREEMENT OF A ROW
+
+# Pieces of text between the numbers of a reason, and the numbers. A number
+# stands alone after a space or an opening bracket and before a space, a
+# closing bracket or a comma, so that names such as nfet_01v8 and B1C1D1
+# stay words. A number too large for a double stays a word.
+proc pending::numbers {reason} {
+    set pieces {}
+    set numbers {}
+    set from 0
+    set pattern {(^|[\s(])([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(?=[\s),]|$)}
+    foreach {whole lead number} [regexp -all -inline -indices $pattern $reason] {
+        lassign $number first last
+        set text [string range $reason $first $last]
+        if {[scan $text %g value] != 1 || abs($value) == Inf} continue
+        lappend pieces [string range $reason $from [expr {$first - 1}]]
+        lappend numbers [list $text $value]
+        set from [expr {$last + 1}]
+    }
+    lappend pieces [string range $reason $from end]
+    return [list $pieces $numbers]
+}
+
+# Why a standing row disagrees with the build's row, or nothing when the
+# words agree and each number is within its tolerance of the build's
+proc pending::disagreement {key row built floors} {
+    lassign [pending::numbers [string trim $row]] row_pieces row_numbers
+    lassign [pending::numbers $built] built_pieces built_numbers
+    if {$row_pieces ne $built_pieces} {
+        return "the words differ"
+    }
+    set tolerances [pending::tolerances $key $built_pieces [lmap number $built_numbers {lindex $number 1}] $floors]
+    foreach written $row_numbers number $built_numbers tolerance $tolerances {
+        if {abs([lindex $written 1] - [lindex $number 1]) <= $tolerance} continue
+        if {$tolerance == 0} {
+            return "[lindex $written 0] in the row against [lindex $number 0] in the build, which must be equal"
+        }
+        return "[lindex $written 0] in the row against [lindex $number 0] in the build, more than [format %.3g $tolerance] apart"
+    }
+    return ""
+}
+
+# Tolerance of each number of a build row. A step row's change is within
+# the share or its figure's floor, and the percentage beside it, being that
+# change over the figure, within the same part of itself. A refinement row's
+# percent and picoseconds are within the share, and its count of centres
+# and the slew and load of its worst centre are equal, as the corner's grid
+# fixes them. Each number of a fit row is within the share. Numbers in a key
+# are part of the key and match exactly.
+proc pending::tolerances {key pieces numbers floors} {
+    set share [expr {$pending::tolerance_pct / 100.0}]
+    set form [join $pieces #]
+    if {[string match isupply:step:* $key]} {
+        if {[llength $numbers] == 0} {
+            return {}
+        }
+        if {![regexp {^the floor step is not proved \((\w+) moves # \(# %\) when halved\); the point runs at the floor$} $form -> figure]} {
+            error "no tolerance for the numbers of this step row"
+        }
+        if {![dict exists $floors $figure]} {
+            error "no step floor for $figure"
+        }
+        lassign $numbers change percent
+        set allowed [expr {max($share * abs($change), [dict get $floors $figure])}]
+        if {$change == 0} {
+            return [list $allowed [expr {$share * abs($percent)}]]
+        }
+        return [list $allowed [expr {abs($percent) * $allowed / abs($change)}]]
+    }
+    if {[string match isupply:refine:* $key]} {
+        if {![regexp {^# interval centres .* worst # % \(# ps\) in .* at # ps, # fF$} $form]} {
+            error "no tolerance for the numbers of this refinement row"
+        }
+        lassign $numbers count percent error
+        return [list 0 [expr {$share * abs($percent)}] [expr {$share * abs($error)}] 0 0]
+    }
+    if {[string match isupply:fit:* $key]} {
+        return [lmap number $numbers {expr {$share * abs($number)}}]
+    }
+    error "no tolerance for the numbers of a row of this kind"
 }
 
 # STANDING ITEMS

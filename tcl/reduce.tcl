@@ -51,11 +51,7 @@ proc reduce::finite {word} {
 }
 
 proc reduce::negate {values} {
-    set result {}
-    foreach value $values {
-        lappend result [expr {-$value}]
-    }
-    return $result
+    return [lmap value $values {expr {-$value}}]
 }
 
 proc reduce::threshold {job name edge} {
@@ -64,58 +60,115 @@ proc reduce::threshold {job name edge} {
 
 # TRANSIENT POINTS
 
-proc reduce::transient_point {job index point charges} {
-    set vdd [dict get $job vdd]
+# Vectors of a point's wave by their part, the supply current turned to flow
+# into the cell
+proc reduce::point_wave {job index stop} {
     set wave [measure::read_wave wave$index]
-    set input [string tolower "v([dict get $job input])"]
-    set output [string tolower "v([dict get $job output])"]
-    set stimulus [string tolower "i([dict get $job stimulus])"]
-    foreach name [list $input $output i(vpwr) i(vgnd) $stimulus] {
+    set names [dict create \
+        input [string tolower "v([dict get $job input])"] \
+        output [string tolower "v([dict get $job output])"] \
+        supply i(vpwr) \
+        ground i(vgnd) \
+        stimulus [string tolower "i([dict get $job stimulus])"]]
+    dict for {part name} $names {
         if {![dict exists $wave $name]} {
             error "waveform wave$index lacks $name"
         }
     }
     set times [dict get $wave time]
-    set stop [dict get $point stop]
     if {abs([lindex $times end] - $stop) > 1e-15} {
         error "point $index stopped at [lindex $times end] s, not $stop s"
     }
-    set edge [dict get $point edge]
-    set output_edge [dict get $point output_edge]
-    set supply [reduce::negate [dict get $wave i(vpwr)]]
-    set ground [dict get $wave i(vgnd)]
+    set vectors [dict create time $times]
+    dict for {part name} $names {
+        dict set vectors $part [dict get $wave $name]
+    }
+    # Currents fail in arithmetic, the voltages only here
+    foreach part {input output} {
+        measure::finite "waveform wave$index [dict get $names $part]" [dict get $vectors $part]
+    }
+    dict set vectors supply [reduce::negate [dict get $vectors supply]]
+    return $vectors
+}
 
-    # Charge invariant
-    set charge_vpwr [measure::trapezoid $times $supply 0 $stop]
-    set charge_vgnd [measure::trapezoid $times $ground 0 $stop]
-    lassign $charges integral_vpwr integral_vgnd
-    set integral_vpwr [expr {-$integral_vpwr}]
+# Our charges against ngspice's meas integ
+proc reduce::invariant {job index ours theirs} {
     set agreement [dict get $job charge_agreement]
     set invariant 1
-    foreach {name ours theirs} [list VPWR $charge_vpwr $integral_vpwr VGND $charge_vgnd $integral_vgnd] {
-        if {![measure::charges_agree $ours $theirs [dict get $agreement pct] [dict get $agreement absolute]]} {
+    foreach name {VPWR VGND} mine $ours other $theirs {
+        if {![measure::charges_agree $mine $other [dict get $agreement pct] [dict get $agreement absolute]]} {
             # The step study records a coarse step that breaks the invariant and rejects it
             if {[dict get $job invariant] eq "fatal"} {
-                error "point $index: $name charge $ours C by trapezoid against $theirs C by meas integ"
+                error "point $index: $name charge $mine C by trapezoid against $other C by meas integ"
             }
             set invariant 0
         }
     }
+    return $invariant
+}
 
-    # Input crossing, peaks, input charge
+proc reduce::transient_point {job index point charges} {
+    set vdd [dict get $job vdd]
+    set stop [dict get $point stop]
+    set wave [reduce::point_wave $job $index $stop]
+    set times [dict get $wave time]
+    set edge [dict get $point edge]
+    set output_edge [dict get $point output_edge]
+
+    # Charge invariant, peaks
+    lassign [measure::rail $times [dict get $wave supply] 0 $stop] charge_vpwr main(VPWR) opposite(VPWR)
+    lassign [measure::rail $times [dict get $wave ground] 0 $stop] charge_vgnd main(VGND) opposite(VGND)
+    lassign $charges integral_vpwr integral_vgnd
+    set integral_vpwr [expr {-$integral_vpwr}]
+    set invariant [reduce::invariant $job $index \
+        [list $charge_vpwr $charge_vgnd] [list $integral_vpwr $integral_vgnd]]
+
+    # Input crossing, input charge
     set input_level [reduce::threshold $job input_threshold_pct $edge]
-    set input_time [measure::crossing $times [dict get $wave $input] $input_level $edge first]
+    set input_time [measure::crossing $times [dict get $wave input] $input_level $edge first]
     set result [dict merge $point [dict create invariant $invariant \
         charge_vpwr $charge_vpwr charge_vgnd $charge_vgnd \
         integral_vpwr $integral_vpwr integral_vgnd $integral_vgnd \
-        peak_vpwr [set main(VPWR) [measure::main_peak $supply]] \
-        peak_vgnd [set main(VGND) [measure::main_peak $ground]] \
-        opposite_vpwr [measure::opposite_peak $supply $main(VPWR)] \
-        opposite_vgnd [measure::opposite_peak $ground $main(VGND)] \
-        input_charge [expr {abs([measure::trapezoid $times [dict get $wave $stimulus] 0 $stop])}]]]
+        peak_vpwr $main(VPWR) peak_vgnd $main(VGND) \
+        opposite_vpwr $opposite(VPWR) opposite_vgnd $opposite(VGND) \
+        input_charge [expr {abs([measure::trapezoid $times [dict get $wave stimulus] 0 $stop])}]]]
+
+    # Settling, leakage before the input moves
+    lassign [reduce::settling $job $point $wave \
+        [dict create VPWR $charge_vpwr VGND $charge_vgnd] [array get main]] settled why leakage
+    dict set result settled $settled
+    if {!$settled && ![dict get $job allow_unsettled]} {
+        error "point $index: not settled by $stop s ($why)"
+    }
+
+    # Delay and slew
+    if {$output_edge ne "none" && ($settled || [dict get $job allow_unsettled])} {
+        set result [dict merge $result [reduce::delay_slew $job $index $wave $output_edge $settled $input_time]]
+    }
+
+    # Energy
+    set leakage_energy [expr {$vdd * $leakage * $stop}]
+    dict set result leakage_energy $leakage_energy
+    set output [dict get $wave output]
+    set swing [expr {[lindex $output end] - [lindex $output 0]}]
+    dict set result energy [measure::internal_energy $vdd $charge_vpwr \
+        [dict get $point load] $output_edge $leakage_energy $swing]
+    return $result
+}
+
+# Settled output, and rail currents of an arc back within the band of their
+# main peak, around the leakage before the event. A hidden event's stack
+# nodes charge through off transistors with a current that falls as 1/t, so
+# its rail charges must instead stop moving over the last stretch of the
+# window. Returns the verdict, its reasons and the VPWR leakage current.
+proc reduce::settling {job point wave charges main} {
+    set vdd [dict get $job vdd]
+    set stop [dict get $point stop]
+    set output_edge [dict get $point output_edge]
+    set times [dict get $wave time]
 
     # Settled output
-    set final [lindex [dict get $wave $output] end]
+    set final [lindex [dict get $wave output] end]
     switch -- $output_edge {
         rise    { set target $vdd }
         fall    { set target 0.0 }
@@ -125,16 +178,13 @@ proc reduce::transient_point {job index point charges} {
     set settled [expr {abs($final - $target) <= $band * $vdd}]
     set why "output at [format %.4g $final] V against $target V"
 
-    # Rail currents of an arc back within the band of their main peak, around
-    # the leakage before the event. A hidden event's stack nodes charge through
-    # off transistors with a current that falls as 1/t, so its rail charges
-    # must instead stop moving over the last stretch of the window.
+    # Rails
     set lead [dict get $job lead]
-    foreach {name rail} [list VPWR $supply VGND $ground] {
+    foreach {name rail} [list VPWR [dict get $wave supply] VGND [dict get $wave ground]] {
         set leakage($name) [expr {[measure::trapezoid $times $rail 0 $lead] / $lead}]
         if {$output_edge eq "none"} {
             set from [expr {$stop - [dict get $job charge_stretch]}]
-            set total [expr {[measure::trapezoid $times $rail 0 $stop] - $leakage($name) * $stop}]
+            set total [expr {[dict get $charges $name] - $leakage($name) * $stop}]
             set last [expr {[measure::trapezoid $times $rail $from $stop] - $leakage($name) * ($stop - $from)}]
             set allowed [expr {max([dict get $job charge_pct] / 100.0 * abs($total), [dict get $job charge_floor])}]
             if {abs($last) > $allowed} {
@@ -143,46 +193,31 @@ proc reduce::transient_point {job index point charges} {
             }
         } else {
             set rest [expr {abs([lindex $rail end] - $leakage($name))}]
-            if {$rest > $band * abs($main($name))} {
+            if {$rest > $band * abs([dict get $main $name])} {
                 set settled 0
                 append why ", $name [format %.4g $rest] A off its leakage"
             }
         }
     }
-    dict set result settled $settled
-    if {!$settled && ![dict get $job allow_unsettled]} {
-        error "point $index: not settled by $stop s ($why)"
-    }
+    return [list $settled $why $leakage(VPWR)]
+}
 
-    # Delay and slew
-    if {$output_edge ne "none" && ($settled || [dict get $job allow_unsettled])} {
-        set out [dict get $wave $output]
-        set delay_level [reduce::threshold $job output_threshold_pct $output_edge]
-        set lower [reduce::threshold $job slew_lower_threshold_pct $output_edge]
-        set upper [reduce::threshold $job slew_upper_threshold_pct $output_edge]
-        # A load sweep runs past the largest slew, where crossings may be missing
-        if {[catch {
-            set output_time [measure::crossing $times $out $delay_level $output_edge last]
-            set lower_time [measure::crossing $times $out $lower $output_edge last]
-            set upper_time [measure::crossing $times $out $upper $output_edge last]
-        } message]} {
-            if {$settled} {
-                error "point $index: $message"
-            }
-        } else {
-            dict set result delay [expr {$output_time - $input_time}]
-            dict set result transition [expr {abs($upper_time - $lower_time) \
-                / [dict get $job header slew_derate_from_library]}]
+# Delay from the input crossing and slew of the output. A load sweep runs
+# past the largest slew, where crossings may be missing, and a point that
+# did not settle then has neither.
+proc reduce::delay_slew {job index wave output_edge settled input_time} {
+    set levels [lmap name {output_threshold_pct slew_lower_threshold_pct slew_upper_threshold_pct} {
+        reduce::threshold $job $name $output_edge
+    }]
+    if {[catch {measure::last_crossings [dict get $wave time] [dict get $wave output] $levels $output_edge} crossings]} {
+        if {$settled} {
+            error "point $index: $crossings"
         }
+        return {}
     }
-
-    # Leakage before the input moves
-    set leakage_energy [expr {$vdd * $leakage(VPWR) * $stop}]
-    dict set result leakage_energy $leakage_energy
-    set swing [expr {[lindex [dict get $wave $output] end] - [lindex [dict get $wave $output] 0]}]
-    dict set result energy [measure::internal_energy $vdd $charge_vpwr \
-        [dict get $point load] $output_edge $leakage_energy $swing]
-    return $result
+    lassign $crossings output_time lower_time upper_time
+    return [dict create delay [expr {$output_time - $input_time}] \
+        transition [expr {abs($upper_time - $lower_time) / [dict get $job header slew_derate_from_library]}]]
 }
 
 # LEAKAGE POINTS

@@ -225,16 +225,9 @@ proc step::fastest_hidden {context state_variable} {
     return $fastest
 }
 
-# R for every arc over both edges, and for every hidden event by edge from
-# the fastest hidden event of its pin. All pairs of all studies run in one
-# pass.
-proc step::study {context state_variable} {
-    upvar 1 $state_variable state
-    set corner [dict get $context corner]
-    set ladder [step::ladder $corner]
-    set fastest [step::fastest_hidden $context state]
-
-    # Studied events and edges
+# Events and edges to study, every arc over both edges and the fastest
+# hidden event of each pin over the edges where it was fastest
+proc step::studied_events {state fastest} {
     set studied {}
     dict for {name description} [dict get $state descriptions] {
         foreach event [cell::arcs $description] {
@@ -250,8 +243,13 @@ proc step::study {context state_variable} {
             lappend studied [list $name $event $edges]
         }
     }
+    return $studied
+}
 
-    # The ladder at the study points
+# The ladder at the study points
+proc step::study_jobs {context state studied} {
+    set corner [dict get $context corner]
+    set ladder [step::ladder $corner]
     set jobs {}
     foreach entry $studied {
         lassign $entry name event edges
@@ -268,50 +266,47 @@ proc step::study {context state_variable} {
         }
         lappend jobs {*}[job::transients $context $description $event study $points {edge step} [step::options $event]]
     }
-    set results [cell::run $context state $jobs]
+    return $jobs
+}
 
-    # Safe steps and ratios
-    set studied_ratio [dict create]
-    foreach entry $studied {
-        lassign $entry name event edges
-        set description [dict get $state descriptions $name]
-        set runs [dict create]
-        foreach run [job::gather $results $description $event study] {
-            dict lappend runs [grid::point_key $run] $run
+# Safe step and needed R of each study point of one event, kept as study
+# rows and unproved points. Returns the largest R by edge.
+proc step::event_ratio {context state_variable results name event} {
+    upvar 1 $state_variable state
+    set corner [dict get $context corner]
+    set description [dict get $state descriptions $name]
+    set runs [dict create]
+    foreach run [job::gather $results $description $event study] {
+        dict lappend runs [grid::point_key $run] $run
+    }
+    set ratio [dict create]
+    dict for {point_key point_runs} $runs {
+        lassign $point_key edge slew load
+        set safe [step::safe $corner $point_runs]
+        set ramp [job::ramp $context $slew $edge]
+        set needed [expr {$ramp / [dict get $safe step]}]
+        if {![dict exists $ratio $edge] || $needed > [dict get $ratio $edge]} {
+            dict set ratio $edge $needed
         }
-        set ratio [dict create]
-        dict for {point_key point_runs} $runs {
-            lassign $point_key edge slew load
-            set safe [step::safe $corner $point_runs]
-            set ramp [job::ramp $context $slew $edge]
-            set needed [expr {$ramp / [dict get $safe step]}]
-            if {![dict exists $ratio $edge] || $needed > [dict get $ratio $edge]} {
-                dict set ratio $edge $needed
-            }
-            set row [dict create key [step::key $event] kind [dict get $event kind] edge $edge \
-                slew $slew load $load safe [dict get $safe step] proved [dict get $safe proved] ratio $needed]
-            if {![dict get $safe proved]} {
-                set last [lindex [dict get $safe pairs] end]
-                dict set row where [dict get $last where]
-                dict set state descriptions $name unproved [step::key $event]/$edge/$slew/$load [dict get $last where]
-            }
-            dict update state descriptions descriptions {
-                dict update descriptions $name description {
-                    dict lappend description study $row
-                }
-            }
+        set row [dict create key [step::key $event] kind [dict get $event kind] edge $edge \
+            slew $slew load $load safe [dict get $safe step] proved [dict get $safe proved] ratio $needed]
+        if {![dict get $safe proved]} {
+            set last [lindex [dict get $safe pairs] end]
+            dict set row where [dict get $last where]
+            dict set state descriptions $name unproved [step::key $event]/$edge/$slew/$load [dict get $last where]
         }
-        if {[dict get $event kind] eq "arc"} {
-            set both [expr {max([dict get $ratio rise], [dict get $ratio fall])}]
-            dict set state descriptions $name ratios [step::key $event] [dict create rise $both fall $both]
-        } else {
-            dict for {edge value} $ratio {
-                dict set studied_ratio [list $name [dict get $event pin] $edge] [list $value [step::key $event]]
+        dict update state descriptions descriptions {
+            dict update descriptions $name description {
+                dict lappend description study $row
             }
         }
     }
+    return $ratio
+}
 
-    # Hidden events take the ratio of their pin and edge
+# Hidden events take the ratio of their pin and edge
+proc step::share_ratios {state_variable studied_ratio} {
+    upvar 1 $state_variable state
     dict for {name description} [dict get $state descriptions] {
         foreach event [dict get $description events] {
             if {[dict get $event kind] ne "hidden"} continue
@@ -322,6 +317,32 @@ proc step::study {context state_variable} {
             }
         }
     }
+}
+
+# R for every arc over both edges, and for every hidden event by edge from
+# the fastest hidden event of its pin. All pairs of all studies run in one
+# pass.
+proc step::study {context state_variable} {
+    upvar 1 $state_variable state
+    set fastest [step::fastest_hidden $context state]
+    set studied [step::studied_events $state $fastest]
+    set results [cell::run $context state [step::study_jobs $context $state $studied]]
+
+    # Safe steps and ratios
+    set studied_ratio [dict create]
+    foreach entry $studied {
+        lassign $entry name event
+        set ratio [step::event_ratio $context state $results $name $event]
+        if {[dict get $event kind] eq "arc"} {
+            set both [expr {max([dict get $ratio rise], [dict get $ratio fall])}]
+            dict set state descriptions $name ratios [step::key $event] [dict create rise $both fall $both]
+        } else {
+            dict for {edge value} $ratio {
+                dict set studied_ratio [list $name [dict get $event pin] $edge] [list $value [step::key $event]]
+            }
+        }
+    }
+    step::share_ratios state $studied_ratio
 }
 
 # RULE CHECK
@@ -350,17 +371,9 @@ proc step::check_points {context description event slews loads} {
     return $points
 }
 
-# Each check point halves from its rule step until a pair settles. Where it
-# needs a smaller step than the rule gave, R of its event is raised so that
-# the rule gives that step, and the event's other check points are checked
-# again at their new rule steps. A point that does not settle at the floor
-# is listed.
-proc step::check {context state_variable grids} {
+# Each check point with its rule step as its first trial
+proc step::open_checks {context state_variable grids} {
     upvar 1 $state_variable state
-    set corner [dict get $context corner]
-    set floor [lindex [dict get $corner step candidates] end]
-
-    # Check points and their rule steps
     set checks [dict create]
     set requests {}
     dict for {name description} [dict get $state descriptions] {
@@ -378,107 +391,131 @@ proc step::check {context state_variable grids} {
                     trial [dict get $point step] status open]
         }
     }
+    return $checks
+}
 
-    set runs [dict create]
-    set round 0
-    while {1} {
-        # Runs that the open checks lack
-        set wanted [dict create]
-        dict for {id check} $checks {
-            if {[dict get $check status] ne "open"} continue
-            set trial [dict get $check trial]
-            foreach step [list $trial [expr {$trial / 2.0}]] {
-                set run_id [list {*}$id [step::step_key $step]]
-                if {![dict exists $runs $run_id]} {
-                    dict lappend wanted [list [dict get $check name] [dict get $check event]] \
-                        [dict replace [dict get $check point] step $step]
-                }
-            }
-        }
-        if {[dict size $wanted] == 0} break
-        incr round
-        set jobs {}
-        dict for {owner points} $wanted {
-            lassign $owner name event
-            lappend jobs {*}[job::transients $context [dict get $state descriptions $name] $event check$round \
-                $points {edge step} [step::options $event]]
-        }
-        set results [cell::run $context state $jobs]
-        dict for {owner points} $wanted {
-            lassign $owner name event
-            foreach run [job::gather $results [dict get $state descriptions $name] $event check$round] {
-                dict set runs [list $name [step::key $event] {*}[grid::point_key $run] [step::step_key [dict get $run step]]] $run
-            }
-        }
-
-        # Pairs of the open checks
-        set raised {}
-        dict for {id check} $checks {
-            if {[dict get $check status] ne "open"} continue
-            set trial [dict get $check trial]
-            set coarse [dict get $runs [list {*}$id [step::step_key $trial]]]
-            set fine [dict get $runs [list {*}$id [step::step_key [expr {$trial / 2.0}]]]]
-            set pair [step::pair $corner $coarse $fine]
-            dict set checks $id where [dict get $pair where]
-            if {[dict get $pair settled]} {
-                dict set checks $id status settled
-                dict set checks $id step $trial
-            } elseif {$trial <= $floor * (1 + 1e-9)} {
-                # An unproved point runs at the floor and stands in the
-                # pending list. It leaves R alone, because R at the floor of
-                # a slow corner would put every point of the event there.
-                dict set checks $id status unproved
-                dict set checks $id step $floor
-                dict set state overrides [step::coarse_key [dict get $check name] [dict get $check event] \
-                    [dict get $check point]] $floor
-                continue
-            } else {
-                dict set checks $id trial [expr {$trial / 2.0}]
-                continue
-            }
-            set step [dict get $checks $id step]
-            if {$step < [dict get $check rule] * (1 - 1e-9)} {
-                # R follows the step that the point needed
-                set name [dict get $check name]
-                set event [dict get $check event]
-                set point [dict get $check point]
-                set needed [expr {[job::ramp $context [dict get $point slew] [dict get $point edge]] / $step}]
-                set key [step::key $event]
-                set edges [expr {[dict get $event kind] eq "arc" ? {rise fall} : [list [dict get $point edge]]}]
-                foreach edge $edges {
-                    if {$needed > [dict get $state descriptions $name ratios $key $edge]} {
-                        dict set state descriptions $name ratios $key $edge $needed
-                        lappend raised [list $name $key]
-                    }
-                }
-            }
-        }
-
-        # Check points of a raised event at their new rule steps
-        foreach owner [lsort -unique $raised] {
-            set name [lindex $owner 0]
-            dict for {id check} $checks {
-                if {[lrange $id 0 1] ne $owner} continue
-                set rule [step::point_step $context $state $name [dict get $check event] [dict get $check point]]
-                if {$rule < [dict get $check rule] * (1 - 1e-9)} {
-                    dict set checks $id rule $rule
-                    switch -- [dict get $check status] {
-                        settled {
-                            if {[dict get $check step] <= $rule * (1 + 1e-9)} continue
-                            dict set checks $id trial $rule
-                        }
-                        open {
-                            dict set checks $id trial [expr {min([dict get $check trial], $rule)}]
-                        }
-                        unproved continue
-                    }
-                    dict set checks $id status open
-                }
+# Runs that the open checks lack, by cell and event
+proc step::wanted_runs {checks runs} {
+    set wanted [dict create]
+    dict for {id check} $checks {
+        if {[dict get $check status] ne "open"} continue
+        set trial [dict get $check trial]
+        foreach step [list $trial [expr {$trial / 2.0}]] {
+            set run_id [list {*}$id [step::step_key $step]]
+            if {![dict exists $runs $run_id]} {
+                dict lappend wanted [list [dict get $check name] [dict get $check event]] \
+                    [dict replace [dict get $check point] step $step]
             }
         }
     }
+    return $wanted
+}
 
-    # Rows for the report and the pending list
+# Runs of one round added to those of the rounds before
+proc step::check_round {context state_variable wanted round runs} {
+    upvar 1 $state_variable state
+    set jobs {}
+    dict for {owner points} $wanted {
+        lassign $owner name event
+        lappend jobs {*}[job::transients $context [dict get $state descriptions $name] $event check$round \
+            $points {edge step} [step::options $event]]
+    }
+    set results [cell::run $context state $jobs]
+    dict for {owner points} $wanted {
+        lassign $owner name event
+        foreach run [job::gather $results [dict get $state descriptions $name] $event check$round] {
+            dict set runs [list $name [step::key $event] {*}[grid::point_key $run] [step::step_key [dict get $run step]]] $run
+        }
+    }
+    return $runs
+}
+
+# Pairs of the open checks. A check settles at its trial, halves on, or
+# stands unproved at the floor. Returns the events whose R was raised.
+proc step::judge_pairs {context state_variable checks_variable runs} {
+    upvar 1 $state_variable state $checks_variable checks
+    set corner [dict get $context corner]
+    set floor [lindex [dict get $corner step candidates] end]
+    set raised {}
+    dict for {id check} $checks {
+        if {[dict get $check status] ne "open"} continue
+        set trial [dict get $check trial]
+        set coarse [dict get $runs [list {*}$id [step::step_key $trial]]]
+        set fine [dict get $runs [list {*}$id [step::step_key [expr {$trial / 2.0}]]]]
+        set pair [step::pair $corner $coarse $fine]
+        dict set checks $id where [dict get $pair where]
+        if {[dict get $pair settled]} {
+            dict set checks $id status settled
+            dict set checks $id step $trial
+        } elseif {$trial <= $floor * (1 + 1e-9)} {
+            # An unproved point runs at the floor and stands in the
+            # pending list. It leaves R alone, because R at the floor of
+            # a slow corner would put every point of the event there.
+            dict set checks $id status unproved
+            dict set checks $id step $floor
+            dict set state overrides [step::coarse_key [dict get $check name] [dict get $check event] \
+                [dict get $check point]] $floor
+            continue
+        } else {
+            dict set checks $id trial [expr {$trial / 2.0}]
+            continue
+        }
+        if {$trial < [dict get $check rule] * (1 - 1e-9)} {
+            lappend raised {*}[step::raise_ratio $context state $check $trial]
+        }
+    }
+    return $raised
+}
+
+# R follows the step that a check point needed. Returns the event as
+# {name key} once for each edge whose R rose.
+proc step::raise_ratio {context state_variable check step} {
+    upvar 1 $state_variable state
+    set name [dict get $check name]
+    set event [dict get $check event]
+    set point [dict get $check point]
+    set needed [expr {[job::ramp $context [dict get $point slew] [dict get $point edge]] / $step}]
+    set key [step::key $event]
+    set edges [expr {[dict get $event kind] eq "arc" ? {rise fall} : [list [dict get $point edge]]}]
+    set raised {}
+    foreach edge $edges {
+        if {$needed > [dict get $state descriptions $name ratios $key $edge]} {
+            dict set state descriptions $name ratios $key $edge $needed
+            lappend raised [list $name $key]
+        }
+    }
+    return $raised
+}
+
+# Check points of a raised event at their new rule steps
+proc step::recheck_raised {context state checks_variable raised} {
+    upvar 1 $checks_variable checks
+    foreach owner [lsort -unique $raised] {
+        set name [lindex $owner 0]
+        dict for {id check} $checks {
+            if {[lrange $id 0 1] ne $owner} continue
+            set rule [step::point_step $context $state $name [dict get $check event] [dict get $check point]]
+            if {$rule < [dict get $check rule] * (1 - 1e-9)} {
+                dict set checks $id rule $rule
+                switch -- [dict get $check status] {
+                    settled {
+                        if {[dict get $check step] <= $rule * (1 + 1e-9)} continue
+                        dict set checks $id trial $rule
+                    }
+                    open {
+                        dict set checks $id trial [expr {min([dict get $check trial], $rule)}]
+                    }
+                    unproved continue
+                }
+                dict set checks $id status open
+            }
+        }
+    }
+}
+
+# Rows for the report and the pending list
+proc step::record_checks {state_variable checks} {
+    upvar 1 $state_variable state
     dict for {id check} $checks {
         if {[dict get $check status] eq "open"} {
             error "check of [dict get $check name] [lrange $id 1 end] left open at [dict get $check trial] s"
@@ -498,6 +535,27 @@ proc step::check {context state_variable grids} {
                 [dict get $row key]/[dict get $row edge]/[dict get $row slew]/[dict get $row load] [dict get $row where]
         }
     }
+}
+
+# Each check point halves from its rule step until a pair settles. Where it
+# needs a smaller step than the rule gave, R of its event is raised so that
+# the rule gives that step, and the event's other check points are checked
+# again at their new rule steps. A point that does not settle at the floor
+# is listed.
+proc step::check {context state_variable grids} {
+    upvar 1 $state_variable state
+    set checks [step::open_checks $context state $grids]
+    set runs [dict create]
+    set round 0
+    while {1} {
+        set wanted [step::wanted_runs $checks $runs]
+        if {[dict size $wanted] == 0} break
+        incr round
+        set runs [step::check_round $context state $wanted $round $runs]
+        set raised [step::judge_pairs $context state checks $runs]
+        step::recheck_raised $context $state checks $raised
+    }
+    step::record_checks state $checks
 }
 
 # PASS

@@ -1,13 +1,13 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 set project [file dirname [file dirname [file normalize [info script]]]]
-foreach part {files kit logic measure cache grid liberty} {
+foreach part {files kit logic measure cache grid deck liberty} {
     source [file join $project tcl $part.tcl]
 }
 source [file join $project tests cases xnor_like.tcl]
 source [file join $project tests cases inverter_like.tcl]
 
-set abc_corner {name tt vdd 1.8 temperature 25 slew {minimum 1e-11 maximum 1e-10 points 2}}
+set abc_corner {name tt vdd 1.8 temperature 25 slew {minimum 1e-11 maximum 1e-10 points 2} edge {blend 0.1 segments 16}}
 set abc_folder [makeDirectory abc_libraries]
 set abc_fake [file join $project tests cases abc_fake.sh]
 

@@ -14,10 +14,11 @@ set floors {delay 0.1e-12 transition 0.1e-12 peak_vpwr 1e-6 peak_vgnd 1e-6 oppos
 set check_corner [dict create name tt \
     step [dict create candidates {8e-12 4e-12 2e-12 1e-12 0.5e-12 0.25e-12 0.125e-12 0.0625e-12} \
         coarse 8e-12 transition_divisor 10 tolerance_pct 0.5 floors $floors] \
-    window {lead 20e-12 settle 100e-12 settle_per_slew 4 hidden_settle 8e-9}]
+    window {lead 20e-12 settle 100e-12 settle_per_slew 4 hidden_settle 8e-9} \
+    edge {blend 0.1 segments 16}]
 set check_context [dict create corner $check_corner \
     header {slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_rise 80
-        slew_lower_threshold_pct_fall 20 slew_upper_threshold_pct_fall 80}]
+        slew_lower_threshold_pct_fall 20 slew_upper_threshold_pct_fall 80 slew_derate_from_library 1.0}]
 set check_event [dict create pin A side {} kind arc sense negative_unate]
 set check_slews {1e-11 1e-10 1e-9}
 set check_loads {1e-15 1e-14 1e-13}

@@ -65,6 +65,21 @@ test corner-11 {a cell without its function} -body {
     set message
 } -result {corner file config/tt.tcl: cell sky130_fd_sc_hd__nand2_1 lacks function}
 
+test corner-13 {an edge blend of 1 fails, just below passes} -body {
+    list [corner_problem {edge blend} 1] [corner_problem {edge blend} 0.99]
+} -result {{corner file config/tt.tcl: edge blend 1 is not below 1} {}}
+
+test corner-14 {no edge segment and a garbled blend} -body {
+    list [corner_problem {edge segments} 0] [corner_problem {edge blend} 0.1x]
+} -result {{corner file config/tt.tcl: edge segments '0' is not a whole number of at least 1} {corner file config/tt.tcl: edge blend '0.1x' is not a number}}
+
+test corner-15 {a corner without its edge} -body {
+    set corner $tt
+    dict unset corner edge
+    catch {corner::check config/tt.tcl $corner tt} message
+    set message
+} -result {corner file config/tt.tcl: lacks edge blend, lacks edge segments}
+
 test corner-12 {an unknown corner} -body {
     corner::read $project nokit
 } -returnCodes error -match glob -result {unknown corner nokit: no */config/nokit.tcl}

@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 set project [file dirname [file dirname [file normalize [info script]]]]
-foreach part {files kit logic measure cache grid liberty} {
+foreach part {files kit logic measure cache grid deck liberty} {
     source [file join $project tcl $part.tcl]
 }
 source [file join $project tests cases xnor_like.tcl]
@@ -91,7 +91,7 @@ set scales [liberty::scales [dict get $description header]]
 set reversed [dict replace $description events [lreverse [dict get $description events]]]
 
 # Both invented grids end at 100 ps
-set liberty_corner {name tt vdd 1.8 temperature 25 slew {minimum 1e-11 maximum 1e-10 points 2}}
+set liberty_corner {name tt vdd 1.8 temperature 25 slew {minimum 1e-11 maximum 1e-10 points 2} edge {blend 0.1 segments 16}}
 
 proc written {description} {
     liberty::cell $::liberty_corner $description $::scales 0.1
@@ -250,7 +250,7 @@ proc template_mismatches {text} {
 
 test liberty-templates-1 {one template a kind and size, with as many points as the tables} -body {
     declared_templates [liberty::library $liberty_corner [list [with_hidden $description]]]
-} -result {isupply_delay_2x2 {2 2} isupply_energy_2x2 {2 2} isupply_hidden_energy_2 2}
+} -result {isupply_delay_2x2 {2 2} isupply_energy_2x2 {2 2} isupply_hidden_energy_2 2 isupply_driver_waveform_2x34 {2 34}}
 
 test liberty-templates-2 {every table's template is declared with the table's own point counts} -body {
     lmap library [list [list [with_hidden $description]] [list $inverter_like::description] \
@@ -293,7 +293,7 @@ test liberty-merge-1 {the merged header declares the templates of every cell} -b
     list [dict keys [declared_templates $merged]] [template_mismatches $merged] \
         [regexp -all -line {^library \("isupply_tt"\) \{$} $merged] \
         [regexp -all -line {^    comment : "merged comment";$} $merged]
-} -result {{isupply_delay_2x2 isupply_delay_3x2 isupply_energy_2x2 isupply_energy_3x2 isupply_hidden_energy_2} {104 {}} 1 1}
+} -result {{isupply_delay_2x2 isupply_delay_3x2 isupply_energy_2x2 isupply_energy_3x2 isupply_hidden_energy_2 isupply_driver_waveform_2x34} {104 {}} 1 1}
 
 test liberty-merge-2 {the libraries in the other order give the same header} -body {
     set forward [liberty::merge [list $xnor_text $inverter_text] isupply_tt comment]
@@ -418,5 +418,48 @@ test liberty-capacitance-5 {a pin without events fails} -body {
 test liberty-comment-1 {the comment states the internal-energy convention} -body {
     regexp -inline -line {^    comment : .*$} [liberty::library $liberty_corner [list $description]]
 } -result {{    comment : "isupply-datasheet, deck hash e3b0c44298fc1c149afbf4c8996fb92427ae41e4649b934ca495991b7852b855, ngspice-45. Internal energy takes the load's C VDD^2 off the rising output edge only, none off the falling edge.";}}
+
+# DRIVER WAVEFORM
+
+# By hand: a 0.1 ns slew between 20 % and 80 % is a ramp of 0.16667 ns. Its
+# corners sit at 0.05 and 1.05 of the ramp from the foot, so the rounded edge
+# reaches 5 % at 0.1 of it (0.016667 ns), 95 % at 1.0 of it (0.16667 ns) and
+# the rail at 1.1 of it (0.18333 ns).
+test liberty-waveform-1 {the driver waveform at the greatest slew, by hand} -body {
+    set group [dict get [liberty::driver_waveform $liberty_corner [dict get $description header] $scales] text]
+    regexp {index_1 \("([^"]*)"\)} $group -> slews
+    regexp {index_2 \("([^"]*)"\)} $group -> shares
+    set rows [regexp -all -inline {"[^"]*"} [lindex [regexp -inline {values \(([^;]*)\);} $group] 1]]
+    set shares [split [string map {" " ""} $shares] ,]
+    set greatest [split [string map {" " "" \" ""} [lindex $rows 1]] ,]
+    list $slews [llength $rows] [lindex $shares 16] [lindex $greatest 16] [lindex $shares 17] [lindex $greatest 17] [lindex $greatest end]
+} -result {{0.01, 0.1} 2 0.05 0.01666667 0.95 0.1666667 0.1833333}
+
+test liberty-waveform-2 {the least slew's times are a tenth of the greatest's} -body {
+    set group [dict get [liberty::driver_waveform $liberty_corner [dict get $description header] $scales] text]
+    set rows [regexp -all -inline {"[^"]*"} [lindex [regexp -inline {values \(([^;]*)\);} $group] 1]]
+    set least [split [string map {" " "" \" ""} [lindex $rows 0]] ,]
+    set greatest [split [string map {" " "" \" ""} [lindex $rows 1]] ,]
+    set off {}
+    foreach a $least b $greatest {
+        if {abs($a * 10 - $b) > 1e-6} {
+            lappend off $a $b
+        }
+    }
+    list [llength $least] $off
+} -result {34 {}}
+
+test liberty-waveform-3 {rise and fall slew thresholds that differ} -body {
+    set header [dict get $description header]
+    dict set header slew_lower_threshold_pct_fall 10
+    liberty::driver_waveform $liberty_corner $header $scales
+} -returnCodes error -result {slew thresholds span 60 % rising and 70 % falling, and one driver waveform serves both}
+
+test liberty-waveform-4 {the library declares the waveform after its template} -body {
+    set text [liberty::library $liberty_corner [list $description]]
+    set template [string first {lu_table_template ("isupply_driver_waveform_2x34")} $text]
+    set group [string first {normalized_driver_waveform ("isupply_driver_waveform_2x34")} $text]
+    list [expr {$template > 0}] [expr {$group > $template}] [expr {$group < [string first "    cell (" $text]}]
+} -result {1 1 1}
 
 cleanupTests

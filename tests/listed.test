@@ -25,6 +25,9 @@ set nand sky130_fd_sc_hd__nand4_1
 set unsettled "the floor step is not proved (delay moves 2.1e-13 (0.7 %) when halved); the point runs at the floor"
 set step_row "isupply:step:$inverter/A/none/rise/10ps/0.5fF"
 
+# Step floors as in config/tt.tcl
+set floors {delay 0.1e-12 transition 0.1e-12 peak_vpwr 1e-6 peak_vgnd 1e-6 opposite_vpwr 1e-6 opposite_vgnd 1e-6 charge_vpwr 0.01e-15 charge_vgnd 0.01e-15}
+
 # ROWS
 
 test listed-rows-1 {comments and blank lines skipped, key and reason split at two spaces} -body {
@@ -41,6 +44,26 @@ test listed-rows-2 {one space between key and reason} -body {
         [list [listed_description $inverter 1]]
 } -returnCodes error -result "pending line 2 has no key and reason: isupply:step:$inverter halving never settled"
 
+test listed-rows-3 {a key given twice} -body {
+    pending::rows [join {
+        "isupply:refine:x/A/none  2 interval centres off"
+        "isupply:step:x  halving still moves"
+        "isupply:refine:x/A/none  3 interval centres off"
+    } \n]
+} -returnCodes error -result {pending line 3 repeats the key of line 1: isupply:refine:x/A/none}
+
+test listed-rows-4 {numbers stand alone, names with digits and numbers too large for a double stay words} -body {
+    pending::numbers "nfet_01v8 w0.65 B1C1D1 at 1288 ps, 12.96 fF (+11.2 %) 2.05e-06.1 1e400 08"
+} -result {{{nfet_01v8 w0.65 B1C1D1 at } { ps, } { fF (} { %) 2.05e-06.1 1e400 } {}} {{1288 1288.0} {12.96 12.96} {+11.2 11.2} {08 8.0}}}
+
+# First words of the first problem, or passes
+proc listed_verdict {problems} {
+    if {[llength $problems] == 0} {
+        return passes
+    }
+    return [lindex [split [lindex $problems 0] :] 0]
+}
+
 # STEPS
 
 test listed-step-1 {an unproved floor with no row} -body {
@@ -49,7 +72,7 @@ test listed-step-1 {an unproved floor with no row} -body {
 } -result [list "missing row: $step_row  $unsettled"]
 
 test listed-step-2 {an unproved floor with its row} -body {
-    pending::problems "$step_row  $unsettled" [list [listed_description $inverter 0]]
+    pending::problems "$step_row  $unsettled" [list [listed_description $inverter 0]] {} 10 $floors
 } -result {}
 
 test listed-step-3 {a row left for a floor that has since been proved} -body {
@@ -72,6 +95,82 @@ test listed-step-5 {rows of a cell whose name extends a characterised one} -body
         "isupply:refine:sky130_fd_sc_hd__inv_16/A/none  interval centre off"] \n] \
         [list [listed_description sky130_fd_sc_hd__inv_1 1]]
 } -result {}
+
+# STEP ROWS AGAINST THE BUILD
+
+set unproved_key isupply:step:$inverter/A/none/fall/10ps/1711fF
+
+# Verdict on a step row of a point whose halving moved a figure as the
+# build says in built and the row says in written
+proc listed_step_check {written built {floors default}} {
+    if {$floors eq "default"} {
+        set floors $::floors
+    }
+    set description [dict create name $::inverter misses {} unproved [dict create A/none/fall/1e-11/1.711e-12 $built]]
+    listed_verdict [pending::problems \
+        "$::unproved_key  the floor step is not proved ($written when halved); the point runs at the floor" \
+        [list $description] {} 10 $floors]
+}
+
+test listed-step-6 {a change moved in the third digit within its floor passes, row larger and build larger} -body {
+    list [listed_step_check "opposite_vgnd moves 2.06e-06 (12.2 %)" "opposite_vgnd moves 2.05e-06 (12.1 %)"] \
+        [listed_step_check "opposite_vgnd moves 2.05e-06 (12.1 %)" "opposite_vgnd moves 2.06e-06 (12.2 %)"]
+} -result {passes passes}
+
+test listed-step-7 {a change 0.99 floors off passes and 1.01 floors off fails, row larger and build larger} -body {
+    list [listed_step_check "opposite_vgnd moves 3.04e-06 (12.1 %)" "opposite_vgnd moves 2.05e-06 (12.1 %)"] \
+        [listed_step_check "opposite_vgnd moves 2.05e-06 (12.1 %)" "opposite_vgnd moves 3.04e-06 (12.1 %)"] \
+        [listed_step_check "opposite_vgnd moves 3.06e-06 (12.1 %)" "opposite_vgnd moves 2.05e-06 (12.1 %)"] \
+        [listed_step_check "opposite_vgnd moves 2.05e-06 (12.1 %)" "opposite_vgnd moves 3.06e-06 (12.1 %)"]
+} -result {passes passes {row differs from the build (3.06e-06 in the row against 2.05e-06 in the build, more than 1e-06 apart)} {row differs from the build (2.05e-06 in the row against 3.06e-06 in the build, more than 1e-06 apart)}}
+
+# 0.5 % of 9.1 fC is 4.6 floors
+test listed-step-8 {a change far above its floor is held to 0.5 %, 0.44 % passes and 0.55 % fails, row larger and build larger} -body {
+    list [listed_step_check "charge_vgnd moves 9.14e-15 (3.2 %)" "charge_vgnd moves 9.1e-15 (3.2 %)"] \
+        [listed_step_check "charge_vgnd moves 9.1e-15 (3.2 %)" "charge_vgnd moves 9.14e-15 (3.2 %)"] \
+        [listed_step_check "charge_vgnd moves 9.15e-15 (3.2 %)" "charge_vgnd moves 9.1e-15 (3.2 %)"] \
+        [listed_step_check "charge_vgnd moves 9.1e-15 (3.2 %)" "charge_vgnd moves 9.15e-15 (3.2 %)"]
+} -result {passes passes {row differs from the build (9.15e-15 in the row against 9.1e-15 in the build, more than 4.55e-17 apart)} {row differs from the build (9.1e-15 in the row against 9.15e-15 in the build, more than 4.58e-17 apart)}}
+
+# The change of 2.05 uA may move by its 1 uA floor, 49 % of itself, so 12.1 %
+# may move by 5.9 %
+test listed-step-9 {the percentage beside a change is held to the change's share of itself, row larger and build larger} -body {
+    list [listed_step_check "opposite_vgnd moves 2.05e-06 (17.9 %)" "opposite_vgnd moves 2.05e-06 (12.1 %)"] \
+        [listed_step_check "opposite_vgnd moves 2.05e-06 (6.3 %)" "opposite_vgnd moves 2.05e-06 (12.1 %)"] \
+        [listed_step_check "opposite_vgnd moves 2.05e-06 (18.1 %)" "opposite_vgnd moves 2.05e-06 (12.1 %)"] \
+        [listed_step_check "opposite_vgnd moves 2.05e-06 (6.1 %)" "opposite_vgnd moves 2.05e-06 (12.1 %)"]
+} -result {passes passes {row differs from the build (18.1 in the row against 12.1 in the build, more than 5.9 apart)} {row differs from the build (6.1 in the row against 12.1 in the build, more than 5.9 apart)}}
+
+test listed-step-10 {a step row naming another figure or with other words} -body {
+    list [listed_step_check "opposite_vpwr moves 2.05e-06 (12.1 %)" "opposite_vgnd moves 2.05e-06 (12.1 %)"] \
+        [listed_step_check "opposite_vgnd moves 2.05e-06 (12.1 percent)" "opposite_vgnd moves 2.05e-06 (12.1 %)"] \
+        [listed_step_check "opposite_vgnd moves  2.05e-06 (12.1 %)" "opposite_vgnd moves 2.05e-06 (12.1 %)"]
+} -result [lrepeat 3 {row differs from the build (the words differ)}]
+
+test listed-step-11 {a step row with a number garbled or missing} -body {
+    list [listed_step_check "opposite_vgnd moves many (12.1 %)" "opposite_vgnd moves 2.05e-06 (12.1 %)"] \
+        [listed_step_check "opposite_vgnd moves (12.1 %)" "opposite_vgnd moves 2.05e-06 (12.1 %)"] \
+        [listed_step_check "opposite_vgnd moves 2.05e-06.1 (12.1 %)" "opposite_vgnd moves 2.05e-06 (12.1 %)"] \
+        [listed_step_check "opposite_vgnd moves 2.05e-06 (1e400 %)" "opposite_vgnd moves 2.05e-06 (12.1 %)"]
+} -result [lrepeat 4 {row differs from the build (the words differ)}]
+
+test listed-step-12 {a step row whose figure has no floor cannot be compared} -body {
+    list [listed_step_check "opposite_vgnd moves 2.05e-06 (12.1 %)" "opposite_vgnd moves 2.05e-06 (12.1 %)" {}] \
+        [listed_step_check "opposite_vgnd moves 2.05e-06 (12.1 %)" "opposite_vgnd moves 2.05e-06 (12.1 %)" {delay 0.1e-12}]
+} -result [lrepeat 2 {row cannot be compared (no step floor for opposite_vgnd)}]
+
+test listed-step-13 {a step row without numbers is compared by its words alone} -body {
+    list [listed_step_check "charge invariant broken" "charge invariant broken" {}] \
+        [listed_step_check "charge invariant kept" "charge invariant broken" {}]
+} -result {passes {row differs from the build (the words differ)}}
+
+test listed-step-14 {the slew in a key is part of the key, so a row at 10.01 ps is another point} -body {
+    pending::problems \
+        "isupply:step:$inverter/A/none/fall/10.01ps/1711fF  the floor step is not proved (opposite_vgnd moves 2.05e-06 (12.1 %) when halved); the point runs at the floor" \
+        [list [dict create name $inverter misses {} unproved [dict create A/none/fall/1e-11/1.711e-12 "opposite_vgnd moves 2.05e-06 (12.1 %)"]]] {} 10 $floors
+} -result [list \
+    "missing row: $unproved_key  the floor step is not proved (opposite_vgnd moves 2.05e-06 (12.1 %) when halved); the point runs at the floor" \
+    "row no longer stands: isupply:step:$inverter/A/none/fall/10.01ps/1711fF"]
 
 # REFINEMENT MISSES
 
@@ -96,11 +195,64 @@ test listed-refine-3 {the interval's row present} -body {
 test listed-refine-5 {the interval's row with another figure} -body {
     pending::problems [string map {3.1 2.9} [string range $refine_row [string length "missing row: "] end]] [list [listed_description $nand 1 \
         [list [listed_miss 1.2 delay 0.9e-12] [listed_miss 3.1 transition 1.4e-12]]]]
-} -result [list [string map {"missing row" "row differs from the build"} $refine_row]]
+} -result [list [string map {"missing row" "row differs from the build (2.9 in the row against 3.1 in the build, more than 0.0155 apart)"} $refine_row]]
 
 test listed-refine-4 {a refinement row whose miss was split away} -body {
     pending::problems "$refine_key  interval centre off by 3.1 %" [list [listed_description $nand 1]]
 } -result [list "row no longer stands: $refine_key"]
+
+# REFINEMENT ROWS AGAINST THE BUILD
+
+proc listed_refine_reason {percent picoseconds {count 1} {place "55 ps, 2.25 fF"} {what "rise delay"}} {
+    return "$count interval centres off the bilinear estimate by more than half the bound after the refinement limit, worst $percent % ($picoseconds ps) in $what at $place"
+}
+
+# Verdict on a refinement row against one centre that missed by percent
+# and by picoseconds in its delay
+proc listed_refine_check {reason percent picoseconds} {
+    listed_verdict [pending::problems "$::refine_key  $reason" \
+        [list [listed_description $::nand 1 [list [listed_miss $percent delay [expr {$picoseconds * 1e-12}]]]]]]
+}
+
+test listed-refine-6 {a miss moved in the third digit within 0.5 % passes, row larger and build larger} -body {
+    list [listed_refine_check [listed_refine_reason 3.97 2.57] 3.96 2.57] \
+        [listed_refine_check [listed_refine_reason 3.96 2.57] 3.97 2.57] \
+        [listed_refine_check [listed_refine_reason 3.96 2.58] 3.96 2.57] \
+        [listed_refine_check [listed_refine_reason 3.96 2.57] 3.96 2.58]
+} -result {passes passes passes passes}
+
+# Two in the third digit of 3.96 % and of 2.57 ps is 0.5 % and 0.78 % off
+test listed-refine-7 {a miss two in the third digit off fails, row larger and build larger} -body {
+    list [listed_refine_check [listed_refine_reason 3.98 2.57] 3.96 2.57] \
+        [listed_refine_check [listed_refine_reason 3.96 2.57] 3.98 2.57] \
+        [listed_refine_check [listed_refine_reason 3.96 2.59] 3.96 2.57] \
+        [listed_refine_check [listed_refine_reason 3.96 2.57] 3.96 2.59]
+} -result {{row differs from the build (3.98 in the row against 3.96 in the build, more than 0.0198 apart)} {row differs from the build (3.96 in the row against 3.98 in the build, more than 0.0199 apart)} {row differs from the build (2.59 in the row against 2.57 in the build, more than 0.0129 apart)} {row differs from the build (2.57 in the row against 2.59 in the build, more than 0.0129 apart)}}
+
+test listed-refine-8 {the count of centres must be equal, row larger and build larger} -body {
+    set two [list [listed_miss 3.96 delay 2.57e-12] [dict replace [listed_miss 1.2 delay 0.9e-12] slew 100e-12]]
+    list [listed_refine_check [listed_refine_reason 3.96 2.57 2] 3.96 2.57] \
+        [listed_verdict [pending::problems "$refine_key  [listed_refine_reason 3.96 2.57 1]" [list [listed_description $nand 1 $two]]]] \
+        [listed_verdict [pending::problems "$refine_key  [listed_refine_reason 3.96 2.57 2]" [list [listed_description $nand 1 $two]]]]
+} -result {{row differs from the build (2 in the row against 1 in the build, which must be equal)} {row differs from the build (1 in the row against 2 in the build, which must be equal)} passes}
+
+test listed-refine-9 {the slew and load of the worst centre must be equal} -body {
+    list [listed_refine_check [listed_refine_reason 3.96 2.57 1 "55.01 ps, 2.25 fF"] 3.96 2.57] \
+        [listed_refine_check [listed_refine_reason 3.96 2.57 1 "55 ps, 2.249 fF"] 3.96 2.57]
+} -result {{row differs from the build (55.01 in the row against 55 in the build, which must be equal)} {row differs from the build (2.249 in the row against 2.25 in the build, which must be equal)}}
+
+test listed-refine-10 {a refinement row with a number garbled or missing, or with other words} -body {
+    list [listed_refine_check [listed_refine_reason many 2.57] 3.96 2.57] \
+        [listed_refine_check [listed_refine_reason "" 2.57] 3.96 2.57] \
+        [listed_refine_check [listed_refine_reason 3.96 2.57 1 "55 ps"] 3.96 2.57] \
+        [listed_refine_check [listed_refine_reason 3.96 2.57 1 "55 ps, 2.25 fF" "fall delay"] 3.96 2.57] \
+        [listed_refine_check [listed_refine_reason 3.96 2.57 1 "55 ps, 2.25 fF" "rise transition"] 3.96 2.57]
+} -result [lrepeat 5 {row differs from the build (the words differ)}]
+
+test listed-refine-11 {a row of another side state is another key} -body {
+    pending::problems "isupply:refine:$nand/A/B1C1D0  [listed_refine_reason 3.96 2.57]" \
+        [list [listed_description $nand 1 [list [listed_miss 3.96 delay 2.57e-12]]]]
+} -result [list "missing row: $refine_key  [listed_refine_reason 3.96 2.57]" "row no longer stands: isupply:refine:$nand/A/B1C1D0"]
 
 # FITS
 
@@ -134,5 +286,42 @@ test listed-fit-3 {a row left for a fit that now meets the target} -body {
 test listed-fit-4 {a fit row of a size that this build does not fit is left alone} -body {
     pending::problems "isupply:fit:nfet_01v8/w0.42/l0.15  saturation residual 12 % RMS" {} [list [listed_fit 6]] 10
 } -result {}
+
+# FIT ROWS AGAINST THE BUILD
+
+set fit_key isupply:fit:nfet_01v8/w0.65/l0.15
+
+# Verdict on a fit row whose current at full drive is off by error_pct in
+# the build and reads fitted and error in the row
+proc listed_fit_check {fitted error error_pct} {
+    listed_verdict [pending::problems \
+        "$::fit_key  fitted current at Vgs = Vds = VDD $fitted uA against 296 uA in the sweep ($error %), against the first-pass target of 10 %" \
+        {} [list [listed_fit 6 $error_pct]] 10]
+}
+
+# The build says 328.6 uA and +11 % at 11 %, and 326.9 uA and +10.4 % at 10.43 %
+test listed-fit-7 {a current within 0.5 % passes, row larger and build larger} -body {
+    list [listed_fit_check 329.9 +11 11] [listed_fit_check 327.3 +11 11] [listed_fit_check 328.5 +10.4 10.43]
+} -result {passes passes passes}
+
+test listed-fit-8 {a current past 0.5 % fails, row larger and build larger} -body {
+    list [listed_fit_check 330.3 +11 11] [listed_fit_check 326.9 +11 11] [listed_fit_check 328.6 +10.4 10.43]
+} -result {{row differs from the build (330.3 in the row against 328.6 in the build, more than 1.64 apart)} {row differs from the build (326.9 in the row against 328.6 in the build, more than 1.64 apart)} {row differs from the build (328.6 in the row against 326.9 in the build, more than 1.63 apart)}}
+
+test listed-fit-9 {the error in percent within 0.5 % of itself, row larger and build larger, and of the other sign} -body {
+    list [listed_fit_check 328.6 +11.05 11] [listed_fit_check 328.6 +10.95 11] \
+        [listed_fit_check 328.6 +11.1 11] [listed_fit_check 328.6 +10.9 11] [listed_fit_check 328.6 -11 11]
+} -result {passes passes {row differs from the build (+11.1 in the row against +11 in the build, more than 0.055 apart)} {row differs from the build (+10.9 in the row against +11 in the build, more than 0.055 apart)} {row differs from the build (-11 in the row against +11 in the build, more than 0.055 apart)}}
+
+test listed-fit-10 {a fit row with a number garbled or missing, or with other words} -body {
+    list [listed_fit_check many +11 11] [listed_fit_check "" +11 11] [listed_fit_check 328.6 + 11] \
+        [listed_fit_check "328.6 uA at 0.9 V, or" +11 11]
+} -result [lrepeat 4 {row differs from the build (the words differ)}]
+
+test listed-fit-11 {the target in a fit row is a number of the row} -body {
+    listed_verdict [pending::problems \
+        "$fit_key  fitted current at Vgs = Vds = VDD 328.6 uA against 296 uA in the sweep (+11 %), against the first-pass target of 11 %" \
+        {} [list [listed_fit 6 11]] 10]
+} -result {row differs from the build (11 in the row against 10 in the build, more than 0.05 apart)}
 
 cleanupTests

@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 set project [file dirname [file dirname [file normalize [info script]]]]
-foreach part {files kit logic measure cache grid liberty} {
+foreach part {files kit logic measure cache grid deck liberty} {
     source [file join $project tcl $part.tcl]
 }
 source [file join $project tests cases inverter_like.tcl]
@@ -10,7 +10,7 @@ source [file join $project tests cases inverter_like.tcl]
 # pin, limit and slew.
 proc sta_violators {slew load} {
     set folder [makeDirectory sta_run]
-    set corner {name tt vdd 1.8 temperature 25 slew {minimum 1e-11 maximum 1e-10 points 2}}
+    set corner {name tt vdd 1.8 temperature 25 slew {minimum 1e-11 maximum 1e-10 points 2} edge {blend 0.1 segments 16}}
     makeFile [liberty::library $corner [list $inverter_like::description]] inverter.lib $folder
     makeFile "module top (a, y);\n  input a;\n  output y;\n  isupply_inverter_like u1 (.A(a), .Y(y));\nendmodule" top.v $folder
     makeFile [join [list "read_liberty [file join $folder inverter.lib]" "read_verilog [file join $folder top.v]" \

@@ -1,0 +1,5 @@
+# Values and no proc
+
+namespace eval none {
+    variable total 0
+}

@@ -22,7 +22,8 @@ Each file under tcl/ is one part of the method or one service that the parts sha
 | tcl/device.tcl | device sizes from the netlists and the corner, sweep jobs and their driver, the second simulations |
 | tcl/sweep.tcl | reduction of sweep, operating-point and small-signal jobs, sourced by tcl/reduce.tcl |
 | tcl/fit.tcl | the alpha-power model, its start from the sweeps, the Nelder-Mead fit and the residuals |
-| tcl/kit.tcl, tcl/netlist.tcl, tcl/deck.tcl, tcl/logic.tcl | the kit's files, subcircuits, deck templates and cell functions |
+| tcl/deck.tcl | deck templates and the input edge, drawn once for the decks, the Liberty header and `signoff` |
+| tcl/kit.tcl, tcl/netlist.tcl, tcl/logic.tcl | the kit's files, subcircuits and cell functions |
 | tcl/files.tcl | the one file reader and the one atomic writer |
 
 A pass takes the run context and the state of the characterisation (descriptions, tables, tested centres, misses and deck keys), runs its jobs for all cells at once and adds its results to the state. A job carries its identity (cell, pass, pin, side state and the part of its points) in its dict, and results are gathered by that identity, never by splitting a job name.
@@ -36,6 +37,10 @@ The cache key covers the code of tcl/reduce.tcl and of every file that it source
 ## Comments
 
 Most comments are bare labels of two to five words with no period, naming the step below. A sentence or two stands only where an experienced engineer would not expect what the code does, such as a hazard, a workaround or an unusual value, and it gives the action and then the reason. Section comments are in capitals. A file has no header that summarises it.
+
+## Procedures
+
+No proc in tcl/ is longer than 80 lines, and tests/procs.test fails on one that is. A long pass is split along its steps, each a proc of its own.
 
 ## Tests
 

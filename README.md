@@ -23,6 +23,8 @@ A library is signed off only when the last line of `signoff` reads SIGNOFF PASS.
 | `make` | runs the main job on the default corner (tt) and writes build/lib/tt/cells/<cell>.lib, build/lib/tt/merged/isupply_tt.lib and the device fits in build/devices/tt/ |
 | `make check` | runs the tests (tcltest, closing line "N passed, N failed"), builds the default corner and the device fits, reads every library with ABC's Liberty reader (`bin/isupply abc tt`), checks signoff/pending against the build (`bin/isupply listed tt`), runs `signoff run signoff/sky130hd_tt.toml` for the per-cell view and then with `-D view=merged`, and prints signoff/pending last |
 
+`bin/isupply waveform tt` prints the input edge of the characterisation as `signoff`'s `[models] waveform` line, which signoff/sky130hd_tt.toml holds.
+
 On a fresh Debian machine both commands install what is missing when run as root, and otherwise stop with the exact command to run. The check is bin/install-deps. OpenSTA and `signoff` are not Debian packages, so it stops and names them when they are missing.
 
 ## Outputs
@@ -35,10 +37,10 @@ On a fresh Debian machine both commands install what is missing when run as root
 | build/devices/tt/<device>_w<W>_l<L>.sweep | the I-V and charge sweeps of one device size, written by `bin/isupply devices tt` (doc/device_sweeps.rst) |
 | build/devices/tt/<device>_w<W>_l<L>.fit | the first-pass alpha-power fit of one device size with its residuals, the key of its sweep deck and the ngspice version |
 | reports/devices_tt.md | the committed table of device fits |
-| samples/sky130_fd_sc_hd__nand4_1_tt.lib | a committed copy of the generated nand4_1 library |
+| samples/sky130_fd_sc_hd__nand4_1_tt.lib | a committed copy of the generated nand4_1 library, which `signoff`'s rebuilt check compares with the build's |
 | reports/steps_tt.md | the committed time steps: R of every arc and hidden event, the study and check points, and the ngspice CPU of each pass |
 
-Each committed generated file names its generator in its first lines. Every library names in its comment the hash over the deck keys that fed it and the ngspice version. The parts that are not built yet and every item that is not met stand in signoff/pending, one row each, and `make check` fails when an unproved step, a refinement miss or a device fit past its target has no row there. doc/characterisation.rst describes the method as built, doc/plan_changes.rst where it departs from the architecture, and DEVELOPERS.md the layout of the code.
+Each committed generated file names its generator in its first lines. Every library names in its comment the hash over the deck keys that fed it and the ngspice version. The parts that are not built yet and every item that is not met stand in signoff/pending, one row each, and `make check` fails when an unproved step, a refinement miss or a device fit past its target has no row there, or when a row's figure is off the build's by more than its tolerance. doc/characterisation.rst describes the method as built, doc/plan_changes.rst where it departs from the architecture, and DEVELOPERS.md the layout of the code.
 
 ## Environment
 

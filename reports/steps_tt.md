@@ -6,342 +6,342 @@ Each point runs at the largest candidate step not above its input ramp over the 
 
 | Cell | Largest load (fF) | Deck hash | ngspice | CPU by pass (s) |
 | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__clkinv_8 | 1711 | 41b47e9554f4edf0 | ngspice-45 | load 16, study 153, coarse 37, check 84, base 177, leakage 0, centre 540, side 237, grid 134 |
-| sky130_fd_sc_hd__nand4_1 | 112 | 9d156e2afb8c4e8a | ngspice-45 | load 30, select 16, study 663, coarse 95, check 469, base 323, leakage 0, extend 77, centre 297, side 68, grid 113 |
+| sky130_fd_sc_hd__clkinv_8 | 1711 | 684e67c5fe0666e0 | ngspice-45 | load 36, study 291, coarse 72, check 62, base 53, leakage 0, centre 85, side 30, grid 31 |
+| sky130_fd_sc_hd__nand4_1 | 112 | d4831b4a2c7ad0e0 | ngspice-45 | load 66, select 31, study 1247, coarse 184, check 454, base 305, leakage 0, extend 63, centre 256, side 80, grid 97 |
 
 ## sky130_fd_sc_hd__clkinv_8
 
 | Event | R rise | R fall | Study of |
 | --- | --- | --- | --- |
-| A/none | 3.27e+03 | 3.27e+03 | itself |
+| A/none | 76.8 | 76.8 | itself |
 
 Study points, safe step and the R each needs:
 
 | Event | Edge | Slew (ps) | Load (fF) | Safe step (ps) | R |
 | --- | --- | --- | --- | --- | --- |
-| A/none | fall | 10 | 0.5 | 0.0625 | 267 |
-| A/none | fall | 10 | 1711 | 0.0625 (floor not proved: opposite_vgnd moves 2.05e-06 (12.1 %)) | 267 |
-| A/none | fall | 23.05 | 0.5 | 0.0625 (floor not proved: opposite_vgnd moves 1.57e-06 (3.05 %)) | 615 |
-| A/none | fall | 23.05 | 1711 | 0.0625 | 615 |
-| A/none | rise | 10 | 0.5 | 0.0625 (floor not proved: opposite_vpwr moves 8.44e-06 (1.09 %)) | 267 |
-| A/none | rise | 10 | 1711 | 0.0625 | 267 |
-| A/none | rise | 23.05 | 0.5 | 0.0625 (floor not proved: opposite_vpwr moves 7.72e-06 (3.58 %)) | 615 |
-| A/none | rise | 23.05 | 1711 | 0.0625 | 615 |
+| A/none | fall | 10 | 0.5 | 0.5 | 33.3 |
+| A/none | fall | 10 | 1711 | 2 | 8.33 |
+| A/none | fall | 23.05 | 0.5 | 1 | 38.4 |
+| A/none | fall | 23.05 | 1711 | 8 | 4.8 |
+| A/none | rise | 10 | 0.5 | 1 | 16.7 |
+| A/none | rise | 10 | 1711 | 2 | 8.33 |
+| A/none | rise | 23.05 | 0.5 | 0.5 | 76.8 |
+| A/none | rise | 23.05 | 1711 | 8 | 4.8 |
 
 Check points, the rule's step and the step at which halving settled:
 
 | Event | Edge | Slew (ps) | Load (fF) | Rule (ps) | Settled at (ps) | Largest change of that pair |
 | --- | --- | --- | --- | --- | --- | --- |
-| A/none | rise | 10 | 0.5 | 0.0625 | not at the floor | opposite_vpwr moves 8.44e-06 (1.09 %) |
-| A/none | rise | 10 | 1711 | 0.0625 | 0.0625 | opposite_vpwr moves 4.12e-07 (0.654 %) |
-| A/none | rise | 1500 | 0.5 | 0.5 | 0.5 | delay moves 1.16e-14 (0.0498 %) |
-| A/none | rise | 1500 | 1711 | 0.5 | 0.5 | opposite_vpwr moves 5.56e-09 (0.242 %) |
-| A/none | rise | 122.5 | 29.25 | 0.0625 | 0.0625 | opposite_vpwr moves 4.1e-07 (1.9 %) |
-| A/none | fall | 10 | 0.5 | 0.0625 | 0.0625 | opposite_vgnd moves 5.88e-07 (0.261 %) |
-| A/none | fall | 10 | 1711 | 0.0625 | not at the floor | opposite_vgnd moves 2.05e-06 (12.1 %) |
-| A/none | fall | 1500 | 0.5 | 0.5 | 0.5 | transition moves 2.47e-14 (0.0218 %) |
-| A/none | fall | 1500 | 1711 | 0.5 | 0.5 | opposite_vgnd moves 2.51e-08 (4.32 %) |
-| A/none | fall | 122.5 | 29.25 | 0.0625 | 0.0625 | opposite_vgnd moves 3.55e-07 (5.16 %) |
+| A/none | rise | 10 | 0.5 | 0.125 | 0.125 | opposite_vpwr moves 2.19e-07 (0.0298 %) |
+| A/none | rise | 10 | 1711 | 0.125 | 0.125 | opposite_vpwr moves 8.84e-08 (2.51 %) |
+| A/none | rise | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 4.33e-18 (0.182 %) |
+| A/none | rise | 1500 | 1711 | 8 | 8 | charge_vpwr moves 8.06e-19 (0.00784 %) |
+| A/none | rise | 122.5 | 29.25 | 2 | 2 | transition moves 6.37e-14 (0.139 %) |
+| A/none | fall | 10 | 0.5 | 0.125 | 0.125 | opposite_vgnd moves 6.8e-08 (0.0339 %) |
+| A/none | fall | 10 | 1711 | 0.125 | 0.125 | peak_vgnd moves 7.22e-08 (0.0262 %) |
+| A/none | fall | 1500 | 0.5 | 8 | 8 | transition moves 1.71e-13 (0.151 %) |
+| A/none | fall | 1500 | 1711 | 8 | 8 | charge_vgnd moves 8.53e-19 (0.0218 %) |
+| A/none | fall | 122.5 | 29.25 | 2 | 2 | transition moves 4.09e-14 (0.0891 %) |
 
 ## sky130_fd_sc_hd__nand4_1
 
 | Event | R rise | R fall | Study of |
 | --- | --- | --- | --- |
-| A/B1C1D1 | 267 | 267 | itself |
-| B/A1C1D1 | 267 | 267 | itself |
-| C/A1B1D1 | 267 | 267 | itself |
-| D/A1B1C1 | 307 | 307 | itself |
-| A/B0C0D0 | 307 | 267 | rise A/B0C0D0, fall A/B0C0D0 |
-| A/B0C0D1 | 307 | 267 | rise A/B0C0D0, fall A/B0C0D0 |
-| A/B0C1D0 | 307 | 267 | rise A/B0C0D0, fall A/B0C0D0 |
-| A/B0C1D1 | 307 | 267 | rise A/B0C0D0, fall A/B0C0D0 |
-| A/B1C0D0 | 307 | 267 | rise A/B0C0D0, fall A/B0C0D0 |
-| A/B1C0D1 | 307 | 267 | rise A/B0C0D0, fall A/B0C0D0 |
-| A/B1C1D0 | 307 | 267 | rise A/B0C0D0, fall A/B0C0D0 |
-| B/A0C0D0 | 19.2 | 9.6 | rise B/A0C0D0, fall B/A0C0D0 |
-| B/A0C0D1 | 19.2 | 33.3 | rise B/A0C0D0, fall B/A0C0D0 |
-| B/A0C1D0 | 19.2 | 9.6 | rise B/A0C0D0, fall B/A0C0D0 |
-| B/A0C1D1 | 19.2 | 9.6 | rise B/A0C0D0, fall B/A0C0D0 |
-| B/A1C0D0 | 19.2 | 9.6 | rise B/A0C0D0, fall B/A0C0D0 |
-| B/A1C0D1 | 19.2 | 9.6 | rise B/A0C0D0, fall B/A0C0D0 |
-| B/A1C1D0 | 19.2 | 9.6 | rise B/A0C0D0, fall B/A0C0D0 |
-| C/A0B0D0 | 19.2 | 16.7 | rise C/A0B0D0, fall C/A0B0D0 |
-| C/A0B0D1 | 19.2 | 16.7 | rise C/A0B0D0, fall C/A0B0D0 |
-| C/A0B1D0 | 19.2 | 66.7 | rise C/A0B0D0, fall C/A0B0D0 |
-| C/A0B1D1 | 19.2 | 16.7 | rise C/A0B0D0, fall C/A0B0D0 |
-| C/A1B0D0 | 19.2 | 16.7 | rise C/A0B0D0, fall C/A0B0D0 |
-| C/A1B0D1 | 19.2 | 16.7 | rise C/A0B0D0, fall C/A0B0D0 |
-| C/A1B1D0 | 19.2 | 16.7 | rise C/A0B0D0, fall C/A0B0D0 |
-| D/A0B0C0 | 19.2 | 9.6 | rise D/A0B0C0, fall D/A0B0C0 |
-| D/A0B0C1 | 19.2 | 9.6 | rise D/A0B0C0, fall D/A0B0C0 |
-| D/A0B1C0 | 19.2 | 9.6 | rise D/A0B0C0, fall D/A0B0C0 |
-| D/A0B1C1 | 19.2 | 9.6 | rise D/A0B0C0, fall D/A0B0C0 |
-| D/A1B0C0 | 19.2 | 9.6 | rise D/A0B0C0, fall D/A0B0C0 |
-| D/A1B0C1 | 19.2 | 9.6 | rise D/A0B0C0, fall D/A0B0C0 |
-| D/A1B1C0 | 19.2 | 9.6 | rise D/A0B0C0, fall D/A0B0C0 |
+| A/B1C1D1 | 66.7 | 66.7 | itself |
+| B/A1C1D1 | 154 | 154 | itself |
+| C/A1B1D1 | 154 | 154 | itself |
+| D/A1B1C1 | 38.4 | 38.4 | itself |
+| A/B0C0D0 | 133 | 9.6 | rise A/B0C0D0, fall A/B0C0D0 |
+| A/B0C0D1 | 133 | 9.6 | rise A/B0C0D0, fall A/B0C0D0 |
+| A/B0C1D0 | 133 | 9.6 | rise A/B0C0D0, fall A/B0C0D0 |
+| A/B0C1D1 | 133 | 9.6 | rise A/B0C0D0, fall A/B0C0D0 |
+| A/B1C0D0 | 133 | 9.6 | rise A/B0C0D0, fall A/B0C0D0 |
+| A/B1C0D1 | 133 | 9.6 | rise A/B0C0D0, fall A/B0C0D0 |
+| A/B1C1D0 | 133 | 9.6 | rise A/B0C0D0, fall A/B0C0D0 |
+| B/A0C0D0 | 9.6 | 9.6 | rise B/A0C0D0, fall B/A0C0D0 |
+| B/A0C0D1 | 9.6 | 9.6 | rise B/A0C0D0, fall B/A0C0D0 |
+| B/A0C1D0 | 9.6 | 9.6 | rise B/A0C0D0, fall B/A0C0D0 |
+| B/A0C1D1 | 9.6 | 9.6 | rise B/A0C0D0, fall B/A0C0D0 |
+| B/A1C0D0 | 9.6 | 9.6 | rise B/A0C0D0, fall B/A0C0D0 |
+| B/A1C0D1 | 9.6 | 9.6 | rise B/A0C0D0, fall B/A0C0D0 |
+| B/A1C1D0 | 9.6 | 9.6 | rise B/A0C0D0, fall B/A0C0D0 |
+| C/A0B0D0 | 9.6 | 9.6 | rise C/A0B0D0, fall C/A0B0D0 |
+| C/A0B0D1 | 9.6 | 9.6 | rise C/A0B0D0, fall C/A0B0D0 |
+| C/A0B1D0 | 9.6 | 9.6 | rise C/A0B0D0, fall C/A0B0D0 |
+| C/A0B1D1 | 9.6 | 9.6 | rise C/A0B0D0, fall C/A0B0D0 |
+| C/A1B0D0 | 9.6 | 9.6 | rise C/A0B0D0, fall C/A0B0D0 |
+| C/A1B0D1 | 9.6 | 9.6 | rise C/A0B0D0, fall C/A0B0D0 |
+| C/A1B1D0 | 9.6 | 9.6 | rise C/A0B0D0, fall C/A0B0D0 |
+| D/A0B0C0 | 9.6 | 9.6 | rise D/A1B1C0, fall D/A0B0C0 |
+| D/A0B0C1 | 9.6 | 9.6 | rise D/A1B1C0, fall D/A0B0C0 |
+| D/A0B1C0 | 9.6 | 9.6 | rise D/A1B1C0, fall D/A0B0C0 |
+| D/A0B1C1 | 9.6 | 9.6 | rise D/A1B1C0, fall D/A0B0C0 |
+| D/A1B0C0 | 9.6 | 9.6 | rise D/A1B1C0, fall D/A0B0C0 |
+| D/A1B0C1 | 9.6 | 9.6 | rise D/A1B1C0, fall D/A0B0C0 |
+| D/A1B1C0 | 9.6 | 9.6 | rise D/A1B1C0, fall D/A0B0C0 |
 
 Study points, safe step and the R each needs:
 
 | Event | Edge | Slew (ps) | Load (fF) | Safe step (ps) | R |
 | --- | --- | --- | --- | --- | --- |
-| A/B1C1D1 | fall | 10 | 0.5 | 2 | 8.33 |
+| A/B1C1D1 | fall | 10 | 0.5 | 1 | 16.7 |
 | A/B1C1D1 | fall | 10 | 112 | 4 | 4.17 |
-| A/B1C1D1 | fall | 23.05 | 0.5 | 2 | 19.2 |
+| A/B1C1D1 | fall | 23.05 | 0.5 | 4 | 9.6 |
 | A/B1C1D1 | fall | 23.05 | 112 | 8 | 4.8 |
-| A/B1C1D1 | rise | 10 | 0.5 | 0.125 | 133 |
-| A/B1C1D1 | rise | 10 | 112 | 0.0625 | 267 |
+| A/B1C1D1 | rise | 10 | 0.5 | 0.25 | 66.7 |
+| A/B1C1D1 | rise | 10 | 112 | 8 | 2.08 |
 | A/B1C1D1 | rise | 23.05 | 0.5 | 2 | 19.2 |
 | A/B1C1D1 | rise | 23.05 | 112 | 8 | 4.8 |
 | B/A1C1D1 | fall | 10 | 0.5 | 2 | 8.33 |
-| B/A1C1D1 | fall | 10 | 112 | 4 | 4.17 |
+| B/A1C1D1 | fall | 10 | 112 | 2 | 8.33 |
 | B/A1C1D1 | fall | 23.05 | 0.5 | 2 | 19.2 |
 | B/A1C1D1 | fall | 23.05 | 112 | 8 | 4.8 |
-| B/A1C1D1 | rise | 10 | 0.5 | 0.25 | 66.7 |
-| B/A1C1D1 | rise | 10 | 112 | 0.0625 | 267 |
-| B/A1C1D1 | rise | 23.05 | 0.5 | 0.5 | 76.8 |
-| B/A1C1D1 | rise | 23.05 | 112 | 4 | 9.6 |
+| B/A1C1D1 | rise | 10 | 0.5 | 0.125 | 133 |
+| B/A1C1D1 | rise | 10 | 112 | 8 | 2.08 |
+| B/A1C1D1 | rise | 23.05 | 0.5 | 0.25 | 154 |
+| B/A1C1D1 | rise | 23.05 | 112 | 8 | 4.8 |
 | C/A1B1D1 | fall | 10 | 0.5 | 2 | 8.33 |
-| C/A1B1D1 | fall | 10 | 112 | 2 | 8.33 |
+| C/A1B1D1 | fall | 10 | 112 | 4 | 4.17 |
 | C/A1B1D1 | fall | 23.05 | 0.5 | 2 | 19.2 |
-| C/A1B1D1 | fall | 23.05 | 112 | 4 | 9.6 |
-| C/A1B1D1 | rise | 10 | 0.5 | 0.25 | 66.7 |
-| C/A1B1D1 | rise | 10 | 112 | 0.0625 | 267 |
-| C/A1B1D1 | rise | 23.05 | 0.5 | 2 | 19.2 |
+| C/A1B1D1 | fall | 23.05 | 112 | 8 | 4.8 |
+| C/A1B1D1 | rise | 10 | 0.5 | 0.125 | 133 |
+| C/A1B1D1 | rise | 10 | 112 | 8 | 2.08 |
+| C/A1B1D1 | rise | 23.05 | 0.5 | 0.25 | 154 |
 | C/A1B1D1 | rise | 23.05 | 112 | 4 | 9.6 |
-| D/A1B1C1 | fall | 10 | 0.5 | 1 | 16.7 |
-| D/A1B1C1 | fall | 10 | 112 | 0.5 | 33.3 |
+| D/A1B1C1 | fall | 10 | 0.5 | 2 | 8.33 |
+| D/A1B1C1 | fall | 10 | 112 | 2 | 8.33 |
 | D/A1B1C1 | fall | 23.05 | 0.5 | 2 | 19.2 |
-| D/A1B1C1 | fall | 23.05 | 112 | 4 | 9.6 |
-| D/A1B1C1 | rise | 10 | 0.5 | 0.25 | 66.7 |
-| D/A1B1C1 | rise | 10 | 112 | 0.0625 | 267 |
-| D/A1B1C1 | rise | 23.05 | 0.5 | 0.125 | 307 |
+| D/A1B1C1 | fall | 23.05 | 112 | 8 | 4.8 |
+| D/A1B1C1 | rise | 10 | 0.5 | 1 | 16.7 |
+| D/A1B1C1 | rise | 10 | 112 | 1 | 16.7 |
+| D/A1B1C1 | rise | 23.05 | 0.5 | 1 | 38.4 |
 | D/A1B1C1 | rise | 23.05 | 112 | 2 | 19.2 |
-| A/B0C0D0 | fall | 10 | 0.5 | 0.0625 | 267 |
+| A/B0C0D0 | fall | 10 | 0.5 | 2 | 8.33 |
 | A/B0C0D0 | fall | 23.05 | 0.5 | 4 | 9.6 |
-| A/B0C0D0 | rise | 10 | 0.5 | 0.0625 | 267 |
-| A/B0C0D0 | rise | 23.05 | 0.5 | 0.125 | 307 |
+| A/B0C0D0 | rise | 10 | 0.5 | 0.125 | 133 |
+| A/B0C0D0 | rise | 23.05 | 0.5 | 2 | 19.2 |
 | B/A0C0D0 | fall | 10 | 0.5 | 2 | 8.33 |
 | B/A0C0D0 | fall | 23.05 | 0.5 | 4 | 9.6 |
-| B/A0C0D0 | rise | 10 | 0.5 | 1 | 16.7 |
-| B/A0C0D0 | rise | 23.05 | 0.5 | 2 | 19.2 |
-| C/A0B0D0 | fall | 10 | 0.5 | 1 | 16.7 |
+| B/A0C0D0 | rise | 10 | 0.5 | 2 | 8.33 |
+| B/A0C0D0 | rise | 23.05 | 0.5 | 4 | 9.6 |
+| C/A0B0D0 | fall | 10 | 0.5 | 2 | 8.33 |
 | C/A0B0D0 | fall | 23.05 | 0.5 | 4 | 9.6 |
-| C/A0B0D0 | rise | 10 | 0.5 | 1 | 16.7 |
-| C/A0B0D0 | rise | 23.05 | 0.5 | 2 | 19.2 |
+| C/A0B0D0 | rise | 10 | 0.5 | 2 | 8.33 |
+| C/A0B0D0 | rise | 23.05 | 0.5 | 4 | 9.6 |
 | D/A0B0C0 | fall | 10 | 0.5 | 2 | 8.33 |
 | D/A0B0C0 | fall | 23.05 | 0.5 | 4 | 9.6 |
-| D/A0B0C0 | rise | 10 | 0.5 | 1 | 16.7 |
-| D/A0B0C0 | rise | 23.05 | 0.5 | 2 | 19.2 |
+| D/A1B1C0 | rise | 10 | 0.5 | 2 | 8.33 |
+| D/A1B1C0 | rise | 23.05 | 0.5 | 4 | 9.6 |
 
 Check points, the rule's step and the step at which halving settled:
 
 | Event | Edge | Slew (ps) | Load (fF) | Rule (ps) | Settled at (ps) | Largest change of that pair |
 | --- | --- | --- | --- | --- | --- | --- |
-| A/B0C0D0 | rise | 10 | 0.5 | 0.0625 | 0.0625 | peak_vgnd moves 5.11e-07 (1.27 %) |
-| A/B0C0D0 | rise | 122.5 | 0.5 | 0.5 | 0.5 | peak_vgnd moves 8.09e-08 (2.49 %) |
-| A/B0C0D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 2.6e-19 (0.0147 %) |
-| A/B0C0D0 | fall | 10 | 0.5 | 0.0625 | 0.0625 | opposite_vgnd moves 5.34e-07 (11 %) |
-| A/B0C0D0 | fall | 122.5 | 0.5 | 0.5 | 0.5 | opposite_vgnd moves 9.27e-08 (25.3 %) |
-| A/B0C0D0 | fall | 1500 | 0.5 | 8 | 8 | opposite_vpwr moves 1.59e-08 (988 %) |
-| A/B0C0D1 | rise | 10 | 0.5 | 0.0625 | 0.0625 | peak_vgnd moves 5.09e-07 (1.27 %) |
-| A/B0C0D1 | rise | 122.5 | 0.5 | 0.5 | 0.5 | peak_vgnd moves 7.55e-08 (2.32 %) |
-| A/B0C0D1 | rise | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 2.58e-19 (0.0146 %) |
-| A/B0C0D1 | fall | 10 | 0.5 | 0.0625 | 0.0625 | opposite_vgnd moves 5.33e-07 (11 %) |
-| A/B0C0D1 | fall | 122.5 | 0.5 | 0.5 | 0.5 | opposite_vgnd moves 8.75e-08 (23.6 %) |
-| A/B0C0D1 | fall | 1500 | 0.5 | 8 | 8 | opposite_vpwr moves 1.3e-08 (3.16e+03 %) |
-| A/B0C1D0 | rise | 10 | 0.5 | 0.0625 | 0.0625 | peak_vgnd moves 5.09e-07 (1.27 %) |
-| A/B0C1D0 | rise | 122.5 | 0.5 | 0.5 | 0.5 | peak_vgnd moves 7.56e-08 (2.33 %) |
-| A/B0C1D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 2.58e-19 (0.0146 %) |
-| A/B0C1D0 | fall | 10 | 0.5 | 0.0625 | 0.0625 | opposite_vgnd moves 5.32e-07 (11 %) |
-| A/B0C1D0 | fall | 122.5 | 0.5 | 0.5 | 0.5 | opposite_vgnd moves 8.74e-08 (23.6 %) |
-| A/B0C1D0 | fall | 1500 | 0.5 | 8 | 8 | opposite_vpwr moves 1.3e-08 (3.16e+03 %) |
-| A/B0C1D1 | rise | 10 | 0.5 | 0.0625 | 0.0625 | peak_vgnd moves 5.07e-07 (1.26 %) |
-| A/B0C1D1 | rise | 122.5 | 0.5 | 0.5 | 0.5 | peak_vgnd moves 6.94e-08 (2.13 %) |
-| A/B0C1D1 | rise | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 2.41e-19 (0.0136 %) |
-| A/B0C1D1 | fall | 10 | 0.5 | 0.0625 | 0.0625 | opposite_vgnd moves 5.32e-07 (11.1 %) |
-| A/B0C1D1 | fall | 122.5 | 0.5 | 0.5 | 0.5 | opposite_vgnd moves 8.08e-08 (21.5 %) |
-| A/B0C1D1 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 1.19e-19 (0.00566 %) |
-| A/B1C0D0 | rise | 10 | 0.5 | 0.0625 | not at the floor | opposite_vpwr moves 1.08e-06 (2.41 %) |
-| A/B1C0D0 | rise | 122.5 | 0.5 | 0.5 | 0.5 | opposite_vpwr moves 7.73e-08 (0.742 %) |
-| A/B1C0D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.14e-19 (0.0696 %) |
-| A/B1C0D0 | fall | 10 | 0.5 | 0.0625 | 0.0625 | opposite_vgnd moves 5.88e-07 (11.1 %) |
-| A/B1C0D0 | fall | 122.5 | 0.5 | 0.5 | 0.5 | opposite_vgnd moves 1.09e-07 (29.9 %) |
-| A/B1C0D0 | fall | 1500 | 0.5 | 8 | 8 | opposite_vpwr moves 1.3e-08 (3.16e+03 %) |
-| A/B1C0D1 | rise | 10 | 0.5 | 0.0625 | 0.0625 | opposite_vpwr moves 9.27e-07 (1.88 %) |
-| A/B1C0D1 | rise | 122.5 | 0.5 | 0.5 | 0.5 | opposite_vpwr moves 7.46e-08 (0.713 %) |
-| A/B1C0D1 | rise | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.23e-19 (0.0719 %) |
-| A/B1C0D1 | fall | 10 | 0.5 | 0.0625 | 0.0625 | opposite_vgnd moves 5.9e-07 (11.3 %) |
-| A/B1C0D1 | fall | 122.5 | 0.5 | 0.5 | 0.5 | opposite_vgnd moves 1.04e-07 (28.4 %) |
-| A/B1C0D1 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 1.11e-19 (0.0053 %) |
-| A/B1C1D0 | rise | 10 | 0.5 | 0.0625 | not at the floor | opposite_vpwr moves 4.32e-06 (6.89 %) |
-| A/B1C1D0 | rise | 122.5 | 0.5 | 0.5 | 0.5 | peak_vpwr moves 6.42e-08 (0.348 %) |
-| A/B1C1D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 5.31e-19 (0.0625 %) |
-| A/B1C1D0 | fall | 10 | 0.5 | 0.0625 | 0.0625 | opposite_vgnd moves 5.88e-07 (11.2 %) |
-| A/B1C1D0 | fall | 122.5 | 0.5 | 0.5 | 0.5 | opposite_vgnd moves 1.04e-07 (28.9 %) |
-| A/B1C1D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 1.03e-19 (0.0049 %) |
-| A/B1C1D1 | rise | 10 | 0.5 | 0.0625 | 0.0625 | opposite_vpwr moves 7.17e-07 (1.22 %) |
-| A/B1C1D1 | rise | 10 | 112 | 0.0625 | 0.0625 | opposite_vpwr moves 8.44e-08 (1.47 %) |
-| A/B1C1D1 | rise | 1500 | 0.5 | 8 | 8 | transition moves 1.23e-13 (0.0729 %) |
-| A/B1C1D1 | rise | 1500 | 112 | 8 | 8 | charge_vpwr moves 4.84e-20 (0.0426 %) |
-| A/B1C1D1 | rise | 122.5 | 7.483 | 0.5 | 0.5 | opposite_vpwr moves 6.36e-08 (0.748 %) |
-| A/B1C1D1 | fall | 10 | 0.5 | 0.0625 | 0.0625 | transition moves 5.71e-15 (0.0296 %) |
-| A/B1C1D1 | fall | 10 | 112 | 0.0625 | 0.0625 | peak_vgnd moves 2.63e-08 (0.0546 %) |
-| A/B1C1D1 | fall | 1500 | 0.5 | 8 | 8 | transition moves 1.54e-13 (0.089 %) |
-| A/B1C1D1 | fall | 1500 | 112 | 8 | 8 | charge_vgnd moves 1.15e-19 (0.0188 %) |
-| A/B1C1D1 | fall | 122.5 | 7.483 | 0.5 | 0.5 | transition moves 2.41e-15 (0.00254 %) |
-| B/A0C0D0 | rise | 10 | 0.5 | 0.5 | 0.5 | peak_vgnd moves 3.65e-07 (0.77 %) |
-| B/A0C0D0 | rise | 122.5 | 0.5 | 8 | 8 | peak_vpwr moves 2.17e-07 (1.81 %) |
-| B/A0C0D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 2.11e-19 (0.0117 %) |
-| B/A0C0D0 | fall | 10 | 0.5 | 1 | 1 | opposite_vgnd moves 9.76e-07 (14.6 %) |
-| B/A0C0D0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 6.17e-18 (0.267 %) |
-| B/A0C0D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 1.49e-19 (0.00626 %) |
-| B/A0C0D1 | rise | 10 | 0.5 | 0.5 | 0.5 | peak_vgnd moves 3.18e-07 (0.67 %) |
-| B/A0C0D1 | rise | 122.5 | 0.5 | 8 | 8 | peak_vpwr moves 2.02e-07 (1.7 %) |
-| B/A0C0D1 | rise | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 2.02e-19 (0.0112 %) |
-| B/A0C0D1 | fall | 10 | 0.5 | 0.5 | 0.5 | opposite_vgnd moves 1.88e-07 (2.51 %) |
-| B/A0C0D1 | fall | 122.5 | 0.5 | 4 | 4 | opposite_vgnd moves 1.64e-07 (23.2 %) |
-| B/A0C0D1 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 1.93e-19 (0.00815 %) |
-| B/A0C1D0 | rise | 10 | 0.5 | 0.5 | 0.5 | peak_vgnd moves 4.53e-07 (0.941 %) |
-| B/A0C1D0 | rise | 122.5 | 0.5 | 8 | 8 | peak_vpwr moves 2.02e-07 (1.7 %) |
-| B/A0C1D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 2.34e-19 (0.013 %) |
-| B/A0C1D0 | fall | 10 | 0.5 | 1 | 1 | opposite_vgnd moves 5.77e-07 (21.5 %) |
-| B/A0C1D0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 4.21e-18 (0.215 %) |
-| B/A0C1D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 1.82e-19 (0.00935 %) |
-| B/A0C1D1 | rise | 10 | 0.5 | 0.5 | 0.5 | charge_vpwr moves 1.12e-18 (0.0623 %) |
-| B/A0C1D1 | rise | 122.5 | 0.5 | 8 | 8 | charge_vgnd moves 4.07e-18 (0.273 %) |
-| B/A0C1D1 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 2.08e-19 (0.014 %) |
-| B/A0C1D1 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 3.06e-18 (0.158 %) |
-| B/A0C1D1 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 4.29e-18 (0.237 %) |
-| B/A0C1D1 | fall | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 2.59e-19 (0.0185 %) |
-| B/A1C0D0 | rise | 10 | 0.5 | 0.5 | 0.5 | peak_vgnd moves 3.46e-07 (0.785 %) |
-| B/A1C0D0 | rise | 122.5 | 0.5 | 8 | 8 | peak_vpwr moves 2.03e-07 (1.7 %) |
-| B/A1C0D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 2.1e-19 (0.0116 %) |
-| B/A1C0D0 | fall | 10 | 0.5 | 1 | 1 | opposite_vgnd moves 6.1e-07 (18.2 %) |
-| B/A1C0D0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 4.37e-18 (0.225 %) |
-| B/A1C0D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 1.23e-19 (0.00634 %) |
-| B/A1C0D1 | rise | 10 | 0.5 | 0.5 | 0.5 | peak_vgnd moves 2.98e-07 (0.675 %) |
-| B/A1C0D1 | rise | 122.5 | 0.5 | 8 | 8 | peak_vpwr moves 2.16e-07 (1.84 %) |
-| B/A1C0D1 | rise | 1500 | 0.5 | 8 | 8 | peak_vpwr moves 1.77e-08 (1.82 %) |
-| B/A1C0D1 | fall | 10 | 0.5 | 1 | 1 | opposite_vgnd moves 5.18e-07 (15.3 %) |
-| B/A1C0D1 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 4.28e-18 (0.219 %) |
-| B/A1C0D1 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 1.07e-19 (0.00545 %) |
-| B/A1C1D0 | rise | 10 | 0.5 | 0.5 | 0.5 | peak_vgnd moves 3.72e-07 (0.829 %) |
-| B/A1C1D0 | rise | 122.5 | 0.5 | 8 | 8 | peak_vpwr moves 2.16e-07 (1.84 %) |
-| B/A1C1D0 | rise | 1500 | 0.5 | 8 | 8 | peak_vpwr moves 1.77e-08 (1.82 %) |
-| B/A1C1D0 | fall | 10 | 0.5 | 1 | 1 | opposite_vgnd moves 6.57e-07 (19.8 %) |
-| B/A1C1D0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 4.29e-18 (0.22 %) |
-| B/A1C1D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 1.24e-19 (0.0262 %) |
-| B/A1C1D1 | rise | 10 | 0.5 | 0.0625 | 0.0625 | opposite_vpwr moves 2.94e-07 (0.704 %) |
-| B/A1C1D1 | rise | 10 | 112 | 0.0625 | 0.0625 | opposite_vpwr moves 3.07e-08 (0.611 %) |
-| B/A1C1D1 | rise | 1500 | 0.5 | 8 | 8 | transition moves 1.08e-13 (0.0628 %) |
-| B/A1C1D1 | rise | 1500 | 112 | 8 | 8 | charge_vpwr moves 6.85e-20 (0.0697 %) |
-| B/A1C1D1 | rise | 122.5 | 7.483 | 0.5 | 0.5 | charge_vpwr moves 2e-19 (1.1 %) |
-| B/A1C1D1 | fall | 10 | 0.5 | 0.0625 | 0.0625 | opposite_vgnd moves 1.8e-08 (0.0741 %) |
-| B/A1C1D1 | fall | 10 | 112 | 0.0625 | 0.0625 | charge_vgnd moves 2.22e-20 (0.0194 %) |
-| B/A1C1D1 | fall | 1500 | 0.5 | 8 | 8 | transition moves 1.81e-13 (0.101 %) |
-| B/A1C1D1 | fall | 1500 | 112 | 8 | 8 | charge_vgnd moves 8.04e-20 (0.0331 %) |
-| B/A1C1D1 | fall | 122.5 | 7.483 | 0.5 | 0.5 | charge_vgnd moves 1.63e-19 (0.0396 %) |
-| C/A0B0D0 | rise | 10 | 0.5 | 0.5 | 0.5 | peak_vgnd moves 4.28e-07 (0.9 %) |
-| C/A0B0D0 | rise | 122.5 | 0.5 | 8 | 8 | peak_vpwr moves 2.17e-07 (1.81 %) |
-| C/A0B0D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 2.09e-19 (0.0116 %) |
-| C/A0B0D0 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 3.4e-18 (0.184 %) |
-| C/A0B0D0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 4.27e-18 (0.229 %) |
-| C/A0B0D0 | fall | 1500 | 0.5 | 8 | 8 | opposite_vpwr moves 1.24e-08 (145 %) |
-| C/A0B0D1 | rise | 10 | 0.5 | 0.5 | 0.5 | charge_vpwr moves 1.12e-18 (0.0617 %) |
-| C/A0B0D1 | rise | 122.5 | 0.5 | 8 | 8 | charge_vgnd moves 4.35e-18 (0.295 %) |
-| C/A0B0D1 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 2.26e-19 (0.0153 %) |
-| C/A0B0D1 | fall | 10 | 0.5 | 1 | 1 | opposite_vgnd moves 3.75e-07 (137 %) |
-| C/A0B0D1 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 4.11e-18 (0.228 %) |
-| C/A0B0D1 | fall | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 2.59e-19 (0.0184 %) |
-| C/A0B1D0 | rise | 10 | 0.5 | 0.5 | 0.5 | peak_vgnd moves 4.57e-07 (0.949 %) |
-| C/A0B1D0 | rise | 122.5 | 0.5 | 8 | 8 | peak_vpwr moves 2.02e-07 (1.7 %) |
-| C/A0B1D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 2.31e-19 (0.0128 %) |
-| C/A0B1D0 | fall | 10 | 0.5 | 0.25 | 0.25 | opposite_vgnd moves 4.14e-07 (14.3 %) |
-| C/A0B1D0 | fall | 122.5 | 0.5 | 2 | 2 | charge_vpwr moves 3.22e-19 (0.0162 %) |
-| C/A0B1D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 2.16e-19 (0.0108 %) |
-| C/A0B1D1 | rise | 10 | 0.5 | 0.5 | 0.5 | charge_vpwr moves 1.13e-18 (0.0623 %) |
-| C/A0B1D1 | rise | 122.5 | 0.5 | 8 | 8 | charge_vgnd moves 3.89e-18 (0.257 %) |
-| C/A0B1D1 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 2.04e-19 (0.0135 %) |
-| C/A0B1D1 | fall | 10 | 0.5 | 1 | 1 | opposite_vgnd moves 3.15e-07 (59 %) |
-| C/A0B1D1 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 3.99e-18 (0.221 %) |
-| C/A0B1D1 | fall | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 2.26e-19 (0.0164 %) |
-| C/A1B0D0 | rise | 10 | 0.5 | 0.5 | 0.5 | peak_vgnd moves 3.92e-07 (0.826 %) |
-| C/A1B0D0 | rise | 122.5 | 0.5 | 8 | 8 | peak_vpwr moves 2.02e-07 (1.7 %) |
-| C/A1B0D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 2.09e-19 (0.0116 %) |
-| C/A1B0D0 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 3.53e-18 (0.171 %) |
-| C/A1B0D0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 4.48e-18 (0.213 %) |
-| C/A1B0D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 1.65e-19 (0.00766 %) |
-| C/A1B0D1 | rise | 10 | 0.5 | 0.5 | 0.5 | charge_vpwr moves 1.15e-18 (0.0637 %) |
-| C/A1B0D1 | rise | 122.5 | 0.5 | 8 | 8 | charge_vgnd moves 4.38e-18 (0.295 %) |
-| C/A1B0D1 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 2.28e-19 (0.0153 %) |
-| C/A1B0D1 | fall | 10 | 0.5 | 1 | 1 | opposite_vgnd moves 3.77e-07 (77.4 %) |
-| C/A1B0D1 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 3.99e-18 (0.221 %) |
-| C/A1B0D1 | fall | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 2.6e-19 (0.0185 %) |
-| C/A1B1D0 | rise | 10 | 0.5 | 0.5 | 0.5 | peak_vgnd moves 3.15e-07 (0.714 %) |
-| C/A1B1D0 | rise | 122.5 | 0.5 | 8 | 8 | peak_vpwr moves 2.16e-07 (1.84 %) |
-| C/A1B1D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 1.98e-19 (0.0109 %) |
-| C/A1B1D0 | fall | 10 | 0.5 | 1 | 1 | opposite_vgnd moves 7.15e-07 (24 %) |
-| C/A1B1D0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 3.99e-18 (0.221 %) |
-| C/A1B1D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 1.29e-19 (0.0247 %) |
-| C/A1B1D1 | rise | 10 | 0.5 | 0.0625 | 0.0625 | opposite_vpwr moves 1.29e-07 (0.313 %) |
-| C/A1B1D1 | rise | 10 | 112 | 0.0625 | 0.0625 | opposite_vpwr moves 3.72e-08 (0.73 %) |
-| C/A1B1D1 | rise | 1500 | 0.5 | 8 | 8 | delay moves 4.54e-14 (0.0676 %) |
-| C/A1B1D1 | rise | 1500 | 112 | 8 | 8 | transition moves 2.46e-14 (0.0016 %) |
-| C/A1B1D1 | rise | 122.5 | 7.483 | 0.5 | 0.5 | charge_vpwr moves 2.14e-19 (1.2 %) |
-| C/A1B1D1 | fall | 10 | 0.5 | 0.0625 | 0.0625 | opposite_vgnd moves 4.6e-08 (0.133 %) |
-| C/A1B1D1 | fall | 10 | 112 | 0.0625 | 0.0625 | charge_vgnd moves 4.77e-20 (0.0211 %) |
-| C/A1B1D1 | fall | 1500 | 0.5 | 8 | 8 | transition moves 1.75e-13 (0.0931 %) |
-| C/A1B1D1 | fall | 1500 | 112 | 8 | 8 | transition moves 2.52e-14 (0.00204 %) |
-| C/A1B1D1 | fall | 122.5 | 7.483 | 0.5 | 0.5 | charge_vgnd moves 3.47e-19 (0.648 %) |
-| D/A0B0C0 | rise | 10 | 0.5 | 0.5 | 0.5 | peak_vpwr moves 1.37e-07 (0.108 %) |
-| D/A0B0C0 | rise | 122.5 | 0.5 | 8 | 8 | charge_vgnd moves 2.42e-18 (0.164 %) |
-| D/A0B0C0 | rise | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 2.15e-19 (0.0119 %) |
-| D/A0B0C0 | fall | 10 | 0.5 | 1 | 1 | peak_vgnd moves 1e-06 (0.992 %) |
-| D/A0B0C0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 4.17e-18 (0.231 %) |
-| D/A0B0C0 | fall | 1500 | 0.5 | 8 | 8 | opposite_vpwr moves 1.29e-08 (988 %) |
-| D/A0B0C1 | rise | 10 | 0.5 | 0.5 | 0.5 | charge_vgnd moves 1.25e-18 (0.0843 %) |
-| D/A0B0C1 | rise | 122.5 | 0.5 | 8 | 8 | charge_vgnd moves 2.89e-18 (0.195 %) |
-| D/A0B0C1 | rise | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 2.11e-19 (0.0117 %) |
-| D/A0B0C1 | fall | 10 | 0.5 | 1 | 1 | peak_vgnd moves 3.69e-07 (0.402 %) |
-| D/A0B0C1 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 4.12e-18 (0.228 %) |
-| D/A0B0C1 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 1.23e-19 (0.0068 %) |
-| D/A0B1C0 | rise | 10 | 0.5 | 0.5 | 0.5 | charge_vpwr moves 1.12e-18 (0.0622 %) |
-| D/A0B1C0 | rise | 122.5 | 0.5 | 8 | 8 | charge_vgnd moves 2.43e-18 (0.165 %) |
-| D/A0B1C0 | rise | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 2.11e-19 (0.0117 %) |
-| D/A0B1C0 | fall | 10 | 0.5 | 1 | 1 | peak_vgnd moves 9.99e-07 (0.99 %) |
-| D/A0B1C0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 4.11e-18 (0.228 %) |
-| D/A0B1C0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 1.23e-19 (0.00682 %) |
-| D/A0B1C1 | rise | 10 | 0.5 | 0.5 | 0.5 | charge_vpwr moves 1.18e-18 (0.0654 %) |
-| D/A0B1C1 | rise | 122.5 | 0.5 | 8 | 8 | charge_vgnd moves 2.75e-18 (0.179 %) |
-| D/A0B1C1 | rise | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 2e-19 (0.0111 %) |
-| D/A0B1C1 | fall | 10 | 0.5 | 1 | 1 | peak_vgnd moves 7.59e-07 (0.844 %) |
-| D/A0B1C1 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 3.99e-18 (0.221 %) |
-| D/A0B1C1 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 1.12e-19 (0.00621 %) |
-| D/A1B0C0 | rise | 10 | 0.5 | 0.5 | 0.5 | charge_vpwr moves 1.12e-18 (0.0618 %) |
-| D/A1B0C0 | rise | 122.5 | 0.5 | 8 | 8 | charge_vgnd moves 2.43e-18 (0.165 %) |
-| D/A1B0C0 | rise | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 2.1e-19 (0.0117 %) |
-| D/A1B0C0 | fall | 10 | 0.5 | 1 | 1 | peak_vgnd moves 9.97e-07 (0.989 %) |
-| D/A1B0C0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 4.12e-18 (0.228 %) |
-| D/A1B0C0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 1.23e-19 (0.00682 %) |
-| D/A1B0C1 | rise | 10 | 0.5 | 0.5 | 0.5 | charge_vgnd moves 1.25e-18 (0.0825 %) |
-| D/A1B0C1 | rise | 122.5 | 0.5 | 8 | 8 | charge_vgnd moves 2.92e-18 (0.193 %) |
-| D/A1B0C1 | rise | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 2e-19 (0.0111 %) |
-| D/A1B0C1 | fall | 10 | 0.5 | 1 | 1 | peak_vgnd moves 3.6e-07 (0.392 %) |
-| D/A1B0C1 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 4e-18 (0.222 %) |
-| D/A1B0C1 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 1.14e-19 (0.00633 %) |
-| D/A1B1C0 | rise | 10 | 0.5 | 0.5 | 0.5 | charge_vpwr moves 1.12e-18 (0.0619 %) |
-| D/A1B1C0 | rise | 122.5 | 0.5 | 8 | 8 | charge_vgnd moves 2.47e-18 (0.166 %) |
-| D/A1B1C0 | rise | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 2.01e-19 (0.0111 %) |
-| D/A1B1C0 | fall | 10 | 0.5 | 1 | 1 | peak_vgnd moves 9.92e-07 (0.983 %) |
-| D/A1B1C0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 4e-18 (0.222 %) |
-| D/A1B1C0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 1.17e-19 (0.0065 %) |
-| D/A1B1C1 | rise | 10 | 0.5 | 0.0625 | 0.0625 | opposite_vpwr moves 1.43e-07 (0.347 %) |
-| D/A1B1C1 | rise | 10 | 112 | 0.0625 | 0.0625 | opposite_vpwr moves 3.94e-08 (0.774 %) |
-| D/A1B1C1 | rise | 1500 | 0.5 | 8 | 8 | delay moves 8.8e-14 (0.126 %) |
-| D/A1B1C1 | rise | 1500 | 112 | 8 | 8 | transition moves 2.57e-14 (0.00168 %) |
-| D/A1B1C1 | rise | 122.5 | 7.483 | 0.5 | 0.5 | charge_vpwr moves 1.87e-19 (1.05 %) |
-| D/A1B1C1 | fall | 10 | 0.5 | 0.0625 | 0.0625 | charge_vgnd moves 5.35e-19 (0.134 %) |
-| D/A1B1C1 | fall | 10 | 112 | 0.0625 | 0.0625 | opposite_vgnd moves 3.04e-07 (3.04 %) |
-| D/A1B1C1 | fall | 1500 | 0.5 | 8 | 8 | transition moves 1.95e-13 (0.1 %) |
-| D/A1B1C1 | fall | 1500 | 112 | 8 | 8 | transition moves 2.52e-14 (0.00204 %) |
-| D/A1B1C1 | fall | 122.5 | 7.483 | 0.5 | 0.5 | charge_vgnd moves 9.76e-19 (0.371 %) |
+| A/B0C0D0 | rise | 10 | 0.5 | 0.125 | 0.125 | opposite_vpwr moves 4.41e-07 (6.72 %) |
+| A/B0C0D0 | rise | 122.5 | 0.5 | 1 | 1 | charge_vgnd moves 2.04e-20 (0.0035 %) |
+| A/B0C0D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 2.55e-20 (0.00144 %) |
+| A/B0C0D0 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 2.05e-18 (0.0982 %) |
+| A/B0C0D0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 6.8e-19 (0.0325 %) |
+| A/B0C0D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 2.92e-20 (0.00139 %) |
+| A/B0C0D1 | rise | 10 | 0.5 | 0.125 | 0.125 | opposite_vpwr moves 1.47e-07 (3.77 %) |
+| A/B0C0D1 | rise | 122.5 | 0.5 | 1 | 1 | charge_vgnd moves 2.17e-20 (0.00372 %) |
+| A/B0C0D1 | rise | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 1.57e-20 (0.000891 %) |
+| A/B0C0D1 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 2.02e-18 (0.0967 %) |
+| A/B0C0D1 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 7.21e-19 (0.0344 %) |
+| A/B0C0D1 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.05e-20 (0.00146 %) |
+| A/B0C1D0 | rise | 10 | 0.5 | 0.125 | 0.125 | opposite_vpwr moves 5.99e-08 (1.44 %) |
+| A/B0C1D0 | rise | 122.5 | 0.5 | 1 | 1 | charge_vgnd moves 2.28e-20 (0.00391 %) |
+| A/B0C1D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 1.57e-20 (0.000891 %) |
+| A/B0C1D0 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 2.02e-18 (0.0967 %) |
+| A/B0C1D0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 7.21e-19 (0.0344 %) |
+| A/B0C1D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3e-20 (0.00143 %) |
+| A/B0C1D1 | rise | 10 | 0.5 | 0.125 | 0.125 | charge_vpwr moves 7.74e-19 (0.0438 %) |
+| A/B0C1D1 | rise | 122.5 | 0.5 | 1 | 1 | charge_vgnd moves 2.16e-20 (0.00371 %) |
+| A/B0C1D1 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 9.56e-20 (0.0164 %) |
+| A/B0C1D1 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 1.96e-18 (0.0937 %) |
+| A/B0C1D1 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 7.82e-19 (0.0373 %) |
+| A/B0C1D1 | fall | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 5.85e-20 (0.0135 %) |
+| A/B1C0D0 | rise | 10 | 0.5 | 0.125 | 0.125 | charge_vgnd moves 1.35e-19 (0.0133 %) |
+| A/B1C0D0 | rise | 122.5 | 0.5 | 1 | 1 | opposite_vpwr moves 1.58e-08 (0.21 %) |
+| A/B1C0D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 5.74e-20 (0.00565 %) |
+| A/B1C0D0 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 2.02e-18 (0.0963 %) |
+| A/B1C0D0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 7.21e-19 (0.0344 %) |
+| A/B1C0D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.1e-20 (0.00148 %) |
+| A/B1C0D1 | rise | 10 | 0.5 | 0.125 | 0.125 | opposite_vpwr moves 4.66e-07 (0.934 %) |
+| A/B1C0D1 | rise | 122.5 | 0.5 | 1 | 1 | opposite_vpwr moves 1.38e-08 (0.18 %) |
+| A/B1C0D1 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 9.12e-20 (0.00897 %) |
+| A/B1C0D1 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 1.96e-18 (0.0938 %) |
+| A/B1C0D1 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 7.82e-19 (0.0373 %) |
+| A/B1C0D1 | fall | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 5.54e-20 (0.013 %) |
+| A/B1C1D0 | rise | 10 | 0.5 | 0.125 | 0.125 | charge_vpwr moves 2.83e-19 (0.0334 %) |
+| A/B1C1D0 | rise | 122.5 | 0.5 | 1 | 1 | charge_vgnd moves 3.82e-19 (0.0264 %) |
+| A/B1C1D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 9.63e-20 (0.00666 %) |
+| A/B1C1D0 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 1.97e-18 (0.0943 %) |
+| A/B1C1D0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 7.79e-19 (0.0372 %) |
+| A/B1C1D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 4.48e-20 (0.00214 %) |
+| A/B1C1D1 | rise | 10 | 0.5 | 0.25 | 0.25 | charge_vpwr moves 8.36e-19 (1.24 %) |
+| A/B1C1D1 | rise | 10 | 112 | 0.25 | 0.25 | peak_vpwr moves 5.66e-08 (0.0774 %) |
+| A/B1C1D1 | rise | 1500 | 0.5 | 8 | 8 | transition moves 8.86e-14 (0.0526 %) |
+| A/B1C1D1 | rise | 1500 | 112 | 8 | 8 | transition moves 2.53e-14 (0.00163 %) |
+| A/B1C1D1 | rise | 122.5 | 7.483 | 2 | 2 | transition moves 1.47e-14 (0.0118 %) |
+| A/B1C1D1 | fall | 10 | 0.5 | 0.25 | 0.25 | peak_vgnd moves 2.07e-08 (0.0347 %) |
+| A/B1C1D1 | fall | 10 | 112 | 0.25 | 0.25 | charge_vgnd moves 4.2e-20 (0.00996 %) |
+| A/B1C1D1 | fall | 1500 | 0.5 | 8 | 8 | transition moves 1e-13 (0.058 %) |
+| A/B1C1D1 | fall | 1500 | 112 | 8 | 8 | charge_vgnd moves 9.22e-20 (0.015 %) |
+| A/B1C1D1 | fall | 122.5 | 7.483 | 2 | 2 | transition moves 1.5e-14 (0.0158 %) |
+| B/A0C0D0 | rise | 10 | 0.5 | 1 | 1 | peak_vpwr moves 4.66e-07 (0.368 %) |
+| B/A0C0D0 | rise | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 2.71e-19 (0.015 %) |
+| B/A0C0D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 1.23e-20 (0.00198 %) |
+| B/A0C0D0 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 2.34e-18 (0.103 %) |
+| B/A0C0D0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 2.46e-18 (0.106 %) |
+| B/A0C0D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.44e-20 (0.00145 %) |
+| B/A0C0D1 | rise | 10 | 0.5 | 1 | 1 | peak_vpwr moves 4.02e-07 (0.329 %) |
+| B/A0C0D1 | rise | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 3.45e-19 (0.0191 %) |
+| B/A0C0D1 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 7.16e-20 (0.0116 %) |
+| B/A0C0D1 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 2.46e-18 (0.109 %) |
+| B/A0C0D1 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 2.55e-18 (0.111 %) |
+| B/A0C0D1 | fall | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 4.02e-20 (0.00625 %) |
+| B/A0C1D0 | rise | 10 | 0.5 | 1 | 1 | peak_vpwr moves 4.02e-07 (0.329 %) |
+| B/A0C1D0 | rise | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 3.39e-19 (0.0188 %) |
+| B/A0C1D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 4.91e-20 (0.00784 %) |
+| B/A0C1D0 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 1.63e-18 (0.0813 %) |
+| B/A0C1D0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 7.37e-19 (0.0377 %) |
+| B/A0C1D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 1.11e-20 (0.00057 %) |
+| B/A0C1D1 | rise | 10 | 0.5 | 1 | 1 | peak_vgnd moves 3.34e-07 (0.419 %) |
+| B/A0C1D1 | rise | 122.5 | 0.5 | 8 | 8 | peak_vgnd moves 3.31e-07 (2.89 %) |
+| B/A0C1D1 | rise | 1500 | 0.5 | 8 | 8 | peak_vgnd moves 3.93e-09 (0.321 %) |
+| B/A0C1D1 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 1.48e-18 (0.0766 %) |
+| B/A0C1D1 | fall | 122.5 | 0.5 | 8 | 8 | charge_vgnd moves 1.88e-18 (0.137 %) |
+| B/A0C1D1 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.32e-20 (0.00184 %) |
+| B/A1C0D0 | rise | 10 | 0.5 | 1 | 1 | peak_vpwr moves 4.01e-07 (0.329 %) |
+| B/A1C0D0 | rise | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 3.46e-19 (0.0192 %) |
+| B/A1C0D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 1.48e-20 (0.00259 %) |
+| B/A1C0D0 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 1.82e-18 (0.0938 %) |
+| B/A1C0D0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 1.06e-18 (0.0543 %) |
+| B/A1C0D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.88e-20 (0.002 %) |
+| B/A1C0D1 | rise | 10 | 0.5 | 1 | 1 | charge_vpwr moves 1.54e-18 (0.0851 %) |
+| B/A1C0D1 | rise | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 4.71e-19 (0.0261 %) |
+| B/A1C0D1 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 5.74e-20 (0.01 %) |
+| B/A1C0D1 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 1.73e-18 (0.0885 %) |
+| B/A1C0D1 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 1.16e-18 (0.0595 %) |
+| B/A1C0D1 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 6.44e-20 (0.0033 %) |
+| B/A1C1D0 | rise | 10 | 0.5 | 1 | 1 | charge_vpwr moves 1.53e-18 (0.226 %) |
+| B/A1C1D0 | rise | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 3.82e-18 (0.565 %) |
+| B/A1C1D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 5.94e-20 (0.00627 %) |
+| B/A1C1D0 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 1.75e-18 (0.0895 %) |
+| B/A1C1D0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 1.17e-18 (0.0599 %) |
+| B/A1C1D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 1.02e-19 (0.00519 %) |
+| B/A1C1D1 | rise | 10 | 0.5 | 0.0625 | 0.0625 | opposite_vpwr moves 2.9e-07 (0.695 %) |
+| B/A1C1D1 | rise | 10 | 112 | 0.0625 | 0.0625 | charge_vpwr moves 1.91e-19 (0.0757 %) |
+| B/A1C1D1 | rise | 1500 | 0.5 | 8 | 8 | transition moves 1.39e-13 (0.0808 %) |
+| B/A1C1D1 | rise | 1500 | 112 | 8 | 8 | transition moves 2.87e-14 (0.00187 %) |
+| B/A1C1D1 | rise | 122.5 | 7.483 | 1 | 1 | transition moves 7.59e-15 (0.00607 %) |
+| B/A1C1D1 | fall | 10 | 0.5 | 0.0625 | 0.0625 | opposite_vgnd moves 1.76e-08 (0.0723 %) |
+| B/A1C1D1 | fall | 10 | 112 | 0.0625 | 0.0625 | peak_vpwr moves 5.02e-09 (0.0026 %) |
+| B/A1C1D1 | fall | 1500 | 0.5 | 8 | 8 | transition moves 1.66e-13 (0.0927 %) |
+| B/A1C1D1 | fall | 1500 | 112 | 8 | 8 | charge_vgnd moves 9.99e-20 (0.0411 %) |
+| B/A1C1D1 | fall | 122.5 | 7.483 | 1 | 1 | transition moves 2.53e-15 (0.00251 %) |
+| C/A0B0D0 | rise | 10 | 0.5 | 1 | 1 | peak_vpwr moves 4.67e-07 (0.369 %) |
+| C/A0B0D0 | rise | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 2.7e-19 (0.015 %) |
+| C/A0B0D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 2.4e-20 (0.00385 %) |
+| C/A0B0D0 | fall | 10 | 0.5 | 1 | 1 | peak_vgnd moves 2.22e-07 (0.389 %) |
+| C/A0B0D0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 7.8e-19 (0.0418 %) |
+| C/A0B0D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.35e-20 (0.00179 %) |
+| C/A0B0D1 | rise | 10 | 0.5 | 1 | 1 | peak_vpwr moves 4.02e-07 (0.33 %) |
+| C/A0B0D1 | rise | 122.5 | 0.5 | 8 | 8 | peak_vgnd moves 4.54e-07 (3.83 %) |
+| C/A0B0D1 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 1.62e-20 (0.0011 %) |
+| C/A0B0D1 | fall | 10 | 0.5 | 1 | 1 | peak_vgnd moves 2.67e-07 (0.287 %) |
+| C/A0B0D1 | fall | 122.5 | 0.5 | 8 | 8 | charge_vgnd moves 1.05e-18 (0.0763 %) |
+| C/A0B0D1 | fall | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 3.29e-20 (0.00234 %) |
+| C/A0B1D0 | rise | 10 | 0.5 | 1 | 1 | peak_vpwr moves 4.02e-07 (0.329 %) |
+| C/A0B1D0 | rise | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 3.38e-19 (0.0187 %) |
+| C/A0B1D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 5.41e-20 (0.00865 %) |
+| C/A0B1D0 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 2.03e-18 (0.104 %) |
+| C/A0B1D0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 7.91e-19 (0.0399 %) |
+| C/A0B1D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 2.74e-20 (0.00402 %) |
+| C/A0B1D1 | rise | 10 | 0.5 | 1 | 1 | charge_vgnd moves 1.92e-18 (0.127 %) |
+| C/A0B1D1 | rise | 122.5 | 0.5 | 8 | 8 | charge_vgnd moves 9.95e-19 (0.0656 %) |
+| C/A0B1D1 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 1.91e-20 (0.00126 %) |
+| C/A0B1D1 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 1.74e-18 (0.0963 %) |
+| C/A0B1D1 | fall | 122.5 | 0.5 | 8 | 8 | charge_vgnd moves 1.38e-18 (0.104 %) |
+| C/A0B1D1 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.37e-20 (0.00187 %) |
+| C/A1B0D0 | rise | 10 | 0.5 | 1 | 1 | peak_vpwr moves 4.02e-07 (0.329 %) |
+| C/A1B0D0 | rise | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 3.45e-19 (0.0191 %) |
+| C/A1B0D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 1.26e-20 (0.00203 %) |
+| C/A1B0D0 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 2.06e-18 (0.0999 %) |
+| C/A1B0D0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 8.68e-19 (0.0413 %) |
+| C/A1B0D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 2.13e-20 (0.00286 %) |
+| C/A1B0D1 | rise | 10 | 0.5 | 1 | 1 | charge_vgnd moves 2.56e-18 (0.172 %) |
+| C/A1B0D1 | rise | 122.5 | 0.5 | 8 | 8 | peak_vgnd moves 4.93e-07 (4.01 %) |
+| C/A1B0D1 | rise | 1500 | 0.5 | 8 | 8 | peak_vgnd moves 3.14e-09 (0.254 %) |
+| C/A1B0D1 | fall | 10 | 0.5 | 1 | 1 | peak_vgnd moves 2.6e-07 (0.278 %) |
+| C/A1B0D1 | fall | 122.5 | 0.5 | 8 | 8 | charge_vgnd moves 1.11e-18 (0.0806 %) |
+| C/A1B0D1 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.44e-20 (0.0019 %) |
+| C/A1B1D0 | rise | 10 | 0.5 | 1 | 1 | charge_vpwr moves 1.54e-18 (0.0851 %) |
+| C/A1B1D0 | rise | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 4.77e-19 (0.0264 %) |
+| C/A1B1D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 2.43e-20 (0.00426 %) |
+| C/A1B1D0 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 1.81e-18 (0.0999 %) |
+| C/A1B1D0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 8.08e-19 (0.0446 %) |
+| C/A1B1D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 9.93e-20 (0.00548 %) |
+| C/A1B1D1 | rise | 10 | 0.5 | 0.0625 | 0.0625 | opposite_vpwr moves 1.51e-07 (0.367 %) |
+| C/A1B1D1 | rise | 10 | 112 | 0.0625 | 0.0625 | peak_vgnd moves 2.64e-08 (0.0184 %) |
+| C/A1B1D1 | rise | 1500 | 0.5 | 8 | 8 | delay moves 7.44e-14 (0.111 %) |
+| C/A1B1D1 | rise | 1500 | 112 | 8 | 8 | transition moves 2.7e-14 (0.00176 %) |
+| C/A1B1D1 | rise | 122.5 | 7.483 | 1 | 1 | transition moves 7.11e-15 (0.00571 %) |
+| C/A1B1D1 | fall | 10 | 0.5 | 0.0625 | 0.0625 | opposite_vgnd moves 4.08e-08 (0.118 %) |
+| C/A1B1D1 | fall | 10 | 112 | 0.0625 | 0.0625 | peak_vpwr moves 6.6e-09 (0.00342 %) |
+| C/A1B1D1 | fall | 1500 | 0.5 | 8 | 8 | transition moves 2.07e-13 (0.11 %) |
+| C/A1B1D1 | fall | 1500 | 112 | 8 | 8 | charge_vgnd moves 9.12e-20 (0.0831 %) |
+| C/A1B1D1 | fall | 122.5 | 7.483 | 1 | 1 | transition moves 2.33e-15 (0.00218 %) |
+| D/A0B0C0 | rise | 10 | 0.5 | 1 | 1 | peak_vpwr moves 4.67e-07 (0.369 %) |
+| D/A0B0C0 | rise | 122.5 | 0.5 | 8 | 8 | peak_vgnd moves 2.24e-07 (1.77 %) |
+| D/A0B0C0 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 1.53e-20 (0.00104 %) |
+| D/A0B0C0 | fall | 10 | 0.5 | 1 | 1 | peak_vgnd moves 4.06e-07 (0.404 %) |
+| D/A0B0C0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 6.92e-19 (0.0383 %) |
+| D/A0B0C0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 2.91e-20 (0.00161 %) |
+| D/A0B0C1 | rise | 10 | 0.5 | 1 | 1 | peak_vpwr moves 4.02e-07 (0.33 %) |
+| D/A0B0C1 | rise | 122.5 | 0.5 | 8 | 8 | peak_vgnd moves 8.38e-08 (0.732 %) |
+| D/A0B0C1 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 1.71e-20 (0.00116 %) |
+| D/A0B0C1 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 1.91e-18 (0.106 %) |
+| D/A0B0C1 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 7.4e-19 (0.041 %) |
+| D/A0B0C1 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.12e-20 (0.00173 %) |
+| D/A0B1C0 | rise | 10 | 0.5 | 1 | 1 | peak_vpwr moves 4.02e-07 (0.329 %) |
+| D/A0B1C0 | rise | 122.5 | 0.5 | 8 | 8 | peak_vgnd moves 2.3e-07 (1.8 %) |
+| D/A0B1C0 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 1.44e-20 (0.000979 %) |
+| D/A0B1C0 | fall | 10 | 0.5 | 1 | 1 | peak_vgnd moves 4.05e-07 (0.403 %) |
+| D/A0B1C0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 7.4e-19 (0.041 %) |
+| D/A0B1C0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.12e-20 (0.00173 %) |
+| D/A0B1C1 | rise | 10 | 0.5 | 1 | 1 | charge_vgnd moves 2.07e-18 (0.135 %) |
+| D/A0B1C1 | rise | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 4.77e-19 (0.0264 %) |
+| D/A0B1C1 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 2.14e-20 (0.0014 %) |
+| D/A0B1C1 | fall | 10 | 0.5 | 1 | 1 | peak_vgnd moves 3.04e-07 (0.339 %) |
+| D/A0B1C1 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 8.09e-19 (0.0448 %) |
+| D/A0B1C1 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 4.11e-20 (0.00228 %) |
+| D/A1B0C0 | rise | 10 | 0.5 | 1 | 1 | peak_vpwr moves 4.02e-07 (0.33 %) |
+| D/A1B0C0 | rise | 122.5 | 0.5 | 8 | 8 | peak_vgnd moves 2.3e-07 (1.8 %) |
+| D/A1B0C0 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 1.59e-20 (0.00108 %) |
+| D/A1B0C0 | fall | 10 | 0.5 | 1 | 1 | peak_vgnd moves 4.05e-07 (0.402 %) |
+| D/A1B0C0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 7.4e-19 (0.041 %) |
+| D/A1B0C0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.1e-20 (0.00172 %) |
+| D/A1B0C1 | rise | 10 | 0.5 | 1 | 1 | charge_vgnd moves 2.04e-18 (0.135 %) |
+| D/A1B0C1 | rise | 122.5 | 0.5 | 8 | 8 | peak_vgnd moves 1.97e-07 (1.57 %) |
+| D/A1B0C1 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 1.58e-20 (0.00105 %) |
+| D/A1B0C1 | fall | 10 | 0.5 | 1 | 1 | peak_vgnd moves 1.81e-07 (0.197 %) |
+| D/A1B0C1 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 8.1e-19 (0.0449 %) |
+| D/A1B0C1 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.43e-20 (0.0019 %) |
+| D/A1B1C0 | rise | 10 | 0.5 | 1 | 1 | charge_vgnd moves 1.6e-18 (0.108 %) |
+| D/A1B1C0 | rise | 122.5 | 0.5 | 8 | 8 | peak_vgnd moves 2.59e-07 (1.94 %) |
+| D/A1B1C0 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 1.44e-20 (0.000968 %) |
+| D/A1B1C0 | fall | 10 | 0.5 | 1 | 1 | peak_vgnd moves 4.02e-07 (0.399 %) |
+| D/A1B1C0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 8.1e-19 (0.0449 %) |
+| D/A1B1C0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.39e-20 (0.00187 %) |
+| D/A1B1C1 | rise | 10 | 0.5 | 0.25 | 0.25 | opposite_vpwr moves 8.55e-07 (2.05 %) |
+| D/A1B1C1 | rise | 10 | 112 | 0.25 | 0.25 | peak_vpwr moves 5.98e-08 (0.0819 %) |
+| D/A1B1C1 | rise | 1500 | 0.5 | 8 | 8 | transition moves 1.23e-13 (0.0859 %) |
+| D/A1B1C1 | rise | 1500 | 112 | 8 | 8 | charge_vpwr moves 4.77e-20 (0.064 %) |
+| D/A1B1C1 | rise | 122.5 | 7.483 | 4 | 4 | transition moves 4.28e-14 (0.0345 %) |
+| D/A1B1C1 | fall | 10 | 0.5 | 0.25 | 0.25 | charge_vgnd moves 1.35e-18 (0.339 %) |
+| D/A1B1C1 | fall | 10 | 112 | 0.25 | 0.25 | peak_vgnd moves 4.48e-08 (0.0521 %) |
+| D/A1B1C1 | fall | 1500 | 0.5 | 8 | 8 | transition moves 2.08e-13 (0.107 %) |
+| D/A1B1C1 | fall | 1500 | 112 | 8 | 8 | charge_vgnd moves 6.26e-20 (0.014 %) |
+| D/A1B1C1 | fall | 122.5 | 7.483 | 4 | 4 | transition moves 4.62e-14 (0.0409 %) |
