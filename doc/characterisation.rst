@@ -226,10 +226,10 @@ Results
 -------
 
 The figures below are from ``make bench`` on this machine's 8 cores, run the
-same day on the change that rounds the input edge, with nothing else running
-beside it, and on commit 9ba85ee before it, with our short ngspice tests and
-a helper's profiling runs beside it, and from the CI run named in the last
-table. reports/steps_tt.md holds R of every event and the study
+same day on the change that rounds the input edge and on commit 7d5736a with
+nothing else running beside them, and on commit 9ba85ee before the change
+with our short ngspice tests and a helper's profiling runs beside it, and
+from the CI run named in the last table. reports/steps_tt.md holds R of every event and the study
 and check points of the bench build of the change.
 
 .. list-table::
@@ -257,21 +257,26 @@ and check points of the bench build of the change.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 31 23 23 23
 
    * - ``make bench``, 8 cores
+     - 7d5736a, one step a cell
      - 9ba85ee, straight ramp
      - rounded edge
    * - wall time
+     - 863 s
      - 1252 s
      - 553 s
    * - ngspice CPU, jobs
+     - 4802 s, 382
      - 6641 s, 1100
      - 3441 s, 1066
    * - CPU outside ngspice, of it reduction
+     - 652 s (13.6 %), 640 s
      - 1144 s (17.2 %), 1115 s
      - 320 s (9.3 %), 292 s
    * - warm rebuild
+     - 4.6 s
      - 11.3 s
      - 9.3 s
 
@@ -280,7 +285,8 @@ load sweeps, 31 s in choosing the fastest hidden events, 1538 s in the study,
 516 s in the rule check, 256 s in coarse runs, 421 s in the base grid and the
 doubled hidden windows and 579 s in refinement. The study's two finest rungs,
 0.0625 and 0.03125 ps, take 1104 s, although every study point is safe at
-0.125 ps or coarser. We tried a stop rule on the same study runs, which ends
+0.125 ps or coarser. The build's ngspice CPU is 72 % of one step a cell's,
+against the target of a third. We tried a stop rule on the same study runs, which ends
 the ladder when two successive halvings shrink every figure's change by at
 least a quarter and Richardson's estimate of the change still to come keeps
 it within its tolerance. It would have cut the study by 12 %, and it chose
