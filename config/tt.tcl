@@ -87,6 +87,18 @@ dict set corner devices chains {
     pfet_g5v0d10v5 {w 1.0 l 0.5 vdd 5.0}
 }
 
+# Inverter chains, our own cells, each at the supply of its devices. Their
+# netlists in cells/ are written from these entries by bin/isupply
+# chain-netlists tt.
+dict set corner chains {
+    isupply_invchain_lvt {n nfet_01v8_lvt p pfet_01v8_lvt stages 4}
+    isupply_invchain_5v0 {n nfet_g5v0d10v5 p pfet_g5v0d10v5 stages 4}
+}
+
+# Unseen points of each chain arc: this many an edge, drawn log-uniformly off
+# the table's grid lines from this seed, and run apart from the tables
+dict set corner unseen {points 12 seed 1}
+
 # Each size is swept in steps of step V from 0 to its supply, with curves
 # Id(Vds) curves from half the supply to the supply, and the charge ramps
 # move one step each ramp_step s. The models are quasi-static, so the

@@ -222,6 +222,58 @@ after parsing it ("Library with only 2 cell classes cannot be used."), and the
 check reports that as ``too-few-classes`` and passes it. Anything else fails,
 including a missing yosys-abc and a run longer than 60 s.
 
+Inverter chains
+---------------
+
+The lvt and 5 V devices are used by no hd cell, so we prove their models on
+two four-stage inverter chains of our own. Each chain is characterised by the
+same code as the kit cells, at its own supply, with the kit's tt thresholds
+and units, the corner's slew grid and its own largest load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Chain
+     - Devices (W / L in um)
+     - Supply, largest load
+   * - isupply_invchain_lvt
+     - nfet_01v8_lvt 0.65 / 0.15, pfet_01v8_lvt 1.0 / 0.35
+     - 1.8 V, 166 fF
+   * - isupply_invchain_5v0
+     - nfet_g5v0d10v5 0.65 / 0.5, pfet_g5v0d10v5 1.0 / 0.5
+     - 5.0 V, 130 fF
+
+* config/tt.tcl names each chain's n and p device and its stage count. The
+  widths, lengths and supply are those of the chain devices that the device
+  sweeps use. ``bin/isupply chain-netlists tt`` writes cells/<chain>.sp from
+  them, and ``bin/isupply netlists tt`` stops when the committed netlist
+  differs from what the corner file gives, so the netlist that ``signoff``
+  simulates is the one that we characterise.
+* Every deck and every Liberty figure takes the chain's own supply, carried
+  in its description. A library holds cells of one supply only.
+* The chain libraries are build/lib/tt/chains/<chain>.lib. Each has its own
+  ``signoff`` configuration (kind models, kit sky130, the committed netlist
+  by the ``netlist`` key, the input edge, limits of 5 % or 2 ps), which
+  ``make check`` runs after the hd views.
+* cells/<chain>.v hold the chains' Verilog, a buffer. The configurations do
+  not name it, as the hd configuration names none, because ``signoff``
+  wants specify delays from Liberty in a Verilog model and the Verilog writer
+  that would put them there is not built yet (isupply:verilog:specify).
+* Each chain arc also runs 12 unseen points an edge, drawn from a fixed seed
+  log-uniformly over its table's ranges and off every grid line of its index.
+  They are kept in the characterisation, apart from the tables, for the
+  equivalent-inverter step, because a chain's table points fall on the
+  reference inverters' training points.
+
+Both chains take the window's expected-delay term (see "Changes to the
+plan"). R of both chains is raised by their rule check at the slowest slew.
+At 1.5 ns into 166 fF the lvt chain settles only from 2 ps, and the 5 V chain
+from 1 ps at 1.5 ns, where the ramp over R from the study would give 8 ps,
+because the later stages switch much faster than the input ramp. R is 1250
+and 2500, so the points at fast slews run at the 0.0625 ps floor. This is
+the review's F2 again, one R for every slew of an event.
+
 Results
 -------
 
@@ -229,8 +281,9 @@ The figures below are from ``make bench`` on this machine's 8 cores, run the
 same day on the change that rounds the input edge and on commit 7d5736a with
 nothing else running beside them, and on commit 9ba85ee before the change
 with our short ngspice tests and a helper's profiling runs beside it, and
-from the CI run named in the last table. reports/steps_tt.md holds R of every event and the study
-and check points of the bench build of the change.
+from the CI run named in the last table. reports/steps_tt.md comes from the
+later build that added the inverter chains and the window's delay term,
+which moved no R of the hd cells.
 
 .. list-table::
    :header-rows: 1

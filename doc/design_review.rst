@@ -385,3 +385,38 @@ The design review of the plan covers the rounded edge in its third round. The ro
      - high
      - Every transient deck drives the straight ramp with both corners rounded by a quadratic blend over 10 % of the ramp time (16 PWL segments). The same lobe reads 7.24, 7.36 and 7.39 uA. In the rebuild every study point is proved, R of clkinv_8 A is 76.8, and no isupply:step row stands.
      - tests/edge.test (edge-ngspice-1 with the straight ramp recorded beside it in edge-ngspice-2, and edge-ngspice-3 against the straight ramp). reports/steps_tt.md.
+
+The inverter chains
+-------------------
+
+The design review of the plan gives two cases on the chains in its third round, Q4 and Q5. The rows below carry them with the runs and tests that cover them here, and add C1 and C2, which our first builds of the chains showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q4
+     - With a 100 ps input the lvt reference inverter's largest load is 165.47 fF and the lvt chain's 165.42 fF, both 166 fF after rounding, so the chain's table points are the reference inverters' training points and cannot judge a fit.
+     - medium
+     - Each chain arc gets 12 points an edge drawn from a fixed seed, log-uniformly over its table's ranges and off every grid line of its index, run in ngspice apart from the tables and kept in its characterisation for the equivalent-inverter step. Our build gives the lvt chain 166 fF.
+     - tests/unseen.test (the draw, its seed and its grid lines). The chain builds' unseen runs.
+   * - Q5
+     - The 5 V chain at 122.5 ps into 130 fF gives 1.171 ns rise and 0.956 ns fall. C VDD / 2 over the saturation current gives 0.959 and 0.761 ns, so a swapped edge (0.956 against 0.959) passes any bound that the right edge passes.
+     - medium
+     - The hand check compares the ratio of output rise to output fall delay with the ratio of the n to the p saturation current, within 10 %, and each delay with C VDD / 2 over its device's current within a factor of 1.5.
+     - tests/chain.test (chain-5v0-1: 1.171 and 0.9565 ns, ratio 1.224 against 1.26 by hand).
+   * - C1
+     - Our first build of the chains sized the window by slews alone. The falling study jobs of both chains at 10 ps into 0.5 fF stopped with the output unsettled at 216 ps (lvt) and 240 ps (5 V), because four stages put the output far behind the input.
+     - high
+     - The window adds the output delay that the load sweep measured at the point's load (doc/plan_changes.rst, event window).
+     - tests/load.test (the sweep's delay by load, both orders of the edges, and the window by hand).
+   * - C2
+     - The rule check at the slowest slew raises R of each chain for every slew: the lvt chain settles only from 2 ps at 1.5 ns into 166 fF, the 5 V chain from 1 ps, so R is 1250 and 2500 and the fast points run at the 0.0625 ps floor.
+     - medium
+     - Not adopted. As with F2, R that depends on the slew would be a change to the plan.
+     - reports/steps_tt.md (the chains' check rows). Named in the closing note.

@@ -31,8 +31,13 @@ Internal energy (Cell characterisation)
 
 Event window (Cell characterisation)
    The input ramp starts 20 ps into the run. The window of an output arc closes
-   100 ps after the ramp plus four times the larger of the input slew and the
-   output slew expected from the load sweep. The window of a hidden event
+   100 ps after the input edge plus the output delay expected from the load
+   sweep plus four times the larger of the input slew and the output slew
+   expected from the load sweep. The delay term came with the inverter
+   chains. Their four stages put the output of the 5 V chain 167 ps after a
+   100 ps input at 1 fF, and without the term the falling study jobs of both
+   chains stopped with the output unsettled at the window's end, 216 ps
+   (lvt) and 240 ps (5 V) at 10 ps into 0.5 fF. The window of a hidden event
    closes 8.1 ns after the ramp, or 100 ps plus four input slews when that is
    longer, because the internal nodes of a stack charge long after the input
    has moved. Every window end is rounded up to a whole 8 ps. At the end the

@@ -28,8 +28,15 @@ proc cell::netlist_path {root cell} {
 proc cell::describe {context name} {
     set root [dict get $context root]
     set corner [dict get $context corner]
-    if {![dict exists $corner cells $name]} {
-        error "unknown cell $name: not in the corner's cell list"
+    if {[dict exists $corner cells $name]} {
+        set function [dict get $corner cells $name function]
+        set vdd [dict get $corner vdd]
+    } elseif {[dict exists $corner chains $name]} {
+        # Inverters in even count follow their input
+        set function [expr {[dict get $corner chains $name stages] % 2 ? "!A" : "A"}]
+        set vdd [chain::supply $corner $name]
+    } else {
+        error "unknown cell $name: not in the corner's cell or chain list"
     }
     set path [cell::netlist_path $root $name]
     if {![file isfile $path]} {
@@ -39,7 +46,6 @@ proc cell::describe {context name} {
 
     # Inputs named by the function
     set ports [netlist::ports $text]
-    set function [dict get $corner cells $name function]
     set signals [lsearch -all -inline -not -regexp $ports {^(VPWR|VGND|VPB|VNB)$}]
     set named [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $function]
     set inputs {}
@@ -55,7 +61,7 @@ proc cell::describe {context name} {
         error "cell $name has outputs {$outputs}; one output is supported"
     }
     return [dict create name $name netlist $path subcircuit $text ports $ports inputs $inputs \
-        output [lindex $outputs 0] function $function \
+        output [lindex $outputs 0] function $function vdd $vdd \
         events [logic::events $function $inputs]]
 }
 
@@ -99,6 +105,7 @@ proc cell::characterise {context names} {
     step::pass $context state
     grid::pass $context state
     refine::pass $context state
+    unseen::pass $context state
     return [cell::results $state]
 }
 

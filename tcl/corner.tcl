@@ -18,7 +18,7 @@ set corner::required {
     {window charge_stretch} {window charge_pct} {window charge_floor} {window extensions}
     {edge blend} {edge segments}
     {charge_agreement pct} {charge_agreement absolute}
-    cells
+    cells chains {unseen points} {unseen seed}
     {devices cells} {devices chains}
     {devices sweep step} {devices sweep vds_linear} {devices sweep curves}
     {devices sweep ramp_step} {devices sweep leakage_pct}
@@ -45,7 +45,7 @@ set corner::positive {
 # Counts and their least values
 set corner::counts {
     {slew points} 2 {load points} 2 {largest_load points} 2 job_points 1
-    {refine rounds} 0 {refine max_points} 2 {window extensions} 0 {edge segments} 1
+    {refine rounds} 0 {refine max_points} 2 {window extensions} 0 {edge segments} 1 {unseen points} 1 {unseen seed} 1
     {devices sweep curves} 2 {devices small_signal biases} 2 {devices fit iterations} 1
 }
 

@@ -21,7 +21,7 @@ proc job::deck_values {context description} {
         subcircuit [dict get $description subcircuit] \
         temperature [dict get $corner temperature] \
         gmin [dict get $corner gmin] \
-        vdd [dict get $corner vdd] \
+        vdd [dict get $description vdd] \
         nodes [join [deck::nodes [dict get $description ports]] " "] \
         cell [dict get $description name]]
 }
@@ -91,7 +91,7 @@ proc job::transients {context description event pass points {parts edge} {option
 proc job::transient {context description event pass points {options {}}} {
     set options [dict merge {allow_unsettled 0 invariant fatal} $options]
     set corner [dict get $context corner]
-    set vdd [dict get $corner vdd]
+    set vdd [dict get $description vdd]
     set lead [dict get $corner window lead]
     set cell [dict get $description name]
     set pin [dict get $event pin]
@@ -174,7 +174,7 @@ proc job::gather {results description event pass} {
 # Every input state in one deck
 proc job::leakage {context description} {
     set corner [dict get $context corner]
-    set vdd [dict get $corner vdd]
+    set vdd [dict get $description vdd]
     set cell [dict get $description name]
     set inputs [dict get $description inputs]
     set count [expr {1 << [llength $inputs]}]
@@ -224,21 +224,24 @@ proc job::leakage {context description} {
 
 # POINTS AND WINDOWS
 
-# Window end: the input edge, a fixed settle, and a multiple of the expected output
-# slew, taken from the load sweep at 100 ps (or the input slew, if slower).
+# Window end: the input edge, the expected output delay, a fixed settle, and
+# a multiple of the expected output slew, both taken from the load sweep at
+# 100 ps (or the input slew, if slower). The delay matters for a cell of
+# several stages, whose output moves long after its input.
 # The end is rounded up to a whole count of the largest step candidate, which
 # every candidate divides. ngspice otherwise shortens the last step to meet an
 # odd end and can stop with "timestep too small" there.
-proc job::stop {context slew edge expected_slew} {
+proc job::stop {context slew edge expected_slew {expected_delay 0}} {
     set window [dict get $context corner window]
     set edge_time [deck::edge_time [dict get $context corner edge blend] [job::ramp $context $slew $edge]]
-    set stop [expr {[dict get $window lead] + $edge_time \
+    set stop [expr {[dict get $window lead] + $edge_time + $expected_delay \
         + [dict get $window settle] + [dict get $window settle_per_slew] * max($expected_slew, $slew)}]
     set grain [lindex [dict get $context corner step candidates] 0]
     return [expr {ceil($stop / $grain - 1e-9) * $grain}]
 }
 
-proc job::expected_slew {sweep load} {
+# A figure of the load sweep at a load, linear between swept loads
+proc job::from_sweep {sweep load} {
     set loads [dict keys $sweep]
     set slews [dict values $sweep]
     if {$load <= [lindex $loads 0]} {
@@ -272,9 +275,11 @@ proc job::point {context description event edge slew load step {extension 0}} {
         set expected [expr {[dict get $context corner window hidden_settle] * (1 << $extension) \
             / [dict get $context corner window settle_per_slew]}]
         dict set point extension $extension
+        set delay 0
     } else {
-        set expected [job::expected_slew [dict get $description sweep] $load]
+        set expected [job::from_sweep [dict get $description sweep] $load]
+        set delay [expr {max(0.0, [job::from_sweep [dict get $description sweep_delay] $load])}]
     }
-    dict set point stop [job::stop $context $slew $edge $expected]
+    dict set point stop [job::stop $context $slew $edge $expected $delay]
     return $point
 }

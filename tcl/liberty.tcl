@@ -475,6 +475,12 @@ proc liberty::header {corner header name comment max_transition templates} {
 }
 
 proc liberty::library {corner descriptions} {
+    # One supply a library, the cells' own
+    set supplies [lsort -unique -real [lmap description $descriptions {dict get $description vdd}]]
+    if {[llength $supplies] != 1} {
+        error "cells at each of [join $supplies { and }] V cannot share one library"
+    }
+    dict set corner vdd [lindex $supplies 0]
     set first [lindex $descriptions 0]
     set header [dict get $first header]
     set scales [liberty::scales $header]
@@ -649,7 +655,7 @@ proc liberty::abc_read {path {program yosys-abc} {seconds 60}} {
 
 # ABC on every library
 proc liberty::abc_folder {folder {program yosys-abc}} {
-    set paths [lsort [glob -nocomplain -directory $folder -- cells/*.lib merged/*.lib]]
+    set paths [lsort [glob -nocomplain -directory $folder -- cells/*.lib chains/*.lib merged/*.lib]]
     if {[llength $paths] == 0} {
         return [list [list "failed $folder: no library"] 1]
     }

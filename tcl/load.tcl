@@ -29,6 +29,7 @@ proc load::largest {context description results} {
     set target [dict get $corner slew maximum]
     set best inf
     set sweep [dict create]
+    set delays [dict create]
     foreach event [cell::arcs $description] {
         set points [job::gather $results $description $event load]
         foreach edge {rise fall} {
@@ -37,6 +38,9 @@ proc load::largest {context description results} {
                 set point [lindex $point 0]
                 if {[dict get $point edge] ne $edge} continue
                 set load [dict get $point load]
+                if {[dict exists $point delay] && (![dict exists $delays $load] || [dict get $point delay] > [dict get $delays $load])} {
+                    dict set delays $load [dict get $point delay]
+                }
                 if {[dict exists $point transition]} {
                     set slew [dict get $point transition]
                     if {![dict exists $sweep $load] || $slew > [dict get $sweep $load]} {
@@ -71,7 +75,11 @@ proc load::largest {context description results} {
     foreach load [lsort -real [dict keys $sweep]] {
         dict set sorted $load [dict get $sweep $load]
     }
-    return [list [expr {ceil($best / $round - 1e-6) * $round}] $sorted]
+    set sorted_delays [dict create]
+    foreach load [lsort -real [dict keys $delays]] {
+        dict set sorted_delays $load [dict get $delays $load]
+    }
+    return [list [expr {ceil($best / $round - 1e-6) * $round}] $sorted $sorted_delays]
 }
 
 # PASS
@@ -84,9 +92,10 @@ proc load::pass {context state_variable} {
     }
     set results [cell::run $context state $jobs]
     dict for {name description} [dict get $state descriptions] {
-        lassign [load::largest $context $description $results] largest sweep
+        lassign [load::largest $context $description $results] largest sweep delays
         dict set state descriptions $name largest_load $largest
         dict set state descriptions $name sweep $sweep
+        dict set state descriptions $name sweep_delay $delays
         puts "$name: largest load [format %.4g [expr {$largest * 1e15}]] fF"
     }
 }

@@ -27,7 +27,9 @@ proc netlist::extract {path cell} {
 
 # Ports of the subcircuit line
 proc netlist::ports {text} {
-    set first [lindex [split $text \n] 0]
+    if {![regexp -nocase -line {^\.subckt\s.*$} $text first]} {
+        error "netlist has no .subckt line"
+    }
     set words [regexp -all -inline {\S+} $first]
     set ports {}
     foreach word [lrange $words 2 end] {

@@ -67,7 +67,7 @@ proc check_run {jumps {ratio {}}} {
     set check_jumps $jumps
     set name sky130_fd_sc_hd__clkinv_8
     set description [dict create name $name events [list $check_event] \
-        sweep {1e-15 1e-10 1e-12 1e-9} ratios [dict create A/none [dict create rise $ratio fall $ratio]]]
+        sweep {1e-15 1e-10 1e-12 1e-9} sweep_delay {1e-15 2e-11 1e-12 5e-10} ratios [dict create A/none [dict create rise $ratio fall $ratio]]]
     set state [dict create descriptions [dict create $name $description] coarse {}]
     foreach edge {rise fall} {
         foreach slew $check_slews {

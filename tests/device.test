@@ -8,7 +8,7 @@ foreach part {files corner kit netlist deck logic measure cache run job cell red
 # A test-local root whose code, decks and corner are the project's, with the
 # netlists written by the command itself
 set device_root [file normalize [exec mktemp -d /tmp/isupply-device.XXXXXX]]
-foreach folder {decks tcl config} {
+foreach folder {decks tcl config cells} {
     file link -symbolic [file join $device_root $folder] [file join $project $folder]
 }
 file mkdir [file join $device_root bin]

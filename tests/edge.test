@@ -103,11 +103,13 @@ proc edge_toml_line {path} {
     return [lindex $lines 0]
 }
 
-test edge-toml-1 {signoff drives the cells with the corner's edge} -body {
+test edge-toml-1 {signoff drives the cells and chains with the corner's edge} -body {
     set corner [corner::read $project tt]
-    expr {[edge_toml_line [file join $project signoff sky130hd_tt.toml]] \
-        eq [deck::edge_toml [dict get $corner edge blend] [dict get $corner edge segments]]}
-} -result 1
+    set line [deck::edge_toml [dict get $corner edge blend] [dict get $corner edge segments]]
+    lmap name {sky130hd_tt isupply_invchain_lvt isupply_invchain_5v0} {
+        expr {[edge_toml_line [file join $project signoff $name.toml]] eq $line}
+    }
+} -result {1 1 1}
 
 test edge-toml-2 {the first and last pairs, and the straight part's ends} -body {
     set pairs [regexp -all -inline {\[[^\[\]]*\]} [deck::edge_toml 0.1 16]]
@@ -135,6 +137,7 @@ proc edge_description {cell sweep} {
     set description [cell::describe $edge_context $cell]
     # The largest-load sweep only sets the window here
     dict set description sweep $sweep
+    dict set description sweep_delay [dict map {load slew} $sweep {expr {0.0}}]
     return $description
 }
 

@@ -18,8 +18,10 @@ proc energy_run {project root} {
         [netlist::extract [kit::file_of $corner spice] $cell]
     set context [cell::context $root $corner]
     set description [cell::describe $context $cell]
-    # A flat expected output slew of 100 ps, well above clkinv_8's at 20 fF
+    # A flat expected output slew of 100 ps and delay of 50 ps, well above
+    # clkinv_8's at 20 fF
     dict set description sweep {0.5e-15 100e-12 1e-12 100e-12}
+    dict set description sweep_delay {0.5e-15 50e-12 1e-12 50e-12}
     set event [lindex [cell::arcs $description] 0]
     set points [lmap edge {rise fall} {
         job::point $context $description $event $edge 50e-12 20e-15 1e-12

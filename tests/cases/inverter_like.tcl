@@ -33,7 +33,7 @@ proc inverter_like::description {name function sense} {
     set events [list [dict create pin A side {} kind arc sense $sense table [inverter_like::table $sense]]]
     set leakage [list [dict create A 0 power 2e-9] [dict create A 1 power 3e-9]]
     return [dict create name $name netlist $name.sp \
-        ports {A VGND VNB VPB VPWR Y} inputs A output Y function $function \
+        ports {A VGND VNB VPB VPWR Y} inputs A output Y function $function vdd 1.8 \
         events $events largest_load 1e-14 sweep {1e-15 2e-11 1e-14 9e-11} \
         index [dict create A [list $slews $loads]] \
         hidden_slews $slews leakage $leakage misses {} deck_keys {} \

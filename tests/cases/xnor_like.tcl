@@ -71,7 +71,7 @@ proc xnor_like::description {} {
             C [expr {$code & 1}] power [expr {(1.0 + 0.1 * $code) * 1e-9}]]
     }
     return [dict create name isupply_xnor3_like netlist isupply_xnor3_like.sp \
-        ports {A B C VGND VNB VPB VPWR Y} inputs $pins output Y function "!(A^B^C)" \
+        ports {A B C VGND VNB VPB VPWR Y} inputs $pins output Y function "!(A^B^C)" vdd 1.8 \
         events $events largest_load 1e-14 sweep {1e-15 2e-11 1e-14 9e-11} \
         index [dict create A [list $slews $loads] B [list $slews $loads] C [list $slews $loads]] \
         hidden_slews $slews leakage $leakage misses {} deck_keys {} \

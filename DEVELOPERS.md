@@ -12,6 +12,8 @@ Each file under tcl/ is one part of the method or one service that the parts sha
 | tcl/step.tcl | the time step rule, the study that sets R, coarse runs, the rule check and the step report |
 | tcl/grid.tcl | table keys, grid points, the base grid pass and the doubling of hidden-event windows |
 | tcl/refine.tcl | centre and side points, misses, the axis split and one refinement round |
+| tcl/chain.tcl | the inverter chains' sizes, supply and netlists, and the check that cells/ holds what the corner file gives |
+| tcl/unseen.tcl | the fixed-seed draw of each chain's unseen points and the pass that runs them |
 | tcl/pending.tcl | the standing items of a cell and the check of signoff/pending |
 | tcl/liberty.tcl | per-cell and merged Liberty |
 | tcl/run.tcl | the runner, one make target and one ngspice thread a job |

@@ -1,6 +1,6 @@
 # isupply-datasheet
 
-isupply-datasheet is a Tcl 8.6 characteriser for the sky130 standard cells. We run ngspice on the transistor netlists of sky130_fd_sc_hd cells with the kit's own device models and turn the measurements into Liberty with supply-current data: delay and slew tables, the supply charge of both rails, internal energy, pin capacitance and leakage. Every number comes from our own runs, and no table is taken from a shipped Liberty file. The first corner is tt (1.8 V, 25 C). The cells characterised now are sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__nand4_1. The device sizes of the eight cells and the chains are swept and fitted with the alpha-power law. The parts of the design that are not built yet, such as the other cells, the current profiles and the second pass of the device fits, each stand as a row in signoff/pending.
+isupply-datasheet is a Tcl 8.6 characteriser for the sky130 standard cells. We run ngspice on the transistor netlists of sky130_fd_sc_hd cells with the kit's own device models and turn the measurements into Liberty with supply-current data: delay and slew tables, the supply charge of both rails, internal energy, pin capacitance and leakage. Every number comes from our own runs, and no table is taken from a shipped Liberty file. The first corner is tt (1.8 V, 25 C). The cells characterised now are sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__nand4_1, and two four-stage inverter chains of our own, isupply_invchain_lvt (lvt devices at 1.8 V) and isupply_invchain_5v0 (5 V devices at 5.0 V), each at its own supply. The device sizes of the eight cells and the chains are swept and fitted with the alpha-power law. The parts of the design that are not built yet, such as the other cells, the current profiles and the second pass of the device fits, each stand as a row in signoff/pending.
 
 ## Tools
 
@@ -21,7 +21,7 @@ A library is signed off only when the last line of `signoff` reads SIGNOFF PASS.
 | Command | What it does |
 | --- | --- |
 | `make` | runs the main job on the default corner (tt) and writes build/lib/tt/cells/<cell>.lib, build/lib/tt/merged/isupply_tt.lib and the device fits in build/devices/tt/ |
-| `make check` | runs the tests (tcltest, closing line "N passed, N failed"), builds the default corner and the device fits, reads every library with ABC's Liberty reader (`bin/isupply abc tt`), checks signoff/pending against the build (`bin/isupply listed tt`), runs `signoff run signoff/sky130hd_tt.toml` for the per-cell view and then with `-D view=merged`, and prints signoff/pending last |
+| `make check` | runs the tests (tcltest, closing line "N passed, N failed"), builds the default corner and the device fits, reads every library with ABC's Liberty reader (`bin/isupply abc tt`), checks signoff/pending against the build (`bin/isupply listed tt`), runs `signoff run signoff/sky130hd_tt.toml` for the per-cell view and then with `-D view=merged`, then `signoff run` on signoff/isupply_invchain_lvt.toml and signoff/isupply_invchain_5v0.toml, and prints signoff/pending last |
 
 `bin/isupply waveform tt` prints the input edge of the characterisation as `signoff`'s `[models] waveform` line, which signoff/sky130hd_tt.toml holds.
 
@@ -33,11 +33,14 @@ On a fresh Debian machine both commands install what is missing when run as root
 | --- | --- |
 | build/lib/tt/cells/<cell>.lib | one Liberty library a cell, with the kit header's units and thresholds |
 | build/lib/tt/merged/isupply_tt.lib | the per-cell libraries under one header, made from them by make |
+| build/lib/tt/chains/<chain>.lib | one Liberty library a chain, at the chain's own supply |
+| cells/<chain>.sp, cells/<chain>.v | the chains' netlists, written from config/tt.tcl by `bin/isupply chain-netlists tt`, and their Verilog |
 | build/char/tt/<cell>.tcl | the measured tables, indexes, step study and standing items of a cell |
 | build/devices/tt/<device>_w<W>_l<L>.sweep | the I-V and charge sweeps of one device size, written by `bin/isupply devices tt` (doc/device_sweeps.rst) |
 | build/devices/tt/<device>_w<W>_l<L>.fit | the first-pass alpha-power fit of one device size with its residuals, the key of its sweep deck and the ngspice version |
 | reports/devices_tt.md | the committed table of device fits |
 | samples/sky130_fd_sc_hd__nand4_1_tt.lib | a committed copy of the generated nand4_1 library, which `signoff`'s rebuilt check compares with the build's |
+| samples/isupply_invchain_lvt_tt.lib | a committed copy of the generated lvt chain library, checked the same way |
 | reports/steps_tt.md | the committed time steps: R of every arc and hidden event, the study and check points, and the ngspice CPU of each pass |
 
 Each committed generated file names its generator in its first lines. Every library names in its comment the hash over the deck keys that fed it and the ngspice version. The parts that are not built yet and every item that is not met stand in signoff/pending, one row each, and `make check` fails when an unproved step, a refinement miss or a device fit past its target has no row there, or when a row's figure is off the build's by more than its tolerance. doc/characterisation.rst describes the method as built, doc/plan_changes.rst where it departs from the architecture, and DEVELOPERS.md the layout of the code.

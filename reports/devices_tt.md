@@ -16,4 +16,4 @@ Each device size is fitted on its own sweeps with the alpha-power law of Sakurai
 | pfet_01v8_lvt | 1 | 0.35 | 1.8 | 0.4191 | 2.119e-05 | 1.61 | 0.782 | 0.4013 | 2.322 | 0.1808 | 4.72 / 36.7 | 7.6 / 21.9 | 2.89 / 8.36 | +8.36 | 221 | tolerance |
 | pfet_g5v0d10v5 | 1 | 0.5 | 5 | 0.9264 | 1.949e-05 | 1.323 | 1.065 | 0.07972 | 1.435 | 0.3049 | 4.25 / 71.1 | 5.11 / 32.2 | 1.55 / 3.56 | +3.11 | 167 | tolerance |
 
-The sweeps took 4.6 s of ngspice CPU in 9 jobs (ngspice-45), and the fits 18.6 s of Tcl.
+The sweeps took 4.9 s of ngspice CPU in 9 jobs (ngspice-45), and the fits 18.3 s of Tcl.

@@ -6,8 +6,10 @@ Each point runs at the largest candidate step not above its input ramp over the 
 
 | Cell | Largest load (fF) | Deck hash | ngspice | CPU by pass (s) |
 | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__clkinv_8 | 1711 | 684e67c5fe0666e0 | ngspice-45 | load 36, study 291, coarse 72, check 62, base 53, leakage 0, centre 85, side 30, grid 31 |
-| sky130_fd_sc_hd__nand4_1 | 112 | d4831b4a2c7ad0e0 | ngspice-45 | load 66, select 31, study 1247, coarse 184, check 454, base 305, leakage 0, extend 63, centre 256, side 80, grid 97 |
+| sky130_fd_sc_hd__clkinv_8 | 1711 | acee75a2e0e57a44 | ngspice-45 | load 36, study 317, coarse 77, check 71, base 65, leakage 1, centre 102, side 32, grid 38 |
+| sky130_fd_sc_hd__nand4_1 | 112 | 174d955cbc68f0f9 | ngspice-45 | load 65, select 30, study 1240, coarse 204, check 532, base 346, leakage 1, extend 69, centre 301, side 85, grid 116 |
+| isupply_invchain_lvt | 166 | 0bbdeb58dab4a2a3 | ngspice-45 | load 16, study 152, coarse 25, check 87, base 149, leakage 0, centre 127, side 23, grid 9, unseen 29 |
+| isupply_invchain_5v0 | 130 | dfd4e0b4857d4335 | ngspice-45 | load 16, study 155, coarse 26, check 95, base 193, leakage 0, centre 181, side 51, grid 15, unseen 38 |
 
 ## sky130_fd_sc_hd__clkinv_8
 
@@ -232,14 +234,14 @@ Check points, the rule's step and the step at which halving settled:
 | B/A1C1D0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 1.17e-18 (0.0599 %) |
 | B/A1C1D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 1.02e-19 (0.00519 %) |
 | B/A1C1D1 | rise | 10 | 0.5 | 0.0625 | 0.0625 | opposite_vpwr moves 2.9e-07 (0.695 %) |
-| B/A1C1D1 | rise | 10 | 112 | 0.0625 | 0.0625 | charge_vpwr moves 1.91e-19 (0.0757 %) |
+| B/A1C1D1 | rise | 10 | 112 | 0.0625 | 0.0625 | charge_vpwr moves 1.91e-19 (0.0756 %) |
 | B/A1C1D1 | rise | 1500 | 0.5 | 8 | 8 | transition moves 1.39e-13 (0.0808 %) |
 | B/A1C1D1 | rise | 1500 | 112 | 8 | 8 | transition moves 2.87e-14 (0.00187 %) |
 | B/A1C1D1 | rise | 122.5 | 7.483 | 1 | 1 | transition moves 7.59e-15 (0.00607 %) |
 | B/A1C1D1 | fall | 10 | 0.5 | 0.0625 | 0.0625 | opposite_vgnd moves 1.76e-08 (0.0723 %) |
 | B/A1C1D1 | fall | 10 | 112 | 0.0625 | 0.0625 | peak_vpwr moves 5.02e-09 (0.0026 %) |
 | B/A1C1D1 | fall | 1500 | 0.5 | 8 | 8 | transition moves 1.66e-13 (0.0927 %) |
-| B/A1C1D1 | fall | 1500 | 112 | 8 | 8 | charge_vgnd moves 9.99e-20 (0.0411 %) |
+| B/A1C1D1 | fall | 1500 | 112 | 8 | 8 | charge_vgnd moves 9.99e-20 (0.0413 %) |
 | B/A1C1D1 | fall | 122.5 | 7.483 | 1 | 1 | transition moves 2.53e-15 (0.00251 %) |
 | C/A0B0D0 | rise | 10 | 0.5 | 1 | 1 | peak_vpwr moves 4.67e-07 (0.369 %) |
 | C/A0B0D0 | rise | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 2.7e-19 (0.015 %) |
@@ -291,7 +293,7 @@ Check points, the rule's step and the step at which halving settled:
 | C/A1B1D1 | fall | 10 | 0.5 | 0.0625 | 0.0625 | opposite_vgnd moves 4.08e-08 (0.118 %) |
 | C/A1B1D1 | fall | 10 | 112 | 0.0625 | 0.0625 | peak_vpwr moves 6.6e-09 (0.00342 %) |
 | C/A1B1D1 | fall | 1500 | 0.5 | 8 | 8 | transition moves 2.07e-13 (0.11 %) |
-| C/A1B1D1 | fall | 1500 | 112 | 8 | 8 | charge_vgnd moves 9.12e-20 (0.0831 %) |
+| C/A1B1D1 | fall | 1500 | 112 | 8 | 8 | charge_vgnd moves 9.12e-20 (0.0812 %) |
 | C/A1B1D1 | fall | 122.5 | 7.483 | 1 | 1 | transition moves 2.33e-15 (0.00218 %) |
 | D/A0B0C0 | rise | 10 | 0.5 | 1 | 1 | peak_vpwr moves 4.67e-07 (0.369 %) |
 | D/A0B0C0 | rise | 122.5 | 0.5 | 8 | 8 | peak_vgnd moves 2.24e-07 (1.77 %) |
@@ -338,10 +340,78 @@ Check points, the rule's step and the step at which halving settled:
 | D/A1B1C1 | rise | 10 | 0.5 | 0.25 | 0.25 | opposite_vpwr moves 8.55e-07 (2.05 %) |
 | D/A1B1C1 | rise | 10 | 112 | 0.25 | 0.25 | peak_vpwr moves 5.98e-08 (0.0819 %) |
 | D/A1B1C1 | rise | 1500 | 0.5 | 8 | 8 | transition moves 1.23e-13 (0.0859 %) |
-| D/A1B1C1 | rise | 1500 | 112 | 8 | 8 | charge_vpwr moves 4.77e-20 (0.064 %) |
+| D/A1B1C1 | rise | 1500 | 112 | 8 | 8 | charge_vpwr moves 4.77e-20 (0.0639 %) |
 | D/A1B1C1 | rise | 122.5 | 7.483 | 4 | 4 | transition moves 4.28e-14 (0.0345 %) |
-| D/A1B1C1 | fall | 10 | 0.5 | 0.25 | 0.25 | charge_vgnd moves 1.35e-18 (0.339 %) |
+| D/A1B1C1 | fall | 10 | 0.5 | 0.25 | 0.25 | charge_vgnd moves 1.35e-18 (0.327 %) |
 | D/A1B1C1 | fall | 10 | 112 | 0.25 | 0.25 | peak_vgnd moves 4.48e-08 (0.0521 %) |
 | D/A1B1C1 | fall | 1500 | 0.5 | 8 | 8 | transition moves 2.08e-13 (0.107 %) |
-| D/A1B1C1 | fall | 1500 | 112 | 8 | 8 | charge_vgnd moves 6.26e-20 (0.014 %) |
+| D/A1B1C1 | fall | 1500 | 112 | 8 | 8 | charge_vgnd moves 6.27e-20 (0.0138 %) |
 | D/A1B1C1 | fall | 122.5 | 7.483 | 4 | 4 | transition moves 4.62e-14 (0.0409 %) |
+
+## isupply_invchain_lvt
+
+| Event | R rise | R fall | Study of |
+| --- | --- | --- | --- |
+| A/none | 1.25e+03 | 1.25e+03 | itself |
+
+Study points, safe step and the R each needs:
+
+| Event | Edge | Slew (ps) | Load (fF) | Safe step (ps) | R |
+| --- | --- | --- | --- | --- | --- |
+| A/none | fall | 10 | 0.5 | 1 | 16.7 |
+| A/none | fall | 10 | 166 | 2 | 8.33 |
+| A/none | fall | 23.05 | 0.5 | 1 | 38.4 |
+| A/none | fall | 23.05 | 166 | 2 | 19.2 |
+| A/none | rise | 10 | 0.5 | 1 | 16.7 |
+| A/none | rise | 10 | 166 | 1 | 16.7 |
+| A/none | rise | 23.05 | 0.5 | 0.5 | 76.8 |
+| A/none | rise | 23.05 | 166 | 1 | 38.4 |
+
+Check points, the rule's step and the step at which halving settled:
+
+| Event | Edge | Slew (ps) | Load (fF) | Rule (ps) | Settled at (ps) | Largest change of that pair |
+| --- | --- | --- | --- | --- | --- | --- |
+| A/none | rise | 10 | 0.5 | 0.0625 | 0.0625 | opposite_vpwr moves 1.42e-07 (0.0648 %) |
+| A/none | rise | 10 | 166 | 0.0625 | 0.0625 | opposite_vpwr moves 3.06e-08 (0.0137 %) |
+| A/none | rise | 1500 | 0.5 | 1 | 1 | transition moves 4.08e-14 (0.284 %) |
+| A/none | rise | 1500 | 166 | 2 | 2 | peak_vpwr moves 5.17e-07 (0.204 %) |
+| A/none | rise | 122.5 | 9.11 | 0.125 | 0.125 | charge_vgnd moves 1.88e-18 (0.0112 %) |
+| A/none | fall | 10 | 0.5 | 0.0625 | 0.0625 | opposite_vgnd moves 2.87e-08 (0.0283 %) |
+| A/none | fall | 10 | 166 | 0.0625 | 0.0625 | opposite_vgnd moves 2.78e-08 (0.0274 %) |
+| A/none | fall | 1500 | 0.5 | 1 | 1 | transition moves 5.06e-14 (0.593 %) |
+| A/none | fall | 1500 | 166 | 2 | 2 | peak_vpwr moves 2.09e-07 (0.131 %) |
+| A/none | fall | 122.5 | 9.11 | 0.125 | 0.125 | charge_vpwr moves 2.54e-18 (0.0147 %) |
+
+## isupply_invchain_5v0
+
+| Event | R rise | R fall | Study of |
+| --- | --- | --- | --- |
+| A/none | 2.5e+03 | 2.5e+03 | itself |
+
+Study points, safe step and the R each needs:
+
+| Event | Edge | Slew (ps) | Load (fF) | Safe step (ps) | R |
+| --- | --- | --- | --- | --- | --- |
+| A/none | fall | 10 | 0.5 | 1 | 16.7 |
+| A/none | fall | 10 | 130 | 1 | 16.7 |
+| A/none | fall | 23.05 | 0.5 | 1 | 38.4 |
+| A/none | fall | 23.05 | 130 | 2 | 19.2 |
+| A/none | rise | 10 | 0.5 | 1 | 16.7 |
+| A/none | rise | 10 | 130 | 1 | 16.7 |
+| A/none | rise | 23.05 | 0.5 | 1 | 38.4 |
+| A/none | rise | 23.05 | 130 | 2 | 19.2 |
+
+Check points, the rule's step and the step at which halving settled:
+
+| Event | Edge | Slew (ps) | Load (fF) | Rule (ps) | Settled at (ps) | Largest change of that pair |
+| --- | --- | --- | --- | --- | --- | --- |
+| A/none | rise | 10 | 0.5 | 0.0625 | 0.0625 | transition moves 9.02e-15 (0.049 %) |
+| A/none | rise | 10 | 130 | 0.0625 | 0.0625 | opposite_vpwr moves 1.38e-07 (0.0355 %) |
+| A/none | rise | 1500 | 0.5 | 1 | 1 | transition moves 3.51e-14 (0.186 %) |
+| A/none | rise | 1500 | 130 | 1 | 1 | peak_vpwr moves 4.04e-08 (0.00836 %) |
+| A/none | rise | 122.5 | 8.062 | 0.0625 | 0.0625 | peak_vpwr moves 2.98e-08 (0.00772 %) |
+| A/none | fall | 10 | 0.5 | 0.0625 | 0.0625 | peak_vgnd moves 4.48e-08 (0.0135 %) |
+| A/none | fall | 10 | 130 | 0.0625 | 0.0625 | opposite_vgnd moves 4.59e-08 (0.0139 %) |
+| A/none | fall | 1500 | 0.5 | 1 | 1 | transition moves 2.94e-14 (0.178 %) |
+| A/none | fall | 1500 | 130 | 1 | 1 | peak_vgnd moves 2.49e-08 (0.00496 %) |
+| A/none | fall | 122.5 | 8.062 | 0.0625 | 0.0625 | opposite_vgnd moves 4.63e-09 (0.0136 %) |
