@@ -256,15 +256,18 @@ and units, the corner's slew grid and its own largest load.
   ``signoff`` configuration (kind models, kit sky130, the committed netlist
   by the ``netlist`` key, the input edge, limits of 5 % or 2 ps), which
   ``make check`` runs after the hd views.
-* cells/<chain>.v hold the chains' Verilog, a buffer. The configurations do
-  not name it, as the hd configuration names none, because ``signoff``
-  wants specify delays from Liberty in a Verilog model and the Verilog writer
-  that would put them there is not built yet (isupply:verilog:specify).
-* Each chain arc also runs 12 unseen points an edge, drawn from a fixed seed
-  log-uniformly over its table's ranges and off every grid line of its index.
-  They are kept in the characterisation, apart from the tables, for the
-  equivalent-inverter step, because a chain's table points fall on the
-  reference inverters' training points.
+* cells/<chain>.v hold the chains' Verilog, a buffer, written by the same
+  command and checked in the same way. The configurations do not name it,
+  as the hd configuration names none, because ``signoff`` wants specify
+  delays from Liberty in a Verilog model and the Verilog writer that would
+  put them there is not built yet (isupply:verilog:specify).
+* A chain has no layout, so its library states no area.
+* Each chain arc also runs 12 unseen points an edge, drawn log-uniformly over
+  its table's ranges from a seed of its own. A draw within a tenth of its
+  interval's log width of a grid line of the index is drawn again. The points
+  are kept in the characterisation, apart from the tables, the refinement
+  and the library's deck hash, for the equivalent-inverter step, because a
+  chain's table points fall on the reference inverters' training points.
 
 Both chains take the window's expected-delay term (see "Changes to the
 plan"). R of both chains is raised by their rule check at the slowest slew.
@@ -332,6 +335,26 @@ which moved no R of the hd cells.
      - 4.6 s
      - 11.3 s
      - 9.3 s
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - CI run on a fresh clone of commit 78f9fb9, 8 cores
+     - Value
+   * - wall time of ``HOME=$(mktemp -d) bash .ci/run``
+     - 16 min 7 s, with both chains and the device fits
+   * - tests
+     - 454 passed, 0 failed
+   * - signoff, hd per-cell and merged views
+     - SIGNOFF PASS, 90 of 90 arcs items, kit median error 8.40 % (bound 25 %)
+   * - signoff, isupply_invchain_lvt
+     - SIGNOFF PASS, 13 of 13 arcs items, worst 1.18 % (slew fall between grid points, 15.92 against 16.11 ps)
+   * - signoff, isupply_invchain_5v0
+     - SIGNOFF PASS, 13 of 13 arcs items, worst 0.77 % (slew fall between grid points, 19.23 against 19.38 ps)
+
+The chains took 620 s (lvt) and 760 s (5 V) of ngspice CPU, of it 33 s and
+28 s for the unseen points (reports/steps_tt.md).
 
 By pass, the bench build of the change spent 102 s of ngspice CPU in the
 load sweeps, 31 s in choosing the fastest hidden events, 1538 s in the study,

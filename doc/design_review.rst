@@ -420,3 +420,53 @@ The design review of the plan gives two cases on the chains in its third round, 
      - medium
      - Not adopted. As with F2, R that depends on the slew would be a change to the plan.
      - reports/steps_tt.md (the chains' check rows). Named in the closing note.
+
+Review of the inverter chains
+-----------------------------
+
+A reviewer who had no part in the change read the plan, its review and the change as built at commit 78f9fb9 (the code, doc/plan_changes.rst and the built tree of that commit), and worked the cases below. The reviewer ran one ngspice job (nand4_1 D falling, 10 ps into 0.5 fF, to 2 ns at 0.25 ps), the chain, unseen and load tests, and Tcl scripts over the built characterisations, libraries and signoff reports. It found the window safe at every table point of all four cells and every unseen point (the output's 50 % crossing at least 4.08 output transitions before the window's end), the chains' supply used everywhere, and the unseen points out of the tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Rail charge and internal energy are integrated to the window's end, so the delay term moved hd energies. nand4_1 D falling with A, B and C high, 10 ps into 0.5 fF: the window grew from 328 to 416 ps and rise_power from 12.593 to 12.676 fJ (+0.66 %). The VPWR charge is 7.894, 7.941, 8.067 and 8.139 fC at 328, 416, 1000 and 2000 ps.
+     - medium
+     - Not fixed here. Ending an arc's integration where its rail currents enter their band, as the plan's event window says, changes every energy and charge figure of every cell and is left as its own change.
+     - Pending row isupply:energy:arc-window-tail.
+   * - V2
+     - The first value of the generator from seed 1 is 7.8e-6, so the first unseen slew of both chains was 10.0004 ps, beside the 10 ps grid line, and both chains drew the same slews. Over seeds 1 to 200, 58 of 4800 points fell within 0.1 % of a grid line.
+     - low
+     - A draw within a tenth of its interval's log width of either grid line is drawn again, each chain has its own seed, and the first value after seeding is thrown away.
+     - tests/unseen.test (unseen-draw-1, unseen-near-1).
+   * - V3
+     - The test of the redraw never redrew: its 40 points took 80 values.
+     - low
+     - The test starts from seed 1, whose first pair lies beside a grid line, and checks that the second pair is kept.
+     - tests/unseen.test (unseen-draw-3).
+   * - V4
+     - How job::point takes the sweep's delay was untested below the first swept load, past the last, below zero on the sweep's line, for a hidden event and without delays.
+     - low
+     - Those cases.
+     - tests/load.test (load-window-2 to load-window-5).
+   * - V5
+     - The chains' Liberty area of 0 was a default, not a figure.
+     - low
+     - A chain states no area, since it has no layout. signoff's liberty check reads the library with the area left out.
+     - tests/chain.test (chain-liberty-3).
+   * - V6
+     - cells/<chain>.v was checked by nothing, and a chain of three stages would have kept its buffer.
+     - low
+     - ``bin/isupply chain-netlists tt`` writes the Verilog from the stage count, and ``bin/isupply netlists tt`` stops when either committed file differs.
+     - tests/chain.test (chain-verilog-1, chain-verilog-2).
+   * - V7
+     - Each chain library's deck hash covered its unseen decks, so a new draw would change the committed sample's comment with its tables unchanged.
+     - low
+     - Unseen jobs stay out of the deck keys that the library hashes.
+     - The chain library's comment. Named in the closing note.

@@ -78,8 +78,12 @@ proc cell::run {context state_variable jobs} {
         [cell::cache_context $context] $jobs]
     dict for {name result} $results {
         set cell [dict get $result identity cell]
-        dict update state keys keys {
-            dict lappend keys $cell [dict get $result key]
+        # Unseen points stay out of the library's deck hash, since no table
+        # holds them
+        if {![string match *unseen [dict get $result identity pass]]} {
+            dict update state keys keys {
+                dict lappend keys $cell [dict get $result key]
+            }
         }
         # ngspice CPU by kind of pass
         set pass [regsub {[0-9]+$} [regsub {^coarse-.*$} [dict get $result identity pass] coarse] ""]

@@ -368,7 +368,9 @@ proc liberty::cell {corner description scales max_transition} {
     set name [dict get $description name]
     set vdd [dict get $corner vdd]
     set text "    cell (\"$name\") \{\n"
-    append text "        area : [liberty::number [dict get $description area]];\n"
+    if {[dict exists $description area]} {
+        append text "        area : [liberty::number [dict get $description area]];\n"
+    }
     set total 0.0
     set count 0
     foreach point [dict get $description leakage] {

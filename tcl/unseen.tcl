@@ -12,27 +12,42 @@ proc unseen::next {seed_variable} {
 }
 
 # Slews and loads drawn log-uniformly over the table's ranges. A draw that
-# lands on a slew or load of the index is drawn again, so that no point
-# shares a grid line with the table it is kept apart from.
-proc unseen::draw {seed_variable count slews loads} {
+# lands within margin of the log spacing of its neighbouring grid lines from
+# either is drawn again, so that no point sits on or beside a grid line of
+# the table it is kept apart from.
+proc unseen::draw {seed_variable count slews loads {margin 0.1}} {
     upvar 1 $seed_variable seed
     if {![string is integer -strict $seed] || $seed < 1 || $seed >= 2147483647} {
         error "unseen seed '$seed' is not a whole number from 1 to 2147483646"
     }
-    set slew_keys [grid::keys $slews]
-    set load_keys [grid::keys $loads]
-    lassign [list [lindex $slews 0] [lindex $slews end] [lindex $loads 0] [lindex $loads end]] \
-        slew_least slew_greatest load_least load_greatest
     set points {}
     while {[llength $points] < $count} {
-        set slew [expr {$slew_least * pow($slew_greatest / $slew_least, [unseen::next seed])}]
-        set load [expr {$load_least * pow($load_greatest / $load_least, [unseen::next seed])}]
-        set slew [deck::number $slew]
-        set load [deck::number $load]
-        if {[grid::key $slew] in $slew_keys || [grid::key $load] in $load_keys} continue
-        lappend points [list $slew $load]
+        set slew [unseen::value [unseen::next seed] $slews]
+        set load [unseen::value [unseen::next seed] $loads]
+        if {[unseen::near $slew $slews $margin] || [unseen::near $load $loads $margin]} continue
+        lappend points [list [deck::number $slew] [deck::number $load]]
     }
     return $points
+}
+
+# A share from 0 to 1 as a value between the least and greatest grid value,
+# on a log scale
+proc unseen::value {share values} {
+    set least [lindex $values 0]
+    set greatest [lindex $values end]
+    return [expr {$least * pow($greatest / $least, $share)}]
+}
+
+# Within margin of its interval's log width of either grid line around it
+proc unseen::near {value values margin} {
+    for {set i 1} {$i < [llength $values]} {incr i} {
+        set low [lindex $values $i-1]
+        set high [lindex $values $i]
+        if {$value > $high} continue
+        set width [expr {log($high / $low)}]
+        return [expr {log($value / $low) < $margin * $width || log($high / $value) < $margin * $width}]
+    }
+    return 1
 }
 
 # PASS
@@ -45,7 +60,10 @@ proc unseen::pass {context state_variable} {
     set requests {}
     dict for {name description} [dict get $state descriptions] {
         if {![dict exists $corner chains $name]} continue
-        set seed [dict get $corner unseen seed]
+        # A seed a chain, and the first draw of each thrown away, because
+        # the generator's first value from a small seed is near 0
+        set seed [expr {[dict get $corner unseen seed] + [lsearch [dict keys [dict get $corner chains]] $name]}]
+        unseen::next seed
         foreach event [cell::arcs $description] {
             lassign [dict get $description index [dict get $event pin]] slews loads
             set points {}

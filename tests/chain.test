@@ -85,6 +85,21 @@ test chain-netlist-9 {devices at two supplies in one chain} -body {
     chain::sizes $corner isupply_invchain_lvt
 } -returnCodes error -result {chain isupply_invchain_lvt: its n device runs at 1.8 V and its p device at 5.0 V}
 
+test chain-verilog-1 {an edited Verilog model fails as an edited netlist does} -body {
+    set root [makeDirectory chain_verilog]
+    set cells [makeDirectory cells $root]
+    makeFile [chain::netlist $chain_corner isupply_invchain_lvt] isupply_invchain_lvt.sp $cells
+    makeFile [string map {buf not} [chain::verilog $chain_corner isupply_invchain_lvt]] isupply_invchain_lvt.v $cells
+    chain::committed $root $chain_corner isupply_invchain_lvt
+} -returnCodes error -match glob -result {*cells/isupply_invchain_lvt.v differs from the corner file's chain isupply_invchain_lvt (run bin/isupply chain-netlists tt)}
+
+test chain-verilog-2 {four stages follow the input, three invert it} -body {
+    set corner $chain_corner
+    dict set corner chains isupply_invchain_lvt stages 3
+    list [regexp -inline {(buf|not) \(Y, A\)} [chain::verilog $chain_corner isupply_invchain_lvt]] \
+        [regexp -inline {(buf|not) \(Y, A\)} [chain::verilog $corner isupply_invchain_lvt]]
+} -result {{{buf (Y, A)} buf} {{not (Y, A)} not}}
+
 # SUPPLY AND FUNCTION
 
 test chain-supply-1 {each chain at its own devices' supply} -body {
@@ -114,6 +129,14 @@ test chain-liberty-1 {a 5 V library states 5.0 V wherever it states a voltage} -
         [regexp -inline -line {^\s*default_operating_conditions .*$} $text] \
         [regexp -all {1\.8|1v80} $text]
 } -result {{{    nom_voltage : 5.0;} {        voltage : 5.0;}} {{    voltage_map ("VPWR", 5.0);} {    voltage_map ("VGND", 0);} {    voltage_map ("VPB", 5.0);} {    voltage_map ("VNB", 0);}} {{    default_operating_conditions : "tt_025C_5v00";}} 0}
+
+test chain-liberty-3 {a cell without an area, as a chain, states none} -body {
+    set description [inverter_like::description isupply_invchain_lvt A positive_unate]
+    set with [liberty::library {name tt temperature 25 slew {minimum 1e-11 maximum 1e-10 points 2} edge {blend 0.1 segments 16} vdd 1.8} [list $description]]
+    dict unset description area
+    set without [liberty::library {name tt temperature 25 slew {minimum 1e-11 maximum 1e-10 points 2} edge {blend 0.1 segments 16} vdd 1.8} [list $description]]
+    list [regexp -all -line {^\s*area : } $with] [regexp -all -line {^\s*area : } $without]
+} -result {1 0}
 
 test chain-liberty-2 {cells at two supplies in one library} -body {
     set low [inverter_like::description isupply_invchain_lvt A positive_unate]

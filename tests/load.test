@@ -57,4 +57,42 @@ test load-window-1 {the expected delay lengthens the window by itself} -body {
         [format %.4g [job::stop $load_context 10e-12 rise 50e-12 1e-9]]
 } -result {3.44e-10 1.344e-09}
 
+# How much the sweep's delay at a point's load lengthens its window. By hand
+# the delays are 100 ps below 1 fF, 550 ps at 50.5 fF and 1909 ps at 200 fF
+# on the sweep's line, and the window ends on the 8 ps grain, so the window
+# grows by 96, 552 and 1904 ps.
+proc load_point_stop {delays load} {
+    global load_context
+    set description [dict create name X sweep {1e-15 50e-12 1e-13 50e-12}]
+    if {$delays ne "none"} {
+        dict set description sweep_delay $delays
+    }
+    set event [dict create pin A side {} kind arc sense positive_unate]
+    set point [job::point $load_context $description $event rise 10e-12 $load 1e-12]
+    format %.4g [expr {[dict get $point stop] - [job::stop $load_context 10e-12 rise 50e-12]}]
+}
+
+test load-window-2 {below the first swept load, between loads, and past the last} -body {
+    list [load_point_stop {1e-15 100e-12 1e-13 1e-9} 0.5e-15] \
+        [load_point_stop {1e-15 100e-12 1e-13 1e-9} 5.05e-14] \
+        [load_point_stop {1e-15 100e-12 1e-13 1e-9} 2e-13]
+} -result {9.6e-11 5.52e-10 1.904e-09}
+
+test load-window-3 {a delay that the sweep line takes below zero counts as none} -body {
+    load_point_stop {1e-15 100e-12 1e-13 50e-12} 2e-12
+} -result 0
+
+test load-window-4 {a hidden event takes no delay} -body {
+    set context $load_context
+    dict set context corner window hidden_settle 8e-9
+    set description [dict create name X sweep {1e-15 50e-12 1e-13 50e-12} sweep_delay {1e-15 1e-9 1e-13 1e-9}]
+    set event [dict create pin A side {B 1} kind hidden output 0]
+    set point [job::point $context $description $event rise 10e-12 1e-15 1e-12]
+    expr {[dict get $point stop] == [job::stop $context 10e-12 rise 2e-9]}
+} -result 1
+
+test load-window-5 {an arc whose sweep has no delays} -body {
+    load_point_stop none 1e-15
+} -returnCodes error -result {key "sweep_delay" not known in dictionary}
+
 cleanupTests

@@ -8,8 +8,8 @@ Each point runs at the largest candidate step not above its input ramp over the 
 | --- | --- | --- | --- | --- |
 | sky130_fd_sc_hd__clkinv_8 | 1711 | acee75a2e0e57a44 | ngspice-45 | load 36, study 317, coarse 77, check 71, base 65, leakage 1, centre 102, side 32, grid 38 |
 | sky130_fd_sc_hd__nand4_1 | 112 | 174d955cbc68f0f9 | ngspice-45 | load 65, select 30, study 1240, coarse 204, check 532, base 346, leakage 1, extend 69, centre 301, side 85, grid 116 |
-| isupply_invchain_lvt | 166 | 0bbdeb58dab4a2a3 | ngspice-45 | load 16, study 152, coarse 25, check 87, base 149, leakage 0, centre 127, side 23, grid 9, unseen 29 |
-| isupply_invchain_5v0 | 130 | dfd4e0b4857d4335 | ngspice-45 | load 16, study 155, coarse 26, check 95, base 193, leakage 0, centre 181, side 51, grid 15, unseen 38 |
+| isupply_invchain_lvt | 166 | e9bc1cbc11239c4e | ngspice-45 | load 16, study 152, coarse 24, check 87, base 149, leakage 0, centre 127, side 23, grid 9, unseen 33 |
+| isupply_invchain_5v0 | 130 | da8a192421fdc53b | ngspice-45 | load 16, study 155, coarse 26, check 95, base 193, leakage 0, centre 181, side 51, grid 15, unseen 28 |
 
 ## sky130_fd_sc_hd__clkinv_8
 
