@@ -5,6 +5,8 @@ SHELL := /bin/bash
 ISUPPLY := bin/isupply
 CELLS := $(shell tclsh $(ISUPPLY) cells $(CORNER))
 CHAINS := $(shell tclsh $(ISUPPLY) chains $(CORNER))
+REFERENCES := $(shell tclsh $(ISUPPLY) references-list $(CORNER))
+SECOND := $(foreach reference,$(REFERENCES),build/devices/$(CORNER)/second/$(reference).tune)
 CELL_LIBS := $(foreach cell,$(CELLS),build/lib/$(CORNER)/cells/$(cell).lib)
 CHAIN_LIBS := $(foreach chain,$(CHAINS),build/lib/$(CORNER)/chains/$(chain).lib)
 MERGED := build/lib/$(CORNER)/merged/isupply_$(CORNER).lib
@@ -39,11 +41,21 @@ $(MERGED): $(CELL_LIBS)
 	$(ISUPPLY) merge $(CORNER)
 
 # Device sweeps and first-pass fits, through the same cache
-devices: build/devices/$(CORNER)/fitted
+devices: build/devices/$(CORNER)/fitted build/devices/$(CORNER)/references $(SECOND)
 
 build/devices/$(CORNER)/fitted: build/netlists/$(CORNER).stamp $(SOURCES) $(KIT_FILES)
 	$(ISUPPLY) devices $(CORNER)
 	touch $@
+
+# Reference inverters at their training and unseen points, after the sweeps,
+# because the two would share one make file of ngspice jobs
+build/devices/$(CORNER)/references: build/devices/$(CORNER)/fitted build/netlists/$(CORNER).stamp $(SOURCES) $(KIT_FILES)
+	$(ISUPPLY) references $(CORNER)
+	touch $@
+
+# The second pass, one target a flavour pair
+build/devices/$(CORNER)/second/%.tune: build/devices/$(CORNER)/fitted build/devices/$(CORNER)/references
+	$(ISUPPLY) second-pass $(CORNER) $*
 
 # Committed outputs, each saying that it is generated and by what
 samples/sky130_fd_sc_hd__nand4_1_$(CORNER).lib: build/lib/$(CORNER)/cells/sky130_fd_sc_hd__nand4_1.lib
@@ -56,7 +68,7 @@ reports/steps_$(CORNER).md: build/char/$(CORNER)/characterised
 	mkdir -p reports
 	$(ISUPPLY) steps $(CORNER) > $@
 
-reports/devices_$(CORNER).md: build/devices/$(CORNER)/fitted
+reports/devices_$(CORNER).md: build/devices/$(CORNER)/fitted $(SECOND)
 	mkdir -p reports
 	$(ISUPPLY) device-report $(CORNER) > $@
 
@@ -68,7 +80,7 @@ check: deps
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
 	$(MAKE) --no-print-directory lib || status=1; \
-	$(MAKE) --no-print-directory devices || status=1; \
+	$(MAKE) --no-print-directory -j 3 devices || status=1; \
 	$(ISUPPLY) abc $(CORNER) || status=1; \
 	$(ISUPPLY) listed $(CORNER) || status=1; \
 	signoff run signoff/sky130hd_$(CORNER).toml || status=1; \

@@ -95,6 +95,26 @@ dict set corner chains {
     isupply_invchain_5v0 {n nfet_g5v0d10v5 p pfet_g5v0d10v5 stages 4}
 }
 
+# Reference inverters, one a flavour pair, written to cells/ with the
+# chains. The hd pair has the sizes of the kit's smallest inverter.
+dict set corner references {
+    isupply_refinv_hd {
+        n {device nfet_01v8 w 0.65 l 0.15} p {device pfet_01v8_hvt w 1.0 l 0.15} vdd 1.8 stages 1
+    }
+    isupply_refinv_lvt {n nfet_01v8_lvt p pfet_01v8_lvt stages 1}
+    isupply_refinv_5v0 {n nfet_g5v0d10v5 p pfet_g5v0d10v5 stages 1}
+}
+
+# The inverter integrator's step: the lesser of the ramp over per_ramp and
+# the output transition of a coarse run over per_transition, and at most
+# limit steps. A run ends when the edge is over and the output is within
+# settled_pct of its rail.
+dict set corner integrator {per_ramp 160 per_transition 100 limit 2000000 settled_pct 0.1}
+
+# The second pass of the fits stops on Nelder-Mead's tolerance, with this
+# count of iterations as a cap
+dict set corner second_pass {iterations 400 tolerance 1e-6}
+
 # Unseen points of each chain arc: this many an edge, drawn log-uniformly off
 # the table's grid lines from this seed, and run apart from the tables
 dict set corner unseen {points 12 seed 1}

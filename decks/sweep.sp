@@ -37,8 +37,9 @@ alter @vg[pwl] = [ 0 0 {ramp} 0 ]
 alter @vd[pwl] = [ 0 0 {ramp} {vdd} ]
 tran {ramp_step} {ramp} 0 {ramp_step}
 let q = integ(-i(vd))
+let q_gate = integ(-i(vg))
 let vds = v(d)
-linearize vds q
-wrdata drain vds q
+linearize vds q q_gate
+wrdata drain vds q q_gate
 .endc
 .end

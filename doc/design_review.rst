@@ -470,3 +470,63 @@ A reviewer who had no part in the change read the plan, its review and the chang
      - low
      - Unseen jobs stay out of the deck keys that the library hashes.
      - The chain library's comment. Named in the closing note.
+
+The integrator, the reference inverters and the second pass
+-----------------------------------------------------------
+
+The design review of the plan gives Q1 to Q3 in its third round, and the review of step 2 left G1, G3 and G4 to this step. The rows below carry them with the tests and runs that cover them here, and add I1 to I3, which this step's own runs showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - inv_1 at 10 ps into 0.5 fF peaks at -108.9 uA on VPWR in ngspice, and an integrator with only output-node currents gives about -21 uA whatever B and alpha are.
+     - high
+     - Each device's Cg minus Cgd couples the input to its own rail. Our hd reference inverter reads -108.9 uA in ngspice and -113.6 uA from the integrator with the first-pass fits; a copy without the path gives +42.6 uA.
+     - tests/inverter.test (inverter-ngspice-1, with the copy patched in the test).
+   * - Q2
+     - The on-state gate charge would make Cj negative, and 62 % of the fitted Cj was gate-drain overlap.
+     - high
+     - Cgd comes from the gate charge of the existing drain ramp and Cj is the remainder. nfet_01v8 reads 0.246 fF/um of Cgd and 0.149 fF/um of Cj.
+     - tests/device.test (Cgd against .ac within 5 %, Cgd plus Cj against the drain charge, n and p).
+   * - Q3
+     - One evaluation over a 7 x 7 grid costs 1.34 s, and a pure count of 2000 makes 10,573 evaluations.
+     - high
+     - Nine training points an edge, a tolerance stop with 400 iterations as the cap, one make target a flavour. The three passes stopped on the tolerance after 52 to 116 iterations and 90 to 160 s of Tcl each.
+     - tests/tune.test (tune-pair-1, tune-pair-2). reports/devices_tt.md.
+   * - G1
+     - The first pass is 11 % high at full drive for nfet_01v8, and the reviewer's integrator gave delays 7 to 9 % short at a 10 ps input.
+     - high
+     - The second pass tunes B and alpha on the reference inverter. It does not bring the flavours within the bound at the unseen points, and it raises the hd sizes' saturation RMS from about 6 % to 12 % (nfet) and from about 4 % to 15 % (pfet).
+     - Pending rows isupply:equinv:reference/hd, /lvt and /5v0 and isupply:fit:nfet_01v8/... reports/devices_tt.md.
+   * - G3
+     - The start's threshold picks the fit's points, and the extrapolation is ill-conditioned on pfet_01v8_lvt.
+     - medium
+     - Not fixed. The second pass keeps the first pass's Vth0 and points and moves only B and alpha.
+     - Named in the closing note.
+   * - G4
+     - The drain charge was mostly gate-drain overlap.
+     - medium
+     - As Q2.
+     - As Q2.
+   * - I1
+     - A fast edge into a large load stepped at the ramp's step for its whole run: 10 ps into 100 fF took 36,679 steps and 0.70 s, too dear for a second pass of hundreds of evaluations.
+     - medium
+     - After the edge the step is the transition over 100 alone, with the variable-step Gear coefficients across the change. The same point takes 1,224 steps and 0.025 s and moves by at most 0.003 %.
+     - tests/inverter.test (the halving test at 10 ps into 100 fF and the hand case of the shortest transition).
+   * - I2
+     - Relative errors let a delay near zero at a slow input (-8.66 ps at 1.5 ns into 0.5 fF) or a sub-microampere peak outweigh every other term of the objective.
+     - medium
+     - Each error is taken over its bound, and the worst point of a summary is the one furthest past its bound.
+     - tests/tune.test (tune-objective-3).
+   * - I3
+     - At full drive the overdrive is about 1 V, so alpha hardly moves the current there, and the pass can trade a shift of alpha against the factor on B. The hd pass took alpha of pfet_01v8_hvt up by 0.167 and doubled the I-V cost of the hd sizes while the unseen errors moved little.
+     - medium
+     - Not fixed. The bound stays as it is, and the flavours stand on the list.
+     - reports/devices_tt.md. Named in the closing note.

@@ -31,9 +31,9 @@ proc cell::describe {context name} {
     if {[dict exists $corner cells $name]} {
         set function [dict get $corner cells $name function]
         set vdd [dict get $corner vdd]
-    } elseif {[dict exists $corner chains $name]} {
+    } elseif {[dict exists $corner chains $name] || [dict exists $corner references $name]} {
         # Inverters in even count follow their input
-        set function [expr {[dict get $corner chains $name stages] % 2 ? "!A" : "A"}]
+        set function [expr {[dict get [chain::entry $corner $name] stages] % 2 ? "!A" : "A"}]
         set vdd [chain::supply $corner $name]
     } else {
         error "unknown cell $name: not in the corner's cell or chain list"

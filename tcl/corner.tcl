@@ -18,7 +18,9 @@ set corner::required {
     {window charge_stretch} {window charge_pct} {window charge_floor} {window extensions}
     {edge blend} {edge segments}
     {charge_agreement pct} {charge_agreement absolute}
-    cells chains {unseen points} {unseen seed}
+    cells chains references {unseen points} {unseen seed}
+    {integrator per_ramp} {integrator per_transition} {integrator limit} {integrator settled_pct}
+    {second_pass iterations} {second_pass tolerance}
     {devices cells} {devices chains}
     {devices sweep step} {devices sweep vds_linear} {devices sweep curves}
     {devices sweep ramp_step} {devices sweep leakage_pct}
@@ -38,6 +40,7 @@ set corner::positive {
     {window settle} {window settle_per_slew} {window hidden_settle} {window settled_pct}
     {window charge_stretch} {window charge_pct} {window charge_floor}
     {edge blend} {charge_agreement pct} {charge_agreement absolute}
+    {integrator settled_pct} {second_pass tolerance}
     {devices sweep step} {devices sweep vds_linear} {devices sweep ramp_step}
     {devices sweep leakage_pct} {devices small_signal frequency} {devices fit target_pct}
 }
@@ -46,6 +49,7 @@ set corner::positive {
 set corner::counts {
     {slew points} 2 {load points} 2 {largest_load points} 2 job_points 1
     {refine rounds} 0 {refine max_points} 2 {window extensions} 0 {edge segments} 1 {unseen points} 1 {unseen seed} 1
+    {integrator per_ramp} 1 {integrator per_transition} 1 {integrator limit} 1 {second_pass iterations} 1
     {devices sweep curves} 2 {devices small_signal biases} 2 {devices fit iterations} 1
 }
 

@@ -55,7 +55,7 @@ proc fit::magnitudes {data} {
         error "device data lacks its device name"
     }
     set device [dict get $data device]
-    foreach key {polarity w l vdd idvg_lin idvg_sat idvd gate_charge drain_charge} {
+    foreach key {polarity w l vdd idvg_lin idvg_sat idvd gate_charge drain_charge gate_drain_charge} {
         if {![dict exists $data $key]} {
             error "$device: no $key"
         }
@@ -93,7 +93,7 @@ proc fit::magnitudes {data} {
     }
     dict set result idvd [lmap pair [lsort -real -index 0 $curves] {lindex $pair 1}]
     set vdd [dict get $result vdd]
-    foreach name {gate_charge drain_charge} voltage {vgs vds} {
+    foreach name {gate_charge drain_charge gate_drain_charge} voltage {vgs vds vds} {
         set curve [fit::sweep $device $name [dict get $data $name] \
             $polarity $sign {} [list $voltage q] $least_charges]
         fit::spans_supply $device $name [dict get $curve $voltage] $vdd
@@ -388,7 +388,8 @@ proc fit::residuals {data params} {
 }
 
 # Relative current error in % over saturation, the linear region and the
-# Id(Vds) points past the knee, with the worst point of each, and Cg and Cj
+# Id(Vds) points past the knee, with the worst point of each, and Cg, Cgd
+# and Cj
 proc fit::region_errors {data params {selection ""}} {
     set device [dict get $data device]
     foreach name {vth0 b alpha kv lambda} {
@@ -437,23 +438,39 @@ proc fit::region_errors {data params {selection ""}} {
         dict set result $region [dict create points [llength $points] \
             rms [expr {sqrt($sum / [llength $points])}] worst $worst at $where]
     }
-    foreach name {gate_charge drain_charge} key {cg cj} voltage {vgs vds} {
-        set voltages [dict get $data $name $voltage]
-        set swing [expr {[lindex $voltages end] - [lindex $voltages 0]}]
-        if {[catch {fit::capacitance [dict get $data $name q] $swing [dict get $data w]} value]} {
-            error "$device $name: $value"
-        }
-        dict set result $key $value
-    }
-    return $result
+    return [dict merge $result [fit::capacitances $data]]
 }
 
 # CAPACITANCE
 
+# Cg from the gate ramp, Cgd from the gate's charge during the drain ramp,
+# and Cj the rest of the drain charge, so that no charge counts twice. All
+# in fF/um, from magnitudes.
+proc fit::capacitances {data} {
+    set device [dict get $data device]
+    foreach name {gate_charge drain_charge gate_drain_charge} key {cg drain cgd} \
+        voltage {vgs vds vds} direction {with with against} {
+        set voltages [dict get $data $name $voltage]
+        set swing [expr {[lindex $voltages end] - [lindex $voltages 0]}]
+        if {[catch {fit::capacitance [dict get $data $name q] $swing [dict get $data w] $direction} value]} {
+            error "$device $name: $value"
+        }
+        set $key $value
+    }
+    set cj [expr {$drain - $cgd}]
+    if {!($cj > 0)} {
+        set size $device/w[format %g [dict get $data w]]/l[format %g [dict get $data l]]
+        error "$size: Cj, the drain charge over the swing [format %.4g $drain] fF/um\
+            less Cgd [format %.4g $cgd] fF/um, is [format %.4g $cj] fF/um, not positive"
+    }
+    return [dict create cg $cg cgd $cgd cj $cj]
+}
+
 # Charge over swing per um of width, in fF/um, from charges in C along the
 # sweep, the swing in V and the width in um. The charge must move with the
-# swing, for a pfet both fall.
-proc fit::capacitance {charges swing w} {
+# swing, for a pfet both fall. The gate's charge during the drain ramp moves
+# against the swing, and its capacitance is minus the charge over swing.
+proc fit::capacitance {charges swing w {direction with}} {
     variable least_charges
     if {[llength $charges] < $least_charges} {
         error "capacitance needs at least $least_charges charges, not [llength $charges]"
@@ -466,9 +483,17 @@ proc fit::capacitance {charges swing w} {
     if {!($w > 0) || $swing == 0} {
         error "capacitance needs a positive width and a swing, not $w um and $swing V"
     }
-    set moved [expr {[lindex $charges end] - [lindex $charges 0]}]
-    if {!($moved * $swing > 0)} {
-        error "charge moves by $moved C over a swing of $swing V"
+    switch -- $direction {
+        with    { set sense 1 }
+        against { set sense -1 }
+        default { error "capacitance: direction must be with or against, not '$direction'" }
     }
-    return [expr {1e15 * $moved / $swing / $w}]
+    set moved [expr {[lindex $charges end] - [lindex $charges 0]}]
+    if {!($sense * $moved * $swing > 0)} {
+        if {$sense > 0} {
+            error "charge moves by $moved C over a swing of $swing V"
+        }
+        error "charge moves by $moved C over a swing of $swing V, not against it"
+    }
+    return [expr {1e15 * $sense * $moved / $swing / $w}]
 }

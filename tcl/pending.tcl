@@ -2,7 +2,7 @@ package require Tcl 8.6
 namespace eval pending {}
 
 # Rows our build decides
-set pending::decided {^isupply:(step|refine|fit):}
+set pending::decided {^isupply:(step:|refine:|fit:|equinv:reference/)}
 
 # Share of the build's number that a standing row may be off by
 set pending::tolerance_pct 0.5
@@ -29,7 +29,7 @@ proc pending::rows {text} {
 }
 
 # Rows against standing items
-proc pending::problems {pending descriptions {fits {}} {target_pct 10} {floors {}}} {
+proc pending::problems {pending descriptions {fits {}} {target_pct 10} {floors {}} {tunes {}}} {
     set rows [pending::rows $pending]
     set standing [dict create]
     set cells {}
@@ -43,6 +43,13 @@ proc pending::problems {pending descriptions {fits {}} {target_pct 10} {floors {
     foreach fit $fits {
         lappend sizes [pending::fit_key $fit]
         foreach row [pending::fit_rows $fit $target_pct] {
+            dict set standing [lindex $row 0] [lindex $row 1]
+        }
+    }
+    set flavours {}
+    foreach tune $tunes {
+        lappend flavours [pending::reference_key $tune]
+        foreach row [pending::reference_rows $tune] {
             dict set standing [lindex $row 0] [lindex $row 1]
         }
     }
@@ -66,7 +73,7 @@ proc pending::problems {pending descriptions {fits {}} {target_pct 10} {floors {
                 break
             }
         }
-        if {[string match isupply:fit:* $key] && $key in $sizes} {
+        if {([string match isupply:fit:* $key] && $key in $sizes) || $key in $flavours} {
             lappend problems "row no longer stands: $key"
         }
     }
@@ -149,7 +156,7 @@ proc pending::tolerances {key pieces numbers floors} {
         lassign $numbers count percent error
         return [list 0 [expr {$share * abs($percent)}] [expr {$share * abs($error)}] 0 0]
     }
-    if {[string match isupply:fit:* $key]} {
+    if {[string match isupply:fit:* $key] || [string match isupply:equinv:reference/* $key]} {
         return [lmap number $numbers {expr {$share * abs($number)}}]
     }
     error "no tolerance for the numbers of a row of this kind"
@@ -210,4 +217,25 @@ proc pending::fit_rows {fit target_pct} {
         return {}
     }
     return [list [list [pending::fit_key $fit] "[join $misses {, }], against the first-pass target of $target_pct %"]]
+}
+
+# SECOND PASS
+
+proc pending::reference_key {tune} {
+    return "isupply:equinv:reference/[regsub {^isupply_refinv_} [dict get $tune name] {}]"
+}
+
+# A flavour whose worst unseen error with the second-pass fits is past the
+# bound, by the figures past it
+proc pending::reference_rows {tune} {
+    set misses {}
+    foreach figure {delay transition peak_vpwr peak_vgnd} unit {ps ps uA uA} scale {1e12 1e12 1e6 1e6} {
+        set worst [dict get $tune unseen second $figure]
+        if {[dict get $worst worst_excess] <= 1} continue
+        lappend misses "$figure [format %+.3g [dict get $worst worst_pct]] % ([format %+.3g [expr {[dict get $worst worst_error] * $scale}]] $unit) at [string map {, {}} [dict get $worst point]]"
+    }
+    if {[llength $misses] == 0} {
+        return {}
+    }
+    return [list [list [pending::reference_key $tune] "the integrator with the second-pass fits misses the bound of 5 % or 2 ps (20 uA for a peak) at the unseen points of the reference inverter, worst [join $misses {, }]"]]
 }

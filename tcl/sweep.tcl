@@ -53,6 +53,15 @@ proc sweep::charge_sign {path charges voltage} {
     }
 }
 
+# The gate's charge at the end of the drain ramp has the other sign, since
+# the drain pulls charge through the capacitance between them
+proc sweep::coupling_sign {path charges voltage} {
+    set charge [lindex $charges end]
+    if {$charge * $voltage >= 0} {
+        error "sweep file $path: gate charge $charge C at a drain of $voltage V has the wrong sign"
+    }
+}
+
 # THE SWEEPS OF ONE SIZE
 
 # Reduction of a sweep job in its folder
@@ -89,13 +98,19 @@ proc sweep::reduce {job} {
     }
     dict set data idvd $family
 
-    # Charges
-    foreach {name key voltage} {gate gate_charge vgs drain drain_charge vds} {
-        set wave [sweep::table $name [list $voltage q] $count]
-        sweep::grid $name $voltage [dict get $wave $voltage] 0.0 $step
-        sweep::charge_sign $name [dict get $wave q] $supply
-        dict set data $key [dict create $voltage [dict get $wave $voltage] q [dict get $wave q]]
-    }
+    # Gate charge
+    set wave [sweep::table gate {vgs q} $count]
+    sweep::grid gate vgs [dict get $wave vgs] 0.0 $step
+    sweep::charge_sign gate [dict get $wave q] $supply
+    dict set data gate_charge [dict create vgs [dict get $wave vgs] q [dict get $wave q]]
+
+    # Drain charge, and the gate's charge during the same ramp
+    set wave [sweep::table drain {vds q q_gate} $count]
+    sweep::grid drain vds [dict get $wave vds] 0.0 $step
+    sweep::charge_sign drain [dict get $wave q] $supply
+    sweep::coupling_sign drain [dict get $wave q_gate] $supply
+    dict set data drain_charge [dict create vds [dict get $wave vds] q [dict get $wave q]]
+    dict set data gate_drain_charge [dict create vds [dict get $wave vds] q [dict get $wave q_gate]]
 
     # Off current in the drain charge
     set off [lindex [dict get $data idvg_sat id] 0]

@@ -46,11 +46,11 @@ test chain-netlist-3 {four stages in series, ports in the kit's order} -body {
     list [netlist::ports $text] $stages
 } -result {{A VGND VNB VPB VPWR Y} {A>n1 n1>n2 n2>n3 n3>Y}}
 
-test chain-netlist-4 {the committed netlists are the corner's} -body {
-    lmap name [dict keys [dict get $chain_corner chains]] {
+test chain-netlist-4 {the committed netlists of the chains and reference inverters are the corner's} -body {
+    lmap name [concat [dict keys [dict get $chain_corner chains]] [dict keys [dict get $chain_corner references]]] {
         expr {[chain::committed $project $chain_corner $name] ne ""}
     }
-} -result {1 1}
+} -result {1 1 1 1 1}
 
 test chain-netlist-5 {a committed netlist edited by hand fails} -body {
     set root [makeDirectory chain_root]

@@ -171,14 +171,16 @@ test device-run-1 {every sweep runs in one call, keyed by device and size} -body
 } -result {{nfet_01v8/w0.42/l0.15 nfet_01v8/w0.52/l0.15 nfet_01v8/w0.65/l0.15 nfet_01v8_lvt/w0.65/l0.15 nfet_g5v0d10v5/w0.65/l0.5 pfet_01v8_hvt/w0.79/l0.15 pfet_01v8_hvt/w1/l0.15 pfet_01v8_lvt/w1/l0.35 pfet_g5v0d10v5/w1/l0.5} 1}
 
 # Counts, labels and signs of each size: points, curves, the linear Vds,
-# the last Vgs, the sign of Id at the full bias and of both charges
+# the last Vgs, the sign of Id at the full bias, of both charges and of the
+# gate's charge during the drain ramp, which has the other sign
 proc device_shape {data} {
     set sign [expr {[dict get $data polarity] eq "p" ? -1 : 1}]
     set count [llength [dict get $data idvg_lin vgs]]
     set lengths {}
     foreach list [list [dict get $data idvg_lin id] [dict get $data idvg_sat vgs] [dict get $data idvg_sat id] \
         [dict get $data gate_charge vgs] [dict get $data gate_charge q] \
-        [dict get $data drain_charge vds] [dict get $data drain_charge q]] {
+        [dict get $data drain_charge vds] [dict get $data drain_charge q] \
+        [dict get $data gate_drain_charge vds] [dict get $data gate_drain_charge q]] {
         lappend lengths [expr {[llength $list] == $count}]
     }
     foreach curve [dict get $data idvd] {
@@ -188,14 +190,15 @@ proc device_shape {data} {
         [dict get $data idvg_lin vds] [lmap curve [dict get $data idvd] {dict get $curve vgs}] \
         [expr {$sign * [lindex [dict get $data idvg_sat id] end] > 0}] \
         [expr {$sign * [lindex [dict get $data gate_charge q] end] > 0}] \
-        [expr {$sign * [lindex [dict get $data drain_charge q] end] > 0}]]
+        [expr {$sign * [lindex [dict get $data drain_charge q] end] > 0}] \
+        [expr {-$sign * [lindex [dict get $data gate_drain_charge q] end] > 0}]]
 }
 
 test device-run-2 {an hd nfet, an hd pfet and the 5 V pfet follow the contract} -body {
     lmap key {nfet_01v8/w0.42/l0.15 pfet_01v8_hvt/w0.79/l0.15 pfet_g5v0d10v5/w1/l0.5} {
         device_shape [dict get $device_sweeps $key]
     }
-} -result {{181 1 5 0.05 {0.9 1.125 1.35 1.575 1.8} 1 1 1} {181 1 5 -0.05 {-0.9 -1.125 -1.35 -1.575 -1.8} 1 1 1} {501 1 5 -0.05 {-2.5 -3.125 -3.75 -4.375 -5} 1 1 1}}
+} -result {{181 1 5 0.05 {0.9 1.125 1.35 1.575 1.8} 1 1 1 1} {181 1 5 -0.05 {-0.9 -1.125 -1.35 -1.575 -1.8} 1 1 1 1} {501 1 5 -0.05 {-2.5 -3.125 -3.75 -4.375 -5} 1 1 1 1}}
 
 test device-run-3 {a second call is served from the cache} -body {
     file delete -force [file join $device_root build run tt]
@@ -253,9 +256,9 @@ test device-check-3 {mean small-signal Cj within 2 % of the drain charge over th
 
 # The first-pass fit of nfet_01v8 W 0.65 um. Its saturation current at
 # Vgs = Vds = VDD must meet the operating point within the worst saturation
-# residual that the fit reports, and its Cg and Cj times the width the mean
-# small-signal capacitance within 2 %. Twice and half each fitted figure must
-# fail.
+# residual that the fit reports, and its Cg and its Cgd plus Cj times the
+# width the mean small-signal capacitance of the gate and of the drain
+# within 2 %. Twice and half each fitted figure must fail.
 set device_fit [fit::fit $device_data [dict get $device_corner devices fit iterations]]
 
 # pfet_01v8_hvt at W 1.0 um: its fitted current at full drive meets the
@@ -294,18 +297,93 @@ test device-fit-2 {the fitted Cg against the mean small-signal gate capacitance}
         [device_within [expr {$fitted / 2}] $mean 2]
 } -result {1 0 0}
 
-test device-fit-3 {the fitted Cj against the mean small-signal drain capacitance} -body {
+test device-fit-3 {the fitted Cgd plus Cj against the mean small-signal drain capacitance} -body {
     set mean [dict get [device::capacitance $device_context $device_nfet drain] mean]
-    set fitted [expr {[dict get $device_fit residuals cj] * 1e-15 * 0.65}]
+    set fitted [expr {([dict get $device_fit residuals cgd] + [dict get $device_fit residuals cj]) * 1e-15 * 0.65}]
     list [device_within $fitted $mean 2] [device_within [expr {2 * $fitted}] $mean 2] \
         [device_within [expr {$fitted / 2}] $mean 2]
 } -result {1 0 0}
 
-test device-fit-4 {the report holds every size} -body {
+# GATE-DRAIN CAPACITANCE
+
+# Small-signal capacitance between gate and drain with the gate off, from the
+# drain job of device::small_signal_job, which biases and drives the drain,
+# with the current read at the gate. A rising drain pulls charge out of the
+# gate, so imag(i(vg)) over omega is the capacitance itself. The deck
+# template takes the bias and the current from one source, so the test
+# rewrites that one line.
+proc device_gate_drain {size} {
+    set job [device::small_signal_job $::device_context $size drain]
+    set deck [dict get $job deck]
+    if {[regsub -all -line {^(  let capacitance = imag\()-i\(vd\)\)} $deck {\1i(vg))} deck] != 1} {
+        error "small-signal deck has no single drain current to read at the gate"
+    }
+    set pass gate_drain_capacitance
+    dict set job deck $deck
+    dict set job name [device::job_name $size $pass]
+    dict set job identity [device::identity $size $pass]
+    dict set job settings terminal gate_drain
+    set results [device::run $::device_context [list $job]]
+    return [device::result $results $size $pass]
+}
+
+# Cgd against the gate's charge at the end of the drain ramp over the swing,
+# to 1e-7 %, and Cgd plus Cj times the width and the signed swing against the
+# drain charge within 0.1 %, then Cj alone and Cj with twice Cgd
+proc device_remainder {fit data w swing} {
+    set cgd [dict get $fit residuals cgd]
+    set cj [dict get $fit residuals cj]
+    set gate [lindex [dict get $data gate_drain_charge q] end]
+    set charge [lindex [dict get $data drain_charge q] end]
+    set scale [expr {1e-15 * $w * $swing}]
+    list [expr {$cj > 0}] [device_within [expr {-$cgd * $scale}] $gate 1e-7] \
+        [device_within [expr {($cgd + $cj) * $scale}] $charge 0.1] \
+        [device_within [expr {$cj * $scale}] $charge 0.1] \
+        [device_within [expr {(2 * $cgd + $cj) * $scale}] $charge 0.1]
+}
+
+test device-cgd-1 {nfet Cgd within 5 % of the mean small-signal gate-drain capacitance, twice or half outside} -body {
+    set coupling [device_gate_drain $device_nfet]
+    set mean [dict get $coupling mean]
+    set fitted [expr {[dict get $device_fit residuals cgd] * 1e-15 * 0.65}]
+    list [llength [dict get $coupling bias]] [device_within $fitted $mean 5] \
+        [device_within [expr {2 * $fitted}] $mean 5] [device_within [expr {$fitted / 2}] $mean 5]
+} -result {19 1 0 0}
+
+test device-cgd-2 {nfet Cgd plus Cj times the swing is the drain charge, and Cj is the rest} -body {
+    device_remainder $device_fit $device_data 0.65 1.8
+} -result {1 1 1 0 0}
+
+test device-cgd-3 {pfet Cgd within 5 % of the mean small-signal gate-drain capacitance, twice or half outside} -body {
+    set coupling [device_gate_drain $device_pfet]
+    set mean [dict get $coupling mean]
+    set fitted [expr {[dict get $device_pfet_fit residuals cgd] * 1e-15 * 1.0}]
+    list [lindex [dict get $coupling bias] end] [device_within $fitted $mean 5] \
+        [device_within [expr {2 * $fitted}] $mean 5] [device_within [expr {$fitted / 2}] $mean 5]
+} -result {-1.8 1 0 0}
+
+test device-cgd-4 {pfet Cgd plus Cj times the negative swing is the drain charge, and Cj is the rest} -body {
+    device_remainder $device_pfet_fit $device_pfet_data 1.0 -1.8
+} -result {1 1 1 0 0}
+
+# REPORT
+
+test device-fit-4 {the report holds every size, with Cgd between Cg and Cj} -body {
     set fits [lmap path [lsort [glob -directory [file join $device_root build devices tt] *.fit]] {files::read $path}]
     set report [device::report $device_corner $fits]
-    list [llength $fits] [regexp -all -line {^\| [np]fet_} $report]
-} -result {9 9}
+    set header [lsearch -inline [split $report \n] {| Device *}]
+    set row [lsearch -inline [split $report \n] {| nfet_01v8 | 0.65 *}]
+    set fit [lsearch -inline $fits {device nfet_01v8 * w 0.65 *}]
+    set cells [lmap cell [lrange [split $row |] 10 12] {string trim $cell}]
+    list [llength $fits] [regexp -all -line {^\| [np]fet_} $report] \
+        [lmap cell [lrange [split $header |] 10 12] {string trim $cell}] \
+        [expr {$cells eq [lmap key {cg cgd cj} {format %.4g [dict get $fit $key]}]}]
+} -result {9 9 {{Cg (fF/um)} {Cgd (fF/um)} {Cj (fF/um)}} 1}
+
+test device-fit-6 {a fit written before Cgd was taken} -body {
+    set fit [files::read [file join $device_root build devices tt nfet_01v8_w0.65_l0.15.fit]]
+    device::report $device_corner [list [dict remove $fit cgd]]
+} -returnCodes error -result {fit of nfet_01v8/w0.65/l0.15 lacks cgd (run bin/isupply devices tt)}
 
 file delete -force $device_root
 cleanupTests

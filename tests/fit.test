@@ -16,7 +16,8 @@ proc fit_deviations {expected fitted} {
 
 # An alpha-power device as the sweeps would give it: 37 points a sweep from 0
 # to VDD, Id(Vgs) at 0.05 V and VDD, five Id(Vds) curves from VDD/2 to VDD,
-# and charges rising 1 fC a volt. Signs follow the polarity. A noise of 0
+# gate and drain charges rising 1 fC a volt and the gate's charge during the
+# drain ramp falling 0.25 fC a volt. Signs follow the polarity. A noise of 0
 # leaves the currents exact, otherwise the k-th current is scaled by
 # 1 + noise sin(2.399963 k).
 proc fit_device {params device polarity w l vdd {noise 0}} {
@@ -51,6 +52,7 @@ proc fit_device {params device polarity w l vdd {noise 0}} {
     set charges [lmap v $signed {expr {1e-15 * $v}}]
     dict set data gate_charge [dict create vgs $signed q $charges]
     dict set data drain_charge [dict create vds $signed q $charges]
+    dict set data gate_drain_charge [dict create vds $signed q [lmap v $signed {expr {-0.25e-15 * $v}}]]
     return $data
 }
 
@@ -234,17 +236,19 @@ test fit-fit-5 {iteration count that is not a positive integer} -body {
 } -result {1 {iteration count must be a positive integer, not '0'} 1 {iteration count must be a positive integer, not 'ten'}}
 
 test fit-fit-6 {residuals of the exact fits are below 0.001 %, capacitances by hand} -body {
-    # 1 fC a volt over 0.42 um and 1.0 um
+    # 1 fC a volt over 0.42 um and 1.0 um for Cg, 0.25 fC a volt for Cgd,
+    # and Cj the 0.75 fC a volt that the drain charge holds besides
     set results {}
-    foreach result [list $nfet_fit $pfet_fit] cg {2.380952381 1.0} {
+    foreach result [list $nfet_fit $pfet_fit] cg {2.380952381 1.0} cgd {0.5952380952 0.25} cj {1.785714286 0.75} {
         set residuals [dict get $result residuals]
         foreach region {saturation linear output} {
             lappend results [expr {[dict get $residuals $region worst] < 0.001}]
         }
-        lappend results [fit_near $cg [dict get $residuals cg] 1e-9] [fit_near $cg [dict get $residuals cj] 1e-9]
+        lappend results [fit_near $cg [dict get $residuals cg] 1e-9] [fit_near $cgd [dict get $residuals cgd] 1e-9] \
+            [fit_near $cj [dict get $residuals cj] 1e-9]
     }
     set results
-} -result {1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
 
 test fit-objective-1 {parameters that make no sense give a large value} -body {
     set points {idvd 0.9 1.0 2.75e-5}
@@ -357,6 +361,7 @@ proc fit_small {scales {points 5}} {
     dict set data idvd $curves
     dict set data gate_charge {vgs {0 1.2} q {0 1.2e-15}}
     dict set data drain_charge {vds {0 1.2} q {0 0.6e-15}}
+    dict set data gate_drain_charge {vds {0 1.2} q {0 -0.24e-15}}
     foreach {name index factor} $scales {
         if {$name eq "idvd"} {
             set curves [dict get $data idvd]
@@ -383,8 +388,9 @@ proc fit_region {residuals region} {
 test fit-residuals-1 {exact small set, five points a sweep} -body {
     set residuals [fit::residuals [fit_small {}] $small_params]
     list [fit_region $residuals saturation] [fit_region $residuals linear] \
-        [fit_region $residuals output] [dict get $residuals cg] [dict get $residuals cj]
-} -result {{14 0.0000 0.0000 {curve idvg_sat vgs 0.6 vds 1.2}} {4 0.0000 0.0000 {curve idvg_lin vgs 0.6 vds 0.05}} {11 0.0000 0.0000 {curve idvd vgs 0.6 vds 0.3}} 1.0 0.5}
+        [fit_region $residuals output] [dict get $residuals cg] [format %.6g [dict get $residuals cgd]] \
+        [format %.6g [dict get $residuals cj]]
+} -result {{14 0.0000 0.0000 {curve idvg_sat vgs 0.6 vds 1.2}} {4 0.0000 0.0000 {curve idvg_lin vgs 0.6 vds 0.05}} {11 0.0000 0.0000 {curve idvd vgs 0.6 vds 0.3}} 1.0 0.2 0.3}
 
 test fit-residuals-2 {four points a sweep, one fewer than the least} -body {
     fit::residuals [fit_small {} 4] $small_params
@@ -447,6 +453,47 @@ test fit-capacitance-5 {pfet gate charge of the wrong sign in a device set} -bod
     dict set curve q [lmap q [dict get $curve q] {expr {-$q}}]
     fit::residuals [dict replace $pfet gate_charge $curve] $pfet_params
 } -returnCodes error -result {pfet_01v8_hvt gate_charge: charge moves by -1.8e-15 C over a swing of 1.8 V}
+
+test fit-capacitance-6 {against the swing: falling charge of an nfet, rising charge of a pfet} -body {
+    list [format %.6g [fit::capacitance {0 -0.45e-15} 1.8 0.5 against]] \
+        [format %.6g [fit::capacitance {0 0.45e-15} -1.8 0.5 against]] \
+        [catch {fit::capacitance {0 0.45e-15} 1.8 0.5 against} with] $with \
+        [catch {fit::capacitance {0 -0.45e-15} 1.8 0.5 across} word] $word
+} -result {0.5 0.5 1 {charge moves by 4.5e-16 C over a swing of 1.8 V, not against it} 1 {capacitance: direction must be with or against, not 'across'}}
+
+# THE GATE-DRAIN CAPACITANCE AND THE REST OF THE DRAIN CHARGE
+
+# The small set's drain charge is 0.6 fC at 1.2 V over 1 um, 0.5 fF/um. A
+# gate charge of -0.6 fC gives Cgd of the same 0.5 fF/um and leaves Cj at
+# zero. 1 % more leaves -0.005 fF/um, 1 % less 0.005 fF/um.
+proc fit_small_coupling {charge} {
+    return [dict replace [fit_small {}] gate_drain_charge [dict create vds {0 1.2} q [list 0 $charge]]]
+}
+
+test fit-cj-1 {Cgd equal to the drain charge over the swing or 1 % above fails, naming the size, 1 % below passes} -body {
+    set results {}
+    foreach charge {-0.6e-15 -0.606e-15} {
+        lappend results [catch {fit::residuals [fit_small_coupling $charge] $small_params} message] $message
+    }
+    lappend results [format %.4g [dict get [fit::residuals [fit_small_coupling -0.594e-15] $small_params] cj]]
+} -result {1 {nfet_01v8/w1/l1: Cj, the drain charge over the swing 0.5 fF/um less Cgd 0.5 fF/um, is 0 fF/um, not positive} 1 {nfet_01v8/w1/l1: Cj, the drain charge over the swing 0.5 fF/um less Cgd 0.505 fF/um, is -0.005 fF/um, not positive} 0.005}
+
+test fit-cj-2 {a pfet whose gate charge takes the whole drain charge fails the fit} -body {
+    set curve [dict get $pfet gate_drain_charge]
+    dict set curve q [lmap q [dict get $pfet drain_charge q] {expr {-$q}}]
+    fit::fit [dict replace $pfet gate_drain_charge $curve] 5000
+} -returnCodes error -result {pfet_01v8_hvt/w1/l0.15: Cj, the drain charge over the swing 1 fF/um less Cgd 1 fF/um, is 0 fF/um, not positive}
+
+test fit-cj-3 {an nfet gate charge that rises with the drain} -body {
+    fit::residuals [fit_small_coupling 0.24e-15] $small_params
+} -returnCodes error -result {nfet_01v8 gate_drain_charge: charge moves by 2.4e-16 C over a swing of 1.2 V, not against it}
+
+test fit-cj-4 {no gate charge of the drain ramp, a garbled one, one short of the supply} -body {
+    list [catch {fit::start [dict remove $nfet gate_drain_charge]} missing] $missing \
+        [catch {fit::start [dict replace $nfet gate_drain_charge {vds {0 1.8} q}]} garbled] $garbled \
+        [catch {fit::residuals [fit_small_coupling -0.24e-15x] $small_params} word] $word \
+        [catch {fit::residuals [dict replace [fit_small {}] gate_drain_charge {vds {0 1.1} q {0 -0.24e-15}}] $small_params} short] $short
+} -result {1 {nfet_01v8: no gate_drain_charge} 1 {nfet_01v8 gate_drain_charge: not a dict of vectors} 1 {nfet_01v8 gate_drain_charge: q value '-0.24e-15x' is not a number} 1 {nfet_01v8 gate_drain_charge: sweep runs from 0.0 to 1.1 V, not 0 to 1.2 V}}
 
 test fit-residuals-points-1 {the residuals cover the points that the fit used} -body {
     set result [fit::fit $nfet 2000]

@@ -324,4 +324,37 @@ test listed-fit-11 {the target in a fit row is a number of the row} -body {
         {} [list [listed_fit 6 11]] 10]
 } -result {row differs from the build (11 in the row against 10 in the build, more than 0.05 apart)}
 
+# SECOND PASS ROWS
+
+# A tune summary whose unseen second-pass figures have the given excesses
+proc listed_tune {delay_excess {peak_excess 0.5}} {
+    set figures [dict create]
+    foreach figure {delay transition peak_vpwr peak_vgnd} excess [list $delay_excess 0.4 $peak_excess 0.3] \
+        error {-3.1e-12 1e-12 25e-6 5e-6} {
+        dict set figures $figure [dict create points 24 rms_pct 4.2 worst_pct -12.5 worst_error $error \
+            worst_excess $excess predicted 0 reference 0 point "input rise, 562 ps into 1.171 fF"]
+    }
+    return [dict create name isupply_refinv_hd unseen [dict create second $figures]]
+}
+
+test listed-reference-1 {a delay just past the bound stands, just inside does not} -body {
+    list [pending::reference_rows [listed_tune 1.01]] [pending::reference_rows [listed_tune 0.99]]
+} -result {{{isupply:equinv:reference/hd {the integrator with the second-pass fits misses the bound of 5 % or 2 ps (20 uA for a peak) at the unseen points of the reference inverter, worst delay -12.5 % (-3.1 ps) at input rise 562 ps into 1.171 fF}}} {}}
+
+test listed-reference-2 {two figures past the bound, each named} -body {
+    lindex [pending::reference_rows [listed_tune 2.0 1.5]] 0 1
+} -result {the integrator with the second-pass fits misses the bound of 5 % or 2 ps (20 uA for a peak) at the unseen points of the reference inverter, worst delay -12.5 % (-3.1 ps) at input rise 562 ps into 1.171 fF, peak_vpwr -12.5 % (+25 uA) at input rise 562 ps into 1.171 fF}
+
+test listed-reference-3 {the row of a flavour within the bound no longer stands, a missing row fails} -body {
+    set row [lindex [pending::reference_rows [listed_tune 2.0]] 0]
+    set written "[lindex $row 0]  [lindex $row 1]\n"
+    list [pending::problems $written {} {} 10 {} [list [listed_tune 0.5]]] \
+        [pending::problems "" {} {} 10 {} [list [listed_tune 2.0]]] \
+        [pending::problems $written {} {} 10 {} [list [listed_tune 2.0]]]
+} -match glob -result {{{row no longer stands: isupply:equinv:reference/hd}} {{missing row: isupply:equinv:reference/hd *}} {}}
+
+test listed-reference-4 {a summary without its unseen figures fails} -body {
+    pending::reference_rows [dict create name isupply_refinv_hd unseen {}]
+} -returnCodes error -match glob -result {key "second" not known in dictionary}
+
 cleanupTests

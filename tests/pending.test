@@ -13,8 +13,10 @@ proc pending_problems {text libraries} {
             lappend problems "malformed row: $line"
             continue
         }
-        if {[string match *:reference* $key] || [string match *:arcs* $key]
-            || [regexp -nocase {median|unseen|% off} $reason]} {
+        # signoff's reference and arcs checks by their check name; an
+        # equivalent-inverter miss stands by design, at unseen points too
+        if {[regexp {^[^:]+:(reference|arcs)(:|$)} $key]
+            || (![string match isupply:equinv:* $key] && [regexp -nocase {median|unseen|% off} $reason])} {
             lappend problems "accuracy check missed: $key"
         }
         if {[regexp {^isupply:cells:(\S+)$} $key -> cell] || [regexp {^[^:]+:liberty:([^/]+)/} $key -> cell]} {
@@ -49,11 +51,13 @@ test pending-2 {the check flags accuracy rows and malformed rows only} -body {
         "sky130hd_tt-cells:arcs:sky130_fd_sc_hd__nand4_1/A  delay 7.9 % against at most 5 %"
         "isupply:profiles:clkinv_8-fall  peak 12 % off at 40 ps, 3 fF"
         "isupply:equinv:nand4_1-A  error of 9 ps at 1.5 ns"
+        "isupply:equinv:reference/hd  the integrator misses the bound at the unseen points of the reference inverter"
+        "sky130hd_tt-merged:reference  the kit median is 31 %"
         "isupply:paths:worst  median path 14 % slow"
         "isupply:profiles:playback  misses at unseen points"
         "isupply:report:charlib not built yet"
     } \n] {}
-} -result {{accuracy check missed: sky130hd_tt-cells:reference:kit_median_error_tt_plain_pct} {accuracy check missed: sky130hd_tt-cells:arcs:sky130_fd_sc_hd__nand4_1/A} {accuracy check missed: isupply:profiles:clkinv_8-fall} {accuracy check missed: isupply:paths:worst} {accuracy check missed: isupply:profiles:playback} {malformed row: isupply:report:charlib not built yet}}
+} -result {{accuracy check missed: sky130hd_tt-cells:reference:kit_median_error_tt_plain_pct} {accuracy check missed: sky130hd_tt-cells:arcs:sky130_fd_sc_hd__nand4_1/A} {accuracy check missed: isupply:profiles:clkinv_8-fall} {accuracy check missed: sky130hd_tt-merged:reference} {accuracy check missed: isupply:paths:worst} {accuracy check missed: isupply:profiles:playback} {malformed row: isupply:report:charlib not built yet}}
 
 test pending-3 {a listed cell still in a library} -setup {
     set folder [file normalize [exec mktemp -d /tmp/isupply-pending.XXXXXX]]

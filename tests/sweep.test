@@ -4,13 +4,20 @@ set project [file dirname [file dirname [file normalize [info script]]]]
 source [file join $project tcl reduce.tcl]
 
 # The sweep_* case files hold our nfet_01v8 W 0.65 um run at every 0.6 V, so
-# a sweep of four points and two Id(Vds) curves, in the layout of wrdata
+# a sweep of four points and two Id(Vds) curves, in the layout of wrdata.
+# sweep_drain.txt is the drain file of the deck before the gate's charge was
+# written beside the drain charge, and sweep_drain_gate.txt the one after.
 set sweep_cases [file join $project tests cases]
 set sweep_job {kind sweep device nfet_01v8 polarity n w 0.65 l 0.15 vdd 1.8 step 0.6 count 4
     curves 2 vds_linear 0.05 ramp 1.8e-10 leakage_pct 1}
 
 proc sweep_text {name} {
     return [files::read [file join $::sweep_cases sweep_$name.txt]]
+}
+
+# The good text of each file that the deck writes
+proc sweep_good {name} {
+    return [sweep_text [expr {$name eq "drain" ? "drain_gate" : $name}]]
 }
 
 # Every number of a file but the time negated in its text, as a pfet's
@@ -44,7 +51,7 @@ proc sweep_reduce {job {texts {}} {removed {}}} {
     set here [pwd]
     try {
         foreach name $sweep::files {
-            files::write [file join $folder $name] [sweep_text $name]
+            files::write [file join $folder $name] [sweep_good $name]
         }
         dict for {name text} $texts {
             files::write [file join $folder $name] $text
@@ -67,26 +74,28 @@ test sweep-1 {the case files reduce to the data of the contract} -body {
     list [dict keys $data] [lrange $data 0 9] [dict get $data idvg_lin vds] [dict get $data idvg_sat vds] \
         [llength [dict get $data idvg_lin vgs]] [lmap curve [dict get $data idvd] {dict get $curve vgs}] \
         [dict keys [lindex [dict get $data idvd] 0]] [dict keys [dict get $data gate_charge]] \
-        [dict keys [dict get $data drain_charge]]
-} -result {{device polarity w l vdd idvg_lin idvg_sat idvd gate_charge drain_charge} {device nfet_01v8 polarity n w 0.65 l 0.15 vdd 1.8} 0.05 1.8 4 {0.9 1.8} {vgs vds id} {vgs q} {vds q}}
+        [dict keys [dict get $data drain_charge]] [dict keys [dict get $data gate_drain_charge]]
+} -result {{device polarity w l vdd idvg_lin idvg_sat idvd gate_charge drain_charge gate_drain_charge} {device nfet_01v8 polarity n w 0.65 l 0.15 vdd 1.8} 0.05 1.8 4 {0.9 1.8} {vgs vds id} {vgs q} {vds q} {vds q}}
 
 test sweep-2 {values stay as ngspice wrote them} -body {
     set data [sweep_reduce $sweep_job]
     list [lindex [dict get $data idvg_sat id] end] [lindex [dict get [lindex [dict get $data idvd] 1] id] 1] \
-        [lindex [dict get $data drain_charge q] end]
-} -result {2.961528685811e-04 2.436389189648e-04 4.629765804397e-16}
+        [lindex [dict get $data drain_charge q] end] [dict get $data gate_drain_charge q] \
+        [expr {[dict get $data gate_drain_charge vds] eq [dict get $data drain_charge vds]}]
+} -result {2.961528685811e-04 2.436389189648e-04 4.629765804397e-16 {0.000000000000e+00 -9.611369029177e-17 -1.921580352258e-16 -2.881996992385e-16} 1}
 
 test sweep-3 {a pfet sweep keeps its negative voltages and currents} -body {
     set texts [dict create]
     foreach name $sweep::files {
-        dict set texts $name [sweep_negated [sweep_text $name]]
+        dict set texts $name [sweep_negated [sweep_good $name]]
     }
     set job [dict replace $sweep_job device pfet_01v8_hvt polarity p w 1]
     set data [sweep_reduce $job $texts]
     list [dict get $data idvg_lin vds] [dict get $data idvg_sat vds] \
         [lmap curve [dict get $data idvd] {dict get $curve vgs}] \
-        [lindex [dict get $data idvg_sat vgs] end] [lindex [dict get $data gate_charge q] end]
-} -result {-0.05 -1.8 {-0.9 -1.8} -1.800000000000e+00 -1.472365266167e-15}
+        [lindex [dict get $data idvg_sat vgs] end] [lindex [dict get $data gate_charge q] end] \
+        [lindex [dict get $data gate_drain_charge vds] end] [lindex [dict get $data gate_drain_charge q] end]
+} -result {-0.05 -1.8 {-0.9 -1.8} -1.800000000000e+00 -1.472365266167e-15 -1.800000000000e+00 2.881996992385e-16}
 
 test sweep-4 {nfet files under a pfet job fail on the grid} -body {
     sweep_reduce [dict replace $sweep_job polarity p]
@@ -138,7 +147,7 @@ test sweep-13 {an Id(Vds) curve at the wrong gate voltage} -body {
 
 test sweep-14 {a drain charge of the wrong sign, as from a swapped current} -body {
     set text [string map {1.718929687108e-16 -1.718929687108e-16 3.229833039065e-16 -3.229833039065e-16
-        4.629765804397e-16 -4.629765804397e-16} [sweep_text drain]]
+        4.629765804397e-16 -4.629765804397e-16} [sweep_good drain]]
     sweep_reduce $sweep_job [dict create drain $text]
 } -returnCodes error -result {sweep file drain: charge -4.629765804397e-16 C at 1.8 V has the wrong sign}
 
@@ -157,12 +166,52 @@ test sweep-16 {off current just above its share of the drain charge fails, just 
         [catch {sweep_reduce $above}]
 } -result {1 1 0}
 
+# GATE CHARGE DURING THE DRAIN RAMP
+
+test sweep-gate-drain-1 {the drain file of the deck before the gate's charge} -body {
+    sweep_reduce $sweep_job [dict create drain [sweep_text drain]]
+} -returnCodes error -result {sweep file drain lacks column q_gate}
+
+test sweep-gate-drain-2 {a gate charge that is no number} -body {
+    sweep_reduce $sweep_job [dict create drain [sweep_text drain_gate_not_number]]
+} -returnCodes error -result {waveform file drain line 4: '-1.92158O352258e-16' is not a number}
+
+test sweep-gate-drain-3 {a row without its gate charge} -body {
+    sweep_reduce $sweep_job [dict create drain [sweep_text drain_gate_short_row]]
+} -returnCodes error -result {waveform file drain line 5 has 3 values, not 4}
+
+test sweep-gate-drain-4 {a gate charge beyond a double} -body {
+    set text [string map {-1.921580352258e-16 -1.0e999} [sweep_good drain]]
+    sweep_reduce $sweep_job [dict create drain $text]
+} -returnCodes error -result {sweep file drain: '-1.0e999' in column q_gate is not a finite number}
+
+# The gate's charge falls as an nfet's drain rises, and rises as a pfet's
+# falls. An end at zero fails as well.
+test sweep-gate-drain-5 {a gate charge that ends with the sign of the drain, nfet and pfet} -body {
+    set nfet [string map {-2.881996992385e-16 2.881996992385e-16} [sweep_good drain]]
+    set pfet [sweep_negated $nfet]
+    set texts [dict create]
+    foreach name $sweep::files {
+        dict set texts $name [sweep_negated [sweep_good $name]]
+    }
+    dict set texts drain $pfet
+    list [catch {sweep_reduce $sweep_job [dict create drain $nfet]} n] $n \
+        [catch {sweep_reduce [dict replace $sweep_job polarity p] $texts} p] $p
+} -result {1 {sweep file drain: gate charge 2.881996992385e-16 C at a drain of 1.8 V has the wrong sign} 1 {sweep file drain: gate charge -2.881996992385e-16 C at a drain of -1.8 V has the wrong sign}}
+
+test sweep-gate-drain-6 {a gate charge that ends at zero fails, just below zero passes} -body {
+    set zero [string map {-2.881996992385e-16 0.000000000000e+00} [sweep_good drain]]
+    set below [string map {-2.881996992385e-16 -1.000000000000e-30} [sweep_good drain]]
+    list [catch {sweep_reduce $sweep_job [dict create drain $zero]} message] $message \
+        [lindex [dict get [sweep_reduce $sweep_job [dict create drain $below]] gate_drain_charge q] end]
+} -result {1 {sweep file drain: gate charge 0.000000000000e+00 C at a drain of 1.8 V has the wrong sign} -1.000000000000e-30}
+
 # THROUGH THE JOB REDUCTION
 
 test sweep-17 {a sweep job reduces to one point and its raw files go} -setup {
     set folder [file normalize [exec mktemp -d /tmp/isupply-sweep.XXXXXX]]
     foreach name $sweep::files {
-        files::write [file join $folder $name] [sweep_text $name]
+        files::write [file join $folder $name] [sweep_good $name]
     }
     files::write [file join $folder job.tcl] [dict replace $sweep_job ngspice ngspice-45]
     files::write [file join $folder ngspice.log] "Note: Simulation executed from .control section\n"

@@ -13,6 +13,9 @@ Each file under tcl/ is one part of the method or one service that the parts sha
 | tcl/grid.tcl | table keys, grid points, the base grid pass and the doubling of hidden-event windows |
 | tcl/refine.tcl | centre and side points, misses, the axis split and one refinement round |
 | tcl/chain.tcl | the inverter chains' sizes, supply and netlists, and the check that cells/ holds what the corner file gives |
+| tcl/reference.tcl | the reference inverters' largest loads, training and unseen points, run through the runner |
+| tcl/inverter.tcl | one CMOS stage integrated in time from the fits, for the second pass and the equivalent inverters |
+| tcl/tune.tcl | the second pass of the fits, its carrying to every size, and the errors at the training and unseen points |
 | tcl/unseen.tcl | the fixed-seed draw of each chain's unseen points and the pass that runs them |
 | tcl/pending.tcl | the standing items of a cell and the check of signoff/pending |
 | tcl/liberty.tcl | per-cell and merged Liberty |

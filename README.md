@@ -20,7 +20,7 @@ A library is signed off only when the last line of `signoff` reads SIGNOFF PASS.
 
 | Command | What it does |
 | --- | --- |
-| `make` | runs the main job on the default corner (tt) and writes build/lib/tt/cells/<cell>.lib, build/lib/tt/merged/isupply_tt.lib and the device fits in build/devices/tt/ |
+| `make` | runs the main job on the default corner (tt) and writes build/lib/tt/cells/<cell>.lib, build/lib/tt/merged/isupply_tt.lib, the chain libraries, and the device fits, reference-inverter runs and second-pass fits in build/devices/tt/ |
 | `make check` | runs the tests (tcltest, closing line "N passed, N failed"), builds the default corner and the device fits, reads every library with ABC's Liberty reader (`bin/isupply abc tt`), checks signoff/pending against the build (`bin/isupply listed tt`), runs `signoff run signoff/sky130hd_tt.toml` for the per-cell view and then with `-D view=merged`, then `signoff run` on signoff/isupply_invchain_lvt.toml and signoff/isupply_invchain_5v0.toml, and prints signoff/pending last |
 
 `bin/isupply waveform tt` prints the input edge of the characterisation as `signoff`'s `[models] waveform` line, which signoff/sky130hd_tt.toml holds.
@@ -38,6 +38,8 @@ On a fresh Debian machine both commands install what is missing when run as root
 | build/char/tt/<cell>.tcl | the measured tables, indexes, step study and standing items of a cell |
 | build/devices/tt/<device>_w<W>_l<L>.sweep | the I-V and charge sweeps of one device size, written by `bin/isupply devices tt` (doc/device_sweeps.rst) |
 | build/devices/tt/<device>_w<W>_l<L>.fit | the first-pass alpha-power fit of one device size with its residuals, the key of its sweep deck and the ngspice version |
+| build/devices/tt/<inverter>.runs | a reference inverter's ngspice figures at its training and unseen points, written by `bin/isupply references tt` |
+| build/devices/tt/second/ | the second-pass fits of every size and a summary a flavour pair, written by `bin/isupply second-pass tt <inverter>` |
 | reports/devices_tt.md | the committed table of device fits |
 | samples/sky130_fd_sc_hd__nand4_1_tt.lib | a committed copy of the generated nand4_1 library, which `signoff`'s rebuilt check compares with the build's |
 | samples/isupply_invchain_lvt_tt.lib | a committed copy of the generated lvt chain library, checked the same way |
