@@ -498,7 +498,7 @@ The design review of the plan gives Q1 to Q3 in its third round, and the review 
    * - Q3
      - One evaluation over a 7 x 7 grid costs 1.34 s, and a pure count of 2000 makes 10,573 evaluations.
      - high
-     - Nine training points an edge, a tolerance stop with 400 iterations as the cap, one make target a flavour. The three passes stopped on the tolerance after 52 to 116 iterations and 90 to 160 s of Tcl each.
+     - Nine training points an edge, a tolerance stop with 400 iterations as the cap, one make target a flavour. The three passes stopped on the tolerance after 52 to 116 iterations and 90 to 160 s each on one thread.
      - tests/tune.test (tune-pair-1, tune-pair-2). reports/devices_tt.md.
    * - G1
      - The first pass is 11 % high at full drive for nfet_01v8, and the reviewer's integrator gave delays 7 to 9 % short at a 10 ps input.
@@ -521,12 +521,67 @@ The design review of the plan gives Q1 to Q3 in its third round, and the review 
      - After the edge the step is the transition over 100 alone, with the variable-step Gear coefficients across the change. The same point takes 1,224 steps and 0.025 s and moves by at most 0.003 %.
      - tests/inverter.test (the halving test at 10 ps into 100 fF and the hand case of the shortest transition).
    * - I2
-     - Relative errors let a delay near zero at a slow input (-8.66 ps at 1.5 ns into 0.5 fF) or a sub-microampere peak outweigh every other term of the objective.
+     - Relative errors weigh a small figure as much as a large one. At 1.5 ns into 0.5 fF the hd reference inverter's main peaks are 5.1 uA (VPWR, input rise) and 4.6 uA (VGND, input fall) in ngspice, against about 300 uA at 10 ps.
      - medium
      - Each error is taken over its bound, and the worst point of a summary is the one furthest past its bound.
      - tests/tune.test (tune-objective-3).
    * - I3
-     - At full drive the overdrive is about 1 V, so alpha hardly moves the current there, and the pass can trade a shift of alpha against the factor on B. The hd pass took alpha of pfet_01v8_hvt up by 0.167 and doubled the I-V cost of the hd sizes while the unseen errors moved little.
+     - At full drive the overdrive is about 1 V, so alpha hardly moves the current there, and the pass can trade a shift of alpha against the factor on B. The hd pass took alpha of pfet_01v8_hvt up by 0.167 and doubled the I-V cost of the hd sizes while the unseen errors moved little. One training point drives it (W1 below).
      - medium
      - Not fixed. The bound stays as it is, and the flavours stand on the list.
      - reports/devices_tt.md. Named in the closing note.
+
+Review of the integrator and the second pass
+--------------------------------------------
+
+A reviewer who had no part in the change read the plan, its review, the issue and the change as built at commit af4b437, with the built fits, reference runs and second passes of the same code, and worked the cases below. The reviewer copied the integrator's equations into ngspice as behavioural sources and ran 22 points of the three flavours: delays agreed within 0.008 %, transitions within 0.013 %, peaks within 0.026 % and charges within 0.1 %, so the misses against the transistor runs are the model's and not a fault of the integration. It also ran Cgd against .ac at seven sizes (within the five biases' spread), restarted the second passes from their results (the objective did not move), and checked the carrying to every size, the report's figures and the pending rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - One training point drives the hd pass. Input rise at 1.5 ns into 0.5 fF, where ngspice gives a delay of -62.85 ps and the integrator -28.35 ps, makes 166.3 of the first pass's 230.2 (72 %) and 74.3 of the second's 132.3. Re-tuned without it the alpha shifts are -0.046 and +0.118 rather than -0.123 and +0.167, and the worst unseen delay excess falls from 2.48 to 1.65.
+     - medium
+     - Each pass's largest share of the objective is in the .tune summary and in reports/devices_tt.md. No point is dropped. A loss that bounds one point's share would be a change to the plan and is not made here.
+     - reports/devices_tt.md. Named in the closing note.
+   * - W2
+     - Halving the integrator's step moves two figures by more than 0.1 % at points no test covers: the lvt VPWR charge at 1.5 ns into 166 fF by 0.185 %, and the lvt main VGND peak at 122.5 ps into 9.11 fF flips sign between two lobes equal within 0.003 % (6.8 uA, under the 20 uA floor).
+     - low
+     - Not fixed. The halving test covers the hd pair only.
+     - Named in the closing note.
+   * - W3
+     - The report named the worst point of the second pass only.
+     - low
+     - The report names the worst point of each pass.
+     - reports/devices_tt.md.
+   * - W4
+     - The tuning's seconds are measured by the clock, with three passes side by side, and were called CPU.
+     - low
+     - The report and make bench call them the tuning time on one thread.
+     - reports/devices_tt.md, bin/bench.
+   * - W5
+     - doc/plan_changes.rst said the coarse run steps at four times the step. It steps at the ramp over 160 during the edge, 1 to 21 times the final step.
+     - low
+     - The text gives the code's rule.
+     - doc/plan_changes.rst.
+   * - W6
+     - Row I2 cited a delay of -8.66 ps that no run of this build gives.
+     - low
+     - I2 cites the hd inverter's peaks from this build.
+     - This table.
+   * - W7
+     - Plain relative RMS errors are led by near-zero figures (the lvt unseen VPWR charge reads 635 % before and 567 % after).
+     - low
+     - The report adds the RMS of each figure's errors over its bound.
+     - reports/devices_tt.md.
+   * - W8
+     - Pending rows paired a magnitude percentage with a signed difference for negative peaks ("+53.8 % (-48.1 uA)").
+     - low
+     - The difference is given in size, with the percentage's sign.
+     - tests/listed.test (listed-reference-2).

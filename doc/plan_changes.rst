@@ -171,6 +171,32 @@ Input edge (Cell characterisation)
    edge (1.1 ramp times) rather than after the straight ramp. The ramp time of
    a slew includes the library's slew derate, which is 1 at tt.
 
+Built with the integrator and the second pass
+---------------------------------------------
+
+Reference inverter runs (Part 2)
+   The training and unseen points of the reference inverters run at the
+   floor step of 0.0625 ps rather than at a rule step, because an inverter of
+   two devices runs fast enough there and needs no step study. The three
+   inverters took 220 s of ngspice CPU in all.
+
+Integrator step (Part 3)
+   "A count a ramp and a count a transition" is read as the lesser of the
+   ramp over 160 and the transition over 100 while the input moves, and the
+   transition over 100 alone after it. The transition comes from a coarse run
+   of the point, which steps at the ramp over 160 while the input moves and
+   after it at the larger of that and the shortest transition over 100. The
+   shortest transition is the one that the pulling device's full-drive
+   current would give the node, which no real transition beats. With the
+   ramp's step for the whole run a 10 ps edge into 100 fF took 36,679 steps.
+
+Second-pass objective (Part 2)
+   Each error of the delay, the transition and the main rail peaks is taken
+   over its bound, 5 % or 2 ps and 5 % or 20 uA, rather than relative to the
+   figure, so that a delay near zero at a slow input or a small peak cannot
+   outweigh the rest. The unseen summaries name the worst point by the same
+   measure.
+
 Not built yet
 -------------
 

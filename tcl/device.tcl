@@ -431,21 +431,27 @@ proc device::percent_pair {summary figure} {
 proc device::second_report {corner tunes} {
     set name [dict get $corner name]
     set lines [list "## Second pass" ""]
-    lappend lines "Each flavour pair is tuned on its reference inverter: B and alpha of its n and p device are moved so that the inverter integrator meets ngspice's delay, transition and main rail peaks at the 9 training points an edge, each error taken over the bound of 5 % or 2 ps (20 uA for a peak). The change is carried to every size of the flavour as a factor on B and a shift of alpha. The unseen points are 12 an edge drawn between the training grid's lines and run directly; no fit saw them. Errors are RMS and worst in %, the worst point being the one furthest past its bound."
-    lappend lines "" "| Reference | B factor n / p | alpha shift n / p | Stopped on | Iterations | Evaluations | Tcl CPU (s) |" "| --- | --- | --- | --- | --- | --- | --- |"
+    lappend lines "Each flavour pair is tuned on its reference inverter: B and alpha of its n and p device are moved so that the inverter integrator meets ngspice's delay, transition and main rail peaks at the 9 training points an edge, each error taken over the bound of 5 % or 2 ps (20 uA for a peak). The change is carried to every size of the flavour as a factor on B and a shift of alpha. The unseen points are 12 an edge drawn between the training grid's lines and run directly; no fit saw them. Errors are RMS and worst in %, the worst point being the one furthest past its bound, and the RMS over the bound weighs each error by it, 1 being the bound."
+    lappend lines "" "| Reference | B factor n / p | alpha shift n / p | Stopped on | Iterations | Evaluations | Tuning time, one thread (s) |" "| --- | --- | --- | --- | --- | --- | --- |"
     foreach tune $tunes {
         set tuned [dict get $tune tuned]
         lappend lines "| [dict get $tune name] | [format %.4g [dict get $tuned factor_b n]] / [format %.4g [dict get $tuned factor_b p]] | [format %+.4g [dict get $tuned shift_alpha n]] / [format %+.4g [dict get $tuned shift_alpha p]] | [dict get $tuned stopped] | [dict get $tuned iterations] | [dict get $tuned evaluations] | [format %.1f [dict get $tuned seconds]] |"
     }
-    lappend lines "" "| Reference | Points | Figure | First pass RMS / worst (%) | Second pass RMS / worst (%) | Worst point, second pass |" "| --- | --- | --- | --- | --- | --- |"
+    lappend lines "" "| Reference | Points | Figure | RMS over the bound, first / second | First pass RMS / worst (%) | Worst point, first pass | Second pass RMS / worst (%) | Worst point, second pass |" "| --- | --- | --- | --- | --- | --- | --- | --- |"
     foreach tune $tunes {
         foreach set {training unseen} {
             foreach figure {delay transition peak_vpwr peak_vgnd charge_vpwr charge_vgnd} {
                 set first [dict get $tune $set first]
                 set second [dict get $tune $set second]
-                lappend lines "| [dict get $tune name] | $set ([dict get $second $figure points]) | $figure | [device::percent_pair $first $figure] | [device::percent_pair $second $figure] | [dict get $second $figure point] |"
+                lappend lines "| [dict get $tune name] | $set ([dict get $second $figure points]) | $figure | [format %.3g [dict get $first $figure rms_excess]] / [format %.3g [dict get $second $figure rms_excess]] | [device::percent_pair $first $figure] | [dict get $first $figure point] | [device::percent_pair $second $figure] | [dict get $second $figure point] |"
             }
         }
+    }
+    lappend lines "" "The training point with the largest share of each pass's objective, first pass and second pass:" ""
+    foreach tune $tunes {
+        set first [lindex [dict get $tune tuned shares first] 0]
+        set second [lindex [dict get $tune tuned shares second] 0]
+        lappend lines "* [dict get $tune name]: [lindex $first 0], [format %.3g [lindex $first 1]] % of the first pass's, and [lindex $second 0], [format %.3g [lindex $second 1]] % of the second pass's."
     }
     lappend lines "" "The second pass changes the I-V residuals of every size of its flavour as follows." "" "| Device | W (um) | L (um) | Saturation RMS before / after (%) | Linear RMS before / after (%) | Output RMS before / after (%) |" "| --- | --- | --- | --- | --- | --- |"
     foreach tune $tunes {

@@ -232,7 +232,10 @@ proc pending::reference_rows {tune} {
     foreach figure {delay transition peak_vpwr peak_vgnd} unit {ps ps uA uA} scale {1e12 1e12 1e6 1e6} {
         set worst [dict get $tune unseen second $figure]
         if {[dict get $worst worst_excess] <= 1} continue
-        lappend misses "$figure [format %+.3g [dict get $worst worst_pct]] % ([format %+.3g [expr {[dict get $worst worst_error] * $scale}]] $unit) at [string map {, {}} [dict get $worst point]]"
+        # The difference in size, so that its sign is the percentage's for
+        # a negative peak too
+        set size [expr {[dict get $worst worst_pct] / 100.0 * abs([dict get $worst reference]) * $scale}]
+        lappend misses "$figure [format %+.3g [dict get $worst worst_pct]] % ([format %+.3g $size] $unit) at [string map {, {}} [dict get $worst point]]"
     }
     if {[llength $misses] == 0} {
         return {}

@@ -152,6 +152,28 @@ proc tune::predict {run vdd n p header shape integrator} {
 # coordinates are ln of the factor on B and the shift of alpha of the n and
 # then the p device. A shift that takes alpha to 0 or below gives a large
 # value, so that the simplex turns back.
+# Each training point's share of the objective, in %, at the given
+# coordinates, largest first
+proc tune::shares {setup x_bn x_an x_bp x_ap} {
+    variable figures
+    dict with setup {}
+    set n [tune::moved $n [expr {exp($x_bn)}] $x_an]
+    set p [tune::moved $p [expr {exp($x_bp)}] $x_ap]
+    set parts {}
+    set total 0.0
+    foreach run $runs {
+        set result [tune::predict $run $vdd $n $p $header $shape $integrator]
+        set part 0.0
+        foreach key $figures {
+            set part [expr {$part + [tune::excess $key [dict get $result $key] [dict get $run $key]] ** 2}]
+        }
+        lappend parts [list [tune::point_name $run] $part]
+        set total [expr {$total + $part}]
+    }
+    set shares [lmap entry $parts {list [lindex $entry 0] [expr {$total > 0 ? 100.0 * [lindex $entry 1] / $total : 0.0}]}]
+    return [lsort -real -decreasing -index 1 $shares]
+}
+
 proc tune::objective {setup x_bn x_an x_bp x_ap} {
     variable evaluations
     variable figures
@@ -222,6 +244,8 @@ proc tune::pair {reference n p header shape integrator settings} {
         first [dict create n $n p $p] second $second factor_b $factor shift_alpha $shift \
         stopped [expr {[dict get $found status] eq "ok" ? "tolerance" : "count"}] \
         iterations [expr {[dict get $found nIter] / 2}] evaluations $evaluations \
+        shares [dict create first [tune::shares $setup 0.0 0.0 0.0 0.0] \
+            second [tune::shares $setup {*}[dict get $found x]]] \
         seconds $seconds objective [dict create start $start_value end [dict get $found y] \
             spread [expr {[tcl::mathfunc::max {*}[dict get $found yvec]] - [tcl::mathfunc::min {*}[dict get $found yvec]]}]] \
         settings $settings points [llength $runs] \
@@ -347,8 +371,8 @@ proc tune::compare {reference set first second header shape integrator} {
     return $result
 }
 
-# RMS relative error in % of each figure over the rows, and the worst point
-# by its error over the bound, each row {point name predicted figures
+# RMS relative error in % of each figure over the rows, the RMS of its
+# errors over the bound, and the worst point by its error over the bound, each row {point name predicted figures
 # reference figures}. The worst is the first of equal largest excesses, and
 # it keeps its sign, its error in %, s or A, and its point.
 proc tune::summary {rows} {
@@ -359,6 +383,7 @@ proc tune::summary {rows} {
     set result [dict create]
     foreach key $compared {
         set sum 0.0
+        set excess_sum 0.0
         set worst -1.0
         foreach row $rows {
             set predicted [dict get $row predicted $key]
@@ -366,6 +391,7 @@ proc tune::summary {rows} {
             set error [expr {100.0 * ($predicted / $reference - 1.0)}]
             set sum [expr {$sum + $error * $error}]
             set excess [expr {abs([tune::excess $key $predicted $reference])}]
+            set excess_sum [expr {$excess_sum + $excess * $excess}]
             if {$excess > $worst} {
                 set worst $excess
                 set found [dict create worst_pct $error worst_error [expr {$predicted - $reference}] \
@@ -373,7 +399,8 @@ proc tune::summary {rows} {
             }
         }
         dict set result $key [dict merge [dict create points [llength $rows] \
-            rms_pct [expr {sqrt($sum / [llength $rows])}]] $found]
+            rms_pct [expr {sqrt($sum / [llength $rows])}] \
+            rms_excess [expr {sqrt($excess_sum / [llength $rows])}]] $found]
     }
     return $result
 }

@@ -326,13 +326,17 @@ test listed-fit-11 {the target in a fit row is a number of the row} -body {
 
 # SECOND PASS ROWS
 
-# A tune summary whose unseen second-pass figures have the given excesses
+# A tune summary whose unseen second-pass figures have the given excesses,
+# each 12.5 % small in size; a negative peak 12.5 % small is 25 uA less in
+# size, so its row reads -25 uA beside -12.5 %
 proc listed_tune {delay_excess {peak_excess 0.5}} {
     set figures [dict create]
     foreach figure {delay transition peak_vpwr peak_vgnd} excess [list $delay_excess 0.4 $peak_excess 0.3] \
-        error {-3.1e-12 1e-12 25e-6 5e-6} {
-        dict set figures $figure [dict create points 24 rms_pct 4.2 worst_pct -12.5 worst_error $error \
-            worst_excess $excess predicted 0 reference 0 point "input rise, 562 ps into 1.171 fF"]
+        reference {24.8e-12 8e-12 -200e-6 40e-6} {
+        set predicted [expr {0.875 * $reference}]
+        dict set figures $figure [dict create points 24 rms_pct 4.2 worst_pct -12.5 \
+            worst_error [expr {$predicted - $reference}] worst_excess $excess \
+            predicted $predicted reference $reference point "input rise, 562 ps into 1.171 fF"]
     }
     return [dict create name isupply_refinv_hd unseen [dict create second $figures]]
 }
@@ -343,7 +347,7 @@ test listed-reference-1 {a delay just past the bound stands, just inside does no
 
 test listed-reference-2 {two figures past the bound, each named} -body {
     lindex [pending::reference_rows [listed_tune 2.0 1.5]] 0 1
-} -result {the integrator with the second-pass fits misses the bound of 5 % or 2 ps (20 uA for a peak) at the unseen points of the reference inverter, worst delay -12.5 % (-3.1 ps) at input rise 562 ps into 1.171 fF, peak_vpwr -12.5 % (+25 uA) at input rise 562 ps into 1.171 fF}
+} -result {the integrator with the second-pass fits misses the bound of 5 % or 2 ps (20 uA for a peak) at the unseen points of the reference inverter, worst delay -12.5 % (-3.1 ps) at input rise 562 ps into 1.171 fF, peak_vpwr -12.5 % (-25 uA) at input rise 562 ps into 1.171 fF}
 
 test listed-reference-3 {the row of a flavour within the bound no longer stands, a missing row fails} -body {
     set row [lindex [pending::reference_rows [listed_tune 2.0]] 0]

@@ -20,52 +20,58 @@ The sweeps took 4.3 s of ngspice CPU in 9 jobs (ngspice-45), and the fits 16.3 s
 
 ## Second pass
 
-Each flavour pair is tuned on its reference inverter: B and alpha of its n and p device are moved so that the inverter integrator meets ngspice's delay, transition and main rail peaks at the 9 training points an edge, each error taken over the bound of 5 % or 2 ps (20 uA for a peak). The change is carried to every size of the flavour as a factor on B and a shift of alpha. The unseen points are 12 an edge drawn between the training grid's lines and run directly; no fit saw them. Errors are RMS and worst in %, the worst point being the one furthest past its bound.
+Each flavour pair is tuned on its reference inverter: B and alpha of its n and p device are moved so that the inverter integrator meets ngspice's delay, transition and main rail peaks at the 9 training points an edge, each error taken over the bound of 5 % or 2 ps (20 uA for a peak). The change is carried to every size of the flavour as a factor on B and a shift of alpha. The unseen points are 12 an edge drawn between the training grid's lines and run directly; no fit saw them. Errors are RMS and worst in %, the worst point being the one furthest past its bound, and the RMS over the bound weighs each error by it, 1 being the bound.
 
-| Reference | B factor n / p | alpha shift n / p | Stopped on | Iterations | Evaluations | Tcl CPU (s) |
+| Reference | B factor n / p | alpha shift n / p | Stopped on | Iterations | Evaluations | Tuning time, one thread (s) |
 | --- | --- | --- | --- | --- | --- | --- |
-| isupply_refinv_hd | 0.9616 / 0.9904 | -0.1233 / +0.1672 | tolerance | 52 | 100 | 93.2 |
-| isupply_refinv_lvt | 0.9602 / 0.9421 | -0.06144 / -0.1145 | tolerance | 86 | 158 | 141.3 |
-| isupply_refinv_5v0 | 1 / 1.049 | -0.03349 / -0.09152 | tolerance | 116 | 210 | 156.2 |
+| isupply_refinv_hd | 0.9616 / 0.9904 | -0.1233 / +0.1672 | tolerance | 52 | 100 | 86.2 |
+| isupply_refinv_lvt | 0.9602 / 0.9421 | -0.06144 / -0.1145 | tolerance | 86 | 158 | 146.4 |
+| isupply_refinv_5v0 | 1 / 1.049 | -0.03349 / -0.09152 | tolerance | 116 | 210 | 160.3 |
 
-| Reference | Points | Figure | First pass RMS / worst (%) | Second pass RMS / worst (%) | Worst point, second pass |
-| --- | --- | --- | --- | --- | --- |
-| isupply_refinv_hd | training (18) | delay | 15.5 / -54.9 | 10.1 / -20.2 | input rise, 1500 ps into 0.5 fF |
-| isupply_refinv_hd | training (18) | transition | 10.1 / -33.8 | 11.3 / -38.1 | input rise, 1500 ps into 0.5 fF |
-| isupply_refinv_hd | training (18) | peak_vpwr | 24.3 / +16.6 | 36.8 / +37.9 | input rise, 10 ps into 143 fF |
-| isupply_refinv_hd | training (18) | peak_vgnd | 19.3 / +13.6 | 23.1 / +10.7 | input rise, 10 ps into 143 fF |
-| isupply_refinv_hd | training (18) | charge_vpwr | 163 / -640 | 167 / -660 | input rise, 1500 ps into 0.5 fF |
-| isupply_refinv_hd | training (18) | charge_vgnd | 111 / -31.8 | 116 / -32.8 | input rise, 1500 ps into 0.5 fF |
-| isupply_refinv_hd | unseen (24) | delay | 7.7 / +25.8 | 7.76 / -15.5 | input rise, 268.8 ps into 1.111 fF |
-| isupply_refinv_hd | unseen (24) | transition | 5.38 / -14.5 | 7.75 / -18.7 | input rise, 562 ps into 1.171 fF |
-| isupply_refinv_hd | unseen (24) | peak_vpwr | 38.9 / +36.6 | 38.7 / +36.5 | input rise, 13.53 ps into 38.27 fF |
-| isupply_refinv_hd | unseen (24) | peak_vgnd | 17.3 / +12 | 34.9 / +8.78 | input rise, 13.53 ps into 38.27 fF |
-| isupply_refinv_hd | unseen (24) | charge_vpwr | 42.3 / -14.1 | 42.3 / -14.8 | input fall, 1154 ps into 1.293 fF |
-| isupply_refinv_hd | unseen (24) | charge_vgnd | 84.1 / +389 | 88.1 / +409 | input fall, 1154 ps into 1.293 fF |
-| isupply_refinv_lvt | training (18) | delay | 17.8 / -24.9 | 16 / -34.2 | input rise, 122.5 ps into 0.5 fF |
-| isupply_refinv_lvt | training (18) | transition | 15.7 / -30.3 | 15.9 / -29.2 | input fall, 1500 ps into 0.5 fF |
-| isupply_refinv_lvt | training (18) | peak_vpwr | 26.3 / +33.1 | 25.7 / +58.4 | input rise, 10 ps into 166 fF |
-| isupply_refinv_lvt | training (18) | peak_vgnd | 18.3 / -17 | 20 / -19.1 | input rise, 10 ps into 0.5 fF |
-| isupply_refinv_lvt | training (18) | charge_vpwr | 57.6 / -37.7 | 54.2 / -30.8 | input rise, 1500 ps into 0.5 fF |
-| isupply_refinv_lvt | training (18) | charge_vgnd | 26.5 / -25.5 | 26.3 / -20.8 | input rise, 1500 ps into 0.5 fF |
-| isupply_refinv_lvt | unseen (24) | delay | 20.7 / -21.8 | 10.2 / -16.4 | input fall, 14.99 ps into 3.046 fF |
-| isupply_refinv_lvt | unseen (24) | transition | 8.76 / -21.8 | 9.61 / -21.8 | input fall, 419.4 ps into 0.7334 fF |
-| isupply_refinv_lvt | unseen (24) | peak_vpwr | 21 / +23.6 | 19.4 / +53.8 | input rise, 18.14 ps into 26.6 fF |
-| isupply_refinv_lvt | unseen (24) | peak_vgnd | 49.2 / -9.88 | 52.6 / -12.8 | input rise, 20 ps into 1.73 fF |
-| isupply_refinv_lvt | unseen (24) | charge_vpwr | 635 / -58.7 | 567 / -49.1 | input rise, 805.2 ps into 1.491 fF |
-| isupply_refinv_lvt | unseen (24) | charge_vgnd | 29 / -22.1 | 26.1 / -18.5 | input rise, 805.2 ps into 1.491 fF |
-| isupply_refinv_5v0 | training (18) | delay | 11.1 / -12.3 | 9.56 / -21.2 | input rise, 122.5 ps into 0.5 fF |
-| isupply_refinv_5v0 | training (18) | transition | 7.09 / +13.8 | 6.37 / +16.3 | input rise, 122.5 ps into 0.5 fF |
-| isupply_refinv_5v0 | training (18) | peak_vpwr | 21.7 / +52.6 | 21.2 / +52.6 | input rise, 10 ps into 131 fF |
-| isupply_refinv_5v0 | training (18) | peak_vgnd | 19.9 / +55.6 | 19.5 / +55.6 | input fall, 10 ps into 131 fF |
-| isupply_refinv_5v0 | training (18) | charge_vpwr | 49.1 / +72.7 | 42.3 / +72.7 | input rise, 10 ps into 131 fF |
-| isupply_refinv_5v0 | training (18) | charge_vgnd | 26.4 / +60.9 | 32.2 / +8.97 | input fall, 1500 ps into 131 fF |
-| isupply_refinv_5v0 | unseen (24) | delay | 10.8 / -21.3 | 9.1 / -18.7 | input rise, 16.08 ps into 1.853 fF |
-| isupply_refinv_5v0 | unseen (24) | transition | 4.7 / +9.5 | 5.37 / +11.9 | input rise, 199.2 ps into 1.184 fF |
-| isupply_refinv_5v0 | unseen (24) | peak_vpwr | 42.9 / +14 | 42.8 / +16.4 | input rise, 16.08 ps into 1.853 fF |
-| isupply_refinv_5v0 | unseen (24) | peak_vgnd | 13.6 / +11 | 13.3 / +44.5 | input fall, 24.9 ps into 51.54 fF |
-| isupply_refinv_5v0 | unseen (24) | charge_vpwr | 81.3 / +69.8 | 73.5 / +69.5 | input rise, 87.93 ps into 96.38 fF |
-| isupply_refinv_5v0 | unseen (24) | charge_vgnd | 16.9 / -8.19 | 17 / -8.18 | input rise, 16.08 ps into 1.853 fF |
+| Reference | Points | Figure | RMS over the bound, first / second | First pass RMS / worst (%) | Worst point, first pass | Second pass RMS / worst (%) | Worst point, second pass |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| isupply_refinv_hd | training (18) | delay | 2.83 / 1.44 | 15.5 / -54.9 | input rise, 1500 ps into 0.5 fF | 10.1 / -20.2 | input rise, 1500 ps into 0.5 fF |
+| isupply_refinv_hd | training (18) | transition | 1.89 / 2.08 | 10.1 / -33.8 | input rise, 1500 ps into 0.5 fF | 11.3 / -38.1 | input rise, 1500 ps into 0.5 fF |
+| isupply_refinv_hd | training (18) | peak_vpwr | 0.705 / 0.632 | 24.3 / +16.6 | input fall, 10 ps into 143 fF | 36.8 / +37.9 | input rise, 10 ps into 143 fF |
+| isupply_refinv_hd | training (18) | peak_vgnd | 0.833 / 0.742 | 19.3 / +13.6 | input rise, 10 ps into 143 fF | 23.1 / +10.7 | input rise, 10 ps into 143 fF |
+| isupply_refinv_hd | training (18) | charge_vpwr | 0.644 / 0.661 | 163 / -640 | input rise, 1500 ps into 0.5 fF | 167 / -660 | input rise, 1500 ps into 0.5 fF |
+| isupply_refinv_hd | training (18) | charge_vgnd | 0.613 / 0.63 | 111 / -31.8 | input rise, 1500 ps into 0.5 fF | 116 / -32.8 | input rise, 1500 ps into 0.5 fF |
+| isupply_refinv_hd | unseen (24) | delay | 1.06 / 1.15 | 7.7 / +25.8 | input rise, 562 ps into 1.171 fF | 7.76 / -15.5 | input rise, 268.8 ps into 1.111 fF |
+| isupply_refinv_hd | unseen (24) | transition | 0.758 / 1.12 | 5.38 / -14.5 | input rise, 562 ps into 1.171 fF | 7.75 / -18.7 | input rise, 562 ps into 1.171 fF |
+| isupply_refinv_hd | unseen (24) | peak_vpwr | 0.479 / 0.405 | 38.9 / +36.6 | input rise, 13.53 ps into 38.27 fF | 38.7 / +36.5 | input rise, 13.53 ps into 38.27 fF |
+| isupply_refinv_hd | unseen (24) | peak_vgnd | 0.737 / 0.626 | 17.3 / +12 | input rise, 13.53 ps into 38.27 fF | 34.9 / +8.78 | input rise, 13.53 ps into 38.27 fF |
+| isupply_refinv_hd | unseen (24) | charge_vpwr | 0.401 / 0.405 | 42.3 / -14.1 | input fall, 1154 ps into 1.293 fF | 42.3 / -14.8 | input fall, 1154 ps into 1.293 fF |
+| isupply_refinv_hd | unseen (24) | charge_vgnd | 0.359 / 0.364 | 84.1 / +389 | input fall, 1154 ps into 1.293 fF | 88.1 / +409 | input fall, 1154 ps into 1.293 fF |
+| isupply_refinv_lvt | training (18) | delay | 2.17 / 1.49 | 17.8 / -24.9 | input rise, 1500 ps into 0.5 fF | 16 / -34.2 | input rise, 122.5 ps into 0.5 fF |
+| isupply_refinv_lvt | training (18) | transition | 2.11 / 2.12 | 15.7 / -30.3 | input fall, 1500 ps into 0.5 fF | 15.9 / -29.2 | input fall, 1500 ps into 0.5 fF |
+| isupply_refinv_lvt | training (18) | peak_vpwr | 2.42 / 2.24 | 26.3 / +33.1 | input fall, 10 ps into 166 fF | 25.7 / +58.4 | input rise, 10 ps into 166 fF |
+| isupply_refinv_lvt | training (18) | peak_vgnd | 1.13 / 1.09 | 18.3 / -17 | input rise, 10 ps into 0.5 fF | 20 / -19.1 | input rise, 10 ps into 0.5 fF |
+| isupply_refinv_lvt | training (18) | charge_vpwr | 2.24 / 1.9 | 57.6 / -37.7 | input rise, 1500 ps into 0.5 fF | 54.2 / -30.8 | input rise, 1500 ps into 0.5 fF |
+| isupply_refinv_lvt | training (18) | charge_vgnd | 1.98 / 1.61 | 26.5 / -25.5 | input rise, 1500 ps into 0.5 fF | 26.3 / -20.8 | input rise, 1500 ps into 0.5 fF |
+| isupply_refinv_lvt | unseen (24) | delay | 1.74 / 1.28 | 20.7 / -21.8 | input fall, 14.99 ps into 3.046 fF | 10.2 / -16.4 | input fall, 14.99 ps into 3.046 fF |
+| isupply_refinv_lvt | unseen (24) | transition | 1.43 / 1.51 | 8.76 / -21.8 | input fall, 419.4 ps into 0.7334 fF | 9.61 / -21.8 | input fall, 419.4 ps into 0.7334 fF |
+| isupply_refinv_lvt | unseen (24) | peak_vpwr | 1.35 / 1.13 | 21 / +23.6 | input fall, 16.47 ps into 6.322 fF | 19.4 / +53.8 | input rise, 18.14 ps into 26.6 fF |
+| isupply_refinv_lvt | unseen (24) | peak_vgnd | 0.496 / 0.557 | 49.2 / -9.88 | input rise, 20 ps into 1.73 fF | 52.6 / -12.8 | input rise, 20 ps into 1.73 fF |
+| isupply_refinv_lvt | unseen (24) | charge_vpwr | 1.35 / 1.23 | 635 / -58.7 | input rise, 805.2 ps into 1.491 fF | 567 / -49.1 | input rise, 805.2 ps into 1.491 fF |
+| isupply_refinv_lvt | unseen (24) | charge_vgnd | 1.19 / 1.05 | 29 / -22.1 | input rise, 805.2 ps into 1.491 fF | 26.1 / -18.5 | input rise, 805.2 ps into 1.491 fF |
+| isupply_refinv_5v0 | training (18) | delay | 1.3 / 1.12 | 11.1 / -12.3 | input rise, 10 ps into 8.093 fF | 9.56 / -21.2 | input rise, 122.5 ps into 0.5 fF |
+| isupply_refinv_5v0 | training (18) | transition | 0.92 / 0.93 | 7.09 / +13.8 | input rise, 122.5 ps into 0.5 fF | 6.37 / +16.3 | input rise, 122.5 ps into 0.5 fF |
+| isupply_refinv_5v0 | training (18) | peak_vpwr | 2.82 / 2.63 | 21.7 / +52.6 | input rise, 10 ps into 131 fF | 21.2 / +52.6 | input rise, 10 ps into 131 fF |
+| isupply_refinv_5v0 | training (18) | peak_vgnd | 2.17 / 2.03 | 19.9 / +55.6 | input fall, 10 ps into 131 fF | 19.5 / +55.6 | input fall, 10 ps into 131 fF |
+| isupply_refinv_5v0 | training (18) | charge_vpwr | 1.06 / 1.02 | 49.1 / +72.7 | input rise, 10 ps into 131 fF | 42.3 / +72.7 | input rise, 10 ps into 131 fF |
+| isupply_refinv_5v0 | training (18) | charge_vgnd | 0.756 / 0.838 | 26.4 / +60.9 | input fall, 10 ps into 131 fF | 32.2 / +8.97 | input fall, 1500 ps into 131 fF |
+| isupply_refinv_5v0 | unseen (24) | delay | 1.57 / 1.29 | 10.8 / -21.3 | input rise, 16.08 ps into 1.853 fF | 9.1 / -18.7 | input rise, 16.08 ps into 1.853 fF |
+| isupply_refinv_5v0 | unseen (24) | transition | 0.794 / 0.913 | 4.7 / +9.5 | input rise, 199.2 ps into 1.184 fF | 5.37 / +11.9 | input rise, 199.2 ps into 1.184 fF |
+| isupply_refinv_5v0 | unseen (24) | peak_vpwr | 0.975 / 0.719 | 42.9 / +14 | input fall, 24.9 ps into 51.54 fF | 42.8 / +16.4 | input rise, 16.08 ps into 1.853 fF |
+| isupply_refinv_5v0 | unseen (24) | peak_vgnd | 0.776 / 0.636 | 13.6 / +11 | input rise, 16.08 ps into 1.853 fF | 13.3 / +44.5 | input fall, 24.9 ps into 51.54 fF |
+| isupply_refinv_5v0 | unseen (24) | charge_vpwr | 1.04 / 1.01 | 81.3 / +69.8 | input rise, 87.93 ps into 96.38 fF | 73.5 / +69.5 | input rise, 87.93 ps into 96.38 fF |
+| isupply_refinv_5v0 | unseen (24) | charge_vgnd | 0.782 / 0.869 | 16.9 / -8.19 | input rise, 16.08 ps into 1.853 fF | 17 / -8.18 | input rise, 16.08 ps into 1.853 fF |
+
+The training point with the largest share of each pass's objective, first pass and second pass:
+
+* isupply_refinv_hd: input rise, 1500 ps into 0.5 fF, 72.2 % of the first pass's, and input rise, 1500 ps into 0.5 fF, 56.2 % of the second pass's.
+* isupply_refinv_lvt: input rise, 1500 ps into 0.5 fF, 14.8 % of the first pass's, and input fall, 1500 ps into 0.5 fF, 14.9 % of the second pass's.
+* isupply_refinv_5v0: input rise, 10 ps into 131 fF, 19.9 % of the first pass's, and input rise, 10 ps into 131 fF, 21.3 % of the second pass's.
 
 The second pass changes the I-V residuals of every size of its flavour as follows.
 
