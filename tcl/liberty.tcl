@@ -134,19 +134,20 @@ proc liberty::used_templates {text} {
 # Times scale with the slew, so OpenSTA's interpolation between the two is
 # exact.
 proc liberty::driver_waveform {corner header scales} {
-    foreach edge {rise fall} {
-        set span($edge) [expr {[dict get $header slew_upper_threshold_pct_$edge] \
-            - [dict get $header slew_lower_threshold_pct_$edge]}]
-    }
-    if {$span(rise) != $span(fall)} {
-        error "slew thresholds span $span(rise) % rising and $span(fall) % falling, and one driver waveform serves both"
+    set context [dict create header $header]
+    set unit [dict get $corner slew minimum]
+    set rise [job::ramp $context $unit rise]
+    set fall [job::ramp $context $unit fall]
+    if {$rise != $fall} {
+        error [format {a %.4g ps slew gives a ramp of %.4g ps rising and %.4g ps falling, and one driver waveform serves both} \
+            [expr {$unit * 1e12}] [expr {$rise * 1e12}] [expr {$fall * 1e12}]]
     }
     set shape [deck::edge_shape [dict get $corner edge blend] [dict get $corner edge segments]]
     set slews [list [dict get $corner slew minimum] [dict get $corner slew maximum]]
     set name [liberty::template_name driver_waveform [llength $slews] [llength $shape]]
     set rows {}
     foreach slew $slews {
-        set ramp [expr {$slew * [dict get $header slew_derate_from_library] * 100.0 / $span(rise)}]
+        set ramp [job::ramp $context $slew rise]
         lappend rows "\"[liberty::list_text [lmap point $shape {expr {[lindex $point 0] * $ramp}}] [dict get $scales time]]\""
     }
     set text "    normalized_driver_waveform (\"$name\") \{\n"

@@ -71,15 +71,15 @@ proc load::largest {context description results} {
         error "[dict get $description name]: no swept load reaches an output slew of $target s"
     }
     set round [dict get $corner largest_load round]
+    return [list [expr {ceil($best / $round - 1e-6) * $round}] [load::by_load $sweep] [load::by_load $delays]]
+}
+
+proc load::by_load {figures} {
     set sorted [dict create]
-    foreach load [lsort -real [dict keys $sweep]] {
-        dict set sorted $load [dict get $sweep $load]
+    foreach load [lsort -real [dict keys $figures]] {
+        dict set sorted $load [dict get $figures $load]
     }
-    set sorted_delays [dict create]
-    foreach load [lsort -real [dict keys $delays]] {
-        dict set sorted_delays $load [dict get $delays $load]
-    }
-    return [list [expr {ceil($best / $round - 1e-6) * $round}] $sorted $sorted_delays]
+    return $sorted
 }
 
 # PASS

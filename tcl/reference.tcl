@@ -12,16 +12,13 @@ proc reference::training {corner largest_load} {
 }
 
 # Points of one inverter: the training grid and a fixed-seed draw between
-# its lines, both edges. The seed follows the inverter's place in the
-# corner's list, so that no two inverters draw alike.
+# its lines, both edges
 proc reference::points {context description} {
     set corner [dict get $context corner]
     lassign [reference::training $corner [dict get $description largest_load]] slews loads
     set event [lindex [cell::arcs $description] 0]
     set step [lindex [dict get $corner step candidates] end]
-    set seed [expr {[dict get $corner unseen seed] + [llength [dict keys [dict get $corner chains]]] \
-        + [lsearch [dict keys [dict get $corner references]] [dict get $description name]]}]
-    unseen::next seed
+    set seed [unseen::seed $corner [dict get $description name]]
     set points [dict create training {} unseen {}]
     foreach edge {rise fall} {
         foreach slew $slews {

@@ -404,3 +404,58 @@ proc tune::summary {rows} {
     }
     return $result
 }
+
+# FILES
+
+# First-pass sweeps and fits of the corner by file name, as {data fit}
+proc tune::first_pass_sizes {root name} {
+    set sizes [dict create]
+    foreach path [lsort [glob -nocomplain -directory [file join $root build devices $name] *.fit]] {
+        set sweep [file rootname $path].sweep
+        if {![file isfile $sweep]} {
+            error "no sweep beside the fit $path (run bin/isupply devices $name)"
+        }
+        dict set sizes [file rootname [file tail $path]] [list [files::read $sweep] [files::read $path]]
+    }
+    return $sizes
+}
+
+# The second pass of one flavour pair, its fits written beside the first
+# pass's under second/, and its summary
+proc tune::flavour {root corner reference} {
+    set name [dict get $corner name]
+    set path [reference::path $root $corner $reference]
+    if {![file isfile $path]} {
+        error "no runs of $reference at $name: $path (run bin/isupply references $name)"
+    }
+    set runs [files::read $path]
+    set sizes [tune::first_pass_sizes $root $name]
+    dict for {role size} [chain::sizes $corner $reference] {
+        set key [file rootname [file tail [device::fit_path $root $name $size]]]
+        if {![dict exists $sizes $key]} {
+            error "no first-pass fit $key for $reference (run bin/isupply devices $name)"
+        }
+        set first($role) [lindex [dict get $sizes $key] 1]
+    }
+    set header [kit::header [kit::file_of $corner liberty]]
+    set shape [dict get $corner edge]
+    set integrator [dict get $corner integrator]
+    set tuned [tune::pair $runs $first(n) $first(p) $header $shape $integrator [dict get $corner second_pass]]
+    set carried [tune::carry $tuned $sizes]
+    set folder [file join $root build devices $name second]
+    dict for {key entry} $carried {
+        files::write [file join $folder $key.fit] [dict get $entry fit]\n
+    }
+    set pairs [list [dict get $tuned first] [dict get $tuned second]]
+    set summary [dict create name $reference tuned [dict remove $tuned first second] \
+        first [dict get $tuned first] second [dict get $tuned second] \
+        training [tune::compare $runs training {*}$pairs $header $shape $integrator] \
+        unseen [tune::compare $runs unseen {*}$pairs $header $shape $integrator] \
+        residuals [dict map {key entry} $carried {dict filter $entry key device w l before after}]]
+    files::write [tune::summary_path $root $corner $reference] $summary\n
+    return $summary
+}
+
+proc tune::summary_path {root corner reference} {
+    return [file join $root build devices [dict get $corner name] second $reference.tune]
+}

@@ -50,6 +50,20 @@ proc unseen::near {value values margin} {
     return 1
 }
 
+# A seed for each chain and reference inverter, from the corner's seed and
+# its place in the corner's lists, advanced by one draw, because the
+# generator's first value from a small seed is near 0
+proc unseen::seed {corner name} {
+    set names [concat [dict keys [dict get $corner chains]] [dict keys [dict get $corner references]]]
+    set place [lsearch -exact $names $name]
+    if {$place < 0} {
+        error "$name is no chain or reference inverter of the corner"
+    }
+    set seed [expr {[dict get $corner unseen seed] + $place}]
+    unseen::next seed
+    return $seed
+}
+
 # PASS
 
 # Points off the table of every chain arc, both edges, kept apart from the
@@ -60,10 +74,7 @@ proc unseen::pass {context state_variable} {
     set requests {}
     dict for {name description} [dict get $state descriptions] {
         if {![dict exists $corner chains $name]} continue
-        # A seed a chain, and the first draw of each thrown away, because
-        # the generator's first value from a small seed is near 0
-        set seed [expr {[dict get $corner unseen seed] + [lsearch [dict keys [dict get $corner chains]] $name]}]
-        unseen::next seed
+        set seed [unseen::seed $corner $name]
         foreach event [cell::arcs $description] {
             lassign [dict get $description index [dict get $event pin]] slews loads
             set points {}

@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 set project [file dirname [file dirname [file normalize [info script]]]]
-foreach part {files kit logic measure cache grid deck liberty} {
+foreach part {files kit logic measure cache grid deck job liberty} {
     source [file join $project tcl $part.tcl]
 }
 source [file join $project tests cases xnor_like.tcl]
@@ -453,7 +453,7 @@ test liberty-waveform-3 {rise and fall slew thresholds that differ} -body {
     set header [dict get $description header]
     dict set header slew_lower_threshold_pct_fall 10
     liberty::driver_waveform $liberty_corner $header $scales
-} -returnCodes error -result {slew thresholds span 60 % rising and 70 % falling, and one driver waveform serves both}
+} -returnCodes error -result {a 10 ps slew gives a ramp of 16.67 ps rising and 14.29 ps falling, and one driver waveform serves both}
 
 test liberty-waveform-4 {the library declares the waveform after its template} -body {
     set text [liberty::library $liberty_corner [list $description]]
