@@ -554,7 +554,7 @@ A reviewer who had no part in the change read the plan, its review, the issue an
      - Halving the integrator's step moves two figures by more than 0.1 % at points no test covers: the lvt VPWR charge at 1.5 ns into 166 fF by 0.185 %, and the lvt main VGND peak at 122.5 ps into 9.11 fF flips sign between two lobes equal within 0.003 % (6.8 uA, under the 20 uA floor).
      - low
      - Not fixed. The halving test covers the hd pair only.
-     - Named in the closing note.
+     - Pending row isupply:inverter:halving-lvt.
    * - W3
      - The report named the worst point of the second pass only.
      - low

@@ -381,7 +381,8 @@ tuned numbers, the errors with the first-pass and the second-pass fits at the
 training and the unseen points, and the I-V residuals of every size before
 and after.
 
-In the build of this change the second pass brings no flavour within the bound at
+In the build that made reports/devices_tt.md, whose figures the CI build of
+commit 5a12e4d repeated, the second pass brings no flavour within the bound at
 the unseen points. The worst unseen errors with the second-pass fits are
 delays 15 to 19 % short, transitions 12 to 22 % off and peaks up to 54 %
 off, and each flavour stands as isupply:equinv:reference/<flavour> with its
