@@ -68,12 +68,12 @@ The cases of the second review were found by reading the plan, not by simulation
      - A closed-form delay without the opposing device gives -244 ps for clkinv_8 at 1.5 ns and 0.5 fF, where ngspice gives -22 ps.
      - medium
      - The reduced chain is integrated in Tcl with both devices of each stage.
-     - Not built yet, step 3. Pending rows isupply:equinv:reduction and isupply:equinv:histograms.
+     - Fixed. tests/equinv.test, reports/equinv_tt.md. clkinv_8 A rising at 1.5 ns into 0.5 fF reads -23.21 ps in ngspice and -38.58 ps from the reduced chain, not the -244 ps of the closed form; the arc's worst point is at 1.5 ns into 7.535 fF (-64 %), and it stands in signoff/pending.
    * - R12
      - Shorting side inputs folds the nand4_1 stack into 0.65 um instead of 0.1625 um, and devices gated by an internal node have no rule.
      - medium
      - Devices held on stay in the series path. A device gated by an internal node starts a second stage.
-     - Not built yet, step 3. Pending row isupply:equinv:reduction.
+     - Fixed. tests/equinv.test (equinv-nand4-1 and -2, equinv-stage-1 to -3 on tests/cases/equinv_and2.sp). xnor2_1 and mux2i_1 arcs whose pin also gates the later stage's group have no rule (T3).
    * - S1
      - Playback compares only the two peaks and the total charge, so a profile shifted 1.25 ns late, or two lobes with equal and opposite charge errors, would pass.
      - not graded
@@ -98,7 +98,7 @@ The cases of the second review were found by reading the plan, not by simulation
      - A measured miss of an equivalent-inverter arc could serve as the reason to widen its class's bound, so the arc leaves the pending list unimproved.
      - not graded
      - The bound stays 5 % or 2 ps for every class, with no wider bound. Arcs outside it stay on the pending list with their figure.
-     - Not built yet, step 3. Pending row isupply:equinv:bound.
+     - Fixed. tests/prediction.test (the bound at and just past it on both sides), tests/listed.test; six arcs stand in signoff/pending.
 
 Review of the changes to the plan
 ---------------------------------
@@ -585,3 +585,74 @@ A reviewer who had no part in the change read the plan, its review, the issue an
      - low
      - The difference is given in size, with the percentage's sign.
      - tests/listed.test (listed-reference-2).
+
+The equivalent-inverter reduction
+---------------------------------
+
+The rows below are this step's own findings, from the build of the change and from the second simulation of the reduced nand4_1 arc in tests/reduced.test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The issue's second simulation draws the folded nand4_1 stack as one nfet_01v8 of 0.65 um at 0.6 um, which keeps W/L. ngspice puts it in model bin nshort_model.37, while the cell's devices and the fit that the fold takes are in nshort_model.40. At 53.13 ps into 3.037 fF, input rise, that device gives 69.25 ps and 47.44 ps of delay and transition where the same arc with the fold at 0.65 um and 0.15 um and m = 0.25 gives 83.15 ps and 69.49 ps.
+     - medium
+     - Both are drawn. The multiplier form is the device that the fit stands for, so it parts the reduction's error from the fits'. The full cell gives 66.21 ps and 63.55 ps, the multiplier form 83.15 ps and 69.49 ps (+25.6 % and +9.3 %, the reduction's error), and the integrator 80.30 ps and 77.71 ps (-3.4 % and +11.8 % against the multiplier form, the fits' error).
+     - tests/reduced.test (reduced-ngspice-1 and -5, reduced-netlist-6).
+   * - T2
+     - The fold 1/W = sum(1/Wi) makes a stack as weak at every bias as its narrowest share. At a slow input the switching device turns on while the held devices are fully on, and the real stack passes much more than a quarter of one device's current. nand4_1 A with B = C = D = 1, input rising at 1.5 ns into 0.5 fF, reads 40.34 ps in ngspice and 119.19 ps from the reduced chain, and the D arc 70.06 ps against 285.55 ps.
+     - high
+     - Not fixed. The fold is the plan's and the thesis's rule, which this step measures. The four nand4_1 arcs stand in signoff/pending with their worst figures.
+     - reports/equinv_tt.md. Pending rows isupply:equinv:sky130_fd_sc_hd__nand4_1/...
+   * - T3
+     - xnor2_1 A with B = 1 drives Y both directly and through the NAND at a_47_47#, so no stage of the chain holds only devices gated by one switching node, and the plan gives no rule for the group.
+     - medium
+     - The reduction lists such an arc by name with the reason and reduces the cell's other arcs. No built cell has one.
+     - tests/equinv.test (equinv-stage-6, equinv-norule-1 to -3). Pending row isupply:equinv:mixed-groups.
+
+Review of the equivalent-inverter reduction
+-------------------------------------------
+
+A reviewer who had no part in the change read the plan's Part 3, its review rows R11 and R12, section 4.3 of the thesis and the change (doc/plan_changes.rst, tcl/equinv.tcl and the chain procs of tcl/inverter.tcl) before the fixes, and worked the cases below on the built tree with the project's procedures and its own ngspice runs, at most two at a time. It found the folding right on all eight cells' netlists by hand (the nand4_1 stack 0.1625 um, clkinv_8 3.36 and 12 um, a21oi_1 and nor3_2 0.325 to 1.3 um), buf_1 and the chains reduced to two and four stages with each load equal to the next stage's input capacitance, each later stage's input crossing equal to the stage before's output crossing (lvt chain at 30 ps into 2 fF: 48.23, 79.18 and 101.96 ps), and the pin capacitances within 1.5 % of the Liberty's. It did not check the plot, hidden events or the 5 V chain in ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Half the gate of a device held on, and the overlap of one held off, went to the rail of the device's polarity, but the far plate is the gate, a side input whose source is outside the cell. nand4_1 D rising with A, B and C high, 10 ps into 0.5 fF: the side sources deliver 1.22, 1.17 and 1.16 fC in ngspice, the VGND charge reads 8.21 fC and the reduced chain gave 4.34 fC. Input falling it read 0.41 fC against 4.16 fC.
+     - high
+     - Such capacitance is held: it loads the output like the load and adds to no rail. A plate on an inner node draws from the rail of that node's level. The same point now gives 9.03 fC and 0.02 fC.
+     - tests/equinv.test (equinv-nand4-3 by hand, equinv-chain-6 for the rail charges).
+   * - N2
+     - NL counted every device of the node's network that was off in the cut state, so parallel fingers of one input counted twice. nor3_2 A with B = C = 0 gave a swing of 0.5 at both p stack nodes where the thesis gives 1 (one port high) and an operating point gives 0.77 and 0.78. Its delay at 10 ps into 0.5 fF read 72.0 ps against 83.6 ps in ngspice.
+     - medium
+     - NL is the fewest off devices on any path from the node to its rail, so that fingers count once. nor3_2 A and a21oi_1 A2 now give 1.
+     - tests/equinv.test (equinv-swing-1 and -2).
+   * - N3
+     - One arc without a rule stopped the whole cell and the command, so xnor2_1 would lose the four arcs that reduce.
+     - low
+     - An arc that no rule covers is left out and stands by name with the reduction's reason. A fault of the inputs, such as a missing fit, still stops the cell.
+     - tests/equinv.test (equinv-norule-1 to -3).
+   * - N4
+     - The overlap of a switching device at a swinging inner node counted twice in the pin's input capacitance but went to the rail in the integrator, about 0.16 fF on nand4_1 D.
+     - low
+     - The overlap at each terminal couples input and output by that terminal's swing in both.
+     - tests/equinv.test (equinv-nand4-3, equinv-nand4-4).
+   * - N5
+     - The thesis's swing VDD / NL gives 1 at the inner nodes of nand4_1 D, where an operating point puts them at 1.49, 1.46 and 1.44 V (0.81 to 0.83 of the supply) as the held devices drop a threshold.
+     - low
+     - Not adopted. The swing is the thesis's, which this step measures, and the D arc's error stands with the arc.
+     - Pending row isupply:equinv:sky130_fd_sc_hd__nand4_1/D/A1B1C1.
+

@@ -197,13 +197,65 @@ Second-pass objective (Part 2)
    outweigh the rest. The unseen summaries name the worst point by the same
    measure.
 
-Not built yet
--------------
+Built with the equivalent-inverter reduction
+--------------------------------------------
 
 Equivalent-inverter bound (Part 3)
    The sentence that allows a wider bound for a device class is withdrawn. The
    bound is 5 % or 2 ps for every class. An arc outside it stands in
    signoff/pending with its measured error until it passes.
+
+Capacitance of a reduced stage (Part 3)
+   A device held off leaves the conducting path, but its junctions and its
+   gate overlaps stay on the nodes that it touches. A device held on stays in
+   the path and is also a MOS capacitor, half of its gate at each of its
+   terminals. Each node's capacitance is scaled by the node's swing as a
+   share of the supply. Junctions go to the rail of their device's body. A
+   gate plate that faces a side input is held, like the load, by a source
+   outside the cell and adds to no rail's current, and one that faces an
+   inner node draws from the rail of that node's level. The output swings by
+   the whole supply. An inner node that the switching device cuts from its
+   rail swings by VDD / NL (section 4.3 of the thesis gives VDD / NL for a
+   NAND stack with NL inputs low). We take NL as the fewest devices that are
+   off on any path from the node to its rail while it is cut off, so that the
+   fingers of one input count once, as the thesis counts ports. An inner node
+   that no switching device cuts from its rail keeps its level and adds
+   nothing. A switching device couples the stage input to the output by its
+   overlap at each terminal times that terminal's swing, and the rest of its
+   gate goes to its rail.
+
+Folded device (Part 3)
+   The folded device takes the second-pass fit of the device size that has the
+   largest total width in its path, at the folded width. Devices of two models
+   or two lengths in one path stop the reduction with an error naming the arc.
+
+Input side and later stages (Part 3)
+   The input capacitance of a pin, and of each later stage, is the whole gate
+   of every device on it plus its overlap once more at each terminal by that
+   terminal's swing. Each stage but the last carries the next stage's input
+   capacitance as its load. Stages are integrated one after the other. A
+   later stage is driven by the output of the stage before it, taken at a
+   spacing of its ramp over 160, the ramp being the straight ramp of that
+   output's transition. Rail currents are summed over the stages on the union
+   of their sample times, and delay runs from the first input to the last
+   output.
+
+Groups with two switching gates (Part 3)
+   A pin that drives a switching output both directly and through an inner
+   stage, as xnor2_1 A with B = 1 does at Y, has no rule in the plan. Such an
+   arc, and any other that the rules do not cover, is left out of the
+   predictions and stands in signoff/pending by name with the reduction's
+   reason, and the cell's other arcs are reduced. The cells that have one are
+   not built yet, and the row isupply:equinv:mixed-groups carries the rule
+   until they are.
+
+Points judged (Part 3)
+   A kit cell is judged at every point of its characterised tables, the
+   refined points included, since no fit saw any kit cell's point. A chain is
+   judged on its own unseen points only.
+
+Not built yet
+-------------
 
 Profiles at unseen points (Part 4, Checks)
    Besides both peaks and the total charge, the playback check compares the

@@ -351,7 +351,7 @@ proc inverter::figures {setup header samples} {
     }
     lassign $crossings output_time lower_time upper_time
     set result [dict create point $point output_edge $output_edge \
-        delay [expr {$output_time - $input_time}] \
+        input_time $input_time output_time $output_time delay [expr {$output_time - $input_time}] \
         transition [expr {abs($upper_time - $lower_time) / [dict get $header slew_derate_from_library]}]]
     set times [dict get $samples time]
     foreach rail {vpwr vgnd} {
@@ -376,6 +376,94 @@ proc inverter::aligned {spacing step} {
 
 # STAGE
 
+# The characterisation's input edge at one slew, from the foot, as times,
+# levels, ramp and the spacing of its vertices
+proc inverter::edge {header shape slew edge from vdd} {
+    foreach key {blend segments} {
+        if {[catch {dict exists $shape $key} exists] || !$exists} {
+            error "edge shape lacks $key"
+        }
+    }
+    set ramp [job::ramp [dict create header $header] $slew $edge]
+    set blend [dict get $shape blend]
+    set segments [dict get $shape segments]
+    set times {}
+    set volts {}
+    foreach vertex [deck::edge_shape $blend $segments] {
+        lassign $vertex time share
+        lappend times [expr {$time * $ramp}]
+        lappend volts [expr {$from + $share * ($vdd - 2.0 * $from)}]
+    }
+    return [list $times $volts $ramp [expr {$ramp * $blend / $segments}]]
+}
+
+# A stage input given as levels at equal spacing from time 0, as a later
+# stage of a chain takes the output of the one before it. It starts at the
+# rail that the edge leaves and ends at the other, so that the stage is at
+# rest before and after. Ramp is the time that the step rule takes as the
+# edge's ramp.
+proc inverter::waveform {point waveform from to} {
+    if {[catch {dict size $waveform}]} {
+        error "$point: input waveform is not a dict"
+    }
+    foreach key {spacing ramp volts} {
+        if {![dict exists $waveform $key]} {
+            error "$point: input waveform lacks $key"
+        }
+    }
+    foreach key {spacing ramp} {
+        inverter::positive "$point: input waveform $key" [dict get $waveform $key]
+    }
+    set volts [dict get $waveform volts]
+    if {[llength $volts] < 2} {
+        error "$point: input waveform has fewer than 2 levels"
+    }
+    foreach level $volts {
+        if {![string is double -strict $level] || !($level > -Inf && $level < Inf)} {
+            error "$point: input waveform level '$level' is not a number"
+        }
+    }
+    if {[lindex $volts 0] != $from || [lindex $volts end] != $to} {
+        error "$point: input waveform runs from [lindex $volts 0] to [lindex $volts end] V, not from $from to $to V"
+    }
+    set spacing [dict get $waveform spacing]
+    set times {}
+    for {set index 0} {$index < [llength $volts]} {incr index} {
+        lappend times [expr {$index * $spacing}]
+    }
+    return [list $times $volts [dict get $waveform ramp] $spacing]
+}
+
+# Capacitances of the output node in F: the coupling of input and output,
+# drain to each rail, input to each rail, and held, from the output to nodes
+# that sources outside the cell hold, which like the load adds to no rail's
+# current. A reduced stage gives its own, summed over the cell's devices;
+# otherwise they follow the two widths.
+proc inverter::capacitance {point stage n p} {
+    set keys {coupling drain_n drain_p rail_n rail_p held}
+    if {![dict exists $stage capacitance]} {
+        return [dict create coupling [expr {[dict get $n coupling] + [dict get $p coupling]}] \
+            drain_n [dict get $n drain] drain_p [dict get $p drain] rail_n [dict get $n rail] rail_p [dict get $p rail] \
+            held 0.0]
+    }
+    set given [dict get $stage capacitance]
+    if {[catch {dict size $given}]} {
+        error "$point: stage capacitance is not a dict"
+    }
+    set capacitance [dict create]
+    foreach key $keys {
+        if {![dict exists $given $key]} {
+            error "$point: stage capacitance lacks $key"
+        }
+        set value [dict get $given $key]
+        if {![string is double -strict $value] || !($value >= 0 && $value < Inf)} {
+            error "$point: stage capacitance $key '$value' is not a number of at least 0"
+        }
+        dict set capacitance $key $value
+    }
+    return $capacitance
+}
+
 # Checks of one stage and everything that its runs share. Besides what
 # inverter::run takes, the setup holds the ramp, the spacing of the edge's
 # vertices and the shortest output transition: the slew thresholds' share
@@ -395,26 +483,18 @@ proc inverter::setup {stage header shape integrator} {
     set point [inverter::point_name $stage $n $p]
 
     # Input edge
-    foreach key {blend segments} {
-        if {[catch {dict exists $shape $key} exists] || !$exists} {
-            error "edge shape lacks $key"
-        }
-    }
-    set ramp [job::ramp [dict create header $header] [dict get $stage slew] $edge]
-    set blend [dict get $shape blend]
-    set segments [dict get $shape segments]
     set from [expr {$edge eq "rise" ? 0.0 : $vdd}]
-    set times {}
-    set volts {}
-    foreach vertex [deck::edge_shape $blend $segments] {
-        lassign $vertex time share
-        lappend times [expr {$time * $ramp}]
-        lappend volts [expr {$from + $share * ($vdd - 2.0 * $from)}]
+    if {[dict exists $stage waveform]} {
+        lassign [inverter::waveform $point [dict get $stage waveform] $from [expr {$vdd - $from}]] \
+            times volts ramp spacing
+    } else {
+        lassign [inverter::edge $header $shape [dict get $stage slew] $edge $from $vdd] times volts ramp spacing
     }
 
     # Output node
-    set coupling [expr {[dict get $n coupling] + [dict get $p coupling]}]
-    set total [expr {[dict get $stage load] + [dict get $n drain] + [dict get $p drain] + $coupling}]
+    set capacitance [inverter::capacitance $point $stage $n $p]
+    dict with capacitance {}
+    set total [expr {[dict get $stage load] + $drain_n + $drain_p + $coupling + $held}]
     if {!($total > 0)} {
         error "$point: the output node carries no capacitance"
     }
@@ -440,8 +520,8 @@ proc inverter::setup {stage header shape integrator} {
         band [expr {[dict get $integrator settled_pct] / 100.0 * $vdd}] \
         limit [dict get $integrator limit] total $total coupling $coupling \
         n_law [dict get $n law] p_law [dict get $p law] rest_n $rest_n rest_p $rest_p \
-        drain_n [dict get $n drain] drain_p [dict get $p drain] rail_n [dict get $n rail] rail_p [dict get $p rail] \
-        ramp $ramp spacing [expr {$ramp * $blend / $segments}] shortest $shortest]
+        drain_n $drain_n drain_p $drain_p rail_n $rail_n rail_p $rail_p \
+        ramp $ramp spacing $spacing shortest $shortest]
 }
 
 # One CMOS stage driven by the characterisation's input edge. Stage: edge
@@ -483,4 +563,136 @@ proc inverter::integrate {stage header shape integrator} {
         steps [dict get $samples steps] coarse_step $coarse coarse_step_after $coarse_after \
         coarse_steps $coarse_steps coarse_transition $coarse_transition \
         samples [dict remove $samples steps]]]
+}
+
+# CHAIN
+
+# Levels of a run's output at equal spacing from its first sample, ending
+# at the rail it settles to. Of two samples at one time the later is taken.
+proc inverter::resampled {times levels spacing final} {
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    set count [expr {int(floor(($last - $first) / $spacing))}]
+    set volts {}
+    set index 0
+    set end [expr {[llength $times] - 1}]
+    for {set step 0} {$step <= $count} {incr step} {
+        set time [expr {$first + $step * $spacing}]
+        while {$index < $end - 1 && [lindex $times $index+1] <= $time} {
+            incr index
+        }
+        set t0 [lindex $times $index]
+        set t1 [lindex $times $index+1]
+        set v0 [lindex $levels $index]
+        set v1 [lindex $levels $index+1]
+        if {$t1 > $t0 && $time < $t1} {
+            lappend volts [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        } else {
+            lappend volts $v1
+        }
+    }
+    lappend volts $final
+    return $volts
+}
+
+# Sum of the stages' rail currents on the union of their sample times, each
+# stage at rest before its first sample and after its last
+proc inverter::summed {runs rail} {
+    set union {}
+    foreach run $runs {
+        lappend union {*}[dict get $run time]
+    }
+    set union [lsort -real -unique $union]
+    set total [lrepeat [llength $union] 0.0]
+    foreach run $runs {
+        set times [dict get $run time]
+        set values [dict get $run $rail]
+        set end [expr {[llength $times] - 1}]
+        set index 0
+        set position 0
+        foreach time $union {
+            if {$time >= [lindex $times 0] && $time <= [lindex $times end]} {
+                while {$index < $end && [lindex $times $index+1] <= $time} {
+                    incr index
+                }
+                if {$index == $end || [lindex $times $index] == $time} {
+                    set value [lindex $values $index]
+                } else {
+                    set t0 [lindex $times $index]
+                    set v0 [lindex $values $index]
+                    set value [expr {$v0 + ([lindex $values $index+1] - $v0) \
+                        * ($time - $t0) / ([lindex $times $index+1] - $t0)}]
+                }
+                lset total $position [expr {[lindex $total $position] + $value}]
+            }
+            incr position
+        }
+    }
+    return [list $union $total]
+}
+
+# A chain of stages, each driven by the output of the one before it. The
+# first stage takes the characterisation's edge at its slew. A later stage
+# takes the output before it at a spacing of its ramp over per_ramp, the
+# ramp being the straight ramp of that output's transition. Each stage but
+# the last carries the next one's input capacitance as its load, as the
+# reduction gives it. Delay is from the first input to the last output at
+# the library's thresholds, the transition the last output's, and peaks and
+# charges are of the stages' summed rail currents.
+proc inverter::chain {stages header shape integrator} {
+    if {[catch {llength $stages} count] || $count == 0} {
+        error "a chain needs at least one stage"
+    }
+    set runs {}
+    set offset 0.0
+    set previous {}
+    foreach stage $stages {
+        if {[llength $runs] > 0} {
+            set before [lindex $runs end]
+            set output_edge [dict get $before output_edge]
+            set share [expr {([dict get $header slew_upper_threshold_pct_$output_edge] \
+                - [dict get $header slew_lower_threshold_pct_$output_edge]) / 100.0}]
+            set ramp [expr {[dict get $before transition] * [dict get $header slew_derate_from_library] / $share}]
+            set spacing [expr {$ramp / [dict get $integrator per_ramp]}]
+            set samples [dict get $before samples]
+            set vdd [dict get $stage vdd]
+            set final [expr {$output_edge eq "rise" ? $vdd : 0.0}]
+            dict set stage edge $output_edge
+            dict set stage slew [dict get $before transition]
+            dict set stage waveform [dict create spacing $spacing ramp $ramp \
+                volts [inverter::resampled [dict get $samples time] [dict get $samples output] $spacing $final]]
+            set offset [expr {$offset + [lindex [dict get $samples time] 0]}]
+        }
+        set result [inverter::integrate $stage $header $shape $integrator]
+        dict set result offset $offset
+        lappend runs $result
+    }
+    return [inverter::chain_figures $runs $header]
+}
+
+proc inverter::chain_figures {runs header} {
+    set first [lindex $runs 0]
+    set last [lindex $runs end]
+    if {[llength $runs] == 1} {
+        return [dict merge $first [dict create stages [list [dict remove $first samples]]]]
+    }
+    set shifted {}
+    foreach run $runs {
+        set samples [dict get $run samples]
+        set offset [dict get $run offset]
+        dict set samples time [lmap time [dict get $samples time] {expr {$time + $offset}}]
+        lappend shifted $samples
+    }
+    set result [dict create point [dict get $first point] output_edge [dict get $last output_edge] \
+        delay [expr {[dict get $last output_time] + [dict get $last offset] - [dict get $first input_time]}] \
+        transition [dict get $last transition]]
+    foreach rail {vpwr vgnd} {
+        lassign [inverter::summed $shifted $rail] times values
+        lassign [measure::rail $times $values [lindex $times 0] [lindex $times end]] charge main opposite
+        dict set result charge_$rail $charge
+        dict set result peak_$rail $main
+        dict set result opposite_$rail $opposite
+    }
+    dict set result stages [lmap run $runs {dict remove $run samples}]
+    return $result
 }

@@ -1,8 +1,10 @@
 package require Tcl 8.6
 namespace eval pending {}
 
-# Rows our build decides
-set pending::decided {^isupply:(step:|refine:|fit:|equinv:reference/)}
+# Rows our build decides. An equivalent-inverter arc's key has a cell, a
+# pin and a side state, so that isupply:equinv:reduction and the other rows
+# of the step's plan are not taken for one.
+set pending::decided {^isupply:(step:|refine:|fit:|equinv:reference/|equinv:[^/:]+/[^/]+/[^/]+$)}
 
 # Share of the build's number that a standing row may be off by
 set pending::tolerance_pct 0.5
@@ -28,8 +30,9 @@ proc pending::rows {text} {
     return $rows
 }
 
-# Rows against standing items
-proc pending::problems {pending descriptions {fits {}} {target_pct 10} {floors {}} {tunes {}}} {
+# Rows against standing items. Predictions are the cells' predicted files
+# of the equivalent-inverter step.
+proc pending::problems {pending descriptions {fits {}} {target_pct 10} {floors {}} {tunes {}} {predictions {}}} {
     set rows [pending::rows $pending]
     set standing [dict create]
     set cells {}
@@ -53,6 +56,14 @@ proc pending::problems {pending descriptions {fits {}} {target_pct 10} {floors {
             dict set standing [lindex $row 0] [lindex $row 1]
         }
     }
+    set predicted {}
+    foreach entry $predictions {
+        set summary [prediction::summary $entry]
+        lappend predicted [dict get $summary name]
+        foreach row [prediction::rows $summary] {
+            dict set standing [lindex $row 0] [lindex $row 1]
+        }
+    }
     set problems {}
     # Rows agreeing with the build
     dict for {key reason} $standing {
@@ -73,7 +84,8 @@ proc pending::problems {pending descriptions {fits {}} {target_pct 10} {floors {
                 break
             }
         }
-        if {([string match isupply:fit:* $key] && $key in $sizes) || $key in $flavours} {
+        if {([string match isupply:fit:* $key] && $key in $sizes) || $key in $flavours
+            || ([regexp {^isupply:equinv:([^/:]+)/[^/]+/[^/]+$} $key -> cell] && $cell in $predicted)} {
             lappend problems "row no longer stands: $key"
         }
     }
@@ -127,8 +139,9 @@ proc pending::disagreement {key row built floors} {
 # change over the figure, within the same part of itself. A refinement row's
 # percent and picoseconds are within the share, and its count of centres
 # and the slew and load of its worst centre are equal, as the corner's grid
-# fixes them. Each number of a fit row is within the share. Numbers in a key
-# are part of the key and match exactly.
+# fixes them. Each number of a fit row, a reference inverter's row and an
+# equivalent-inverter arc's row is within the share. Numbers in a key are
+# part of the key and match exactly.
 proc pending::tolerances {key pieces numbers floors} {
     set share [expr {$pending::tolerance_pct / 100.0}]
     set form [join $pieces #]
@@ -156,7 +169,8 @@ proc pending::tolerances {key pieces numbers floors} {
         lassign $numbers count percent error
         return [list 0 [expr {$share * abs($percent)}] [expr {$share * abs($error)}] 0 0]
     }
-    if {[string match isupply:fit:* $key] || [string match isupply:equinv:reference/* $key]} {
+    if {[string match isupply:fit:* $key] || [string match isupply:equinv:reference/* $key]
+        || [regexp {^isupply:equinv:[^/:]+/[^/]+/[^/]+$} $key]} {
         return [lmap number $numbers {expr {$share * abs($number)}}]
     }
     error "no tolerance for the numbers of a row of this kind"

@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 set project [file dirname [file dirname [file normalize [info script]]]]
-foreach part {files kit netlist deck logic measure cache run job cell grid liberty pending} {
+foreach part {files kit netlist deck logic measure cache run job cell grid liberty tune prediction pending} {
     source [file join $project tcl $part.tcl]
 }
 
@@ -360,5 +360,94 @@ test listed-reference-3 {the row of a flavour within the bound no longer stands,
 test listed-reference-4 {a summary without its unseen figures fails} -body {
     pending::reference_rows [dict create name isupply_refinv_hd unseen {}]
 } -returnCodes error -match glob -result {key "second" not known in dictionary}
+
+# EQUIVALENT-INVERTER ARCS
+
+# A made-up cell of one arc A/B1 and one point at 100 ps into 5 fF whose
+# delay of 100 ps is predicted as given in ps, its transition within the
+# bound
+proc listed_predicted {delay {name isupply_made_up} {flavour hd}} {
+    set point [dict create edge rise output_edge fall slew 100e-12 load 5e-15 \
+        measured {delay 100e-12 transition 50e-12 peak_vpwr 400e-6 peak_vgnd -300e-6} \
+        predicted [dict create delay [expr {$delay * 1e-12}] transition 51e-12 peak_vpwr 400e-6 peak_vgnd -300e-6]]
+    return [dict create name $name flavour $flavour points_from table seconds 0.5 deck_hash 0011223344556677 \
+        ngspice ngspice-45 pins {A {predicted 5e-15}} \
+        arcs [list [dict create pin A side {B 1} state B1 points [list $point]]]]
+}
+
+proc listed_equinv_reason {percent picoseconds {count 1}} {
+    return "the reduced chain with the second-pass fits misses the bound of 5 % or 2 ps at $count of 1 points, worst delay $percent % ($picoseconds ps) at input rise 100 ps into 5 fF"
+}
+
+set equinv_key isupply:equinv:isupply_made_up/A/B1
+
+# Verdict on an arc's row against the build's arc whose delay is predicted
+# as given
+proc listed_equinv_check {reason delay} {
+    listed_verdict [pending::problems "$::equinv_key  $reason" {} {} 10 {} {} [list [listed_predicted $delay]]]
+}
+
+test listed-equinv-1 {an arc past the bound without its row, and with it} -body {
+    list [pending::problems "" {} {} 10 {} {} [list [listed_predicted 117]]] \
+        [pending::problems "$equinv_key  [listed_equinv_reason +17 +17]" {} {} 10 {} {} [list [listed_predicted 117]]]
+} -result [list [list "missing row: $equinv_key  [listed_equinv_reason +17 +17]"] {}]
+
+test listed-equinv-2 {the row of an arc exactly at the bound no longer stands, just past it stands} -body {
+    list [pending::problems "$equinv_key  [listed_equinv_reason +5 +5]" {} {} 10 {} {} [list [listed_predicted 105]]] \
+        [pending::problems "$equinv_key  [listed_equinv_reason +5.01 +5.01]" {} {} 10 {} {} [list [listed_predicted 105.01]]]
+} -result [list [list "row no longer stands: $equinv_key"] {}]
+
+test listed-equinv-3 {rows of cells not predicted here and the step's plan rows are left alone} -body {
+    pending::problems [join [list \
+        "isupply:equinv:isupply_other/A/B1  [listed_equinv_reason +17 +17]" \
+        "isupply:equinv:reduction  not built yet" \
+        "isupply:equinv:histograms  not built yet" \
+        "isupply:equinv:predictions  not built yet" \
+        "isupply:equinv:bound  not built yet" \
+        "isupply:equinv:reference/hd  the integrator misses the bound"] \n] {} {} 10 {} {} [list [listed_predicted 101]]
+} -result {}
+
+test listed-equinv-4 {which rows the build decides} -body {
+    lmap key {isupply:equinv:reduction isupply:equinv:histograms isupply:equinv:predictions isupply:equinv:bound
+        isupply:equinv:reference/hd isupply:equinv:isupply_chain_lvt/A/none isupply:equinv:sky130_fd_sc_hd__nand4_1/A/B1C1D1
+        isupply:equinv:sky130_fd_sc_hd__nand4_1/A isupply:equinv:x/A/B1/rise} {
+        regexp $pending::decided $key
+    }
+} -result {0 0 0 0 1 1 1 0 0}
+
+test listed-equinv-5 {an arc's row of another side state is another key} -body {
+    pending::problems "isupply:equinv:isupply_made_up/A/B0  [listed_equinv_reason +17 +17]" {} {} 10 {} {} [list [listed_predicted 117]]
+} -result [list "missing row: $equinv_key  [listed_equinv_reason +17 +17]" "row no longer stands: isupply:equinv:isupply_made_up/A/B0"]
+
+# 0.5 % of 17 is 0.085 and of 17.2 is 0.086
+test listed-equinv-6 {a figure within 0.5 % passes and past it fails, row larger and build larger} -body {
+    list [listed_equinv_check [listed_equinv_reason +17.08 +17] 117] \
+        [listed_equinv_check [listed_equinv_reason +17.09 +17] 117] \
+        [listed_equinv_check [listed_equinv_reason +17.12 +17.2] 117.2] \
+        [listed_equinv_check [listed_equinv_reason +17.1 +17.2] 117.2] \
+        [listed_equinv_check [listed_equinv_reason +17 +17.09] 117] \
+        [listed_equinv_check [listed_equinv_reason -17 -17] 117]
+} -result {passes {row differs from the build (+17.09 in the row against +17 in the build, more than 0.085 apart)} passes {row differs from the build (+17.1 in the row against +17.2 in the build, more than 0.086 apart)} {row differs from the build (+17.09 in the row against +17 in the build, more than 0.085 apart)} {row differs from the build (-17 in the row against +17 in the build, more than 0.085 apart)}}
+
+test listed-equinv-7 {an arc's row with another count, other words or a garbled number} -body {
+    list [listed_equinv_check [listed_equinv_reason +17 +17 2] 117] \
+        [listed_equinv_check [string map {delay transition} [listed_equinv_reason +17 +17]] 117] \
+        [listed_equinv_check [listed_equinv_reason many +17] 117] \
+        [listed_equinv_check [string map {"input rise" "input fall"} [listed_equinv_reason +17 +17]] 117]
+} -result {{row differs from the build (2 in the row against 1 in the build, more than 0.005 apart)} {row differs from the build (the words differ)} {row differs from the build (the words differ)} {row differs from the build (the words differ)}}
+
+test listed-equinv-8 {a garbled predicted file fails the check} -body {
+    pending::problems "" {} {} 10 {} {} [list [dict remove [listed_predicted 117] arcs]]
+} -returnCodes error -result {isupply_made_up: the predictions lack arcs}
+
+test listed-equinv-9 {the rows of the small made-up cells from tests/cases stand as they are written} -body {
+    set predictions [lmap cell {nand_like chain_lvt chain_5v0} {
+        prediction::read_cell [file join $project tests cases equinv_$cell.predicted]
+    }]
+    set rows [concat {*}[lmap predicted $predictions {prediction::rows [prediction::summary $predicted]}]]
+    set text [join [lmap row $rows {join $row "  "}] \n]
+    list [llength $rows] [pending::problems $text {} {} 10 {} {} $predictions] \
+        [pending::problems [join [lrange [split $text \n] 1 end] \n] {} {} 10 {} {} $predictions]
+} -match glob -result {3 {} {{missing row: isupply:equinv:isupply_nand_like/A/B1  the reduced chain *}}}
 
 cleanupTests

@@ -1,6 +1,9 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 set project [file dirname [file dirname [file normalize [info script]]]]
+foreach part {files tune prediction} {
+    source [file join $project tcl $part.tcl]
+}
 
 # Rows of the pending list that CI must not accept: malformed rows, accuracy
 # checks standing as missed, and cells left out that an output still holds
@@ -74,5 +77,20 @@ test pending-3 {a listed cell still in a library} -setup {
 } -cleanup {
     file delete -force $folder
 } -match glob -result {{sky130_fd_sc_hd__a21oi_1 is on the list and in */cells.lib} {sky130_fd_sc_hd__nor3_2 is on the list and in */cells.lib}}
+
+test pending-4 {the rows of equivalent-inverter arcs outside the bound are well formed and stand by design} -body {
+    set rows {}
+    foreach cell {nand_like chain_lvt chain_5v0} {
+        set summary [prediction::summary [prediction::read_cell [file join $project tests cases equinv_$cell.predicted]]]
+        lappend rows {*}[lmap row [prediction::rows $summary] {join $row "  "}]
+    }
+    list [llength $rows] [pending_problems [join $rows \n] {}]
+} -result {3 {}}
+
+test pending-5 {an arc's row with one space before its reason is malformed} -body {
+    set row [join [lindex [prediction::rows [prediction::summary [prediction::read_cell \
+        [file join $project tests cases equinv_chain_lvt.predicted]]]] 0] " "]
+    pending_problems $row {}
+} -match glob -result {{malformed row: isupply:equinv:isupply_chain_lvt/A/none the reduced chain *}}
 
 cleanupTests

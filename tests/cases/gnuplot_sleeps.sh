@@ -1,0 +1,3 @@
+#!/bin/sh
+# Stands in for gnuplot that never finishes
+sleep 10

@@ -14,7 +14,11 @@ Each file under tcl/ is one part of the method or one service that the parts sha
 | tcl/refine.tcl | centre and side points, misses, the axis split and one refinement round |
 | tcl/chain.tcl | the inverter chains' sizes, supply and netlists, and the check that cells/ holds what the corner file gives |
 | tcl/reference.tcl | the reference inverters' largest loads, training and unseen points, run through the runner |
-| tcl/inverter.tcl | one CMOS stage integrated in time from the fits, for the second pass and the equivalent inverters |
+| tcl/inverter.tcl | one CMOS stage integrated in time from the fits, and chains of stages, for the second pass and the equivalent inverters |
+| tcl/equinv.tcl | the reduction of each arc to a chain of equivalent inverters and its predictions at the judged points |
+| tcl/prediction.tcl | the errors of the predictions against the transistor runs, the histograms, the report and the pending rows of arcs that miss |
+| tcl/plot.tcl | the gnuplot PNG of the histograms |
+| tcl/reduced.tcl | a reduced arc written as a netlist of kit devices, for the second simulation |
 | tcl/tune.tcl | the second pass of the fits, its carrying to every size, and the errors at the training and unseen points |
 | tcl/unseen.tcl | the fixed-seed draw of each chain's unseen points and the pass that runs them |
 | tcl/pending.tcl | the standing items of a cell and the check of signoff/pending |
