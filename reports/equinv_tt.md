@@ -146,6 +146,6 @@ Points 24, from isupply_invchain_5v0. Arcs within the bound 1 of 1 (100 %).
 | +45 to +50 | 0 |
 | +50 and above | 0 |
 
-The predictions took 96.6 s of Tcl on one thread in all, 10.5 s for sky130_fd_sc_hd__clkinv_8, 48.1 s for sky130_fd_sc_hd__nand4_1, 19.7 s for isupply_invchain_lvt, 18.2 s for isupply_invchain_5v0.
+The predictions took 90.1 s of Tcl on one thread in all, 11.4 s for sky130_fd_sc_hd__clkinv_8, 39.6 s for sky130_fd_sc_hd__nand4_1, 19.1 s for isupply_invchain_lvt, 20 s for isupply_invchain_5v0.
 
 The histograms are plotted in build/reports/equinv_tt.png.
