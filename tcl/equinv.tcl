@@ -647,11 +647,16 @@ proc equinv::predict_cell {corner description reduction fits header shape integr
     set vdd [dict get $description vdd]
     set started [clock microseconds]
     set reduced [dict create]
+    set pins [dict create]
     foreach arc [dict get $reduction arcs] {
         dict set reduced [dict get $arc pin]/[dict get $arc state]/[dict get $arc input_edge] $arc
+        set pin [dict get $arc pin]
+        set capacitance [dict get $arc input_capacitance]
+        if {![dict exists $pins $pin] || $capacitance > [dict get $pins $pin predicted]} {
+            dict set pins $pin predicted $capacitance
+        }
     }
     set arcs {}
-    set pins [dict create]
     set unreduced [lmap entry [dict get $reduction unreduced] {expr {"[dict get $entry pin]/[dict get $entry state]"}}]
     foreach event [cell::arcs $description] {
         set key [step::key $event]
@@ -679,11 +684,6 @@ proc equinv::predict_cell {corner description reduction fits header shape integr
             }
             lappend points [dict create edge [dict get $point edge] output_edge [dict get $arc output_edge] \
                 slew [dict get $point slew] load [dict get $point load] measured $measured predicted $predicted]
-            set pin [dict get $arc pin]
-            set capacitance [dict get $arc input_capacitance]
-            if {![dict exists $pins $pin] || $capacitance > [dict get $pins $pin predicted]} {
-                dict set pins $pin predicted $capacitance
-            }
         }
         lappend arcs [dict create pin [dict get $event pin] side [dict get $event side] \
             state [logic::state_name [dict get $event side]] points $points]

@@ -4,7 +4,8 @@ namespace eval pending {}
 # Rows our build decides. An equivalent-inverter arc's key has a cell, a
 # pin and a side state, so that isupply:equinv:reduction and the other rows
 # of the step's plan are not taken for one.
-set pending::decided {^isupply:(step:|refine:|fit:|equinv:reference/|equinv:[^/:]+/[^/]+/[^/]+$)}
+set pending::equinv_arc {^isupply:equinv:([^/:]+)/[^/]+/[^/]+$}
+set pending::decided "^isupply:(step:|refine:|fit:|equinv:reference/)|$pending::equinv_arc"
 
 # Share of the build's number that a standing row may be off by
 set pending::tolerance_pct 0.5
@@ -85,7 +86,7 @@ proc pending::problems {pending descriptions {fits {}} {target_pct 10} {floors {
             }
         }
         if {([string match isupply:fit:* $key] && $key in $sizes) || $key in $flavours
-            || ([regexp {^isupply:equinv:([^/:]+)/[^/]+/[^/]+$} $key -> cell] && $cell in $predicted)} {
+            || ([regexp $pending::equinv_arc $key -> cell] && $cell in $predicted)} {
             lappend problems "row no longer stands: $key"
         }
     }
@@ -170,7 +171,7 @@ proc pending::tolerances {key pieces numbers floors} {
         return [list 0 [expr {$share * abs($percent)}] [expr {$share * abs($error)}] 0 0]
     }
     if {[string match isupply:fit:* $key] || [string match isupply:equinv:reference/* $key]
-        || [regexp {^isupply:equinv:[^/:]+/[^/]+/[^/]+$} $key]} {
+        || [regexp $pending::equinv_arc $key]} {
         return [lmap number $numbers {expr {$share * abs($number)}}]
     }
     error "no tolerance for the numbers of a row of this kind"

@@ -3,34 +3,14 @@ namespace eval reduced {}
 
 # CELL NETLIST
 
-# Transistors by instance name, W and L in SPICE units
-proc reduced::devices {text} {
-    regsub -all {\n\+} $text " " text
+# Transistors by instance name, W and L in SPICE units, as the reduction
+# reads them
+proc reduced::devices {text cell} {
     set devices [dict create]
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {![regexp -nocase {^x} [lindex $words 0]]} continue
-        set name [lindex $words 0]
-        set nodes [lsearch -all -inline -not [lrange $words 1 end] *=*]
-        set model [lindex $nodes end]
-        set nodes [lrange $nodes 0 end-1]
-        if {[llength $nodes] != 4} {
-            error "instance $name has [llength $nodes] nodes, not drain, gate, source and bulk"
-        }
-        set device [dict create words $words nodes $nodes model $model]
-        foreach parameter [lsearch -all -inline [lrange $words 1 end] *=*] {
-            lassign [split $parameter =] key value
-            set key [string tolower $key]
-            if {$key in {w l}} {
-                dict set device $key [device::number $value]
-            }
-        }
-        foreach key {w l} {
-            if {![dict exists $device $key]} {
-                error "instance $name has no $key"
-            }
-        }
-        dict set devices $name $device
+    foreach device [equinv::devices $text $cell 1.0] {
+        dict set devices [dict get $device name] [dict create \
+            nodes [lmap terminal {drain gate source body} {dict get $device $terminal}] \
+            model [device::model [dict get $device device]] w [dict get $device w] l [dict get $device l]]
     }
     return $devices
 }
@@ -91,7 +71,7 @@ proc reduced::netlist {cell arc {form length}} {
                 error "the cell has no port $rail"
             }
         }
-        set devices [reduced::devices $text]
+        set devices [reduced::devices $text $name]
         reduced::keys $arc {pin side state input_edge stages} "the arc"
         if {[catch {dict size [dict get $arc side]}]} {
             error "garbled side state"
@@ -252,5 +232,6 @@ proc reduced::removed {context name} {
         error "removed device $name is held on by $gate = [dict get $side $gate]"
     }
     set rail [expr {$off ? "VPWR" : "VGND"}]
-    return [join [lreplace [dict get $device words] 2 2 $rail] " "]
+    lassign [dict get $device nodes] drain gate source body
+    return "$name $drain $rail $source $body [dict get $device model] w=[reduced::size [dict get $device w]] l=[reduced::size [dict get $device l]]"
 }
