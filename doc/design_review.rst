@@ -589,7 +589,7 @@ A reviewer who had no part in the change read the plan, its review, the issue an
 The equivalent-inverter reduction
 ---------------------------------
 
-The rows below are this step's own findings, from the build of the change and from the second simulation of the reduced nand4_1 arc in tests/reduced.test.
+The rows below are this step's own findings. Prediction figures are from reports/equinv_tt.md, written by the CI build of commit f89707c, and the second simulation's are those that tests/reduced.test printed in the CI runs of f89707c and 88e5937.
 
 .. list-table::
    :header-rows: 1
@@ -633,7 +633,7 @@ A reviewer who had no part in the change read the plan's Part 3, its review rows
    * - N1
      - Half the gate of a device held on, and the overlap of one held off, went to the rail of the device's polarity, but the far plate is the gate, a side input whose source is outside the cell. nand4_1 D rising with A, B and C high, 10 ps into 0.5 fF: the side sources deliver 1.22, 1.17 and 1.16 fC in ngspice, the VGND charge reads 8.21 fC and the reduced chain gave 4.34 fC. Input falling it read 0.41 fC against 4.16 fC.
      - high
-     - Such capacitance is held: it loads the output like the load and adds to no rail. A plate on an inner node draws from the rail of that node's level. The same point now gives 9.03 fC and 0.02 fC.
+     - Such capacitance is held: it loads the output like the load and adds to no rail. A plate on an inner node draws from the rail of that node's level. The same point gives 9.03 fC and 0.02 fC with the fix, from a Tcl run of inverter::chain on the nand4_1 reduction that the code of f89707c writes, over the second-pass fits of the same build (the script is not committed).
      - tests/equinv.test (equinv-nand4-3 by hand, equinv-chain-6 for the rail charges).
    * - N2
      - NL counted every device of the node's network that was off in the cut state, so parallel fingers of one input counted twice. nor3_2 A with B = C = 0 gave a swing of 0.5 at both p stack nodes where the thesis gives 1 (one port high) and an operating point gives 0.77 and 0.78. Its delay at 10 ps into 0.5 fF read 72.0 ps against 83.6 ps in ngspice.

@@ -74,7 +74,7 @@ Outputs
 Second simulation
 -----------------
 
-tests/reduced.test writes the reduced nand4_1 A arc (B = C = D = 1) as a netlist of kit devices (tcl/reduced.tcl) and runs it in ngspice through the characterisation's own deck at 53.13 ps into 3.037 fF, input rising. The folded stack of 0.1625 um has no device of its own in the kit. We draw it twice. The length form keeps W/L at 0.65 um and 0.6 um, which ngspice puts in another model bin than the cell's devices. The multiplier form draws the cell's 0.65 um and 0.15 um device with m = 0.25, the device that the fit stands for. The figures below are those that the test printed in the run of this change.
+tests/reduced.test writes the reduced nand4_1 A arc (B = C = D = 1) as a netlist of kit devices (tcl/reduced.tcl) and runs it in ngspice through the characterisation's own deck at 53.13 ps into 3.037 fF, input rising. The folded stack of 0.1625 um has no device of its own in the kit. We draw it twice. The length form keeps W/L at 0.65 um and 0.6 um, which ngspice puts in another model bin than the cell's devices. The multiplier form draws the cell's 0.65 um and 0.15 um device with m = 0.25, the device that the fit stands for. The figures below are those that reduced-ngspice-1 and reduced-ngspice-5 printed in the CI runs of commits f89707c and 88e5937, which agree in every digit.
 
 .. list-table::
    :header-rows: 1
@@ -101,4 +101,4 @@ tests/reduced.test writes the reduced nand4_1 A arc (B = C = D = 1) as a netlist
      - 77.71
      - 78.91
 
-The reduction's error at this point, the multiplier form against the full cell, is +25.6 % in delay. The fits' error, the integrator against the multiplier form, is -3.4 % in delay and +11.8 % in transition. The fold rule carries most of the miss, and more at slow inputs (reports/equinv_tt.md).
+The reduction's error at this point, the multiplier form against the full cell, is +25.6 % in delay. The fits' error, the integrator against the multiplier form, is -3.4 % in delay and +11.8 % in transition. The fold rule carries most of the miss, and more at slow inputs (reports/equinv_tt.md, written by the CI build of commit f89707c).
