@@ -647,15 +647,10 @@ proc equinv::predict_cell {corner description reduction fits header shape integr
     set vdd [dict get $description vdd]
     set started [clock microseconds]
     set reduced [dict create]
-    set pins [dict create]
     foreach arc [dict get $reduction arcs] {
         dict set reduced [dict get $arc pin]/[dict get $arc state]/[dict get $arc input_edge] $arc
-        set pin [dict get $arc pin]
-        set capacitance [dict get $arc input_capacitance]
-        if {![dict exists $pins $pin] || $capacitance > [dict get $pins $pin predicted]} {
-            dict set pins $pin predicted $capacitance
-        }
     }
+    set pins [equinv::pins [dict get $reduction arcs]]
     set arcs {}
     set unreduced [lmap entry [dict get $reduction unreduced] {expr {"[dict get $entry pin]/[dict get $entry state]"}}]
     foreach event [cell::arcs $description] {
@@ -732,6 +727,20 @@ proc equinv::read_reduction {path} {
         }
     }
     return $reduction
+}
+
+# Each pin's input capacitance, the greatest over its reduced arcs, as the
+# Liberty takes the greatest over side states
+proc equinv::pins {arcs} {
+    set pins [dict create]
+    foreach arc $arcs {
+        set pin [dict get $arc pin]
+        set capacitance [dict get $arc input_capacitance]
+        if {![dict exists $pins $pin] || $capacitance > [dict get $pins $pin predicted]} {
+            dict set pins $pin predicted $capacitance
+        }
+    }
+    return $pins
 }
 
 proc equinv::path {root corner name kind} {

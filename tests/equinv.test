@@ -82,6 +82,13 @@ test equinv-nand4-4 {pin capacitance of nand4_1 A by hand} -body {
     equinv_near [dict get $arc input_capacitance] 2.2125e-15
 } -result 1
 
+test equinv-pins-1 {a pin's capacitance is the greatest over its arcs, in both orders} -body {
+    set small {pin A input_capacitance 1e-15}
+    set large {pin A input_capacitance 2e-15}
+    set other {pin B input_capacitance 3e-15}
+    list [equinv::pins [list $small $large $other]] [equinv::pins [list $large $small]]
+} -result {{A {predicted 2e-15} B {predicted 3e-15}} {A {predicted 2e-15}}}
+
 test equinv-clkinv-1 {clkinv_8 folds 8 nfets of 0.42 um and 12 pfets of 1.0 um into 3.36 and 12 um} -body {
     set arc [equinv::reduce clkinv_8 [equinv_kit sky130_fd_sc_hd__clkinv_8] Y A {} rise [equinv_fits]]
     set stage [lindex [dict get $arc stages] 0]
