@@ -12,7 +12,7 @@ CHAIN_LIBS := $(foreach chain,$(CHAINS),build/lib/$(CORNER)/chains/$(chain).lib)
 MERGED := build/lib/$(CORNER)/merged/isupply_$(CORNER).lib
 PREDICTED := $(foreach cell,$(CELLS) $(CHAINS),build/equinv/$(CORNER)/$(cell).predicted)
 EQUINV_REPORT := build/reports/equinv_$(CORNER).md
-SOURCES := $(wildcard tcl/*.tcl) $(wildcard decks/*.sp) config/$(CORNER).tcl
+SOURCES := $(wildcard tcl/*.tcl tcl/*/*.tcl) $(wildcard decks/*.sp) config/$(CORNER).tcl
 KIT_FILES := $(shell tclsh $(ISUPPLY) inputs $(CORNER))
 
 .PHONY: all deps lib devices equinv test check bench clean
@@ -24,7 +24,7 @@ deps:
 
 lib: $(CELL_LIBS) $(MERGED) $(CHAIN_LIBS)
 
-build/netlists/$(CORNER).stamp: config/$(CORNER).tcl tcl/kit.tcl tcl/netlist.tcl tcl/chain.tcl $(wildcard cells/*.sp) $(KIT_FILES)
+build/netlists/$(CORNER).stamp: config/$(CORNER).tcl tcl/kit/kit.tcl tcl/kit/netlist.tcl tcl/kit/chain.tcl $(wildcard cells/*.sp) $(KIT_FILES)
 	$(ISUPPLY) netlists $(CORNER)
 	touch $@
 
@@ -33,10 +33,10 @@ build/char/$(CORNER)/characterised: build/netlists/$(CORNER).stamp $(wildcard bu
 	$(ISUPPLY) characterise $(CORNER)
 	touch $@
 
-build/lib/$(CORNER)/cells/%.lib: build/char/$(CORNER)/characterised tcl/liberty.tcl
+build/lib/$(CORNER)/cells/%.lib: build/char/$(CORNER)/characterised tcl/write/liberty.tcl
 	$(ISUPPLY) liberty $(CORNER) $*
 
-build/lib/$(CORNER)/chains/%.lib: build/char/$(CORNER)/characterised tcl/liberty.tcl
+build/lib/$(CORNER)/chains/%.lib: build/char/$(CORNER)/characterised tcl/write/liberty.tcl
 	$(ISUPPLY) liberty $(CORNER) $*
 
 $(MERGED): $(CELL_LIBS)

@@ -45,7 +45,7 @@ The characterisation runs its passes for all cells together, so that one
 build/run/tt/jobs.mk, one folder a job under build/run/tt/.
 A job is one ngspice session on one edge of one arc, with at most 16 points,
 and it loops over its points in ``.control``. bin/run-job runs ngspice and then
-tcl/reduce.tcl, which turns the raw files into measured values, stores them in
+tcl/characterise/reduce.tcl, which turns the raw files into measured values, stores them in
 build/cache/ under the job's key and deletes the raw files. DEVELOPERS.md maps
 each pass to its file under tcl/.
 
@@ -81,7 +81,7 @@ the straight ramp puts them, and its slope is continuous to within 1/16 of the
 ramp's slope. The edge starts at the window's 20 ps lead and takes 1.1 ramp
 times.
 
-* tcl/deck.tcl draws the shape once, normalised to the ramp time, and the
+* tcl/run/deck.tcl draws the shape once, normalised to the ramp time, and the
   transient deck scales it by each point's ramp and swing. The corner file
   holds the blend's share of the ramp and the segment count.
 * The Liberty header declares the shape as ``normalized_driver_waveform`` at

@@ -87,7 +87,7 @@ The cases of the second review were found by reading the plan, not by simulation
    * - S3
      - A change to the code that reduces raw output leaves every deck a cache hit, so old results enter the new library.
      - not graded
-     - The cache key also covers the SHA-256 of tcl/reduce.tcl and every file that it sources, and of every file that the deck includes besides the model files. The cell's subcircuit is written into the deck, so its text is in the key.
+     - The cache key also covers the SHA-256 of tcl/characterise/reduce.tcl and every file that it sources, and of every file that the deck includes besides the model files. The cell's subcircuit is written into the deck, so its text is in the key.
      - Fixed. tests/cache.test.
    * - S4
      - A CI sample without nand2_1 and buf_1 cannot map the small design, so the mapping, SDF and whole-path checks cannot run.
@@ -203,7 +203,7 @@ The later changes (job size, the refinement's axis rule and its standing rows, t
      - An interval ranked by its last miss, not its largest, so a 5 ps miss could lose its slot to five 2 ps misses.
      - low
      - An interval ranks by its largest miss.
-     - The refinement round of tcl/refine.tcl.
+     - The refinement round of tcl/characterise/refine.tcl.
    * - D5
      - The rail rule bounds the current at the window's end, not the charge still to come. nand4_1 A rising with B and C high and D low has 0.846 fC by 8.144 ns against 0.906 fC by 20 ns.
      - low
@@ -619,7 +619,7 @@ The rows below are this step's own findings. Prediction figures are from reports
 Review of the equivalent-inverter reduction
 -------------------------------------------
 
-A reviewer who had no part in the change read the plan's Part 3, its review rows R11 and R12, section 4.3 of the thesis and the change (doc/plan_changes.rst, tcl/equinv.tcl and the chain procs of tcl/inverter.tcl) before the fixes, and worked the cases below on the built tree with the project's procedures and its own ngspice runs, at most two at a time. It found the folding right on all eight cells' netlists by hand (the nand4_1 stack 0.1625 um, clkinv_8 3.36 and 12 um, a21oi_1 and nor3_2 0.325 to 1.3 um), buf_1 and the chains reduced to two and four stages with each load equal to the next stage's input capacitance, each later stage's input crossing equal to the stage before's output crossing (lvt chain at 30 ps into 2 fF: 48.23, 79.18 and 101.96 ps), and the pin capacitances within 1.5 % of the Liberty's. It did not check the plot, hidden events or the 5 V chain in ngspice.
+A reviewer who had no part in the change read the plan's Part 3, its review rows R11 and R12, section 4.3 of the thesis and the change (doc/plan_changes.rst, tcl/equinv/equinv.tcl and the chain procs of tcl/equinv/inverter.tcl) before the fixes, and worked the cases below on the built tree with the project's procedures and its own ngspice runs, at most two at a time. It found the folding right on all eight cells' netlists by hand (the nand4_1 stack 0.1625 um, clkinv_8 3.36 and 12 um, a21oi_1 and nor3_2 0.325 to 1.3 um), buf_1 and the chains reduced to two and four stages with each load equal to the next stage's input capacitance, each later stage's input crossing equal to the stage before's output crossing (lvt chain at 30 ps into 2 fF: 48.23, 79.18 and 101.96 ps), and the pin capacitances within 1.5 % of the Liberty's. It did not check the plot, hidden events or the 5 V chain in ngspice.
 
 .. list-table::
    :header-rows: 1

@@ -13,14 +13,14 @@ call of the runner, one ngspice job a size, fits each size, and writes one Tcl
 dict a size to build/devices/tt/<device>_w<W>_l<L>.sweep and one to
 build/devices/tt/<device>_w<W>_l<L>.fit. ``make reports/devices_tt.md``
 writes the committed table of fits. The jobs go through the cache like
-the cell jobs, and tcl/reduce.tcl reduces them with the job kind ``sweep``
-(tcl/sweep.tcl).
+the cell jobs, and tcl/characterise/reduce.tcl reduces them with the job kind ``sweep``
+(tcl/devices/sweep.tcl).
 
 The hd sizes are read from the netlists of the eight cells named under
 ``devices cells`` in config/tt.tcl, as ``bin/isupply netlists tt`` extracts
 them into build/netlists/. The kit writes W and L as ``w=650000u
 l=150000u``, which SPICE reads as 0.65 and 0.15, and the models' ``.option
-scale=1.0u`` makes them micrometres. tcl/device.tcl reads the scale from the
+scale=1.0u`` makes them micrometres. tcl/devices/device.tcl reads the scale from the
 model files of the corner's section and the files that they include, and
 writes W and L into the decks in the same units. Every device must be a
 subcircuit of those files, or the command stops and names it.
@@ -235,7 +235,7 @@ The nine sweep jobs took 2.5 s of ngspice CPU in all.
 Fits
 ----
 
-tcl/fit.tcl fits each size on its own sweeps with the alpha-power law of
+tcl/devices/fit.tcl fits each size on its own sweeps with the alpha-power law of
 Sakurai and Newton, on magnitudes for a pfet. In saturation
 Id = B (W/L) (Vgs - Vth0)^alpha (1 + lambda Vds), the saturation voltage is
 Kv (Vgs - Vth0)^(alpha/2), and below it the current follows the parabola
@@ -357,7 +357,7 @@ between the training grid's lines, as the chains' are. Every point runs at
 the floor step of 0.0625 ps, so no step study is needed. The results are
 build/devices/tt/<inverter>.runs.
 
-tcl/inverter.tcl integrates one stage in time. The output node carries the
+tcl/equinv/inverter.tcl integrates one stage in time. The output node carries the
 load, both drain capacitances (Cj W) and both gate-drain couplings (Cgd W)
 between input and output, and each device's Cg - Cgd couples the input to
 its own rail, so that the rail currents carry the input's displacement

@@ -14,11 +14,11 @@ The step has three parts, each a Tcl file.
 
    * - File
      - Part
-   * - tcl/equinv.tcl
+   * - tcl/equinv/equinv.tcl
      - the reduction of an arc from the extracted netlist, and the predictions at the judged points
-   * - tcl/inverter.tcl
+   * - tcl/equinv/inverter.tcl
      - the integrator of one stage, and chains of stages
-   * - tcl/prediction.tcl, tcl/plot.tcl
+   * - tcl/equinv/prediction.tcl, tcl/write/plot.tcl
      - errors against the transistor runs, per-arc figures, histograms, the report, the pending rows and the PNG
 
 `bin/isupply equinv tt [cell ...]` writes the reduction and the predictions of each cell. `bin/isupply equinv-report tt` prints the report and draws the histograms. `make equinv` runs both, one target a cell, and `make check` runs it before `bin/isupply listed`.
@@ -74,7 +74,7 @@ Outputs
 Second simulation
 -----------------
 
-tests/reduced.test writes the reduced nand4_1 A arc (B = C = D = 1) as a netlist of kit devices (tcl/reduced.tcl) and runs it in ngspice through the characterisation's own deck at 53.13 ps into 3.037 fF, input rising. The folded stack of 0.1625 um has no device of its own in the kit. We draw it twice. The length form keeps W/L at 0.65 um and 0.6 um, which ngspice puts in another model bin than the cell's devices. The multiplier form draws the cell's 0.65 um and 0.15 um device with m = 0.25, the device that the fit stands for. The figures below are those that reduced-ngspice-1 and reduced-ngspice-5 printed in the CI runs of commits f89707c and 88e5937, which agree in every digit.
+tests/reduced.test writes the reduced nand4_1 A arc (B = C = D = 1) as a netlist of kit devices (tcl/equinv/reduced.tcl) and runs it in ngspice through the characterisation's own deck at 53.13 ps into 3.037 fF, input rising. The folded stack of 0.1625 um has no device of its own in the kit. We draw it twice. The length form keeps W/L at 0.65 um and 0.6 um, which ngspice puts in another model bin than the cell's devices. The multiplier form draws the cell's 0.65 um and 0.15 um device with m = 0.25, the device that the fit stands for. The figures below are those that reduced-ngspice-1 and reduced-ngspice-5 printed in the CI runs of commits f89707c and 88e5937, which agree in every digit.
 
 .. list-table::
    :header-rows: 1

@@ -12,7 +12,7 @@ Built with step 1
 Cache key (Part 1)
    The key is the SHA-256 of the deck text, the settings that the reduction
    reads, the ngspice version, the model fingerprint, the ngspice settings
-   file, the SHA-256 of the Tcl files that reduce raw output (tcl/reduce.tcl
+   file, the SHA-256 of the Tcl files that reduce raw output (tcl/characterise/reduce.tcl
    and every file that it sources) and the SHA-256 of every file that the deck includes
    besides the model files. A corrected reduction therefore reruns every job,
    and a library never mixes results reduced by two versions of the code.

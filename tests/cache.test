@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 set project [file dirname [file dirname [file normalize [info script]]]]
-foreach part {files kit measure cache run} {
+foreach part {run/files kit/kit characterise/measure run/cache run/run} {
     source [file join $project tcl $part.tcl]
 }
 
@@ -62,7 +62,7 @@ test cache-key-6 {code digest follows the reducing code} -body {
         file copy [file join $project $path] [file join $copy $path]
     }
     set before [cache::code_digest $copy]
-    set channel [open [file join $copy tcl reduce.tcl] a]
+    set channel [open [file join $copy tcl characterise reduce.tcl] a]
     puts $channel "# changed"
     close $channel
     list [expr {$before eq [cache::code_digest $project]}] [expr {$before ne [cache::code_digest $copy]}]
@@ -81,9 +81,9 @@ proc reduction_sources {project} {
     interp hide $child source
     interp alias $child source {} record_source $child
     interp eval $child [list set argv0 test]
-    interp invokehidden $child source [file join $project tcl reduce.tcl]
+    interp invokehidden $child source [file join $project tcl characterise reduce.tcl]
     interp delete $child
-    set files [list tcl/reduce.tcl]
+    set files [list tcl/characterise/reduce.tcl]
     foreach path $::sources_seen {
         lappend files [string range $path [string length $project/] end]
     }
@@ -102,14 +102,14 @@ test cache-code-1 {the code digest covers every file that the reduction sources}
 
 test cache-code-2 {a file sourced by the reduction and left out of the list is found} -setup {
     set saved $cache::reducing_files
-    set cache::reducing_files [lsearch -all -inline -not $saved tcl/files.tcl]
+    set cache::reducing_files [lsearch -all -inline -not $saved tcl/run/files.tcl]
 } -body {
     lmap path [reduction_sources $project] {
         expr {$path in $cache::reducing_files ? [continue] : $path}
     }
 } -cleanup {
     set cache::reducing_files $saved
-} -result tcl/files.tcl
+} -result tcl/run/files.tcl
 
 # BROKEN DECK
 

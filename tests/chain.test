@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 set project [file dirname [file dirname [file normalize [info script]]]]
-foreach part {files corner kit netlist deck logic measure cache run job cell reduce device chain grid liberty} {
+foreach part {run/files kit/corner kit/kit kit/netlist run/deck kit/logic characterise/measure run/cache run/run run/job characterise/cell characterise/reduce devices/device kit/chain characterise/grid write/liberty} {
     source [file join $project tcl $part.tcl]
 }
 source [file join $project tests cases inverter_like.tcl]

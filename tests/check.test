@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 set project [file dirname [file dirname [file normalize [info script]]]]
-foreach part {files kit netlist deck logic measure cache run job cell grid step} {
+foreach part {run/files kit/kit kit/netlist run/deck kit/logic characterise/measure run/cache run/run run/job characterise/cell characterise/grid characterise/step} {
     source [file join $project tcl $part.tcl]
 }
 
@@ -114,7 +114,7 @@ test check-5 {an open check keeps its trial when R rises} -body {
 } -result {833.3 {{fall 10 1 0.0625 0.0625 settled} {fall 10 100 0.0625 0.0625 settled} {fall 100 10 0.125 0.125 settled} {fall 1e+03 1 2 2 settled} {fall 1e+03 100 2 2 settled} {rise 10 1 0.0625 0.0625 settled} {rise 10 100 0.0625 0.0625 settled} {rise 100 10 0.125 0.125 settled} {rise 1e+03 1 2 2 settled} {rise 1e+03 100 2 2 settled}}}
 
 # The real runner and jobs for the files that follow in one interpreter
-foreach part {job cell} {
+foreach part {run/job characterise/cell} {
     source [file join $project tcl $part.tcl]
 }
 cleanupTests

@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 set project [file dirname [file dirname [file normalize [info script]]]]
-source [file join $project tcl corner.tcl]
+source [file join $project tcl kit corner.tcl]
 
 set tt [corner::read $project tt]
 

@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 set project [file dirname [file dirname [file normalize [info script]]]]
-foreach part {kit deck logic} {
+foreach part {kit/kit run/deck kit/logic} {
     source [file join $project tcl $part.tcl]
 }
 set corner [dict create]

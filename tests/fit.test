@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 set project [file dirname [file dirname [file normalize [info script]]]]
-source [file join $project tcl fit.tcl]
+source [file join $project tcl devices fit.tcl]
 
 proc fit_near {expected actual relative} {
     expr {abs($actual - $expected) <= $relative * abs($expected)}

@@ -1,8 +1,8 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 set project [file dirname [file dirname [file normalize [info script]]]]
-set inverter_parts {files fit measure deck job device}
-foreach part {files corner kit netlist deck logic measure cache run job cell reduce fit device chain inverter} {
+set inverter_parts {run/files devices/fit characterise/measure run/deck run/job devices/device}
+foreach part {run/files kit/corner kit/kit kit/netlist run/deck kit/logic characterise/measure run/cache run/run run/job characterise/cell characterise/reduce devices/fit devices/device kit/chain equinv/inverter} {
     source [file join $project tcl $part.tcl]
 }
 set corner [dict create]
@@ -281,7 +281,7 @@ test inverter-miller-1 {the output overshoots its rail the way the input moves} 
     list [expr {$above > 0}] [expr {$below < 0}]
 } -result {1 1}
 
-# A child interpreter holding a copy of tcl/inverter.tcl with a deliberate
+# A child interpreter holding a copy of tcl/equinv/inverter.tcl with a deliberate
 # fault of tests/cases applied, each original found exactly once
 proc inverter_patched {fault} {
     set child [interp create]
@@ -289,12 +289,12 @@ proc inverter_patched {fault} {
     foreach part $::inverter_parts {
         $child eval [list source [file join $::project tcl $part.tcl]]
     }
-    set text [files::read [file join $::project tcl inverter.tcl]]
+    set text [files::read [file join $::project tcl equinv inverter.tcl]]
     foreach {original replacement} $fault {
         set count [regexp -all -- "***=$original" $text]
         if {$count != 1} {
             interp delete $child
-            error "the fault's original occurs $count times in tcl/inverter.tcl"
+            error "the fault's original occurs $count times in tcl/equinv/inverter.tcl"
         }
         set text [string map [list $original $replacement] $text]
     }
@@ -313,7 +313,7 @@ test inverter-miller-2 {a copy without the gate-drain coupling does not overshoo
 
 test inverter-patched-1 {a fault whose original is not in the source stops the test} -body {
     inverter_patched {{rail [expr {2e-15}]} {rail 0.0}}
-} -returnCodes error -result {the fault's original occurs 0 times in tcl/inverter.tcl}
+} -returnCodes error -result {the fault's original occurs 0 times in tcl/equinv/inverter.tcl}
 
 # ERRORS
 

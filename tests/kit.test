@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 set project [file dirname [file dirname [file normalize [info script]]]]
-foreach part {kit netlist} {
+foreach part {kit/kit kit/netlist} {
     source [file join $project tcl $part.tcl]
 }
 set corner [dict create]

@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 set project [file dirname [file dirname [file normalize [info script]]]]
-foreach part {files kit logic measure cache grid deck job liberty} {
+foreach part {run/files kit/kit kit/logic characterise/measure run/cache characterise/grid run/deck run/job write/liberty} {
     source [file join $project tcl $part.tcl]
 }
 source [file join $project tests cases xnor_like.tcl]

@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 set project [file dirname [file dirname [file normalize [info script]]]]
-foreach part {files deck logic grid job cell load} {
+foreach part {run/files run/deck kit/logic characterise/grid run/job characterise/cell characterise/load} {
     source [file join $project tcl $part.tcl]
 }
 

@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 set project [file dirname [file dirname [file normalize [info script]]]]
-source [file join $project tcl measure.tcl]
+source [file join $project tcl characterise measure.tcl]
 
 proc near {expected actual {relative 1e-12}} {
     if {[llength $expected] != [llength $actual]} {

@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 set project [file dirname [file dirname [file normalize [info script]]]]
-foreach part {files tune prediction} {
+foreach part {run/files devices/tune equinv/prediction} {
     source [file join $project tcl $part.tcl]
 }
 

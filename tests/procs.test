@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 set project [file dirname [file dirname [file normalize [info script]]]]
-source [file join $project tcl files.tcl]
+source [file join $project tcl run files.tcl]
 
 set procs_cases [file join $project tests cases]
 
@@ -88,7 +88,7 @@ test procs-7 {a missing file fails} -body {
 # TREE
 
 test procs-tree {no proc in tcl/ is over 80 lines} -body {
-    procs_over [lsort [glob -directory [file join $project tcl] *.tcl]] 80
+    procs_over [lsort [concat [glob -directory [file join $project tcl] *.tcl] [glob -directory [file join $project tcl] */*.tcl]]] 80
 } -result {}
 
 cleanupTests

@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 set project [file dirname [file dirname [file normalize [info script]]]]
-source [file join $project tcl reduce.tcl]
+source [file join $project tcl characterise reduce.tcl]
 
 proc near {expected actual {relative 1e-9}} {
     expr {abs($expected - $actual) <= $relative * max(abs($expected), abs($actual), 1e-300)}
@@ -91,7 +91,7 @@ test reduce-cpu-4 {no file} -body {
 
 # Three points of ngspice runs of the cold build's decks at 9ba85ee, an
 # input fall with the output rising, an input rise with the output falling
-# and a hidden event, each with the figures that tcl/reduce.tcl of that
+# and a hidden event, each with the figures that tcl/characterise/reduce.tcl of that
 # commit gave it
 set reduce_cases [file join $project tests cases]
 set recorded [files::read [file join $reduce_cases points.tcl]]

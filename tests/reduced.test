@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 set project [file dirname [file dirname [file normalize [info script]]]]
-foreach part {files corner kit netlist deck logic measure cache run job cell reduce fit device chain grid inverter equinv reduced} {
+foreach part {run/files kit/corner kit/kit kit/netlist run/deck kit/logic characterise/measure run/cache run/run run/job characterise/cell characterise/reduce devices/fit devices/device kit/chain characterise/grid equinv/inverter equinv/equinv equinv/reduced} {
     source [file join $project tcl $part.tcl]
 }
 set reduced_corner [corner::read $project tt]

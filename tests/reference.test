@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 set project [file dirname [file dirname [file normalize [info script]]]]
-foreach part {files corner kit netlist deck logic measure grid cache run job cell device chain unseen reference} {
+foreach part {run/files kit/corner kit/kit kit/netlist run/deck kit/logic characterise/measure characterise/grid run/cache run/run run/job characterise/cell devices/device kit/chain characterise/unseen devices/reference} {
     source [file join $project tcl $part.tcl]
 }
 set reference_corner [corner::read $project tt]

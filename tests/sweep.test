@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 set project [file dirname [file dirname [file normalize [info script]]]]
-source [file join $project tcl reduce.tcl]
+source [file join $project tcl characterise reduce.tcl]
 
 # The sweep_* case files hold our nfet_01v8 W 0.65 um run at every 0.6 V, so
 # a sweep of four points and two Id(Vds) curves, in the layout of wrdata.

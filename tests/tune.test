@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 set project [file dirname [file dirname [file normalize [info script]]]]
-foreach part {files fit measure deck job device inverter tune} {
+foreach part {run/files devices/fit characterise/measure run/deck run/job devices/device equinv/inverter devices/tune} {
     source [file join $project tcl $part.tcl]
 }
 set corner [dict create]

@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 set project [file dirname [file dirname [file normalize [info script]]]]
-foreach part {deck reduce} {
+foreach part {run/deck characterise/reduce} {
     source [file join $project tcl $part.tcl]
 }
 

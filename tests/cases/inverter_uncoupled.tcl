@@ -1,5 +1,5 @@
 # DELIBERATE FAULT for tests/inverter.test, never product code. Applied to a
-# copy of tcl/inverter.tcl in a child interpreter, it drops the gate-drain
+# copy of tcl/equinv/inverter.tcl in a child interpreter, it drops the gate-drain
 # coupling of both devices, so that the Miller test can show the overshoot
 # leaving with it. Each original must occur once in the source.
 

@@ -1,9 +1,9 @@
 package require Tcl 8.6
-set reduce_root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $reduce_root tcl files.tcl]
-source [file join $reduce_root tcl measure.tcl]
-source [file join $reduce_root tcl cache.tcl]
-source [file join $reduce_root tcl sweep.tcl]
+set reduce_root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $reduce_root tcl run files.tcl]
+source [file join $reduce_root tcl characterise measure.tcl]
+source [file join $reduce_root tcl run cache.tcl]
+source [file join $reduce_root tcl devices sweep.tcl]
 namespace eval reduce {}
 
 # Lines that void the job

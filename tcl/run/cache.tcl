@@ -2,9 +2,9 @@ package require Tcl 8.6
 namespace eval cache {}
 
 # The files whose code turns raw output into stored results, which are
-# tcl/reduce.tcl and every file it sources. A change to any of them changes
-# every key, so no result reduced by old code is reused.
-set cache::reducing_files {tcl/reduce.tcl tcl/files.tcl tcl/measure.tcl tcl/cache.tcl tcl/sweep.tcl}
+# tcl/characterise/reduce.tcl and every file it sources. A change to any of
+# them changes every key, so no result reduced by old code is reused.
+set cache::reducing_files {tcl/characterise/reduce.tcl tcl/run/files.tcl tcl/characterise/measure.tcl tcl/run/cache.tcl tcl/devices/sweep.tcl}
 
 # Digest kept by time and size
 proc cache::file_digest {path} {
