@@ -254,6 +254,92 @@ Points judged (Part 3)
    refined points included, since no fit saw any kit cell's point. A chain is
    judged on its own unseen points only.
 
+Built with the profile extraction
+---------------------------------
+
+Head piece (Part 4)
+   Besides the pieces between consecutive points and the tail from the end
+   point to the window's end, a head piece runs from the window's start to
+   the first zero point. With it the pieces add up to the window's charge less
+   the leakage exactly, and the sum with the leakage is what the invariant
+   compares with ngspice's integral.
+
+First zero point (Part 4)
+   Over the lead the current less its mean is rounding noise that crosses
+   zero at random times, so the first zero point is the last zero crossing
+   before the first lobe but never earlier than the input's start.
+
+Peak of every lobe (Part 4)
+   A lobe whose current stays below 10 % of the main peak keeps its
+   extremum as its peak point. Without it a rebuild scales such a lobe to its
+   charge with nothing to hold its height, and at clkinv_8 A fall VGND,
+   87.8 ps into 0.5 fF, the rebuilt lobe rose to 1.18 times the 10 % height
+   that its stored lobe stays under. The half point follows the last peak
+   above 10 %, since a later lobe's extremum may lie inside the band.
+
+Lower levels (Part 4)
+   Besides the half-height times, the times where the current passes 25 % and
+   10 % of each peak on both sides are stored and are warp points too. With
+   the half-height times alone a rebuild from a neighbouring grid point's
+   shape carried too much charge in the decay from the half point to the end
+   point (nand4_1 B rise with A = C = 0 and D = 1, 10 ps into 0.5 fF, rebuilt
+   from the 23.05 ps shape), its knot came out negative and the current
+   changed sign outside the band.
+
+Negative knots (Part 4)
+   A piece whose free knot still comes out negative would change sign inside
+   it. Its knot takes the mean of its fixed neighbours instead, and a
+   triangle from the piece's start to its end, highest at its middle, adds
+   the charge that it lacks, so the piece keeps its charge and its bounds
+   keep their values.
+
+More shapes where a shape misses (Part 4)
+   After the corners, the middle and one grid point a signature, each round
+   of up to four rebuilds every grid point and adds, for each grid point that
+   misses, its nearest grid point that gives no shape yet. A grid point is
+   never rebuilt from its own shape, so the new shape serves its neighbour.
+
+Shape samples (Part 4)
+   A reference shape's 256 samples are shared equally among the segments
+   between consecutive warp times, and inside the head and the tail they
+   crowd towards the event by a logarithmic spacing. Only the currents are
+   stored, as the sample times follow from the grid point's points.
+
+Mixed grid cells (Part 4)
+   In a grid cell whose corners differ in point count or in the sign of the
+   main peak, reconstruction interpolates peaks and piece charges too,
+   treating a lobe missing at a corner as one of zero charge whose zero points
+   coincide at the neighbouring zero point, so that reconstruction at a grid
+   point still returns the stored points exactly. The nearest corner's points
+   of the architecture are not used.
+
+Lobe alignment in mixed grid cells (Part 4)
+   Corners with the same sequence of lobe signs keep their places. Otherwise
+   each corner is anchored on its largest peak of the sign of the corners'
+   main peaks added together, and its other lobes keep their time order on
+   both sides, so that a missing lobe is padded at the front or at the back.
+   Peaks within a lobe follow the same rule.
+
+A lobe at one grid point (Part 4)
+   A lobe that only one grid point of the event has can take its shape from
+   no other grid point. When the invariant rebuilds that grid point without
+   its own shape, the lobe alone takes the grid point's own shape, and the
+   rest of the rebuild still comes from the others. The report counts such
+   grid points.
+
+Peaks equal (Part 4, Checks)
+   A peak and its time on the rebuilt waveform count as the stored ones
+   within 1e-9 of the peak and of the window. The sample at a peak is the
+   interpolated peak times a factor and its inverse, a few roundings off,
+   while a misplaced peak is a whole sample spacing off.
+
+Rails left out (Part 4, Sign-off and the pending list)
+   A rail of an event that misses the invariant is left out of its library,
+   and the event keeps its other rail. It stands in signoff/pending as
+   isupply:invariant:<cell>/<pin>/<side state>/<edge>/<rail> with its first
+   failing grid point, and the profile check fails when the list and the
+   build disagree.
+
 Not built yet
 -------------
 
@@ -265,13 +351,9 @@ Profiles at unseen points (Part 4, Checks)
    the 10 % significance on either side is compared as one of zero charge. A
    shift of every profile, or two lobe charge errors that cancel, then fails.
 
-Mixed grid cells (Part 4)
-   In a grid cell whose corners differ in point count or in the sign of the
-   main peak, reconstruction interpolates peaks and piece charges too,
-   treating a lobe missing at a corner as one of zero charge whose zero points
-   coincide at the neighbouring zero point, so that reconstruction at a grid
-   point still returns the stored points exactly. Every event with mixed cells
-   has at least one unseen point inside one of them.
+Unseen points in mixed grid cells (Part 4)
+   Every event with mixed grid cells has at least one unseen point inside one
+   of them.
 
 CI sample (CI and budgets)
    Any reduced CI run keeps all eight cells, so that ABC can map the small

@@ -5,7 +5,7 @@ namespace eval pending {}
 # pin and a side state, so that isupply:equinv:reduction and the other rows
 # of the step's plan are not taken for one.
 set pending::equinv_arc {^isupply:equinv:([^/:]+)/[^/]+/[^/]+$}
-set pending::decided "^isupply:(step:|refine:|fit:|equinv:reference/)|$pending::equinv_arc"
+set pending::decided "^isupply:(step:|refine:|fit:|equinv:reference/|invariant:)|$pending::equinv_arc"
 
 # Share of the build's number that a standing row may be off by
 set pending::tolerance_pct 0.5
@@ -32,8 +32,9 @@ proc pending::rows {text} {
 }
 
 # Rows against standing items. Predictions are the cells' predicted files
-# of the equivalent-inverter step.
-proc pending::problems {pending descriptions {fits {}} {target_pct 10} {floors {}} {tunes {}} {predictions {}}} {
+# of the equivalent-inverter step, and helds the invariant files of the
+# profile libraries.
+proc pending::problems {pending descriptions {fits {}} {target_pct 10} {floors {}} {tunes {}} {predictions {}} {helds {}}} {
     set rows [pending::rows $pending]
     set standing [dict create]
     set cells {}
@@ -65,6 +66,13 @@ proc pending::problems {pending descriptions {fits {}} {target_pct 10} {floors {
             dict set standing [lindex $row 0] [lindex $row 1]
         }
     }
+    set profiled {}
+    foreach held $helds {
+        lappend profiled [dict get $held cell]
+        foreach row [profiles::rows $held] {
+            dict set standing [lindex $row 0] [lindex $row 1]
+        }
+    }
     set problems {}
     # Rows agreeing with the build
     dict for {key reason} $standing {
@@ -84,6 +92,10 @@ proc pending::problems {pending descriptions {fits {}} {target_pct 10} {floors {
                 lappend problems "row no longer stands: $key"
                 break
             }
+        }
+        if {[regexp {^isupply:invariant:([^/]+)/} $key -> cell] && $cell in $profiled} {
+            lappend problems "row no longer stands: $key"
+            continue
         }
         if {([string match isupply:fit:* $key] && $key in $sizes) || $key in $flavours
             || ([regexp $pending::equinv_arc $key -> cell] && $cell in $predicted)} {
@@ -140,9 +152,10 @@ proc pending::disagreement {key row built floors} {
 # change over the figure, within the same part of itself. A refinement row's
 # percent and picoseconds are within the share, and its count of centres
 # and the slew and load of its worst centre are equal, as the corner's grid
-# fixes them. Each number of a fit row, a reference inverter's row and an
-# equivalent-inverter arc's row is within the share. Numbers in a key are
-# part of the key and match exactly.
+# fixes them. Each number of a fit row is within the share. The rows of the
+# reference inverters and of the equivalent-inverter arcs are as
+# pending::worst_tolerances gives them. Numbers in a key are part of the
+# key and match exactly.
 proc pending::tolerances {key pieces numbers floors} {
     set share [expr {$pending::tolerance_pct / 100.0}]
     set form [join $pieces #]
@@ -170,11 +183,74 @@ proc pending::tolerances {key pieces numbers floors} {
         lassign $numbers count percent error
         return [list 0 [expr {$share * abs($percent)}] [expr {$share * abs($error)}] 0 0]
     }
-    if {[string match isupply:fit:* $key] || [string match isupply:equinv:reference/* $key]
-        || [regexp $pending::equinv_arc $key]} {
+    if {[string match isupply:fit:* $key]} {
         return [lmap number $numbers {expr {$share * abs($number)}}]
     }
+    if {[string match isupply:equinv:reference/* $key]} {
+        return [pending::worst_tolerances $form $pending::reference_lead $numbers $share]
+    }
+    if {[regexp $pending::equinv_arc $key]} {
+        # The reduction's words name devices and count outputs from the netlist
+        if {[string match {no rule of the reduction covers the arc, *} $form]} {
+            return [lrepeat [llength $numbers] 0]
+        }
+        return [pending::worst_tolerances $form $pending::arc_lead $numbers $share]
+    }
+    if {[string match isupply:invariant:* $key]} {
+        return [pending::invariant_tolerances $form $numbers $share]
+    }
     error "no tolerance for the numbers of a row of this kind"
+}
+
+# A profile rail's row: its counts of grid points and the slew and load of
+# its first miss are equal, its figures within the share and its count of
+# sign changes equal. A rebuild that stopped is compared word for word.
+set pending::invariant_lead "the reconstruction misses the invariant at # of # grid points, first at # ps, # fF "
+set pending::invariant_figures "zero points # ps off, peaks # % and # ps off, a lobe without a peak at # of its limit, pieces # % (# fC) off, their sum # % (# fC) off meas integ, # sign changes outside the band"
+
+proc pending::invariant_tolerances {form numbers share} {
+    if {[string first $pending::invariant_lead $form] != 0} {
+        error "no tolerance for the numbers of this row"
+    }
+    set rest [string range $form [string length $pending::invariant_lead] end]
+    if {[string match "the rebuild stops: *" $rest]} {
+        return [lrepeat [llength $numbers] 0]
+    }
+    if {$rest ne $pending::invariant_figures} {
+        error "no tolerance for the numbers of this row"
+    }
+    set tolerances {0 0 0 0}
+    foreach number [lrange $numbers 4 end-1] {
+        lappend tolerances [expr {$share * abs($number)}]
+    }
+    return [lappend tolerances 0]
+}
+
+# Words before the worst points of a reference inverter's row and of an
+# equivalent-inverter arc's row, a number standing as #
+set pending::reference_lead "the integrator with the second-pass fits misses the bound of # % or # ps (# uA for a peak) at the unseen points of the reference inverter, worst "
+set pending::arc_lead "the reduced chain with the second-pass fits misses the bound of # % or # ps at # of # points, worst "
+
+# Tolerances of a row of worst points after its lead. The numbers of the
+# lead, which are the bound and the counts of points, are equal. So are the
+# slew and load of each worst point, as the corner's grid or the seeded draw
+# of unseen points fixes them, and a row off by any amount names a point
+# that was not run. Each worst point's percent and size are within the share.
+proc pending::worst_tolerances {form lead numbers share} {
+    if {[string first $lead $form] != 0} {
+        error "no tolerance for the numbers of this row"
+    }
+    set tolerances [lrepeat [regexp -all # $lead] 0]
+    set points [split [string map {", " \x00} [string range $form [string length $lead] end]] \x00]
+    foreach point $points {
+        if {![regexp {^(delay|transition|peak_vpwr|peak_vgnd) # % \(# (ps|uA)\) at input (rise|fall) # ps into # fF$} $point]} {
+            error "no tolerance for the numbers of this row"
+        }
+    }
+    foreach {percent size slew load} [lrange $numbers [llength $tolerances] end] {
+        lappend tolerances [expr {$share * abs($percent)}] [expr {$share * abs($size)}] 0 0
+    }
+    return $tolerances
 }
 
 # STANDING ITEMS

@@ -36,7 +36,13 @@ proc run_files {folder} {
     return $stopped
 }
 
+# The tests of tests/built/ read the build's results, so make check runs
+# them after the build with the word built first
 set tests_folder [file dirname [file normalize [info script]]]
+if {[lindex $argv 0] eq "built"} {
+    set tests_folder [file join $tests_folder built]
+    set argv [lrange $argv 1 end]
+}
 tcltest::configure -testdir $tests_folder {*}$argv
 set all_stopped [run_files $tests_folder]
 

@@ -434,7 +434,7 @@ test listed-equinv-7 {an arc's row with another count, other words or a garbled 
         [listed_equinv_check [string map {delay transition} [listed_equinv_reason +17 +17]] 117] \
         [listed_equinv_check [listed_equinv_reason many +17] 117] \
         [listed_equinv_check [string map {"input rise" "input fall"} [listed_equinv_reason +17 +17]] 117]
-} -result {{row differs from the build (2 in the row against 1 in the build, more than 0.005 apart)} {row differs from the build (the words differ)} {row differs from the build (the words differ)} {row differs from the build (the words differ)}}
+} -result {{row differs from the build (2 in the row against 1 in the build, which must be equal)} {row differs from the build (the words differ)} {row differs from the build (the words differ)} {row differs from the build (the words differ)}}
 
 test listed-equinv-8 {a garbled predicted file fails the check} -body {
     pending::problems "" {} {} 10 {} {} [list [dict remove [listed_predicted 117] arcs]]
@@ -449,5 +449,111 @@ test listed-equinv-9 {the rows of the small made-up cells from tests/cases stand
     list [llength $rows] [pending::problems $text {} {} 10 {} {} $predictions] \
         [pending::problems [join [lrange [split $text \n] 1 end] \n] {} {} 10 {} {} $predictions]
 } -match glob -result {3 {} {{missing row: isupply:equinv:isupply_nand_like/A/B1  the reduced chain *}}}
+
+# COUNTS AND POINTS OF AN ARC'S ROW
+
+# A made-up cell of one arc A/B1 whose delay of 100 ps and transition of
+# 50 ps are predicted as given in ps at input rise 100 ps into 1, 2, 3 fF
+# and on, the transition within the bound where none is given
+proc listed_predicted_points {delays {transitions {}}} {
+    set points {}
+    set load 0
+    foreach delay $delays transition $transitions {
+        incr load
+        if {$transition eq ""} {
+            set transition 51
+        }
+        lappend points [dict create edge rise output_edge fall slew 100e-12 load [expr {$load * 1e-15}] \
+            measured {delay 100e-12 transition 50e-12 peak_vpwr 400e-6 peak_vgnd -300e-6} \
+            predicted [dict create delay [expr {$delay * 1e-12}] transition [expr {$transition * 1e-12}] peak_vpwr 400e-6 peak_vgnd -300e-6]]
+    }
+    return [dict create name isupply_made_up flavour hd points_from table seconds 0.5 deck_hash 0011223344556677 \
+        ngspice ngspice-45 pins {A {predicted 5e-15}} \
+        arcs [list [dict create pin A side {B 1} state B1 points $points]]]
+}
+
+# Three of five points past the bound, the worst +20 % at 3 fF
+set listed_five [listed_predicted_points {117 103 120 110 104}]
+
+proc listed_points_reason {{outside 3} {all 5} {percent +20} {picoseconds +20} {slew 100} {load 3} {bound "5 % or 2 ps"}} {
+    return "the reduced chain with the second-pass fits misses the bound of $bound at $outside of $all points, worst delay $percent % ($picoseconds ps) at input rise $slew ps into $load fF"
+}
+
+proc listed_points_check {reason} {
+    listed_verdict [pending::problems "$::equinv_key  $reason" {} {} 10 {} {} [list $::listed_five]]
+}
+
+test listed-equinv-10 {the build's row of five points passes as it is written} -body {
+    list [lindex [prediction::rows [prediction::summary $listed_five]] 0 1] [listed_points_check [listed_points_reason]]
+} -result [list [listed_points_reason] passes]
+
+test listed-equinv-11 {the count of points outside the bound must be equal, one more and one fewer} -body {
+    list [listed_points_check [listed_points_reason 4]] [listed_points_check [listed_points_reason 2]]
+} -result {{row differs from the build (4 in the row against 3 in the build, which must be equal)} {row differs from the build (2 in the row against 3 in the build, which must be equal)}}
+
+test listed-equinv-12 {the count of points in all must be equal, one more and one fewer} -body {
+    list [listed_points_check [listed_points_reason 3 6]] [listed_points_check [listed_points_reason 3 4]]
+} -result {{row differs from the build (6 in the row against 5 in the build, which must be equal)} {row differs from the build (4 in the row against 5 in the build, which must be equal)}}
+
+# 0.4 % of 20 is 0.08, within the share of 0.1
+test listed-equinv-13 {the same row with its percentage or its size 0.4 % off passes, above and below} -body {
+    list [listed_points_check [listed_points_reason 3 5 +20.08]] [listed_points_check [listed_points_reason 3 5 +19.92]] \
+        [listed_points_check [listed_points_reason 3 5 +20 +20.08]] [listed_points_check [listed_points_reason 3 5 +20 +19.92]]
+} -result {passes passes passes passes}
+
+test listed-equinv-14 {the slew and load of the worst point must be equal, 0.4 % off above and below fails} -body {
+    list [listed_points_check [listed_points_reason 3 5 +20 +20 100.4]] [listed_points_check [listed_points_reason 3 5 +20 +20 99.6]] \
+        [listed_points_check [listed_points_reason 3 5 +20 +20 100 3.012]] [listed_points_check [listed_points_reason 3 5 +20 +20 100 2.988]]
+} -result {{row differs from the build (100.4 in the row against 100 in the build, which must be equal)} {row differs from the build (99.6 in the row against 100 in the build, which must be equal)} {row differs from the build (3.012 in the row against 3 in the build, which must be equal)} {row differs from the build (2.988 in the row against 3 in the build, which must be equal)}}
+
+test listed-equinv-15 {the bound that the row names must be equal} -body {
+    list [listed_points_check [listed_points_reason 3 5 +20 +20 100 3 "5.02 % or 2 ps"]] \
+        [listed_points_check [listed_points_reason 3 5 +20 +20 100 3 "5 % or 1.99 ps"]]
+} -result {{row differs from the build (5.02 in the row against 5 in the build, which must be equal)} {row differs from the build (1.99 in the row against 2 in the build, which must be equal)}}
+
+test listed-equinv-16 {both figures past: the transition's count, slew and load equal, its size within the share} -body {
+    set predicted [listed_predicted_points {117 103 120 110 104} {51 60}]
+    set row [lindex [prediction::rows [prediction::summary $predicted]] 0 1]
+    lmap reason [list $row [string map {"+10 ps" "+10.04 ps"} $row] [string map {"at 4 of" "at 3 of"} $row] \
+        [string map {"into 2 fF" "into 2.001 fF"} $row]] {
+        listed_verdict [pending::problems "$equinv_key  $reason" {} {} 10 {} {} [list $predicted]]
+    }
+} -result {passes passes {row differs from the build (3 in the row against 4 in the build, which must be equal)} {row differs from the build (2.001 in the row against 2 in the build, which must be equal)}}
+
+test listed-equinv-18 {an arc's row or a reference row whose build words have another form cannot be compared} -body {
+    lmap {key reason} [list \
+        $equinv_key "the reduced chain with the second-pass fits misses the bound of 5 % or 2 ps at 3 of 5 points, worst delay +20 % (+20 ps) at 100 ps into 3 fF" \
+        $equinv_key "the reduced chain misses the bound at 3 of 5 points" \
+        isupply:equinv:reference/hd "the integrator with the second-pass fits misses the bound of 5 % or 2 ps at 3 of 5 points, worst delay +20 % (+20 ps) at input rise 100 ps into 3 fF"] {
+        catch {pending::disagreement $key $reason $reason {}} message
+        set message
+    }
+} -result [lrepeat 3 {no tolerance for the numbers of this row}]
+
+# An arc that no rule of the reduction covers, with a count in its words
+proc listed_unreduced {} {
+    dict set predicted unreduced [list [dict create pin B state A1 \
+        message "isupply_made_up B/A1 input rise: B drives 2 switching stage outputs, not one"]]
+    return [dict merge [listed_predicted 101] $predicted]
+}
+
+test listed-equinv-17 {the row of an arc that no rule covers, and a count in the reduction's words must be equal} -body {
+    set reason "no rule of the reduction covers the arc, which has no prediction: isupply_made_up B/A1 input rise: B drives 2 switching stage outputs, not one"
+    list [pending::problems "isupply:equinv:isupply_made_up/B/A1  $reason" {} {} 10 {} {} [list [listed_unreduced]]] \
+        [pending::problems "isupply:equinv:isupply_made_up/B/A1  [string map {"drives 2" "drives 3"} $reason]" {} {} 10 {} {} [list [listed_unreduced]]]
+} -result [list {} [list "row differs from the build (3 in the row against 2 in the build, which must be equal): isupply:equinv:isupply_made_up/B/A1  no rule of the reduction covers the arc, which has no prediction: isupply_made_up B/A1 input rise: B drives 2 switching stage outputs, not one"]]
+
+# The reference row of listed_tune 2.0 reads worst delay -12.5 % (-3.1 ps)
+# at input rise 562 ps into 1.171 fF
+proc listed_reference_check {from to} {
+    set row [lindex [pending::reference_rows [listed_tune 2.0]] 0]
+    listed_verdict [pending::problems "[lindex $row 0]  [string map [list $from $to] [lindex $row 1]]" {} {} 10 {} [list [listed_tune 2.0]]]
+}
+
+test listed-reference-5 {a reference row's worst point and bound must be equal, its percentage and size within the share} -body {
+    list [listed_reference_check -12.5 -12.55] [listed_reference_check -3.1 -3.112] \
+        [listed_reference_check "562 ps" "564 ps"] [listed_reference_check "1.171 fF" "1.172 fF"] \
+        [listed_reference_check "(20 uA" "(20.08 uA"] [listed_reference_check -12.5 -12.6]
+} -result {passes passes {row differs from the build (564 in the row against 562 in the build, which must be equal)} {row differs from the build (1.172 in the row against 1.171 in the build, which must be equal)} {row differs from the build (20.08 in the row against 20 in the build, which must be equal)} {row differs from the build (-12.6 in the row against -12.5 in the build, more than 0.0625 apart)}}
 
 cleanupTests

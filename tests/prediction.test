@@ -103,6 +103,49 @@ test prediction-bound-4 {a peak is judged against 20 uA or 5 %, and a peak past 
     }
 } -result {{0 1} {0 1.01} {0 97.5}}
 
+# 95 ps against 100 ps is exactly 5 % in the decimals that the files hold,
+# and its excess is 1.0000000000000016, which a decision by the excess
+# took for a miss
+test prediction-bound-6 {exactly 5 % passes high and low, the low one at an excess of 1.0000000000000016, in delay and in transition} -body {
+    set results {}
+    foreach predicted {105 95} {
+        set arc [prediction_summary [list [prediction_delay 100 $predicted]]]
+        lappend results [list [dict get $arc misses] [dict get $arc outside] [dict get $arc delay worst excess]]
+    }
+    foreach predicted {105 95} {
+        set arc [prediction_summary [list [prediction_point rise 10 0.5 {40 100 200 -150} [list 40 $predicted 200 -150]]]]
+        lappend results [list [dict get $arc misses] [dict get $arc outside] [dict get $arc transition worst excess]]
+    }
+    set results
+} -result {{0 0 0.999999999999999} {0 0 1.0000000000000016} {0 0 0.999999999999999} {0 0 1.0000000000000016}}
+
+# 100 - 95.2381 = 4.7619 ps against 5 % of 95.2381 = 4.761905 ps, inside
+# by 5e-6 ps. 100 - 95.238 = 4.762 ps against 4.7619 ps, past by 1e-4 ps.
+test prediction-bound-7 {100 ps against 95.2381 ps is just inside 5 % and passes, against 95.238 ps just past and misses} -body {
+    lmap measured {95.2381 95.238} {
+        set arc [prediction_summary [list [prediction_delay $measured 100 100 5]]]
+        list [dict get $arc misses] [format %.8g [dict get $arc delay worst pct]]
+    }
+} -result {{0 4.9999948} {1 5.000105}}
+
+# 3 ps against 1 ps is 2 ps exactly, at an excess of 1.0000000000000002
+test prediction-bound-8 {exactly 2 ps passes against a measured 1 ps and 3 ps, where the excess is past 1, and 2.001 ps misses both ways} -body {
+    lmap {measured predicted} {1 3 3 1 1 3.001 3 0.999} {
+        set arc [prediction_summary [list [prediction_delay $measured $predicted]]]
+        list [dict get $arc misses] [dict get $arc delay worst excess]
+    }
+} -result {{0 1.0000000000000002} {0 1.0000000000000002} {1 1.0005} {1 1.0005}}
+
+# The doubles next to 1.05e-10 and 9.5e-11 away from 1e-10
+test prediction-bound-9 {past 5 % by the last digit of a double misses, high and low} -body {
+    lmap predicted {1.0500000000000001e-10 9.499999999999998e-11} {
+        set point [prediction_delay 100 100]
+        dict set point predicted delay $predicted
+        set arc [prediction_summary [list $point]]
+        list [dict get $arc misses] [dict get $arc outside] [dict get $arc delay worst excess]
+    }
+} -result {{1 1 1.0000000000000016} {1 1 1.0000000000000042}}
+
 test prediction-bound-5 {the bound is the second pass's, 5 % or 2 ps and 5 % or 20 uA} -body {
     dict filter $tune::bound key delay transition peak_vpwr peak_vgnd
 } -result {delay {pct 5 floor 2e-12} transition {pct 5 floor 2e-12} peak_vpwr {pct 5 floor 20e-6} peak_vgnd {pct 5 floor 20e-6}}
@@ -166,6 +209,43 @@ test prediction-worst-8 {points outside the bound are counted by their delay or 
         [prediction_point rise 30 0.5 {100 100 200 -150} {101 110 200 -150}] \
         [prediction_point rise 40 0.5 {100 100 200 -150} {101 101 900 -150}]]] outside
 } -result 2
+
+# 95 ps against 100 ps is at the bound and 1.0500000000000001e-10 s past
+# it, both at an excess of 1.0000000000000016
+test prediction-worst-9 {an error past the bound is the worst before one at the bound of equal excess, first and last} -body {
+    set at [prediction_delay 100 95 10 0.5]
+    set past [prediction_delay 100 105 1500 112]
+    dict set past predicted delay 1.0500000000000001e-10
+    set results {}
+    foreach points [list [list $at $past] [list $past $at]] {
+        set arc [prediction_summary $points]
+        lappend results [list [dict get $arc misses] [dict get $arc outside] [dict get $arc delay worst point] \
+            [lindex [prediction::rows [prediction::summary [prediction_cell [list [prediction_arc $points]]]]] 0 1]]
+    }
+    set results
+} -result [lrepeat 2 {1 1 {input rise 1500 ps into 112 fF} {the reduced chain with the second-pass fits misses the bound of 5 % or 2 ps at 1 of 2 points, worst delay +5 % (+5 ps) at input rise 1500 ps into 112 fF}}]
+
+test prediction-worst-10 {the arc's worst is a transition past the bound before a delay at it of equal excess} -body {
+    set point [prediction_point rise 10 0.5 {100 100 200 -150} {95 105 200 -150}]
+    dict set point predicted transition 1.0500000000000001e-10
+    set arc [prediction_summary [list $point]]
+    list [dict get $arc misses] [dict get $arc worst figure] [dict get $arc delay worst excess] [dict get $arc transition worst excess]
+} -result {1 transition 1.0000000000000016 1.0000000000000016}
+
+test prediction-worst-11 {past the bound before within it whatever the excess, then the larger excess, first and last} -body {
+    set at [dict create excess 1.0000000000000016 within 1 point at]
+    set inside [dict create excess 0.5 within 1 point inside]
+    set past_small [dict create excess 1.0000000000000004 within 0 point past_small]
+    set past_large [dict create excess 2.5 within 0 point past_large]
+    lmap entries [list [list $at $past_small] [list $past_small $at] [list $past_small $past_large] \
+        [list $past_large $past_small] [list $inside $at] [list $at $inside]] {
+        dict get [prediction::worst_decided $entries] point
+    }
+} -result {past_small past_small past_large past_large at at}
+
+test prediction-worst-12 {no errors to pick from fails when none is past} -body {
+    prediction::worst_decided {}
+} -returnCodes error -result {no errors to pick the worst of}
 
 # MEDIAN
 

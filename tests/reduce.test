@@ -113,9 +113,10 @@ proc reduce_recorded {name {changes {}}} {
     }
 }
 
-# Figures that differ from the recorded ones, as {name ours recorded}
+# Figures that differ from the recorded ones, as {name ours recorded}. The
+# rail profiles came later than the recording and are tested apart.
 proc recorded_differences {name} {
-    set ours [reduce_recorded $name]
+    set ours [dict remove [reduce_recorded $name] profile_vpwr profile_vgnd]
     set theirs [dict get $::recorded $name result]
     set differ {}
     foreach key [lsort -unique [concat [dict keys $ours] [dict keys $theirs]]] {
@@ -140,9 +141,34 @@ test reduce-recorded-3 {hidden event, every figure as recorded} -body {
     recorded_differences hidden
 } -result {}
 
-test reduce-recorded-4 {keys in the recorded order} -body {
-    expr {[dict keys [reduce_recorded output_rise]] eq [dict keys [dict get $recorded output_rise result]]}
-} -result 1
+test reduce-recorded-4 {keys in the recorded order, the rail profiles after them} -body {
+    set keys [dict keys [reduce_recorded output_rise]]
+    list [expr {[lsearch -all -inline -not -glob $keys profile_*] eq [dict keys [dict get $recorded output_rise result]]}] \
+        [lsearch -all -inline -glob $keys profile_*]
+} -result {1 {profile_vpwr profile_vgnd}}
+
+# The pieces and the leakage over the window against ngspice's integral
+proc recorded_pieces {name} {
+    set result [reduce_recorded $name]
+    lmap rail {vpwr vgnd} {
+        set profile [dict get $result profile_$rail]
+        set sum [expr {[tcl::mathop::+ {*}[dict get $profile pieces]] \
+            + [dict get $profile leakage] * ([dict get $profile stop] - [dict get $profile start])}]
+        measure::charges_agree $sum [dict get $result integral_$rail] 0.5 0.01e-15
+    }
+}
+
+test reduce-pieces-1 {output rising: each rail's pieces add up to meas integ} -body {
+    recorded_pieces output_rise
+} -result {1 1}
+
+test reduce-pieces-2 {output falling: each rail's pieces add up to meas integ} -body {
+    recorded_pieces output_fall
+} -result {1 1}
+
+test reduce-pieces-3 {hidden event: each rail's pieces add up to meas integ} -body {
+    recorded_pieces hidden
+} -result {1 1}
 
 # POINT WAVES
 

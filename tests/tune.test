@@ -136,6 +136,57 @@ test tune-objective-3 {the sum of squared errors of the four figures over their 
     tune_near $sum [tune::objective $tune_setup [expr {log(1.1)}] 0.0 0.0 0.0] 1e-9
 } -result 1
 
+# BOUND
+
+# 95 ps against 100 ps is exactly 5 % in decimals, and the excess rounds
+# past 1 in its division
+test tune-within-1 {exactly 5 % passes high and low, where the excess of the low one is past 1} -body {
+    list [tune::excess delay 9.5e-11 1e-10] [tune::within delay 9.5e-11 1e-10] \
+        [tune::excess delay 1.05e-10 1e-10] [tune::within delay 1.05e-10 1e-10]
+} -result {-1.0000000000000016 1 0.999999999999999 1}
+
+# The doubles next to 1.05e-10 and 9.5e-11 away from 1e-10. The first has
+# the excess of exactly 5 % low.
+test tune-within-2 {past 5 % by the last digit of a double fails, high and low} -body {
+    list [tune::excess delay 1.0500000000000001e-10 1e-10] [tune::within delay 1.0500000000000001e-10 1e-10] \
+        [tune::within delay 9.499999999999998e-11 1e-10]
+} -result {1.0000000000000016 0 0}
+
+# 100 - 95.2381 = 4.7619 ps against 5 % of 95.2381 = 4.761905 ps, inside by
+# 5e-6 ps. 100 - 95.238 = 4.762 ps against 4.7619 ps, past by 1e-4 ps.
+test tune-within-3 {100 ps against 95.2381 ps is just inside 5 % and passes, against 95.238 ps just past and fails} -body {
+    list [tune::within delay 1e-10 95.2381e-12] [tune::within delay 1e-10 95.238e-12]
+} -result {1 0}
+
+test tune-within-4 {exactly 2 ps passes against a small figure each way, where the excess is past 1, and the next double fails} -body {
+    list [tune::excess transition 3e-12 1e-12] [tune::within transition 3e-12 1e-12] [tune::within transition 1e-12 3e-12] \
+        [tune::within transition 3.0000000000000005e-12 1e-12] [tune::within transition 9.999999999999998e-13 3e-12]
+} -result {1.0000000000000002 1 1 0 0}
+
+test tune-within-5 {the larger allowance wins, 2 ps below 40 ps and 5 % above, high and low} -body {
+    list [tune::within delay 32e-12 30e-12] [tune::within delay 28e-12 30e-12] \
+        [tune::within delay 32.01e-12 30e-12] [tune::within delay 27.99e-12 30e-12] \
+        [tune::within delay 104.9e-12 100e-12] [tune::within delay 95.1e-12 100e-12] \
+        [tune::within delay 42e-12 40e-12] [tune::within delay 42.01e-12 40e-12]
+} -result {1 1 0 0 1 1 1 0}
+
+test tune-within-6 {a peak's floor is 20 uA exactly, of either sign, and past it fails} -body {
+    list [tune::within peak_vgnd -30e-6 -50e-6] [tune::within peak_vpwr 70e-6 50e-6] \
+        [tune::within peak_vgnd -29.99e-6 -50e-6] [tune::within peak_vpwr 70.01e-6 50e-6] \
+        [tune::within peak_vpwr 420e-6 400e-6] [tune::within peak_vpwr 420.01e-6 400e-6]
+} -result {1 1 0 0 1 0}
+
+test tune-within-7 {a garbled or missing figure fails, and a figure without a bound} -body {
+    lmap arguments {{delay soon 1e-10} {delay 1e-10 {}} {delay Inf 1e-10} {delay 1e-10 NaN} {nokit 1e-10 1e-10}} {
+        catch {tune::within {*}$arguments} message
+        set message
+    }
+} -result {{'soon' is not a finite number} {'' is not a finite number} {'Inf' is not a finite number} {'NaN' is not a finite number} {no bound for nokit}}
+
+test tune-decimal-1 {the shortest decimal of a double as whole digits and a power of ten} -body {
+    lmap value {9.5e-11 -3e-05 315.0 1e+20 0.0 0.000285 95.2381e-12 2e-12} {tune::decimal $value}
+} -result {{95 -12} {-3 -5} {3150 -1} {1 20} {0 -1} {285 -6} {952381 -16} {2 -12}}
+
 # INPUTS
 
 proc tune_fails {reference {n ""} {p ""} {settings ""}} {

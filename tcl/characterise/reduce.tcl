@@ -4,6 +4,7 @@ source [file join $reduce_root tcl run files.tcl]
 source [file join $reduce_root tcl characterise measure.tcl]
 source [file join $reduce_root tcl run cache.tcl]
 source [file join $reduce_root tcl devices sweep.tcl]
+source [file join $reduce_root tcl profiles extract.tcl]
 namespace eval reduce {}
 
 # Lines that void the job
@@ -144,6 +145,15 @@ proc reduce::transient_point {job index point charges} {
     # Delay and slew
     if {$output_edge ne "none" && ($settled || [dict get $job allow_unsettled])} {
         set result [dict merge $result [reduce::delay_slew $job $index $wave $output_edge $settled $input_time]]
+    }
+
+    # Rail profiles from the input's half swing
+    set half_time [measure::crossing $times [dict get $wave input] [expr {0.5 * $vdd}] $edge first]
+    set relative [lmap time $times {expr {$time - $half_time}}]
+    foreach name {vpwr vgnd} part {supply ground} {
+        set profile [profiles::extract_rail $relative [dict get $wave $part] $vdd [dict get $job lead]]
+        dict set profile shape [lmap value [dict get $profile shape] {format %.6g $value}]
+        dict set result profile_$name $profile
     }
 
     # Energy

@@ -28,6 +28,61 @@ proc tune::excess {key predicted reference} {
     return [expr {($predicted - $reference) / $allowance}]
 }
 
+# Whether the error of a figure is within its bound, the larger of the
+# share and the floor. The excess rounds in its division, so that 95 ps
+# predicted against 100 ps measured, exactly 5 %, gives 1.0000000000000016.
+# We decide instead in exact decimal arithmetic on the shortest decimal of
+# each double, which is the number the files hold.
+proc tune::within {key predicted reference} {
+    variable bound
+    if {![dict exists $bound $key]} {
+        error "no bound for $key"
+    }
+    lassign [tune::decimal $predicted] predicted_digits predicted_exponent
+    lassign [tune::decimal $reference] reference_digits reference_exponent
+    lassign [tune::decimal [dict get $bound $key pct]] pct_digits pct_exponent
+    lassign [tune::decimal [dict get $bound $key floor]] floor_digits floor_exponent
+    set exponent [expr {min($predicted_exponent, $reference_exponent)}]
+    set error [expr {abs($predicted_digits * 10 ** ($predicted_exponent - $exponent)
+        - $reference_digits * 10 ** ($reference_exponent - $exponent))}]
+    return [expr {[tune::at_most [expr {100 * $error}] $exponent \
+            [expr {$pct_digits * abs($reference_digits)}] [expr {$pct_exponent + $reference_exponent}]]
+        || [tune::at_most $error $exponent $floor_digits $floor_exponent]}]
+}
+
+# Whole digits and power of ten of the shortest decimal of a double. The
+# text is taken apart by split, as a regexp of optional parts takes some
+# hundred times longer and the bound is decided at every point.
+proc tune::decimal {value} {
+    if {[catch {expr {double($value)}} text]} {
+        error "'$value' is not a finite number"
+    }
+    set parts [split $text e]
+    set power [lindex $parts 1]
+    set sign [expr {[string index $text 0] eq "-" ? "-" : ""}]
+    set mantissa [split [string range [lindex $parts 0] [string length $sign] end] .]
+    lassign $mantissa whole fraction
+    if {[llength $parts] > 2 || [llength $mantissa] > 2 || ![string is digit -strict $whole]
+        || ![string is digit $fraction] || ([llength $parts] == 2 && ![string is digit -strict [string trimleft $power -+]])} {
+        error "'$value' is not a finite number"
+    }
+    # Leading zeros would make expr read the digits as octal
+    set digits [string trimleft $whole$fraction 0]
+    if {$digits eq ""} {
+        set digits 0
+    }
+    if {$power eq ""} {
+        set power 0
+    }
+    return [list $sign$digits [expr {[scan $power %d] - [string length $fraction]}]]
+}
+
+# Whether digits times a power of ten is at most other digits times another
+proc tune::at_most {digits exponent other_digits other_exponent} {
+    set low [expr {min($exponent, $other_exponent)}]
+    return [expr {$digits * 10 ** ($exponent - $low) <= $other_digits * 10 ** ($other_exponent - $low)}]
+}
+
 # CHECKS
 
 proc tune::number {what value} {

@@ -165,7 +165,7 @@ proc prediction::point_name {point} {
 # Predicted less measured, its percentage of the measured figure's size,
 # and its size over the allowance of the bound, 1 being the bound itself.
 # The allowance is tune::excess's, so that this step and the second pass
-# judge against one bound.
+# judge against one bound. The excess ranks errors and decides nothing.
 proc prediction::figure_error {figure predicted measured where} {
     if {$measured == 0} {
         error "$where: measured $figure is 0, which leaves no percentage"
@@ -173,11 +173,6 @@ proc prediction::figure_error {figure predicted measured where} {
     set difference [expr {$predicted - $measured}]
     return [dict create figure $figure error $difference pct [expr {100.0 * $difference / abs($measured)}] \
         excess [expr {abs([tune::excess $figure $predicted $measured])}]]
-}
-
-# Exactly at the bound passes
-proc prediction::within {excess} {
-    return [expr {$excess <= 1}]
 }
 
 # The first of the largest excesses
@@ -192,6 +187,17 @@ proc prediction::worst {entries} {
         }
     }
     return $worst
+}
+
+# The worst of the entries past the bound, or of all when none is. Two
+# excesses can be equal with one error at the bound and the other past it,
+# and the one past must be named.
+proc prediction::worst_decided {entries} {
+    set past [lmap entry $entries {
+        if {[dict get $entry within]} continue
+        set entry
+    }]
+    return [prediction::worst [expr {[llength $past] > 0 ? $past : $entries}]]
 }
 
 # With an even count the mean of the two middle values
@@ -235,8 +241,10 @@ proc prediction::arc {cell arc} {
             set entry [prediction::figure_error $figure [dict get $point predicted $figure] \
                 [dict get $point measured $figure] "$where, $name"]
             dict set entry point $name
+            dict set entry within [tune::within $figure [dict get $point predicted $figure] \
+                [dict get $point measured $figure]]
             dict lappend entries [expr {$figure in $deciding ? $figure : "peak"}] $entry
-            if {$figure in $deciding && ![prediction::within [dict get $entry excess]]} {
+            if {$figure in $deciding && ![dict get $entry within]} {
                 set past 1
             }
         }
@@ -246,13 +254,13 @@ proc prediction::arc {cell arc} {
     set result [dict create pin [dict get $arc pin] side [dict get $arc side] state [dict get $arc state] \
         points [llength [dict get $arc points]] outside $outside delays $delays]
     foreach figure $deciding {
-        dict set result $figure [dict create worst [prediction::worst [dict get $entries $figure]] \
+        dict set result $figure [dict create worst [prediction::worst_decided [dict get $entries $figure]] \
             median [prediction::median [lmap entry [dict get $entries $figure] {expr {abs([dict get $entry pct])}}]]]
     }
-    dict set result peak [dict create worst [prediction::worst [dict get $entries peak]]]
-    set worst [prediction::worst [lmap figure $deciding {dict get $result $figure worst}]]
+    dict set result peak [dict create worst [prediction::worst_decided [dict get $entries peak]]]
+    set worst [prediction::worst_decided [lmap figure $deciding {dict get $result $figure worst}]]
     dict set result worst $worst
-    dict set result misses [expr {![prediction::within [dict get $worst excess]]}]
+    dict set result misses [expr {![dict get $worst within]}]
     return $result
 }
 
@@ -389,7 +397,7 @@ proc prediction::rows {summary} {
         set misses {}
         foreach figure $deciding {
             set worst [dict get $arc $figure worst]
-            if {[prediction::within [dict get $worst excess]]} continue
+            if {[dict get $worst within]} continue
             lappend misses "$figure [format %+.3g [dict get $worst pct]] % ([prediction::size $worst]) at [dict get $worst point]"
         }
         lappend rows [list [prediction::key [dict get $summary name] [dict get $arc pin] [dict get $arc state]] \

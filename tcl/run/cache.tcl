@@ -4,7 +4,7 @@ namespace eval cache {}
 # The files whose code turns raw output into stored results, which are
 # tcl/characterise/reduce.tcl and every file it sources. A change to any of
 # them changes every key, so no result reduced by old code is reused.
-set cache::reducing_files {tcl/characterise/reduce.tcl tcl/run/files.tcl tcl/characterise/measure.tcl tcl/run/cache.tcl tcl/devices/sweep.tcl}
+set cache::reducing_files {tcl/characterise/reduce.tcl tcl/run/files.tcl tcl/characterise/measure.tcl tcl/run/cache.tcl tcl/devices/sweep.tcl tcl/profiles/extract.tcl}
 
 # Digest kept by time and size
 proc cache::file_digest {path} {

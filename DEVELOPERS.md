@@ -31,8 +31,13 @@ tcl/ holds one folder a part of the architecture and one file a concern, with tc
 | | inverter.tcl | one CMOS stage integrated in time from the fits, and chains of stages, for the second pass and the equivalent inverters |
 | | prediction.tcl | the errors of the predictions against the transistor runs, the histograms, the report and the pending rows of arcs that miss |
 | | reduced.tcl | a reduced arc written as a netlist of kit devices, for the second simulation |
+| tcl/profiles/ | extract.tcl | the points, pieces, powers and shape of one rail, sourced by tcl/characterise/reduce.tcl |
+| | library.tcl | the events of a characterisation, the profile library's JSON writer and reader, point counts and mixed grid cells |
+| | reconstruct.tcl | interpolation, lobe alignment, reference shapes, the time warp, the amplitude envelope and the invariant |
+| | build.tcl | the library of one cell with its shapes and invariant, the check and the pending rows |
 | tcl/write/ | liberty.tcl | per-cell and merged Liberty |
 | | plot.tcl | the gnuplot PNG of the histograms |
+| | profile_report.tcl | reports/profiles_tt.md |
 | tcl/ | pending.tcl | the standing items of a cell and the check of signoff/pending |
 
 A pass takes the run context and the state of the characterisation (descriptions, tables, tested centres, misses and deck keys), runs its jobs for all cells at once and adds its results to the state. A job carries its identity (cell, pass, pin, side state and the part of its points) in its dict, and results are gathered by that identity, never by splitting a job name.
@@ -41,7 +46,7 @@ Job folders are build/run/<corner>/<job>, and the make file of a run is build/ru
 
 ## Cache
 
-The cache key covers the code of tcl/characterise/reduce.tcl and of every file that it sources, listed in `cache::reducing_files`. tests/cache.test follows the sources of the reduction in a child interpreter and fails when a file that it reaches is missing from that list.
+The cache key covers the code of tcl/characterise/reduce.tcl and of every file that it sources, tcl/profiles/extract.tcl among them, listed in `cache::reducing_files`. tests/cache.test follows the sources of the reduction in a child interpreter and fails when a file that it reaches is missing from that list.
 
 ## Comments
 
@@ -53,4 +58,4 @@ No proc under tcl/ is longer than 80 lines, and tests/procs.test fails on one th
 
 ## Tests
 
-`make test` runs tests/all.tcl. A check or measurement comes with a case just past each limit, unequal values in both orders wherever it picks a worst, least or greatest, and a missing or garbled input, which must fail. Inputs that we write are in tests/cases/, files taken from elsewhere in tests/fixtures/.
+`make test` runs tests/all.tcl. The tests of tests/built/ read the build's results, so `make check` runs them after the build with `tclsh tests/all.tcl built`; a missing build fails them. A check or measurement comes with a case just past each limit, unequal values in both orders wherever it picks a worst, least or greatest, and a missing or garbled input, which must fail. Inputs that we write are in tests/cases/, files taken from elsewhere in tests/fixtures/.

@@ -1,6 +1,6 @@
 # isupply-datasheet
 
-isupply-datasheet is a Tcl 8.6 characteriser for the sky130 standard cells. We run ngspice on the transistor netlists of sky130_fd_sc_hd cells with the kit's own device models and turn the measurements into Liberty with supply-current data: delay and slew tables, the supply charge of both rails, internal energy, pin capacitance and leakage. Every number comes from our own runs, and no table is taken from a shipped Liberty file. The first corner is tt (1.8 V, 25 C). The cells characterised now are sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__nand4_1, and two four-stage inverter chains of our own, isupply_invchain_lvt (lvt devices at 1.8 V) and isupply_invchain_5v0 (5 V devices at 5.0 V), each at its own supply. The device sizes of the eight cells and the chains are swept and fitted with the alpha-power law. Each arc is also reduced to a chain of equivalent inverters, integrated in Tcl with the tuned device fits, and its delay, transition and rail peaks are compared with the transistor runs. The parts of the design that are not built yet, such as the other cells and the current profiles, each stand as a row in signoff/pending.
+isupply-datasheet is a Tcl 8.6 characteriser for the sky130 standard cells. We run ngspice on the transistor netlists of sky130_fd_sc_hd cells with the kit's own device models and turn the measurements into Liberty with supply-current data: delay and slew tables, the supply charge of both rails, internal energy, pin capacitance and leakage. Every number comes from our own runs, and no table is taken from a shipped Liberty file. The first corner is tt (1.8 V, 25 C). The cells characterised now are sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__nand4_1, and two four-stage inverter chains of our own, isupply_invchain_lvt (lvt devices at 1.8 V) and isupply_invchain_5v0 (5 V devices at 5.0 V), each at its own supply. The device sizes of the eight cells and the chains are swept and fitted with the alpha-power law. Each arc is also reduced to a chain of equivalent inverters, integrated in Tcl with the tuned device fits, and its delay, transition and rail peaks are compared with the transistor runs. Every event of every cell keeps its supply-current profile of each rail as zero points, peaks, half and end points and the charge between them at every grid point, with reference shapes, in a profile library a cell, and a reconstruction at any slew and load inside the grid aligns a shape to the interpolated points and scales it to the interpolated charges. The parts of the design that are not built yet, such as the other cells and the playback of profiles at unseen points, each stand as a row in signoff/pending.
 
 ## Tools
 
@@ -20,8 +20,8 @@ A library is signed off only when the last line of `signoff` reads SIGNOFF PASS.
 
 | Command | What it does |
 | --- | --- |
-| `make` | runs the main job on the default corner (tt) and writes build/lib/tt/cells/<cell>.lib, build/lib/tt/merged/isupply_tt.lib, the chain libraries, the device fits, reference-inverter runs and second-pass fits in build/devices/tt/, and the equivalent-inverter predictions in build/equinv/tt/ with their report and histograms in build/reports/ |
-| `make check` | runs the tests (tcltest, closing line "N passed, N failed"), builds the default corner, the device fits and the equivalent-inverter predictions, reads every library with ABC's Liberty reader (`bin/isupply abc tt`), checks signoff/pending against the build (`bin/isupply listed tt`), runs `signoff run signoff/sky130hd_tt.toml` for the per-cell view and then with `-D view=merged`, then `signoff run` on signoff/isupply_invchain_lvt.toml and signoff/isupply_invchain_5v0.toml, and prints signoff/pending last |
+| `make` | runs the main job on the default corner (tt) and writes build/lib/tt/cells/<cell>.lib, build/lib/tt/merged/isupply_tt.lib, the chain libraries, the device fits, reference-inverter runs and second-pass fits in build/devices/tt/, the equivalent-inverter predictions in build/equinv/tt/ with their report and histograms in build/reports/, and the profile libraries in build/profiles/tt/ with their report |
+| `make check` | runs the tests (tcltest, closing line "N passed, N failed"), builds the default corner, the device fits, the equivalent-inverter predictions and the profile libraries, checks the reconstruction invariant on every event and rail of every library (`bin/isupply profile-check tt`) and runs the tests of tests/built/ on the build, reads every library with ABC's Liberty reader (`bin/isupply abc tt`), checks signoff/pending against the build (`bin/isupply listed tt`), runs `signoff run signoff/sky130hd_tt.toml` for the per-cell view and then with `-D view=merged`, then `signoff run` on signoff/isupply_invchain_lvt.toml and signoff/isupply_invchain_5v0.toml, and prints signoff/pending last |
 
 `bin/isupply waveform tt` prints the input edge of the characterisation as `signoff`'s `[models] waveform` line, which signoff/sky130hd_tt.toml holds.
 
@@ -44,11 +44,14 @@ On a fresh Debian machine both commands install what is missing when run as root
 | build/equinv/tt/<cell>.tcl | each arc of a cell reduced to a chain of equivalent inverters, with the widths, lengths, devices and capacitances of every stage, written by `bin/isupply equinv tt` |
 | build/equinv/tt/<cell>.predicted | the integrator's delay, transition and rail peaks of each reduced arc beside the transistor runs of the same points |
 | reports/equinv_tt.md, build/reports/equinv_tt.png | the committed per-arc errors, pin capacitances and the delay-error histogram of each device flavour, written by `bin/isupply equinv-report tt`, and the histograms as a gnuplot PNG |
+| build/profiles/tt/<cell>.json | the profile library of a cell: for every event edge and rail the points and piece charges of every grid point and the reference shapes, in declared units (ps, uA, fC, uW, fF) with the deck hash, ngspice version and commit, written by `bin/isupply profiles tt` |
+| build/profiles/tt/<cell>.invariant | the reconstruction invariant's figures of every event and rail, the shapes kept and the rails left out |
+| reports/profiles_tt.md | the committed profile report: per cell and rail the events, point counts, mixed grid cells and the invariant's worst figures, written by `bin/isupply profile-report tt` |
 | samples/sky130_fd_sc_hd__nand4_1_tt.lib | a committed copy of the generated nand4_1 library, which `signoff`'s rebuilt check compares with the build's |
 | samples/isupply_invchain_lvt_tt.lib | a committed copy of the generated lvt chain library, checked the same way |
 | reports/steps_tt.md | the committed time steps: R of every arc and hidden event, the study and check points, and the ngspice CPU of each pass |
 
-Each committed generated file names its generator in its first lines. Every library names in its comment the hash over the deck keys that fed it and the ngspice version. The parts that are not built yet and every item that is not met stand in signoff/pending, one row each, and `make check` fails when an unproved step, a refinement miss or a device fit past its target has no row there, or when a row's figure is off the build's by more than its tolerance. doc/characterisation.rst describes the method as built, doc/equivalent_inverters.rst the equivalent-inverter step, doc/plan_changes.rst where it departs from the architecture, and DEVELOPERS.md the layout of the code.
+Each committed generated file names its generator in its first lines. Every library names in its comment the hash over the deck keys that fed it and the ngspice version. The parts that are not built yet and every item that is not met stand in signoff/pending, one row each, and `make check` fails when an unproved step, a refinement miss or a device fit past its target has no row there, or when a row's figure is off the build's by more than its tolerance. doc/characterisation.rst describes the method as built, doc/equivalent_inverters.rst the equivalent-inverter step, doc/profiles.rst the current profiles, doc/plan_changes.rst where it departs from the architecture, and DEVELOPERS.md the layout of the code.
 
 ## Environment
 
