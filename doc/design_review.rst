@@ -656,3 +656,133 @@ A reviewer who had no part in the change read the plan's Part 3, its review rows
      - Not adopted. The swing is the thesis's, which this step measures, and the D arc's error stands with the arc.
      - Pending row isupply:equinv:sky130_fd_sc_hd__nand4_1/D/A1B1C1.
 
+
+The current profiles
+--------------------
+
+The design review of the plan gives X1 to X6 in its fourth round. The rows below carry X1 to X4, which this step covers, with the tests that cover them here, and add K1 to K6, which this step's own runs showed. X5 and X6 belong to the playback at unseen points, which is not built yet and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - clkinv_8 A rise at 10 ps into 1711 fF keeps about 3.9 fC of the window's VPWR charge inside the band after the end point.
+     - high
+     - A tail piece from the end point to the window's end, and a head piece from the window's start to the first zero point, so that the pieces add up to the window's charge.
+     - tests/built/profiles.test (built-x1), tests/reduce.test (reduce-pieces-1 to -3), tests/profile_ngspice.test.
+   * - X2
+     - A two-lobe hidden event has more pieces than knots, so one knot a lobe cannot hold every piece's charge.
+     - high
+     - One free knot a piece, solved for its charge.
+     - tests/reconstruct.test (reconstruct-pieces-1), tests/built/profiles.test (built-x2).
+   * - X3
+     - A lobe that the nearest shape lacks is warped onto an interval of zero width.
+     - high
+     - A shape for every signature on the grid, and a lobe that a shape lacks taken from the nearest shape that has it.
+     - tests/reconstruct.test (reconstruct-mixed-1 to -5), tests/built/profiles.test (built-x3).
+   * - X4
+     - A flat slow peak rebuilt with a sloped envelope puts its largest value 5 to 6.5 ps off the stored peak time.
+     - medium
+     - Half-height times as warp points and the peak's factor held between the shape's 90 % points.
+     - tests/reconstruct.test (reconstruct-flat-1), tests/built/profiles.test (built-x4).
+   * - K1
+     - Over the lead the current less its mean is rounding noise of about 1e-16 A, and the last zero crossing before the first lobe fell anywhere in it (clkinv_8 A fall VPWR, 122.5 ps into 29.25 fF, at -131.99 ps where the input starts at -112.27 ps).
+     - medium
+     - The first zero point is no earlier than the input's start.
+     - tests/extract.test (extract-lead-1).
+   * - K2
+     - The shape's tail, sampled evenly some 12 ps apart, gave a tail that falls within a few picoseconds of the end point 0.011 to 0.012 fC that no knot could remove.
+     - medium
+     - The head's and the tail's samples crowd towards the event by a logarithmic spacing.
+     - tests/reconstruct.test (reconstruct-extracted-1).
+   * - K3
+     - A lobe that only one grid point has can come from no other shape, so that grid point could never be rebuilt.
+     - medium
+     - The lobe takes the grid point's own shape, and the report counts such grid points.
+     - tests/reconstruct.test (reconstruct-mixed-4, -5).
+   * - K4
+     - A lobe below 10 % of the main peak had no peak point, and its rebuild scaled to its charge rose past that height (clkinv_8 A fall VGND, 87.8 ps into 0.5 fF, to 1.18 times it).
+     - medium
+     - Every lobe keeps its extremum as its peak. The half point follows the last peak above 10 %.
+     - tests/extract.test (extract-band-2).
+   * - K5
+     - With half-height times alone, a neighbouring grid point's shape carried too much charge between the half point and the end point, its knot came out negative and the current changed sign outside the band (nand4_1 B rise with A = C = 0, D = 1, 10 ps into 0.5 fF, from the 23.05 ps shape).
+     - medium
+     - The times at 25 % and 10 % of each peak on both sides are stored and are warp points.
+     - tests/extract.test (extract-halves-1), tests/reconstruct.test (interpolation and invariant cases carry the levels).
+   * - K6
+     - A free knot far from its neighbours, negative or large, changed the sign of its piece or raised a hump past the peak, as in the tail of clkinv_8 A fall VGND, 122.5 ps into 0.5 fF (a knot of 12,350 and a 12 uA hump for 0.0022 fC).
+     - medium
+     - A knot outside zero to twice its neighbours' mean takes that mean, and a triangle over the piece adds the charge it lacks. A triangle that would drive the piece past the band against its charge, or past the main peak, stops the rebuild with the piece named.
+     - tests/reconstruct.test (reconstruct-hat-1 to -5).
+
+Review of the current profiles
+------------------------------
+
+A reviewer who had no part in the change read the plan's Part 4, its Checks and Faults tables, the review rows R3, R6, R9, R10 and X1 to X6, the change as built at commit 1e22988 (doc/plan_changes.rst, doc/profiles.rst, tcl/profiles/ and the tests) and worked the cases below. It ran the four unit test files, the profile build of clkinv_8 on the characterisation of that code, Tcl scripts on copies of the characterisations, and three ngspice decks of its own made from the clkinv_8 A rise job deck on one thread: a 35-point slew sweep, a 7 by 7 copy of the base grid with its 36 cell centres, and one point at 1217.4 ps into 0.5 fF. It found the first zero point at the input's start at all 576 clkinv_8 grid points, each corner's stored points returned exactly at grid points, own-shape lobes only at grid points whose signature is unique, the verdicts unchanged by the library's seven digits, the charge-scaling fault caught on clkinv_8 A rise VGND at 141 of 144 grid points with the words "piece charge", and the pieces within 6.5e-5 % to 0.004 % of meas integ. It did not check the playback, the refinement on profile points, the signoff fault run, the CI time or the library's size.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The triangle added for a negative knot carried charge of the other sign. nand4_1 B rise with A = C = D = 0, VPWR at 10 ps (one lobe of -127.05 uA, band 1.27 uA) rebuilt from the 23.05 ps shape took a triangle of +38.4 uA and reached +24.99 uA, 19.7 times the band. Off the grid, at 136 ps into 3.8 fF on the reviewer's grid, a triangle of +1.228 mA gave +977.6 and -1510.8 uA.
+     - high
+     - A triangle that would drive its piece past the band against the sign of the piece's charge, or past the main peak, stops the rebuild with the piece named, on and off the grid. The grid point then misses and its rail is left out.
+     - tests/reconstruct.test (reconstruct-hat-3 to -5, a case just past and just inside the band and one past the main peak).
+   * - L2
+     - Adding the nearest free grid point for every grid point that missed, four rounds, left 96 and 93 of 144 clkinv_8 grid points as shapes and the rails still missed, and 35 of 128 nand4_1 rails with a shape at every grid point.
+     - high
+     - At most two shapes a round for four rounds after the corners, the middle and one a signature. What misses after that is the method's miss and is listed. The report gives the shapes of every rail.
+     - reports/profiles_tt.md (shapes a rail), signoff/pending (isupply:invariant rows).
+   * - L3
+     - The lobe and peak pairing of a mixed grid cell changes at a grid line, so interpolation jumps or stops across it. lvt chain A fall VPWR at 15.18 ps has its main peak 227.3 uA at 11.39 ps on the load line 3.46218 fF and 253.8 uA at 32.51 ps just below it, and the rebuild off the line stops. A synthetic cell with lobes + - + at three corners and + - at one jumps from 256 uA at 32 ps to 300 uA at 76.7 ps across 1e-6 ps of slew.
+     - high
+     - Not fixed in this step. One pairing a grid cell from all four corners, used on its edges too, with a continuity test across every edge of a mixed cell.
+     - signoff/pending (isupply:profiles:pairing-continuity).
+   * - L4
+     - Inside a grid cell whose corners have their half point in different lobes, interpolation gives two half points (37 of 121 clkinv_8 A rise VPWR cell centres, 16 of them in cells not counted as mixed), and profiles::check rejects the list. At 1217 ps into 0.5 fF the rebuild has a second positive peak of 31.6 uA where ngspice has one of 50.3 uA.
+     - medium
+     - Not fixed in this step. One half point a significant lobe, or a change of signature counted as a mixed cell, and the interpolated points checked.
+     - signoff/pending (isupply:profiles:half-points).
+   * - L5
+     - The end point jumps on a flat tail whose current barely changes: clkinv_8 A rise VPWR at 440.8 fF has its end point at 73.9 ps at 10 ps and at 502.9 ps at 23.05 ps, and the tail piece goes from 3.318 to 0.626 fC, since the band follows the main peak.
+     - medium
+     - Not fixed in this step. An end point against the last lobe's own extremum or an absolute floor, or none in the time bounds of the refinement.
+     - signoff/pending (isupply:profiles:end-point).
+   * - L6
+     - The invariant compares the interpolated points with the stored ones, which agree by construction at a grid point, and does not measure the rebuilt waveform's own zero points. Re-extracted, a rebuild that passed had a zero point 0.46 ps off and another an extra significant peak.
+     - medium
+     - Not fixed in this step. The rebuild re-extracted and its zero points, count of significant peaks and end point compared.
+     - signoff/pending (isupply:profiles:remeasured-invariant).
+   * - L7
+     - Off the grid a free knot can lift the rebuilt current above the interpolated peak: on the reviewer's 7 by 7 grid, clkinv_8 A rise VGND at 185.9 ps into 57.63 fF gave 1154.9 uA against an interpolated 962.9 uA (+19.9 %) and ngspice's 1024.9 uA. On the build's 12 by 12 clkinv_8 library the two kept rails hold their peak at every cell centre.
+     - medium
+     - Not fixed in this step. The playback at unseen points judges it, and a check of every cell centre of the build needs no ngspice.
+     - signoff/pending (isupply:profiles:off-grid-knots, isupply:profiles:playback).
+   * - L8
+     - The profile check passed a library with no events beside an invariant file whose rails held.
+     - medium
+     - Every rail that held the invariant when built must be in the library.
+     - tests/profile_build.test (build-unlisted-8).
+   * - L9
+     - profile_ngspice-clkinv-1 expected the VGND signature without the later lobe's peak.
+     - low
+     - The expectation carries the peak of every lobe.
+     - tests/profile_ngspice.test (profile_ngspice-clkinv-1).
+   * - L10
+     - The figure of a lobe without a peak measured a sign with no lobe at all, the piece figures came from two pieces, and the notes said that only shape currents are stored where the library stores the kept shapes' times.
+     - low
+     - The figure is current of a sign with no lobe against the band, both piece figures come from the piece furthest past its bound, and doc/profiles.rst says which shapes carry times.
+     - tests/profile_build.test (build-broken-2).

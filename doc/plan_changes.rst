@@ -286,24 +286,32 @@ Lower levels (Part 4)
    from the 23.05 ps shape), its knot came out negative and the current
    changed sign outside the band.
 
-Negative knots (Part 4)
-   A piece whose free knot still comes out negative would change sign inside
-   it. Its knot takes the mean of its fixed neighbours instead, and a
+Knots out of range (Part 4)
+   A piece whose free knot comes out negative would change sign inside it,
+   and one whose knot is more than twice the mean of its fixed neighbours
+   would rise past them. Such a knot takes that mean instead, and a
    triangle from the piece's start to its end, highest at its middle, adds
-   the charge that it lacks, so the piece keeps its charge and its bounds
-   keep their values.
+   the charge that the piece lacks, so the piece keeps its charge and its
+   bounds keep their values. A triangle that would drive the piece past the
+   band against the sign of its charge, or past the main peak, stops the
+   rebuild with the piece named.
 
 More shapes where a shape misses (Part 4)
-   After the corners, the middle and one grid point a signature, each round
-   of up to four rebuilds every grid point and adds, for each grid point that
-   misses, its nearest grid point that gives no shape yet. A grid point is
-   never rebuilt from its own shape, so the new shape serves its neighbour.
+   After the corners, the middle and one grid point a signature, each of up
+   to four rounds rebuilds every grid point and adds, for the first two grid
+   points in grid order that miss, the nearest grid point of each that gives
+   no shape yet. A grid point is never rebuilt from its own shape, so the new
+   shape serves its neighbour. Adding one for every grid point that missed
+   made nearly every grid point a shape and still left rails that missed, so
+   the count is capped and what misses after it stands as the method's miss.
 
 Shape samples (Part 4)
    A reference shape's 256 samples are shared equally among the segments
    between consecutive warp times, and inside the head and the tail they
-   crowd towards the event by a logarithmic spacing. Only the currents are
-   stored, as the sample times follow from the grid point's points.
+   crowd towards the event by a logarithmic spacing. The reduction stores
+   only the currents of each grid point's shape, as the sample times follow
+   from its points, and the library stores the kept shapes with their
+   times.
 
 Mixed grid cells (Part 4)
    In a grid cell whose corners differ in point count or in the sign of the

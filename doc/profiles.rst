@@ -52,12 +52,14 @@ The reduction takes each rail current as the cell draws it, into the cell at VPW
 
 The pieces run from the window's start to the first zero point (the head), between consecutive points, and from the end point to the window's end (the tail). Their sum is the rail charge over the window less the leakage, so with the leakage it equals the integral that internal power uses. The average current between consecutive zero points, Ppeak as the largest VDD i(t) and Pav as VDD/T times the integral of i(t) over the window T are stored too, both powers with the leakage in.
 
-The shape of a grid point is its current at 256 samples. Each segment between consecutive warp times (the window's ends, the points and the half-height times) gets an equal share of the samples. Inside a segment they are uniform, but in the head and the tail they crowd towards the event by a logarithmic spacing, because a tail can fall within a few picoseconds of the end point and then last nanoseconds. Only the currents are stored, since the times follow from the points.
+Every lobe keeps its extremum as a peak point even below 10 % of the main peak, so that a rebuild holds its height. Besides the half-height times, the times where the current passes 25 % and 10 % of each peak on both sides are stored as warp points.
+
+The shape of a grid point is its current at 256 samples. Each segment between consecutive warp times (the window's ends, the points, the half-height times and the lower levels) gets an equal share of the samples. Inside a segment they are uniform, but in the head and the tail they crowd towards the event by a logarithmic spacing, because a tail can fall within a few picoseconds of the end point and then last nanoseconds. The reduction stores only the currents, since the times follow from the points, and the library stores the kept shapes with their times.
 
 Library
 -------
 
-build/profiles/tt/<cell>.json declares its units (ps, uA, fC, uW and fF for loads) and its provenance (the hash of the cell's deck keys, the ngspice version and the commit). For every event edge and rail it holds the profile of every grid point and the reference shapes. A shape is kept at the four grid corners and at the middle grid point, and for every signature of point kinds and signs on the grid that these lack, at the grid point with that signature nearest the middle.
+build/profiles/tt/<cell>.json declares its units (ps, uA, fC, uW and fF for loads) and its provenance (the hash of the cell's deck keys, the ngspice version and the commit). For every event edge and rail it holds the profile of every grid point and the reference shapes. A shape is kept at the four grid corners and at the middle grid point, and for every signature of point kinds and signs on the grid that these lack, at the grid point with that signature nearest the middle. Where a grid point then misses the invariant, up to four rounds each add the nearest free grid point of the first two that miss.
 
 Reconstruction
 --------------
@@ -66,7 +68,7 @@ Points, half-height times, piece charges, the window's ends and the leakage are 
 
 Where the corners of a grid cell differ in point count or in the sign of the main peak, the lobes are aligned before they are interpolated. Corners with the same sequence of signs keep their places. Otherwise each corner is anchored on its largest peak of the sign of the corners' main peaks added together, and its other lobes keep their time order on both sides. A lobe absent at a corner counts there as one of zero charge whose points stand at the neighbouring zero point, and lobes of zero width are dropped, so reconstruction at a grid point returns its stored points exactly.
 
-The shape is the nearest reference shape, in log slew and log load, whose signature matches. A lobe that it lacks takes its shape from the nearest shape that has it. The shape is warped piecewise linearly in time so that its points and half-height times land on the interpolated ones. The amplitude envelope holds each peak's factor flat between the warped shape's 90 % points around that peak, gives every other point the factor of its nearest peak, and has one free knot a piece, solved so that the piece holds its interpolated charge.
+The shape is the nearest reference shape, in log slew and log load, whose signature matches. A lobe that it lacks takes its shape from the nearest shape that has it. The shape is warped piecewise linearly in time so that its points, half-height times and lower levels land on the interpolated ones. The amplitude envelope holds each peak's factor flat between the warped shape's 90 % points around that peak, gives every other point the factor of its nearest peak, and has one free knot a piece, solved so that the piece holds its interpolated charge. A knot below zero or above twice its neighbours' mean takes that mean, and a triangle over the piece adds the charge that it lacks. A triangle that would drive its piece past the band against its charge, or past the main peak, stops the rebuild with the piece named.
 
 Invariant
 ---------

@@ -203,27 +203,41 @@ proc pending::tolerances {key pieces numbers floors} {
 }
 
 # A profile rail's row: its counts of grid points and the slew and load of
-# its first miss are equal, its figures within the share and its count of
-# sign changes equal. A rebuild that stopped is compared word for word.
-set pending::invariant_lead "the reconstruction misses the invariant at # of # grid points, first at # ps, # fF "
-set pending::invariant_figures "zero points # ps off, peaks # % and # ps off, a lobe without a peak at # of its limit, pieces # % (# fC) off, their sum # % (# fC) off meas integ, # sign changes outside the band"
+# its first miss are equal, and each figure that breaks the invariant there
+# is within the share, but a count of sign changes, which is equal. A
+# rebuild that stopped is compared word for word.
+set pending::invariant_lead "the reconstruction misses the invariant at # of # grid points, first at # ps, # fF: "
+set pending::invariant_figures {
+    {zero point # ps off} share
+    {peak # % and # ps off} share
+    {current of a sign with no lobe at # times the band} share
+    {piece charge # % (# fC) off} share
+    {sum of pieces # % (# fC) off meas integ} share
+    {# sign changes outside the band} equal
+}
 
 proc pending::invariant_tolerances {form numbers share} {
     if {[string first $pending::invariant_lead $form] != 0} {
         error "no tolerance for the numbers of this row"
     }
     set rest [string range $form [string length $pending::invariant_lead] end]
-    if {[string match "the rebuild stops: *" $rest]} {
+    if {[string match "rebuild: *" $rest]} {
         return [lrepeat [llength $numbers] 0]
     }
-    if {$rest ne $pending::invariant_figures} {
-        error "no tolerance for the numbers of this row"
-    }
     set tolerances {0 0 0 0}
-    foreach number [lrange $numbers 4 end-1] {
-        lappend tolerances [expr {$share * abs($number)}]
+    set place 4
+    foreach figure [split [string map {", " \x00} $rest] \x00] {
+        if {![dict exists $pending::invariant_figures $figure]} {
+            error "no tolerance for the numbers of this row"
+        }
+        set kind [dict get $pending::invariant_figures $figure]
+        foreach mark [regexp -all -inline # $figure] {
+            set number [lindex $numbers $place]
+            lappend tolerances [expr {$kind eq "equal" ? 0 : $share * abs($number)}]
+            incr place
+        }
     }
-    return [lappend tolerances 0]
+    return $tolerances
 }
 
 # Words before the worst points of a reference inverter's row and of an

@@ -17,9 +17,9 @@ test build-broken-1 {a piece just past 0.5 % and 0.01 fC is named, one just insi
         [profiles::broken [dict replace $build_entry piece_pct 5.0 piece_fc 0.0099]]
 } -result {{{piece charge 0.501 % (0.0101 fC) off}} {} {}}
 
-test build-broken-2 {a lobe without a peak just past its limit is named, one at it is not} -body {
+test build-broken-2 {current of a sign with no lobe just past the band is named, at the band it is not} -body {
     list [profiles::broken [dict replace $build_entry stray 1.001]] [profiles::broken [dict replace $build_entry stray 1.0]]
-} -result {{{a lobe without a peak at 1 of its limit}} {}}
+} -result {{{current of a sign with no lobe at 1 times the band}} {}}
 
 test build-broken-3 {a zero point off, a peak off and sign changes are each named} -body {
     profiles::broken [dict replace $build_entry zero_error 1e-13 peak_error 0.02 peak_time_error 1e-12 sign_changes 2]
@@ -48,8 +48,8 @@ test build-nearest-2 {no free grid point left gives nothing} -body {
 set build_held [dict create cell cell_x events [dict create cell_x/A/none/rise [dict create \
     VPWR [dict create pass 1 failures {} broken {}] \
     VGND [dict create pass 0 grid 4 broken {{piece charge 2 % (0.5 fC) off}} \
-        failures {{{0 1} {at 10 ps, 2 fF zero points 0 ps off, peaks 0 % and 0 ps off, a lobe without a peak at 0 of its limit, pieces 2 % (0.5 fC) off, their sum 0 % (0 fC) off meas integ, 0 sign changes outside the band}}}]]]]
-set build_row "isupply:invariant:cell_x/A/none/rise/VGND  the reconstruction misses the invariant at 1 of 4 grid points, first at 10 ps, 2 fF zero points 0 ps off, peaks 0 % and 0 ps off, a lobe without a peak at 0 of its limit, pieces 2 % (0.5 fC) off, their sum 0 % (0 fC) off meas integ, 0 sign changes outside the band"
+        failures {{{0 1} {10 ps, 2 fF: piece charge 2 % (0.5 fC) off, 3 sign changes outside the band}}}]]]]
+set build_row "isupply:invariant:cell_x/A/none/rise/VGND  the reconstruction misses the invariant at 1 of 4 grid points, first at 10 ps, 2 fF: piece charge 2 % (0.5 fC) off, 3 sign changes outside the band"
 set build_library [dict create events [list [dict create cell cell_x pin A side none edge rise]] \
     shapes [dict create cell_x/A/none/rise [dict create VPWR {}]]]
 
@@ -70,13 +70,25 @@ test build-unlisted-3 {a row whose count of grid points differs by one fails} -b
 } -result {{cell_x/A/none/rise/VGND misses the invariant and its row in signoff/pending differs (2 in the row against 1 in the build, which must be equal): piece charge 2 % (0.5 fC) off}}
 
 test build-unlisted-4 {a row whose piece figure is 0.4 % off passes} -body {
-    profiles::unlisted $build_held [pending::rows [string map {"pieces 2 %" "pieces 2.008 %"} $build_row]] $build_library
+    profiles::unlisted $build_held [pending::rows [string map {"charge 2 %" "charge 2.008 %"} $build_row]] $build_library
 } -result {}
+
+test build-unlisted-6 {a row whose count of sign changes differs by one fails} -body {
+    profiles::unlisted $build_held [pending::rows [string map {"3 sign" "4 sign"} $build_row]] $build_library
+} -result {{cell_x/A/none/rise/VGND misses the invariant and its row in signoff/pending differs (4 in the row against 3 in the build, which must be equal): piece charge 2 % (0.5 fC) off}}
+
+test build-unlisted-7 {a row naming a figure of no known form cannot be compared} -body {
+    profiles::unlisted $build_held [pending::rows [string map {"piece charge" "piece charges"} $build_row]] $build_library
+} -result {{cell_x/A/none/rise/VGND misses the invariant and its row in signoff/pending differs (the words differ): piece charge 2 % (0.5 fC) off}}
 
 test build-unlisted-5 {a library that still holds the missed rail fails} -body {
     profiles::unlisted $build_held [pending::rows $build_row] \
         [dict replace $build_library shapes [dict create cell_x/A/none/rise [dict create VPWR {} VGND {}]]]
 } -result {{cell_x/A/none/rise/VGND missed the invariant when built and is still in the library: piece charge 2 % (0.5 fC) off}}
+
+test build-unlisted-8 {a library without a rail that held the invariant fails} -body {
+    profiles::unlisted $build_held [pending::rows $build_row] [dict create events {} shapes {}]
+} -result {{cell_x/A/none/rise/VPWR held the invariant when built but is not in the library}}
 
 # THE CHECK ON A LIBRARY
 

@@ -289,7 +289,7 @@ test profile_ngspice-clkinv-1 {clkinv_8 at 122.5 ps, 29.25 fF: the point settles
         stop [format %.4f [expr {[dict get $point stop] * 1e12}]] ps,\
         delay [format %.4f [expr {[dict get $point delay] * 1e12}]] ps"
     profile_ngspice_summary $profile_ngspice_clkinv
-} -result {1 {Z+ P+ H+ E} 1 {Z- P- H- Z+ E} 1}
+} -result {1 {Z+ P+ H+ E} 1 {Z- P- H- Z+ P+ E} 1}
 
 test profile_ngspice-clkinv-2 {the deck with measurements gives the same point line} -body {
     expr {[dict get $profile_ngspice_clkinv line] eq [dict get $profile_ngspice_clkinv reduced line]}

@@ -239,6 +239,39 @@ test reconstruct-extracted-1 {the invariant on extracted rails of the smooth lob
     dict get $invariant pass
 } -result 1
 
+# NEGATIVE KNOTS
+
+# One piece from 0 to 10 ps between fixed factors of 1, its shape a flat
+# 10 uA, so its charge is 0.1 fC at the fallback factor. A stored charge
+# of 0.04 fC needs a knot of -0.2 at its middle.
+set hat_knots {{0 fixed 1.0} {5e-12 free 0} {10e-12 fixed 1.0}}
+set hat_times {0 2.5e-12 5e-12 7.5e-12 10e-12}
+set hat_shape {10e-6 10e-6 10e-6 10e-6 10e-6}
+
+test reconstruct-hat-1 {a negative knot gives way to the fallback and a triangle that keeps the piece's charge and its ends} -body {
+    lassign [profiles::hats $hat_knots {-0.2} $hat_times $hat_shape {0 10e-12} {0.06e-15} 0.1e-6 20e-6] times currents free notes
+    list [format %.6g [expr {[lindex [profiles::charges $times $currents {0 10e-12}] 0] * 1e15}]] \
+        [format %.6g [expr {[lindex $currents 0] * 1e6}]] [format %.6g [expr {[lindex $currents end] * 1e6}]] \
+        [format %.6g [expr {[lindex $currents 2] * 1e6}]] $free $notes
+} -result {0.06 10 10 2 1.0 {{piece 0: its knot came out of range, a triangle of -8e-06 A adds its charge}}}
+
+test reconstruct-hat-2 {a knot of zero is kept and adds no triangle} -body {
+    lassign [profiles::hats $hat_knots {0.0} $hat_times $hat_shape {0 10e-12} {0.05e-15} 0.1e-6 20e-6] times currents free notes
+    list $times [lmap current $currents {format %.6g [expr {$current * 1e6}]}] $free $notes
+} -result {{0 2.5e-12 5e-12 7.5e-12 10e-12} {10 5 0 5 10} 0.0 {}}
+
+test reconstruct-hat-3 {a triangle that drives its piece just past the band against its charge stops the rebuild} -body {
+    profiles::hats $hat_knots {-0.2} $hat_times $hat_shape {0 10e-12} {0.049495e-15} 0.1e-6 20e-6
+} -returnCodes error -result {piece 0: the triangle that gives it its charge drives the current to -1.01e-07 A at 5e-12 s}
+
+test reconstruct-hat-4 {a triangle just inside the band against its charge is kept} -body {
+    format %.4g [lindex [profiles::hats $hat_knots {-0.2} $hat_times $hat_shape {0 10e-12} {0.049505e-15} 0.1e-6 20e-6] 1 2]
+} -result -9.9e-08
+
+test reconstruct-hat-5 {a triangle that drives its piece past the main peak stops the rebuild} -body {
+    profiles::hats $hat_knots {3.0} $hat_times $hat_shape {0 10e-12} {0.2e-15} 0.1e-6 20e-6
+} -returnCodes error -result {piece 0: the triangle that gives it its charge drives the current to 3e-05 A at 5e-12 s}
+
 # LIMITS
 
 test reconstruct-limit-1 {a charge 0.499 % off passes and 0.501 % off fails} -body {

@@ -47,9 +47,12 @@ proc profiles::build_cell {root corner description} {
 }
 
 # More shapes where a shape misses. Each round rebuilds every grid point
-# and adds, for each grid point that misses, its nearest grid point that
-# gives no shape yet, since a grid point is never rebuilt from its own.
+# and adds, for the first grid points in grid order that miss, the nearest
+# grid point of each that gives no shape yet, since a grid point is never
+# rebuilt from its own. The count of rounds and of shapes a round keeps the
+# library a few shapes an event, not a store of every grid point's waveform.
 set profiles::shape_rounds 4
+set profiles::shapes_a_round 2
 
 proc profiles::more_shapes {event rail shapes} {
     set invariant [profiles::invariant $event $rail $shapes]
@@ -57,7 +60,7 @@ proc profiles::more_shapes {event rail shapes} {
         set given [lmap shape $shapes {lrange $shape 0 1}]
         set added {}
         dict for {index entry} [dict get $invariant points] {
-            if {[dict get $entry pass]} continue
+            if {[dict get $entry pass] || [llength $added] >= $profiles::shapes_a_round} continue
             set nearest [profiles::nearest_free $event $index [concat $given $added]]
             if {$nearest ne "" && $nearest ni $added} {
                 lappend added $nearest
@@ -115,7 +118,7 @@ proc profiles::summary {event rail invariant} {
     set broken {}
     dict for {index entry} [dict get $invariant points] {
         if {![dict get $entry pass]} {
-            lappend failures [list $index [profiles::failure $event $index $entry]]
+            lappend failures [list $index "[profiles::place $event $index]: [join [profiles::broken $entry] {, }]"]
             if {$broken eq ""} {
                 set broken [profiles::broken $entry]
             }
@@ -133,18 +136,11 @@ proc profiles::summary {event rail invariant} {
     return $summary
 }
 
-# Figures of one grid point that misses, in the words of a pending row
-proc profiles::failure {event index entry} {
+# Slew and load of a grid point in words
+proc profiles::place {event index} {
     lassign $index i j
-    set place [format "%.4g ps, %.4g fF" [expr {[lindex [dict get $event slews] $i] * 1e12}] \
+    return [format "%.4g ps, %.4g fF" [expr {[lindex [dict get $event slews] $i] * 1e12}] \
         [expr {[lindex [dict get $event loads] $j] * 1e15}]]
-    if {[dict exists $entry error]} {
-        return "at $place the rebuild stops: [dict get $entry error]"
-    }
-    return [format "at %s zero points %.3g ps off, peaks %.3g %% and %.3g ps off, a lobe without a peak at %.3g of its limit, pieces %.3g %% (%.3g fC) off, their sum %.3g %% (%.3g fC) off meas integ, %d sign changes outside the band" \
-        $place [expr {[dict get $entry zero_error] * 1e12}] [expr {[dict get $entry peak_error] * 100}] \
-        [expr {[dict get $entry peak_time_error] * 1e12}] [dict get $entry stray] [dict get $entry piece_pct] [dict get $entry piece_fc] \
-        [dict get $entry integral_pct] [dict get $entry integral_fc] [dict get $entry sign_changes]]
 }
 
 # THE CHECK
@@ -163,7 +159,7 @@ proc profiles::broken {entry} {
             [expr {[dict get $entry peak_time_error] * 1e12}]]
     }
     if {[dict get $entry stray] > 1} {
-        lappend broken [format "a lobe without a peak at %.3g of its limit" [dict get $entry stray]]
+        lappend broken [format "current of a sign with no lobe at %.3g times the band" [dict get $entry stray]]
     }
     if {[dict get $entry piece_pct] > 0.5 && [dict get $entry piece_fc] > 0.01} {
         lappend broken [format "piece charge %.3g %% (%.3g fC) off" [dict get $entry piece_pct] [dict get $entry piece_fc]]
@@ -208,7 +204,7 @@ proc profiles::rows {held} {
             set failures [dict get $summary failures]
             lassign [lindex $failures 0] index failure
             lappend rows [list "isupply:invariant:$name/$rail" \
-                "the reconstruction misses the invariant at [llength $failures] of [dict get $summary grid] grid points, first $failure"]
+                "the reconstruction misses the invariant at [llength $failures] of [dict get $summary grid] grid points, first at $failure"]
         }
     }
     return $rows
@@ -222,6 +218,13 @@ proc profiles::unlisted {held rows library} {
     set holds [dict create]
     foreach event [dict get $library events] {
         dict set holds [profiles::event_name $event] [dict keys [dict get $library shapes [profiles::event_name $event]]]
+    }
+    dict for {name rails} [dict get $held events] {
+        dict for {rail summary} $rails {
+            if {[dict get $summary pass] && !([dict exists $holds $name] && $rail in [dict get $holds $name])} {
+                lappend problems "$name/$rail held the invariant when built but is not in the library"
+            }
+        }
     }
     foreach row [profiles::rows $held] {
         lassign $row key reason

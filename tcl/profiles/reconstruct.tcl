@@ -10,7 +10,6 @@ set profiles::equal_share 1e-9
 set profiles::piece_share 0.005
 set profiles::piece_floor 0.01e-15
 set profiles::hold_share 0.9
-set profiles::significant_share 0.1
 
 # RAIL PROFILES
 
@@ -1101,7 +1100,8 @@ proc profiles::reconstruct {event rail shapes slew load {excluded ""}} {
     if {$own > 0} {
         lappend solve_notes "$own lobes from the grid point's own shape, which no other shape has"
     }
-    lassign [profiles::hats $knots $free $times $shape $bounds [dict get $target pieces]] times currents free hat_notes
+    lassign [profiles::hats $knots $free $times $shape $bounds [dict get $target pieces] \
+        [dict get $target band] [dict get $target main]] times currents free hat_notes
     lappend solve_notes {*}$hat_notes
     return [dict merge $target [dict create sources [lmap source $sources {lindex $source 0}] \
         waveform [list $times $currents] samples [llength $times] \
@@ -1112,17 +1112,23 @@ proc profiles::reconstruct {event rail shapes slew load {excluded ""}} {
 }
 
 # A piece whose free knot came out negative would change sign inside it,
-# outside the band for a large knot. Its knot takes the mean of its fixed
-# neighbours instead, and a triangle from the piece's start to its end,
-# highest at its middle, adds the charge that it still lacks, so the
-# piece's bounds keep their values. Returns the times with the middles
-# added, the currents, the free knots and notes.
-proc profiles::hats {knots free times shape bounds pieces} {
+# and one whose knot is more than twice its neighbours' would rise past
+# them, as the head and the tail do when a shape's current there is noise
+# inside the band (clkinv_8 A fall VGND, 122.5 ps into 0.5 fF, took a tail
+# knot of 12,350 and a 12 uA hump for 0.0022 fC). Such a knot takes the
+# mean of its fixed neighbours instead, and a triangle from the piece's
+# start to its end, highest at its middle, adds the charge that the piece
+# still lacks, so its bounds keep their values. Returns the times with the
+# middles added, the currents, the free knots and notes.
+set profiles::knot_ratio 2.0
+
+proc profiles::hats {knots free times shape bounds pieces band main} {
     set flagged {}
     set piece 0
     foreach value $free {
-        if {$value < 0} {
-            lset free $piece [profiles::fallback $knots $piece]
+        set fallback [profiles::fallback $knots $piece]
+        if {$value < 0 || $value > $profiles::knot_ratio * $fallback} {
+            lset free $piece $fallback
             lappend flagged $piece
         }
         incr piece
@@ -1153,9 +1159,28 @@ proc profiles::hats {knots free times shape bounds pieces} {
                 expr {$current + $height * ($to - $time) / ($to - $middle)}
             }
         }]
-        lappend notes [format "piece %d: its knot came out negative, a triangle of %.4g A adds its charge" $piece $height]
+        lappend notes [format "piece %d: its knot came out of range, a triangle of %.4g A adds its charge" $piece $height]
     }
+    profiles::triangles_bounded $times $currents $bounds $pieces $flagged $band $main
     return [list $times $currents $free $notes]
+}
+
+# A triangle may not drive its piece past the band against the sign of the
+# piece's charge, nor past the main peak, since either makes current that
+# the stored profile does not have. The rebuild then stops with the piece
+# named.
+proc profiles::triangles_bounded {times currents bounds pieces flagged band main} {
+    foreach piece $flagged {
+        set from [lindex $bounds $piece]
+        set to [lindex $bounds $piece+1]
+        set charge [lindex $pieces $piece]
+        foreach time $times current $currents {
+            if {$time <= $from || $time >= $to} continue
+            if {($charge > 0 && $current < -$band) || ($charge < 0 && $current > $band) || abs($current) > abs($main)} {
+                error [format "piece %d: the triangle that gives it its charge drives the current to %.4g A at %.4g s" $piece $current $time]
+            }
+        }
+    }
 }
 
 # Values of a sampled waveform at other times, linear between samples
@@ -1209,10 +1234,9 @@ proc profiles::extreme {currents sign} {
 
 # Both peaks of the waveform against the stored largest peak of each sign:
 # {peak_error peak_time_error stray pass}. The time error is that of the
-# nearest sample within the equal share of the largest. Where no peak of a
-# sign is stored, the waveform must stay within the band, or below the
-# significant share of the main peak where a lobe of that sign exists
-# without a peak; stray is its extreme over that limit.
+# nearest sample within the equal share of the largest. Every lobe keeps a
+# peak, so a sign with no stored peak has no lobe, and the waveform must
+# stay within the band on that side; stray is its extreme over the band.
 proc profiles::peak_figures {profile times currents} {
     set points [dict get $profile points]
     set window [expr {[dict get $profile stop] - [dict get $profile start]}]
@@ -1224,9 +1248,7 @@ proc profiles::peak_figures {profile times currents} {
         set peaks [lsearch -all -inline -exact -index 3 [lsearch -all -inline -exact -index 1 $points P] $sign]
         lassign [profiles::extreme $currents $sign] extreme
         if {[llength $peaks] == 0} {
-            set lobe [llength [lsearch -all -exact -index 3 [lsearch -all -inline -exact -index 1 $points Z] $sign]]
-            set limit [expr {$lobe ? $profiles::significant_share * abs([dict get $profile main]) : [dict get $profile band]}]
-            set ratio [expr {abs($extreme) / $limit}]
+            set ratio [expr {abs($extreme) / [dict get $profile band]}]
             set stray [expr {max($stray, $ratio)}]
             set pass [expr {$pass && $ratio <= 1.0}]
             continue
@@ -1296,13 +1318,19 @@ proc profiles::judge {profile result} {
     }
     lassign [profiles::peak_figures $profile $times $currents] peak_error peak_time_error stray peak_pass
     set bounds [concat [dict get $profile start] [lmap point $points {dict get $point time}] [dict get $profile stop]]
+    # The piece furthest past its bound gives both its figures
     set piece_pct 0.0
     set piece_fc 0.0
     set piece_pass 1
+    set furthest -1.0
     foreach stored [dict get $profile pieces] measured [profiles::charges $times $currents $bounds] {
         lassign [profiles::charge_error $stored $measured] pct fc within
-        set piece_pct [expr {max($piece_pct, $pct)}]
-        set piece_fc [expr {max($piece_fc, $fc)}]
+        set excess [expr {$fc * 1e-15 / max($profiles::piece_share * abs($stored), $profiles::piece_floor)}]
+        if {$excess > $furthest} {
+            set furthest $excess
+            set piece_pct $pct
+            set piece_fc $fc
+        }
         set piece_pass [expr {$piece_pass && $within}]
     }
     set changes [profiles::sign_changes $times $currents [dict get $profile band] \

@@ -38,6 +38,7 @@ proc profile_report::cell_rows {held} {
         set mixed 0
         set holding 0
         set own 0
+        set shapes {}
         set least ""
         set most ""
         foreach {name summary} $entries {
@@ -45,16 +46,18 @@ proc profile_report::cell_rows {held} {
             incr mixed [dict get $summary mixed]
             incr holding [dict get $summary pass]
             incr own [dict get $summary own]
+            lappend shapes [dict get $summary shapes]
             if {$least eq "" || [dict get $summary least] < $least} { set least [dict get $summary least] }
             if {$most eq "" || [dict get $summary most] > $most} { set most [dict get $summary most] }
         }
         lassign [profile_report::worst $entries piece_pct 1] piece_pct
         lassign [profile_report::worst $entries piece_fc 1] piece_fc
-        lassign [profile_report::worst $entries peak_error 1e6] peak
+        lassign [profile_report::worst $entries peak_error 100] peak
         lassign [profile_report::worst $entries peak_time_error 1e12] peak_time
         lassign [profile_report::worst $entries integral_pct 1] integral_pct
+        lassign [profile_report::worst $entries integral_fc 1] integral_fc
         lassign [profile_report::worst $entries zero_error 1e12] zero
-        lappend rows "| [dict get $held cell] | $rail | [expr {[llength $entries] / 2}] | $grid | $least to $most | $mixed | $own | $holding | $zero | $peak / $peak_time | $piece_pct / $piece_fc | $integral_pct |"
+        lappend rows "| [dict get $held cell] | $rail | [expr {[llength $entries] / 2}] | $grid | $least to $most | $mixed | [tcl::mathfunc::min {*}$shapes] to [tcl::mathfunc::max {*}$shapes] | $own | $holding | $zero | $peak / $peak_time | $piece_pct / $piece_fc | $integral_pct / $integral_fc |"
     }
     return $rows
 }
@@ -94,9 +97,9 @@ proc profile_report::report {root corner helds} {
     lappend lines "" "Each event edge of each cell has a VPWR and a VGND profile at every point of its grid, refined points included, with time zero at the input's 50 % crossing and the leakage before the event taken off. Its points are taken with a band of 1 % of the main peak: zero points, significant peaks above 10 % of the main peak separated by a valley of at least 10 %, the half point after the last peak and the end point. The pieces run from the window's start to the first point, between consecutive points and from the end point to the window's end, so that they add up to the rail charge over the window."
     lappend lines "" "The invariant rebuilds every grid point from a reference shape of another grid point and asks that the stored zero points come back exactly, that both peaks and their times measured on the rebuilt waveform equal the stored ones, that every piece charge is kept within 0.5 % or 0.01 fC and that the pieces with the leakage agree with ngspice's meas integ within the same bound, and that the current changes sign outside the band only at the stored zero points. A rail that misses is left out of the library and stands in signoff/pending."
     lappend lines "" "## Libraries" ""
-    lappend lines "Worst figures over the rebuilt grid points. Point counts are those of one grid point, least to most over the cell's events. Own lobes counts the grid points where a lobe that no other grid point has took the grid point's own shape."
-    lappend lines "" "| Cell | Rail | Event edges | Grid points | Points | Mixed grid cells | Own lobes | Holding the invariant | Zero points (ps) | Peak (uA / ps) | Piece (% / fC) | Sum against meas integ (%) |"
-    lappend lines "| --- | --- | ---: | ---: | --- | ---: | ---: | ---: | ---: | --- | --- | ---: |"
+    lappend lines "Worst figures over the rebuilt grid points. Point counts are those of one grid point and shapes those of one event rail, least to most over the cell's events. Own lobes counts the grid points where a lobe that no other grid point has took the grid point's own shape. Each worst figure is taken on its own over the cell's rails and grid points, the left-out rails included, so a percentage and its charge may come from two places; a charge passes at the larger of 0.5 % and 0.01 fC."
+    lappend lines "" "| Cell | Rail | Event edges | Grid points | Points | Mixed grid cells | Shapes | Own lobes | Holding the invariant | Zero points (ps) | Peak (% / ps) | Piece (% / fC) | Sum against meas integ (% / fC) |"
+    lappend lines "| --- | --- | ---: | ---: | --- | ---: | --- | ---: | ---: | ---: | --- | --- | --- |"
     foreach held $helds {
         lappend lines {*}[profile_report::cell_rows $held]
     }
