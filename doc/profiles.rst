@@ -82,3 +82,51 @@ At every grid point we rebuild the profile with that grid point's own shape excl
 * The current changes sign outside the band only at the stored zero points.
 
 A lobe that only one grid point has can come from no other shape. There it takes that grid point's own shape, the invariant is still asked of the rest of the rebuild, and the report counts such grid points. A rail that misses is left out of its library and stands in signoff/pending as isupply:invariant:<cell>/<pin>/<side state>/<edge>/<rail> with its first failing grid point.
+
+Results
+-------
+
+The figures below are those of the CI build of commit 04953e1 (a fresh clone, `HOME=$(mktemp -d) bash .ci/run`, 8 cores), whose report is reports/profiles_tt.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Cell
+     - Event rails
+     - Holding the invariant
+     - Left out
+     - Profile build (s, one thread)
+   * - sky130_fd_sc_hd__clkinv_8
+     - 4
+     - 2
+     - 2
+     - 38.5
+   * - sky130_fd_sc_hd__nand4_1
+     - 128
+     - 81
+     - 47
+     - 191.8
+   * - isupply_invchain_lvt
+     - 4
+     - 2
+     - 2
+     - 17.5
+   * - isupply_invchain_5v0
+     - 4
+     - 3
+     - 1
+     - 12.4
+
+The profile check rebuilt all 88 rails that the libraries hold and found the invariant held on each. The rails left out stand in signoff/pending with their first failing grid point. Most of them are nand4_1 hidden events, whose grid is seven slews a factor of 2.3 apart, and the clkinv_8 and nand4_1 rails whose grid cells mix point counts. Their failures are peaks off by 0.3 to 28 % at the rebuilt waveform, and rebuilds that stop on a charge triangle that would cross the band. The largest point count of one grid point is 12 (clkinv_8 A rise VPWR), and the mixed grid cells of every event and rail are in the report.
+
+The cases of the review of Part 4 ran on the same build (tests/built/profiles.test).
+
+* X1. clkinv_8 A rise VPWR at 10 ps into 1711 fF keeps a tail piece of 3.902 fC of the window's -8.66 fC after its end point at 9.175 ps, and the pieces agree with meas integ.
+* X2. nand4_1 A rise with B = C = 1, D = 0, rebuilt at 23.05 ps from the 10 ps shape, holds its 7 VPWR and 5 VGND pieces within 4e-14 %.
+* X3. clkinv_8 A rise VPWR at 10 ps into 440.8 fF, rebuilt from the grid's shapes without its own, stops because a charge triangle would pass the main peak. It is a listed miss (isupply:profiles:review-x3).
+* X4. clkinv_8 A rise VGND at 650.7 ps into 0.5 fF, rebuilt from the 1.5 ns shape, has its largest value at 25.94 ps, the stored peak time.
+
+The second simulation (tests/profile_ngspice.test) reran each deck with ngspice's own measurements. At clkinv_8 A fall, 122.5 ps into 29.25 fF, the charge between zero points, both rails' window charges, Ppeak and Pav agreed within 0.0005 %. At nand4_1 A rise with B = C = 1, D = 0, 10 ps into 0.5 fF, they agreed within 0.004 %.
+
+Extraction raised the reduction's CPU from 584.5 s in 1284 jobs (the CI build of commit d1f7fa0 on the same machine the same day) to 1548.6 s in 1285 jobs. The libraries take 3.4 MB, and build/ 169 MB.

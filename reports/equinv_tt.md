@@ -10,10 +10,10 @@ Each cell's run is named by the first 16 characters of its deck hash.
 
 | Cell | Flavour | Points judged | Deck hash | ngspice |
 | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__clkinv_8 | hd | table (288) | 6cccaaddfc13bb9d | ngspice-45 |
-| sky130_fd_sc_hd__nand4_1 | hd | table (1152) | e78cf432119a9db0 | ngspice-45 |
-| isupply_invchain_lvt | lvt | unseen (24) | 9eb43412b03a9bd4 | ngspice-45 |
-| isupply_invchain_5v0 | 5v0 | unseen (24) | d919e0071659eba3 | ngspice-45 |
+| sky130_fd_sc_hd__clkinv_8 | hd | table (288) | 80911fc7ed2c5184 | ngspice-45 |
+| sky130_fd_sc_hd__nand4_1 | hd | table (1152) | 5d9a5a97a54c7d6f | ngspice-45 |
+| isupply_invchain_lvt | lvt | unseen (24) | 4443bad840f2977f | ngspice-45 |
+| isupply_invchain_5v0 | 5v0 | unseen (24) | ad3fe7256b112cfa | ngspice-45 |
 
 ## Arcs
 
@@ -146,6 +146,6 @@ Points 24, from isupply_invchain_5v0. Arcs within the bound 1 of 1 (100 %).
 | +45 to +50 | 0 |
 | +50 and above | 0 |
 
-The predictions took 90.1 s of Tcl on one thread in all, 11.4 s for sky130_fd_sc_hd__clkinv_8, 39.6 s for sky130_fd_sc_hd__nand4_1, 19.1 s for isupply_invchain_lvt, 20 s for isupply_invchain_5v0.
+The predictions took 104 s of Tcl on one thread in all, 14.5 s for sky130_fd_sc_hd__clkinv_8, 47.3 s for sky130_fd_sc_hd__nand4_1, 20.4 s for isupply_invchain_lvt, 22 s for isupply_invchain_5v0.
 
 The histograms are plotted in build/reports/equinv_tt.png.

@@ -6,10 +6,10 @@ Each point runs at the largest candidate step not above its input ramp over the 
 
 | Cell | Largest load (fF) | Deck hash | ngspice | CPU by pass (s) |
 | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__clkinv_8 | 1711 | acee75a2e0e57a44 | ngspice-45 | load 36, study 317, coarse 77, check 71, base 65, leakage 1, centre 102, side 32, grid 38 |
-| sky130_fd_sc_hd__nand4_1 | 112 | 174d955cbc68f0f9 | ngspice-45 | load 65, select 30, study 1240, coarse 204, check 532, base 346, leakage 1, extend 69, centre 301, side 85, grid 116 |
-| isupply_invchain_lvt | 166 | e9bc1cbc11239c4e | ngspice-45 | load 16, study 152, coarse 24, check 87, base 149, leakage 0, centre 127, side 23, grid 9, unseen 33 |
-| isupply_invchain_5v0 | 130 | da8a192421fdc53b | ngspice-45 | load 16, study 155, coarse 26, check 95, base 193, leakage 0, centre 181, side 51, grid 15, unseen 28 |
+| sky130_fd_sc_hd__clkinv_8 | 1711 | 80911fc7ed2c5184 | ngspice-45 | load 36, study 347, coarse 80, check 73, base 68, leakage 0, centre 116, side 34, grid 43 |
+| sky130_fd_sc_hd__nand4_1 | 112 | 5d9a5a97a54c7d6f | ngspice-45 | load 67, select 31, study 1364, coarse 222, check 516, base 372, leakage 0, extend 77, centre 318, side 91, grid 124 |
+| isupply_invchain_lvt | 166 | 4443bad840f2977f | ngspice-45 | load 17, study 164, coarse 26, check 89, base 161, leakage 0, centre 134, side 24, grid 10, unseen 40 |
+| isupply_invchain_5v0 | 130 | ad3fe7256b112cfa | ngspice-45 | load 16, study 166, coarse 29, check 100, base 208, leakage 1, centre 192, side 54, grid 18, unseen 34 |
 
 ## sky130_fd_sc_hd__clkinv_8
 
