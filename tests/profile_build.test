@@ -93,7 +93,7 @@ test build-unlisted-8 {a library without a rail that held the invariant fails} -
 # THE CHECK ON A LIBRARY
 
 test build-check-1 {a missing library fails} -body {
-    profiles::check_library [file join $project tests cases profiles_absent.json]
+    profiles::check_library [profiles::read_library [file join $project tests cases profiles_absent.json]]
 } -returnCodes error -match glob -result {file missing: */profiles_absent.json}
 
 cleanupTests

@@ -174,10 +174,9 @@ proc profiles::broken {entry} {
 }
 
 # The invariant on every event and rail that a library holds, rebuilt from
-# the library as written. Returns the lines of each rail that misses and
-# the count of rails judged.
-proc profiles::check_library {path} {
-    set library [profiles::read_library $path]
+# the library as read back from its file. Returns the lines of each rail
+# that misses and the count of rails judged.
+proc profiles::check_library {library} {
     set misses {}
     set judged 0
     foreach event [dict get $library events] {

@@ -49,7 +49,7 @@ proc profiles::extract_rail {times currents vdd lead} {
         points $points halves $halves levels $levels pieces $pieces averages $averages \
         ppeak [expr {$vdd * $greatest}] pav [expr {$vdd * $total / $window}] \
         charge [lindex $integral end] signature [profiles::signature $points]]
-    dict set profile shape [profiles::resample $times $values [profiles::warp_times $profile]]
+    dict set profile shape [profiles::resampled $times $values [profiles::shape_times [profiles::warp_times $profile]]]
     return $profile
 }
 
@@ -393,12 +393,11 @@ proc profiles::shape_times {warps} {
     return $times
 }
 
-# Current at each sample time, linear between samples
-proc profiles::resample {times values warps} {
-    set wanted [profiles::shape_times $warps]
+# Values of a sampled waveform at other times, linear between samples
+proc profiles::resampled {times values wanted} {
     set index 0
     set last [expr {[llength $times] - 2}]
-    set shape {}
+    set result {}
     foreach time $wanted {
         while {$index < $last && [lindex $times $index+1] < $time} {
             incr index
@@ -407,7 +406,7 @@ proc profiles::resample {times values warps} {
         set t1 [lindex $times $index+1]
         set v0 [lindex $values $index]
         set v1 [lindex $values $index+1]
-        lappend shape [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        lappend result [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0) : $v0}]
     }
-    return $shape
+    return $result
 }

@@ -1183,24 +1183,6 @@ proc profiles::triangles_bounded {times currents bounds pieces flagged band main
     }
 }
 
-# Values of a sampled waveform at other times, linear between samples
-proc profiles::resampled {times values wanted} {
-    set index 0
-    set last [expr {[llength $times] - 2}]
-    set result {}
-    foreach time $wanted {
-        while {$index < $last && [lindex $times $index+1] < $time} {
-            incr index
-        }
-        set t0 [lindex $times $index]
-        set t1 [lindex $times $index+1]
-        set v0 [lindex $values $index]
-        set v1 [lindex $values $index+1]
-        lappend result [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0) : $v0}]
-    }
-    return $result
-}
-
 # INVARIANT
 
 # Error of a charge against its stored value and whether it is within
