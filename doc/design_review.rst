@@ -660,7 +660,7 @@ A reviewer who had no part in the change read the plan's Part 3, its review rows
 The current profiles
 --------------------
 
-The design review of the plan gives X1 to X6 in its fourth round. The rows below carry X1 to X4, which this step covers, with the tests that cover them here, and add K1 to K6, which this step's own runs showed. X5 and X6 belong to the playback at unseen points, which is not built yet and stands in signoff/pending.
+The design review of the plan gives X1 to X6 in its fourth round. The rows below carry X1 to X4, which this step covers, with the tests that cover them here, and add K1 to K6, which this step's own runs showed. X5 and X6 belong to the playback at unseen points, which is not built yet and stands in signoff/pending. The figures of K1 to K6 came from the code before each fix: K1 from tests/profile_ngspice.test, K2 from tests/reconstruct.test, and K4 to K6 from `bin/isupply profiles tt` on development characterisations of this step's code on this machine, which were not committed.
 
 .. list-table::
    :header-rows: 1

@@ -274,7 +274,8 @@ Peak of every lobe (Part 4)
    extremum as its peak point. Without it a rebuild scales such a lobe to its
    charge with nothing to hold its height, and at clkinv_8 A fall VGND,
    87.8 ps into 0.5 fF, the rebuilt lobe rose to 1.18 times the 10 % height
-   that its stored lobe stays under. The half point follows the last peak
+   that its stored lobe stays under (a development build of this step's
+   code, before the change). The half point follows the last peak
    above 10 %, since a later lobe's extremum may lie inside the band.
 
 Lower levels (Part 4)
@@ -283,8 +284,8 @@ Lower levels (Part 4)
    the half-height times alone a rebuild from a neighbouring grid point's
    shape carried too much charge in the decay from the half point to the end
    point (nand4_1 B rise with A = C = 0 and D = 1, 10 ps into 0.5 fF, rebuilt
-   from the 23.05 ps shape), its knot came out negative and the current
-   changed sign outside the band.
+   from the 23.05 ps shape, in a development build before the change), its
+   knot came out negative and the current changed sign outside the band.
 
 Knots out of range (Part 4)
    A piece whose free knot comes out negative would change sign inside it,
