@@ -17,7 +17,7 @@ PROFILE_REPORT := build/reports/profiles_$(CORNER).md
 SOURCES := $(wildcard tcl/*.tcl tcl/*/*.tcl) $(wildcard decks/*.sp) config/$(CORNER).tcl
 KIT_FILES := $(shell tclsh $(ISUPPLY) inputs $(CORNER))
 
-.PHONY: all deps lib devices equinv profiles test check bench clean
+.PHONY: all deps lib devices equinv profiles check-profiles test check bench clean
 
 all: deps lib devices equinv profiles
 
@@ -77,13 +77,19 @@ $(EQUINV_REPORT): $(PREDICTED)
 # invariant of its events, then the report
 profiles: $(PROFILE_REPORT)
 
-build/profiles/$(CORNER)/%.json: build/char/$(CORNER)/characterised $(wildcard tcl/profiles/*.tcl)
+build/profiles/$(CORNER)/%.json: build/char/$(CORNER)/characterised $(wildcard tcl/profiles/*.tcl) decks/playback.sp
 	$(ISUPPLY) profiles $(CORNER) $*
 
-$(PROFILE_REPORT): $(PROFILES) tcl/write/profile_report.tcl
+$(PROFILE_REPORT): $(PROFILES) tcl/write/profile_report.tcl tcl/write/profile_plot.tcl
 	mkdir -p build/reports
+	$(ISUPPLY) profile-plots $(CORNER)
 	$(ISUPPLY) profile-report $(CORNER) > $@.new
 	mv $@.new $@
+
+# Playback of every event rail of the profile libraries as built, at the
+# unseen points, against the transistor runs
+check-profiles:
+	$(ISUPPLY) check-profiles $(CORNER)
 
 # Committed outputs, each saying that it is generated and by what
 samples/sky130_fd_sc_hd__nand4_1_$(CORNER).lib: build/lib/$(CORNER)/cells/sky130_fd_sc_hd__nand4_1.lib
@@ -99,8 +105,13 @@ reports/steps_$(CORNER).md: build/char/$(CORNER)/characterised
 reports/equinv_$(CORNER).md: $(EQUINV_REPORT)
 	cp $< $@
 
+# Two plots of build/reports/profiles/ kept as samples beside the report
+PROFILE_SAMPLES := sky130_fd_sc_hd__clkinv_8.A.none.rise sky130_fd_sc_hd__nand4_1.A.B0C1D1.fall
+
 reports/profiles_$(CORNER).md: $(PROFILE_REPORT)
 	cp $< $@
+	mkdir -p reports/profiles
+	for sample in $(PROFILE_SAMPLES); do cp build/reports/profiles/$(CORNER)/$$sample.png reports/profiles/; done
 
 reports/devices_$(CORNER).md: build/devices/$(CORNER)/fitted $(SECOND)
 	mkdir -p reports
@@ -118,6 +129,7 @@ check: deps
 	$(MAKE) --no-print-directory -j 4 equinv || status=1; \
 	$(MAKE) --no-print-directory -j 4 profiles || status=1; \
 	$(ISUPPLY) profile-check $(CORNER) || status=1; \
+	$(MAKE) --no-print-directory check-profiles || status=1; \
 	tclsh tests/all.tcl built || status=1; \
 	$(ISUPPLY) abc $(CORNER) || status=1; \
 	$(ISUPPLY) listed $(CORNER) || status=1; \

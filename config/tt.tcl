@@ -35,8 +35,16 @@ dict set corner step {
 # spread over the cores
 dict set corner job_points 16
 
-# Refinement at half the bounds of delay and slew
-dict set corner refine {rounds 2 max_points 12 bound_pct 2.5 bound_ps 1.0}
+# Refinement of the arcs' grids. A centre misses when the bilinear estimate
+# of its delay or transition is off by more than half of bound_pct or
+# bound_ps. Its profile points miss at the profile thresholds, which are half
+# the playback bounds of 5 % or 20 uA on peaks, 5 % or 1 fC on charges and
+# 5 % or 2 ps on times, and are not halved again. Hidden events are not
+# refined, as their grid is the slews at one load.
+dict set corner refine {
+    rounds 2 max_points 12 bound_pct 2.5 bound_ps 1.0
+    profile {peak_pct 2.5 peak_floor 10e-6 charge_pct 2.5 charge_floor 0.5e-15 time_pct 2.5 time_floor 1e-12}
+}
 
 # Input edge: the straight ramp of the grid slew with each corner replaced by
 # a quadratic blend over blend of the ramp time, centred on the corner and
@@ -116,8 +124,21 @@ dict set corner integrator {per_ramp 160 per_transition 100 limit 2000000 settle
 dict set corner second_pass {iterations 400 tolerance 1e-6}
 
 # Unseen points of each chain arc: this many an edge, drawn log-uniformly off
-# the table's grid lines from this seed, and run apart from the tables
-dict set corner unseen {points 12 seed 1}
+# the table's grid lines from this seed, and run apart from the tables. The
+# profile playback draws its own points for every cell and chain from
+# profile_seed: profile_arc an output-arc edge and profile_hidden a
+# hidden-event edge, and one more inside a mixed grid cell where none of
+# them falls in one.
+dict set corner unseen {points 12 seed 1 profile_arc 6 profile_hidden 2 profile_seed 2}
+
+# Playback of rebuilt profiles at the unseen profile points: each peak within
+# peak_pct or peak_floor, the charge and every charge between consecutive
+# zero points within charge_pct or charge_floor, zero-point and peak times
+# within time_pct or time_floor, and a lobe below significance of the main
+# peak on either side compared as one of zero charge
+dict set corner playback {
+    peak_pct 5 peak_floor 20e-6 charge_pct 5 charge_floor 1e-15 time_pct 5 time_floor 2e-12 significance 0.1
+}
 
 # Each size is swept in steps of step V from 0 to its supply, with curves
 # Id(Vds) curves from half the supply to the supply, and the charge ramps

@@ -349,8 +349,8 @@ Rails left out (Part 4, Sign-off and the pending list)
    failing grid point, and the profile check fails when the list and the
    build disagree.
 
-Not built yet
--------------
+Built with the profile playback
+-------------------------------
 
 Profiles at unseen points (Part 4, Checks)
    Besides both peaks and the total charge, the playback check compares the
@@ -360,9 +360,54 @@ Profiles at unseen points (Part 4, Checks)
    the 10 % significance on either side is compared as one of zero charge. A
    shift of every profile, or two lobe charge errors that cancel, then fails.
 
+Pairing of lobes (Part 4, Checks)
+   A lobe runs from its zero point to the next, the last to the window's end.
+   Lobes pair only with lobes of their sign, as the longest common
+   subsequence that has the most pairs of two significant lobes, then the
+   most pairs, then the least sum of zero-time differences. The charge
+   between consecutive zero points is judged where both paired lobes have a
+   next zero point. The last lobe's charge is covered by the window's charge.
+
+The transistor side (Part 4, Checks)
+   The transistor run's peaks are the extremes of its samples over the
+   window and its charge is ngspice's meas integ, each less the leakage over
+   the lead, because the rebuilt profile holds no leakage. The transient deck
+   does not run meas max and min. The extremes of the same samples are what
+   they would return, and the deck and every cache key stay as they were.
+
+Where the playback leaves a rail out (Part 4, Sign-off and the pending list)
+   The judged item is an event's rail, as for the invariant, so an event
+   keeps a rail that meets its bounds. The profile build plays each library
+   back as written and read again, leaves out the rails that miss, and writes
+   it once more. make check-profiles plays the libraries back as built, so a
+   fault in the writer shows there as a rail left out that signoff/pending
+   does not list.
+
 Unseen points in mixed grid cells (Part 4)
    Every event with mixed grid cells has at least one unseen point inside one
-   of them.
+   of them. We take this a rail at a time: where no drawn point of an edge
+   lies in a mixed cell of a rail, one more is drawn inside such a cell.
+
+Unseen profile points of the chains (Part 4)
+   The chains keep their 12 unseen points an edge for the equivalent
+   inverters, and draw their profile points apart from the profile seed as
+   the kit cells do, so that the equivalent-inverter figures do not move.
+
+Refinement thresholds (Cell characterisation, Part 4)
+   The profile figures miss at 2.5 % or 10 uA, 2.5 % or 1 ps and 2.5 % or
+   0.5 fC, half the playback bounds, as the issue of the playback gives them.
+   The architecture's text read word for word would halve these again, as the
+   refinement does for delay and slew (1.25 % or 0.5 ps, unchanged). The
+   times judged are those of zero points and peaks, since half points and
+   end points jump inside a cell (review findings L4 and L5).
+
+Plots (Part 4)
+   The transistor run of a plot is its stored 256 shape samples, because
+   its waveform is deleted with its job. The plot and its DFT end where the
+   later end point of the two runs is as far again from the window's start.
+
+Not built yet
+-------------
 
 CI sample (CI and budgets)
    Any reduced CI run keeps all eight cells, so that ABC can map the small

@@ -1,7 +1,7 @@
 Current profiles
 ================
 
-This note describes the supply-current profiles as built (architecture Part 4, first half). Every transient job of the characterisation extracts the profile of each rail from its own waveform before the waveform is deleted. The profile library of each cell holds the points and piece charges of every grid point of every event with a few reference shapes, and a reconstruction at any slew and load inside the grid aligns a shape to interpolated points and scales it to the interpolated charges. doc/plan_changes.rst gives where the step reads the plan in a particular way.
+This note describes the supply-current profiles as built (architecture Part 4). Every transient job of the characterisation extracts the profile of each rail from its own waveform before the waveform is deleted. The profile library of each cell holds the points and piece charges of every grid point of every event with a few reference shapes, and a reconstruction at any slew and load inside the grid aligns a shape to interpolated points and scales it to the interpolated charges. Each event is then played back in ngspice at unseen slews and loads against direct transistor runs, and only what meets its bounds there stays in the library. doc/plan_changes.rst gives where the step reads the plan in a particular way.
 
 Design
 ------
@@ -20,6 +20,18 @@ Design
      - interpolation, lobe alignment in mixed grid cells, reference shapes, the time warp, the amplitude envelope and the invariant
    * - tcl/profiles/build.tcl
      - the library of one cell with the invariant of every event and rail, the check and the pending rows
+   * - tcl/characterise/unseen.tcl
+     - the unseen profile points of every event edge, drawn and run with the characterisation
+   * - tcl/characterise/refine.tcl
+     - the grid refinement, on delay, slew and the profile points of both rails
+   * - decks/playback.sp, tcl/profiles/playback.tcl
+     - the playback deck, its jobs, the transistor side, the rows of rails left out and the plots
+   * - tcl/profiles/replay.tcl
+     - the reduction of a playback job, which the runner calls in place of the transient reduction
+   * - tcl/profiles/judge.tcl
+     - lobes, their pairing and the figures of one rail at one point against their bounds
+   * - tcl/write/profile_plot.tcl
+     - the DFT on a uniform 1 ps grid and the gnuplot PNG of an event
    * - tcl/write/profile_report.tcl
      - reports/profiles_tt.md
 
@@ -30,7 +42,11 @@ Design
    * - Command
      - What it does
    * - ``bin/isupply profiles tt [cell ...]``
-     - writes build/profiles/tt/<cell>.json and <cell>.invariant from the characterisation
+     - writes build/profiles/tt/<cell>.json and <cell>.invariant from the characterisation, after the playback of every rail that holds the invariant
+   * - ``bin/isupply check-profiles tt [cell ...]``, ``make check-profiles``
+     - plays back every rail of every library at its unseen points and fails where one misses, or where a rail left out does not stand in signoff/pending as the build gives it
+   * - ``bin/isupply profile-plots tt``
+     - draws every event that a library holds into build/reports/profiles/tt/
    * - ``bin/isupply profile-check tt``
      - rebuilds every event and rail of every library and fails where the invariant misses, or where a rail left out does not stand in signoff/pending as the build gives it
    * - ``bin/isupply profile-report tt``
@@ -38,7 +54,7 @@ Design
    * - ``make profiles``
      - the libraries, one target a cell, and build/reports/profiles_tt.md
 
-`make` builds the libraries. `make check` runs the profile check after the libraries and then the tests of tests/built/, which read the build's libraries.
+`make` builds the libraries. `make check` runs the profile check and the playback check after the libraries and then the tests of tests/built/, which read the build's libraries.
 
 Extraction
 ----------
@@ -82,6 +98,81 @@ At every grid point we rebuild the profile with that grid point's own shape excl
 * The current changes sign outside the band only at the stored zero points.
 
 A lobe that only one grid point has can come from no other shape. There it takes that grid point's own shape, the invariant is still asked of the rest of the rebuild, and the report counts such grid points. A rail that misses is left out of its library and stands in signoff/pending as isupply:invariant:<cell>/<pin>/<side state>/<edge>/<rail> with its first failing grid point.
+
+Refinement on profile points
+----------------------------
+
+The grid refinement of the output arcs (doc/characterisation.rst) tests every interval centre on the profile points of both rails as well as on delay and slew. A centre misses where the mean of its four corners is off its own run by more than 2.5 % or 10 uA in a peak value, 2.5 % or 1 ps in a zero-point or peak time, or 2.5 % or 0.5 fC in a piece charge. These thresholds are half the playback bounds and are not halved again. Half-point and end-point times are not figures of their own, because the half point changes lobe and the end point jumps on a flat tail inside a cell (review findings L4 and L5), but the pieces around them are.
+
+An interval whose corners differ in point count or in the sign of the main peak on either rail and edge misses as a mixed cell, and one whose corners agree but whose signature differs between corners or from the centre's misses as a change of structure. Both rank above every numeric miss when the worst intervals are chosen for the index. An axis cures an interval only where the side midpoints' mean meets the centre on every figure and every signature agrees. What still misses after the refinement limit stands in signoff/pending as isupply:refine:<cell>/<pin>/<side state>/profiles with its counts and worst figure. Hidden events are not refined, as their grid is the slews at one load.
+
+Unseen points
+-------------
+
+Every event edge of every cell and chain gets unseen points of its own, drawn log-uniformly off its grid lines from a seed of the cell's own (the corner's ``unseen profile_seed`` plus the cell's place among the cells and chains).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Event edge
+     - Points
+   * - output arc
+     - 6, slew and load, each at least a tenth of its interval's log width from a grid line
+   * - hidden event
+     - 2, slew only, at the least load
+   * - either, with mixed grid cells
+     - one more inside a mixed cell of each rail, drawn by the seed, where none of the others falls in one
+
+They run at transistor level with the characterisation, at the step rule's step, through the runner and the cache, as pass profile-unseen. A hidden event's points take the longest window that its grid needed and are doubled further where they do not settle. They stay out of the tables, the refinement and the library's deck hash.
+
+Playback
+--------
+
+After the invariant, ``bin/isupply profiles`` writes the library, reads it back with its declared units, and rebuilds every rail that it holds at every unseen point of the event. Each rebuilt waveform becomes a PWL current source into a 1 ohm resistor in decks/playback.sp, one job an event edge, run through the runner and the cache with tcl/profiles/replay.tcl as its reduction. The reduction keeps ngspice's meas of the largest and least current and of the integral over the source's own window, and the extraction of the played waveform. A rail that misses at any point is left out of the library, which is written again, and stands in signoff/pending as isupply:profiles:<cell>/<pin>/<side state>/<edge>/<rail> with its worst figure and point.
+
+The transistor side of each point is the unseen run. Its peaks are the extremes of its samples over the whole window and its charge is ngspice's integral over the window, each less the leakage, because the rebuilt profile holds none. Both sides are judged figure by figure, each bound being the larger of a share of the transistor's value and a floor, a figure exactly at its bound passing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Bound
+   * - largest positive and largest negative current
+     - 5 % or 20 uA
+   * - charge over the whole window, tail included
+     - 5 % or 1 fC
+   * - time of each zero point and of each lobe's peak
+     - 5 % or 2 ps
+   * - charge between consecutive zero points
+     - 5 % or 1 fC
+
+A lobe runs from its zero point to the next, the last to the window's end, and is significant when its largest peak reaches 10 % of the main peak. Lobes of equal sign are paired in time order as a longest common subsequence, preferring pairs of two significant lobes, then more pairs, then the least sum of zero-time differences. A paired lobe that is significant on both sides is judged on its times and, where both sides have a next zero point, on its charge. A lobe significant on one side only, or present on one side only, is compared as one of zero charge, so its charge must lie within the charge bound. Two insignificant lobes are not compared. A profile played 2.5 ps late then fails on its times, and two lobes whose charge errors cancel fail on their own charges.
+
+``make check-profiles`` plays the libraries back as built. It fails where a rail in a library misses, where a rail left out does not stand in signoff/pending with the build's figures, and where a rail left out is still in its library.
+
+Plots and spectra
+-----------------
+
+``bin/isupply profile-plots`` draws every event that a library holds at its first unseen point, the transistor run as its stored shape samples and the rebuilt profile, both rails, over the DFT magnitude of each. The DFT resamples a waveform linearly on a uniform 1 ps grid, pads it with zeros to the first power of two holding at least twice the samples, and scales each bin by the step, so that bin 0 is the charge. The plot ends once the later end point of the two runs is as far again from the window's start, because a hidden event's window of several nanoseconds would otherwise put 65536 samples through tcllib's DFT for each trace. Both runs are cut alike, and frequencies are drawn up to 200 GHz.
+
+Faults
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - charge scaling dropped from the envelope
+     - tests/faults/profile_charge_scaling.patch
+     - ``bin/isupply profile-check``, on the piece charge of clkinv_8 A rise VGND
+   * - currents written in mA where uA is declared
+     - tests/faults/profile_current_unit.patch
+     - ``make check-profiles``, on the peak of clkinv_8 A rise VGND
 
 Results
 -------

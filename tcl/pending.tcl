@@ -5,7 +5,7 @@ namespace eval pending {}
 # pin and a side state, so that isupply:equinv:reduction and the other rows
 # of the step's plan are not taken for one.
 set pending::equinv_arc {^isupply:equinv:([^/:]+)/[^/]+/[^/]+$}
-set pending::decided "^isupply:(step:|refine:|fit:|equinv:reference/|invariant:)|$pending::equinv_arc"
+set pending::decided "^isupply:(step:|refine:|fit:|equinv:reference/|invariant:|profiles:\[^/\]+/)|$pending::equinv_arc"
 
 # Share of the build's number that a standing row may be off by
 set pending::tolerance_pct 0.5
@@ -69,7 +69,7 @@ proc pending::problems {pending descriptions {fits {}} {target_pct 10} {floors {
     set profiled {}
     foreach held $helds {
         lappend profiled [dict get $held cell]
-        foreach row [profiles::rows $held] {
+        foreach row [concat [profiles::rows $held] [playback::rows $held]] {
             dict set standing [lindex $row 0] [lindex $row 1]
         }
     }
@@ -93,7 +93,7 @@ proc pending::problems {pending descriptions {fits {}} {target_pct 10} {floors {
                 break
             }
         }
-        if {[regexp {^isupply:invariant:([^/]+)/} $key -> cell] && $cell in $profiled} {
+        if {[regexp {^isupply:(invariant|profiles):([^/]+)/} $key -> kind cell] && $cell in $profiled} {
             lappend problems "row no longer stands: $key"
             continue
         }
@@ -152,7 +152,8 @@ proc pending::disagreement {key row built floors} {
 # change over the figure, within the same part of itself. A refinement row's
 # percent and picoseconds are within the share, and its count of centres
 # and the slew and load of its worst centre are equal, as the corner's grid
-# fixes them. Each number of a fit row is within the share. The rows of the
+# fixes them. A profile refinement row is as pending::profile_tolerances
+# gives it. Each number of a fit row is within the share. The rows of the
 # reference inverters and of the equivalent-inverter arcs are as
 # pending::worst_tolerances gives them. Numbers in a key are part of the
 # key and match exactly.
@@ -175,6 +176,9 @@ proc pending::tolerances {key pieces numbers floors} {
             return [list $allowed [expr {$share * abs($percent)}]]
         }
         return [list $allowed [expr {abs($percent) * $allowed / abs($change)}]]
+    }
+    if {[regexp {^isupply:refine:[^/]+/[^/]+/[^/]+/profiles$} $key]} {
+        return [pending::profile_tolerances $form $numbers $share]
     }
     if {[string match isupply:refine:* $key]} {
         if {![regexp {^# interval centres .* worst # % \(# ps\) in .* at # ps, # fF$} $form]} {
@@ -199,7 +203,26 @@ proc pending::tolerances {key pieces numbers floors} {
     if {[string match isupply:invariant:* $key]} {
         return [pending::invariant_tolerances $form $numbers $share]
     }
+    if {[regexp {^isupply:profiles:[^/]+/} $key]} {
+        return [pending::playback_tolerances $form $numbers $share]
+    }
     error "no tolerance for the numbers of a row of this kind"
+}
+
+# A profile refinement row: its counts and the number of its worst figure
+# are equal, and so are the slew and load of that figure's centre. Its
+# percent and size are within the share.
+proc pending::profile_tolerances {form numbers share} {
+    if {$form eq $pending::profile_lead} {
+        return {0 0}
+    }
+    set worst {^, worst # % \(# (uA|ps|fC)\) in (rise|fall) (VPWR|VGND) (zero|peak|piece) # (time|value|charge) at # ps, # fF$}
+    if {[string first $pending::profile_lead $form] != 0
+        || ![regexp $worst [string range $form [string length $pending::profile_lead] end]]} {
+        error "no tolerance for the numbers of this refinement row"
+    }
+    lassign [lrange $numbers 2 3] percent size
+    return [list 0 0 [expr {$share * abs($percent)}] [expr {$share * abs($size)}] 0 0 0]
 }
 
 # A profile rail's row: its counts of grid points and the slew and load of
@@ -236,6 +259,25 @@ proc pending::invariant_tolerances {form numbers share} {
             lappend tolerances [expr {$kind eq "equal" ? 0 : $share * abs($number)}]
             incr place
         }
+    }
+    return $tolerances
+}
+
+# A played-back rail's row: its counts of points, the numbers in its
+# figure's name, its bound and the slew and load of its worst point are
+# equal, and the figure's percent and size are within the share. A rebuild
+# that stopped is compared word for word.
+set pending::playback_lead "the played-back reconstruction misses at # of # unseen points, worst "
+
+proc pending::playback_tolerances {form numbers share} {
+    if {[string first $pending::playback_lead $form] != 0} {
+        error "no tolerance for the numbers of this row"
+    }
+    set pieces [lrange [split $form #] 1 end]
+    set tolerances {}
+    foreach piece $pieces number $numbers {
+        set kind [expr {[regexp {^ (%|uA against|ps against|fC against)} $piece] ? "share" : "equal"}]
+        lappend tolerances [expr {$kind eq "share" ? $share * abs($number) : 0}]
     }
     return $tolerances
 }
@@ -283,10 +325,11 @@ proc pending::standing {description} {
         }
     }
 
-    # Worst miss an arc
+    # Worst timing miss an arc
     set worst [dict create]
     set intervals [dict create]
     foreach miss [dict get $description misses] {
+        if {[dict exists $miss rail]} continue
         set key "isupply:refine:$name/[dict get $miss pin]/[dict get $miss state]"
         dict set intervals $key [list [dict get $miss slew] [dict get $miss load]] 1
         set ratio [expr {[dict get $miss error] / [dict get $miss bound]}]
@@ -296,6 +339,46 @@ proc pending::standing {description} {
     }
     dict for {key miss} $worst {
         lappend rows [list $key "[dict size [dict get $intervals $key]] interval centres off the bilinear estimate by more than half the bound after the refinement limit, worst [format %.3g [dict get $miss pct]] % ([format %.3g [expr {[dict get $miss error] * 1e12}]] ps) in [dict get $miss edge] [dict get $miss figure] at [format %.4g [expr {[dict get $miss slew] * 1e12}]] ps, [format %.4g [expr {[dict get $miss load] * 1e15}]] fF"]
+    }
+    lappend rows {*}[pending::profile_rows $name [dict get $description misses]]
+    return $rows
+}
+
+# Unit and scale of each quantity of a profile figure
+set pending::profile_units {peak {uA 1e6} time {ps 1e12} charge {fC 1e15}}
+
+set pending::profile_lead "# interval centres off the bilinear estimate of the profile points by more than the refinement thresholds after the refinement limit, # of them with mixed corners or differing signatures"
+
+# Profile misses an arc: its interval centres off, those of them without an
+# estimate, and its worst figure. A mixed or structure miss carries its kind.
+proc pending::profile_rows {name misses} {
+    set intervals [dict create]
+    set unlike [dict create]
+    set worst [dict create]
+    foreach miss $misses {
+        if {![dict exists $miss rail]} continue
+        set key "isupply:refine:$name/[dict get $miss pin]/[dict get $miss state]/profiles"
+        set centre [list [dict get $miss slew] [dict get $miss load]]
+        dict set intervals $key $centre 1
+        if {[dict exists $miss kind]} {
+            dict set unlike $key $centre 1
+            continue
+        }
+        set ratio [expr {[dict get $miss error] / [dict get $miss bound]}]
+        if {![dict exists $worst $key] || $ratio > [dict get $worst $key error] / [dict get $worst $key bound]} {
+            dict set worst $key $miss
+        }
+    }
+    set rows {}
+    dict for {key centres} $intervals {
+        set count [expr {[dict exists $unlike $key] ? [dict size [dict get $unlike $key]] : 0}]
+        set reason [string map [list "# interval" "[dict size $centres] interval" "# of them" "$count of them"] $pending::profile_lead]
+        if {[dict exists $worst $key]} {
+            set miss [dict get $worst $key]
+            lassign [dict get $pending::profile_units [dict get $miss quantity]] unit scale
+            append reason ", worst [format %.3g [dict get $miss pct]] % ([format %.3g [expr {[dict get $miss error] * $scale}]] $unit) in [dict get $miss edge] [string toupper [dict get $miss rail]] [dict get $miss figure] at [format %.4g [expr {[dict get $miss slew] * 1e12}]] ps, [format %.4g [expr {[dict get $miss load] * 1e15}]] fF"
+        }
+        lappend rows [list $key $reason]
     }
     return $rows
 }

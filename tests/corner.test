@@ -80,6 +80,14 @@ test corner-15 {a corner without its edge} -body {
     set message
 } -result {corner file config/tt.tcl: lacks edge blend, lacks edge segments}
 
+test corner-20 {the refinement's profile thresholds: one missing, a zero floor and a garbled share} -body {
+    set corner $tt
+    dict unset corner refine profile time_floor
+    catch {corner::check config/tt.tcl $corner tt} message
+    list $message [corner_problem {refine profile peak_floor} 0] [corner_problem {refine profile charge_pct} 2.5%] \
+        [corner_problem {refine profile charge_floor} 1e-18]
+} -result {{corner file config/tt.tcl: lacks refine profile time_floor} {corner file config/tt.tcl: refine profile peak_floor 0 is not above 0} {corner file config/tt.tcl: refine profile charge_pct '2.5%' is not a number} {}}
+
 test corner-12 {an unknown corner} -body {
     corner::read $project nokit
 } -returnCodes error -match glob -result {unknown corner nokit: no */config/nokit.tcl}

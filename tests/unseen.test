@@ -64,4 +64,87 @@ test unseen-draw-4 {a seed of 0 and a garbled seed} -body {
         [catch {unseen::draw garbled 1 $slews $loads} second] $second
 } -result {1 {unseen seed '0' is not a whole number from 1 to 2147483646} 1 {unseen seed '1x' is not a whole number from 1 to 2147483646}}
 
+# PROFILE POINTS
+
+# Every point off the grid lines and inside the grid, in both axes
+proc unseen_clear {points slews loads} {
+    foreach point $points {
+        lassign $point slew load
+        if {$slew <= [lindex $slews 0] || $slew >= [lindex $slews end] || [unseen::near $slew $slews 0.1]} {
+            return "slew $slew on a line or outside"
+        }
+        if {[llength $loads] > 1 && ($load <= [lindex $loads 0] || $load >= [lindex $loads end] || [unseen::near $load $loads 0.1])} {
+            return "load $load on a line or outside"
+        }
+    }
+    return clear
+}
+
+test unseen-profile-1 {six points an arc edge, the same twice from one seed, all off the lines} -body {
+    set first 12345
+    set second 12345
+    set a [unseen::profile_draw first 6 $slews $loads {VPWR {} VGND {}}]
+    set b [unseen::profile_draw second 6 $slews $loads {VPWR {} VGND {}}]
+    list [llength $a] [expr {$a eq $b}] [unseen_clear $a $slews $loads]
+} -result {6 1 clear}
+
+test unseen-profile-2 {a hidden edge draws slews at its one load} -body {
+    set seed 777
+    set points [unseen::profile_draw seed 2 $slews {5e-16} {VPWR {} VGND {}}]
+    list [llength $points] [lsort -unique [lmap point $points {lindex $point 1}]] [unseen_clear $points $slews {5e-16}]
+} -result {2 5e-16 clear}
+
+# The cells lie where no plain draw from this seed falls, so each rail's
+# mixed cell receives a point of its own, inside it and off its lines
+test unseen-profile-3 {a mixed cell on each rail receives a point} -body {
+    set seed 12345
+    set plain [unseen::profile_draw seed 6 $slews $loads {VPWR {} VGND {}}]
+    set empty {}
+    for {set i 0} {$i < 6} {incr i} {
+        for {set j 0} {$j < 6} {incr j} {
+            if {![unseen::in_cells [lindex $plain 0] $slews $loads [list [list $i $j]]]
+                && ![unseen::in_cells [lindex $plain 1] $slews $loads [list [list $i $j]]]
+                && ![unseen::in_cells [lindex $plain 2] $slews $loads [list [list $i $j]]]
+                && ![unseen::in_cells [lindex $plain 3] $slews $loads [list [list $i $j]]]
+                && ![unseen::in_cells [lindex $plain 4] $slews $loads [list [list $i $j]]]
+                && ![unseen::in_cells [lindex $plain 5] $slews $loads [list [list $i $j]]]} {
+                lappend empty [list $i $j]
+            }
+        }
+    }
+    set seed 12345
+    set points [unseen::profile_draw seed 6 $slews $loads [dict create VGND [lrange $empty 0 0] VPWR [lrange $empty 1 1]]]
+    list [llength $points] [expr {[lrange $points 0 5] eq $plain}] \
+        [unseen::in_cells [lindex $points 6] $slews $loads [lrange $empty 0 0]] \
+        [unseen::in_cells [lindex $points 7] $slews $loads [lrange $empty 1 1]] \
+        [unseen_clear $points $slews $loads]
+} -result {8 1 1 1 clear}
+
+test unseen-profile-4 {a mixed cell that a drawn point already holds takes no more} -body {
+    set seed 12345
+    set plain [unseen::profile_draw seed 6 $slews $loads {}]
+    set held {}
+    for {set i 0} {$i < 6} {incr i} {
+        for {set j 0} {$j < 6} {incr j} {
+            if {[unseen::in_cells [lindex $plain 0] $slews $loads [list [list $i $j]]]} {
+                set held [list $i $j]
+            }
+        }
+    }
+    set seed 12345
+    llength [unseen::profile_draw seed 6 $slews $loads [dict create VPWR [list $held]]]
+} -result 6
+
+test unseen-profile-5 {a point inside a cell of a one-load grid} -body {
+    set seed 99
+    set point [unseen::inside seed $slews {5e-16} {2 0}]
+    list [unseen::in_cells $point $slews {5e-16} {{2 0}}] [lindex $point 1] [unseen::near [lindex $point 0] $slews 0.1]
+} -result {1 5e-16 0}
+
+test unseen-profile-6 {the profile seed of a cell and of a name the corner lacks} -body {
+    set corner [dict create unseen {profile_seed 2} cells {a {} b {}} chains {c {}}]
+    list [unseen::profile_seed $corner a] [unseen::profile_seed $corner c] \
+        [catch {unseen::profile_seed $corner nokit_cell} message] $message
+} -result {33614 67228 1 {nokit_cell is no cell or chain of the corner}}
+
 cleanupTests

@@ -80,13 +80,16 @@ proc cell::run {context state_variable jobs} {
         set cell [dict get $result identity cell]
         # Unseen points stay out of the library's deck hash, since no table
         # holds them
-        if {![string match *unseen [dict get $result identity pass]]} {
+        if {![string match *unseen* [dict get $result identity pass]]} {
             dict update state keys keys {
                 dict lappend keys $cell [dict get $result key]
             }
         }
         # ngspice CPU by kind of pass
         set pass [regsub {[0-9]+$} [regsub {^coarse-.*$} [dict get $result identity pass] coarse] ""]
+        if {[string match *profile-unseen* [dict get $result identity pass]]} {
+            set pass profile-unseen
+        }
         set seconds [dict get $result cpu]
         if {[dict exists $state cpu $cell $pass]} {
             set seconds [expr {$seconds + [dict get $state cpu $cell $pass]}]
@@ -110,6 +113,7 @@ proc cell::characterise {context names} {
     grid::pass $context state
     refine::pass $context state
     unseen::pass $context state
+    unseen::profile_pass $context state
     return [cell::results $state]
 }
 

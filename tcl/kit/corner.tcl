@@ -14,11 +14,16 @@ set corner::required {
     {step floors charge_vpwr} {step floors charge_vgnd}
     job_points
     {refine rounds} {refine max_points} {refine bound_pct} {refine bound_ps}
+    {refine profile peak_pct} {refine profile peak_floor} {refine profile charge_pct}
+    {refine profile charge_floor} {refine profile time_pct} {refine profile time_floor}
     {window lead} {window settle} {window settle_per_slew} {window hidden_settle} {window settled_pct}
     {window charge_stretch} {window charge_pct} {window charge_floor} {window extensions}
     {edge blend} {edge segments}
     {charge_agreement pct} {charge_agreement absolute}
     cells chains references {unseen points} {unseen seed}
+    {unseen profile_arc} {unseen profile_hidden} {unseen profile_seed}
+    {playback peak_pct} {playback peak_floor} {playback charge_pct} {playback charge_floor}
+    {playback time_pct} {playback time_floor} {playback significance}
     {integrator per_ramp} {integrator per_transition} {integrator limit} {integrator settled_pct}
     {second_pass iterations} {second_pass tolerance}
     {devices cells} {devices chains}
@@ -37,6 +42,10 @@ set corner::positive {
     {step floors peak_vgnd} {step floors opposite_vpwr} {step floors opposite_vgnd}
     {step floors charge_vpwr} {step floors charge_vgnd}
     {refine bound_pct} {refine bound_ps}
+    {refine profile peak_pct} {refine profile peak_floor} {refine profile charge_pct}
+    {refine profile charge_floor} {refine profile time_pct} {refine profile time_floor}
+    {playback peak_pct} {playback peak_floor} {playback charge_pct} {playback charge_floor}
+    {playback time_pct} {playback time_floor} {playback significance}
     {window settle} {window settle_per_slew} {window hidden_settle} {window settled_pct}
     {window charge_stretch} {window charge_pct} {window charge_floor}
     {edge blend} {charge_agreement pct} {charge_agreement absolute}
@@ -49,6 +58,7 @@ set corner::positive {
 set corner::counts {
     {slew points} 2 {load points} 2 {largest_load points} 2 job_points 1
     {refine rounds} 0 {refine max_points} 2 {window extensions} 0 {edge segments} 1 {unseen points} 1 {unseen seed} 1
+    {unseen profile_arc} 1 {unseen profile_hidden} 1 {unseen profile_seed} 1
     {integrator per_ramp} 1 {integrator per_transition} 1 {integrator limit} 1 {second_pass iterations} 1
     {devices sweep curves} 2 {devices small_signal biases} 2 {devices fit iterations} 1
 }

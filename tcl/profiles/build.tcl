@@ -23,8 +23,9 @@ proc profiles::provenance {root description} {
 
 # INVARIANT OF A CELL
 
-# Shapes and the invariant of every event and rail. A rail that misses the
-# invariant is left out of the library.
+# Shapes and the invariant of every event and rail, then the playback of
+# the library as written at the unseen points. A rail that misses either is
+# left out of the library.
 proc profiles::build_cell {root corner description} {
     set events [profiles::events $description]
     set shapes [dict create]
@@ -36,13 +37,29 @@ proc profiles::build_cell {root corner description} {
             dict set shapes $name $rail $chosen
             dict set held $name $rail [profiles::summary $event $rail $invariant]
             dict set held $name $rail shapes [llength $chosen]
+            dict set held $name $rail kind [dict get $event kind]
         }
     }
     set cell [dict get $description name]
+    set name [dict get $corner name]
+    set path [profiles::library_path $root $name $cell]
+    set provenance [profiles::provenance $root $description]
     set kept [profiles::kept_rails $events $held]
-    files::write [profiles::library_path $root $corner $cell] \
-        [profiles::library_json $cell $corner $events $shapes [profiles::provenance $root $description] $kept]
-    files::write [profiles::held_path $root $corner $cell] [dict create cell $cell events $held]\n
+    files::write $path [profiles::library_json $cell $name $events $shapes $provenance $kept]
+
+    # Playback from the file, so that its declared units are read
+    set played [playback::cell $root $corner [profiles::read_library $path] $description]
+    dict for {event rails} [dict get $played outcome] {
+        dict for {rail result} $rails {
+            dict set held $event $rail playback [playback::summary $result]
+            if {![dict get $result pass]} {
+                dict set kept $event [lsearch -all -inline -not -exact [dict get $kept $event] $rail]
+            }
+        }
+    }
+    files::write $path [profiles::library_json $cell $name $events $shapes $provenance $kept]
+    files::write [profiles::held_path $root $name $cell] [dict create cell $cell events $held \
+        playback_cpu [dict get $played cpu]]\n
     return $held
 }
 
@@ -220,7 +237,8 @@ proc profiles::unlisted {held rows library} {
     }
     dict for {name rails} [dict get $held events] {
         dict for {rail summary} $rails {
-            if {[dict get $summary pass] && !([dict exists $holds $name] && $rail in [dict get $holds $name])} {
+            set played [expr {![dict exists $summary playback] || [dict get $summary playback pass]}]
+            if {[dict get $summary pass] && $played && !([dict exists $holds $name] && $rail in [dict get $holds $name])} {
                 lappend problems "$name/$rail held the invariant when built but is not in the library"
             }
         }

@@ -47,6 +47,9 @@ proc run::jobs {root corner context jobs} {
         dict set settings cache $cache_folder
         dict set settings ngspice [dict get $context ngspice]
         files::write [file join $folder job.tcl] $settings
+        if {[dict exists $job reducer]} {
+            files::write [file join $folder reducer] [dict get $job reducer]\n
+        }
         lappend pending [list $name $known $folder]
     }
     if {[llength $pending] == 0} {

@@ -87,6 +87,119 @@ proc profile_report::miss_rows {helds} {
     return $rows
 }
 
+# PLAYBACK
+
+# Kind of a judged figure by its name
+proc profile_report::figure_kind {name} {
+    if {[string match "*peak time*" $name] || [string match "*zero time*" $name]} {
+        return time
+    }
+    if {[string match "*charge*" $name]} {
+        return charge
+    }
+    return peak
+}
+
+# Worst figure of each kind over the played points of some rails, each
+# {ratio text}, and the count of points
+proc profile_report::played_worst {summaries} {
+    set worst [dict create peak {} charge {} time {}]
+    set points 0
+    foreach summary $summaries {
+        foreach point [dict get $summary points] {
+            incr points
+            if {[dict exists $point error]} continue
+            set place [format "%.4g ps, %.4g fF" [expr {[dict get $point slew] * 1e12}] [expr {[dict get $point load] * 1e15}]]
+            foreach figure [dict get $point judgment figures] {
+                set kind [profile_report::figure_kind [dict get $figure name]]
+                set ratio [dict get $figure ratio]
+                if {[dict get $worst $kind] eq "" || $ratio > [lindex [dict get $worst $kind] 0]} {
+                    dict set worst $kind [list $ratio "[dict get $summary rail] [playback::figure_text $figure] at $place"]
+                }
+            }
+        }
+    }
+    return [list $worst $points]
+}
+
+# One row per cell and event class, worst first by the largest ratio
+proc profile_report::playback_rows {helds} {
+    set rows {}
+    foreach held $helds {
+        foreach kind {arc hidden} label {"output arcs" "hidden events"} {
+            set summaries {}
+            set missed 0
+            dict for {name rails} [dict get $held events] {
+                dict for {rail summary} $rails {
+                    if {![dict exists $summary playback] || [dict get $summary kind] ne $kind} continue
+                    lappend summaries [dict merge [dict get $summary playback] [dict create rail $rail]]
+                    incr missed [expr {![dict get $summary playback pass]}]
+                }
+            }
+            if {[llength $summaries] == 0} continue
+            lassign [profile_report::played_worst $summaries] worst points
+            set largest [tcl::mathfunc::max {*}[lmap kind_name {peak charge time} {
+                expr {[dict get $worst $kind_name] eq "" ? 0 : [lindex [dict get $worst $kind_name] 0]}
+            }]]
+            set cells [lmap kind_name {peak charge time} {
+                expr {[dict get $worst $kind_name] eq "" ? "none" : [format "%.2f, %s" {*}[dict get $worst $kind_name]]}
+            }]
+            lappend rows [list $largest "| [dict get $held cell] | $label | [llength $summaries] | $points | $missed | [join $cells { | }] |"]
+        }
+    }
+    return [lmap row [lsort -real -decreasing -index 0 $rows] {lindex $row 1}]
+}
+
+proc profile_report::playback_misses {helds} {
+    set rows {}
+    foreach held $helds {
+        foreach row [playback::rows $held] {
+            lassign $row key reason
+            lappend rows "| [string range $key [string length isupply:profiles:] end] | $reason |"
+        }
+    }
+    return $rows
+}
+
+# ngspice CPU of the unseen profile points, from the characterisations
+proc profile_report::unseen_cpu {root corner helds} {
+    set parts {}
+    set total 0.0
+    foreach held $helds {
+        set cell [dict get $held cell]
+        set description [files::read [file join $root build char $corner $cell.tcl]]
+        if {![dict exists $description cpu profile-unseen]} {
+            error "the characterisation of $cell records no CPU of its unseen profile points"
+        }
+        set seconds [dict get $description cpu profile-unseen]
+        set total [expr {$total + $seconds}]
+        lappend parts [format "%s %.1f s" $cell $seconds]
+    }
+    return [format "The transistor runs at the unseen points, with their coarse runs for the step rule, took %.1f s of ngspice CPU (%s)." $total [join $parts {, }]]
+}
+
+proc profile_report::playback_section {root corner helds} {
+    set lines [list "" "## Playback at unseen points" ""]
+    lappend lines "Each event edge is run at transistor level at unseen points drawn log-uniformly off its grid lines from a seed of its cell's own, 6 an output-arc edge and 2 a hidden-event edge, and one more inside a mixed grid cell of each rail where none falls in one. Every rail that the library holds is rebuilt there from the library file, written as a PWL current source into decks/playback.sp and run in ngspice. ngspice's meas of the largest positive and negative current and of the charge over the whole window is compared with the transistor run, whose peaks are its sample extremes and whose charge is ngspice's integral less the leakage. Zero-point and peak times and the charge between consecutive zero points are compared lobe by lobe, paired in time order from the input's 50 % crossing, with a lobe below 10 % of the main peak on either side compared as one of zero charge. Bounds are 5 % or 20 uA on peaks, 5 % or 1 fC on charges and 5 % or 2 ps on times."
+    lappend lines "" "Each worst figure is given as its ratio to its bound (1 is the bound), then in words. A rail that misses at any point is left out of the library and stands in signoff/pending."
+    lappend lines "" "| Cell | Event class | Rails played | Points | Rails missing | Worst peak | Worst charge | Worst time |" \
+        "| --- | --- | ---: | ---: | ---: | --- | --- | --- |" {*}[profile_report::playback_rows $helds]
+    set misses [profile_report::playback_misses $helds]
+    lappend lines "" "### Rails left out by the playback" ""
+    if {[llength $misses] == 0} {
+        lappend lines "Every played rail meets its bounds at every unseen point."
+    } else {
+        lappend lines "| Event and rail | Why |" "| --- | --- |" {*}$misses
+    }
+    set cpu 0.0
+    foreach held $helds {
+        set cpu [expr {$cpu + [dict get $held playback_cpu]}]
+    }
+    lappend lines "" [format "The playback jobs took %.1f s of ngspice CPU in all, as recorded when each ran." $cpu]
+    lappend lines "" [profile_report::unseen_cpu $root $corner $helds]
+    return $lines
+}
+
 proc profile_report::report {root corner helds} {
     set lines [list "# Current profiles at $corner" ""]
     lappend lines "Generated by make profiles (bin/isupply profile-report $corner) from the profile libraries in build/profiles/$corner/. Do not edit."
@@ -118,6 +231,7 @@ proc profile_report::report {root corner helds} {
     } else {
         lappend lines "| Event and rail | Why |" "| --- | --- |" {*}$misses
     }
-    lappend lines "" "## Not run" "" "Playback of reconstructed profiles at unseen points, the refinement on profile points and the plots with their spectra are not built yet, so no profile has been judged against a transistor run at a point that it was not built from."
+    lappend lines {*}[profile_report::playback_section $root $corner $helds]
+    lappend lines "" "## Plots" "" "make profiles draws every event that its library holds at its first unseen point into build/reports/profiles/$corner/, the transistor run as its stored shape samples and the rebuilt profile, both rails, above the DFT magnitude of each on a 1 ps grid. Two of them, sky130_fd_sc_hd__clkinv_8.A.none.rise.png and sky130_fd_sc_hd__nand4_1.A.B0C1D1.fall.png, are copied by make reports/profiles_$corner.md into reports/profiles/ as samples of this run."
     return [join $lines \n]
 }

@@ -1,0 +1,10 @@
+* {title}
+{sources}
+.control
+set filetype=binary
+tran {step} {stop}
+{measures}
+echo "plays {count}"
+write playback {vectors}
+.endc
+.end

@@ -23,8 +23,8 @@ tcl/ holds one folder a part of the architecture and one file a concern, with tc
 | | load.tcl | the largest-load sweep |
 | | step.tcl | the time step rule, the study that sets R, coarse runs, the rule check and the step report |
 | | grid.tcl | table keys, grid points, the base grid pass and the doubling of hidden-event windows |
-| | refine.tcl | centre and side points, misses, the axis split and one refinement round |
-| | unseen.tcl | the fixed-seed draw of each chain's unseen points and the pass that runs them |
+| | refine.tcl | centre and side points, misses on delay, slew and the profile points of both rails, the axis split and one refinement round |
+| | unseen.tcl | the fixed-seed draws of each chain's unseen points and of every event edge's unseen profile points, and the passes that run them |
 | | reduce.tcl | reduction of one job folder, run by bin/run-job after ngspice |
 | | measure.tcl | wave readers, crossings, integrals and energy |
 | tcl/equinv/ | equinv.tcl | the reduction of each arc to a chain of equivalent inverters and its predictions at the judged points |
@@ -34,9 +34,13 @@ tcl/ holds one folder a part of the architecture and one file a concern, with tc
 | tcl/profiles/ | extract.tcl | the points, pieces, powers and shape of one rail, sourced by tcl/characterise/reduce.tcl |
 | | library.tcl | the events of a characterisation, the profile library's JSON writer and reader, point counts and mixed grid cells |
 | | reconstruct.tcl | interpolation, lobe alignment, reference shapes, the time warp, the amplitude envelope and the invariant |
-| | build.tcl | the library of one cell with its shapes and invariant, the check and the pending rows |
+| | build.tcl | the library of one cell with its shapes, invariant and playback, the check and the pending rows |
+| | playback.tcl | the playback deck and jobs, the transistor side, the outcome of every rail, its pending rows and the plots |
+| | replay.tcl | reduction of a playback job, run by bin/run-job in place of tcl/characterise/reduce.tcl |
+| | judge.tcl | lobes, their pairing and the figures of one rail at one point against the playback bounds |
 | tcl/write/ | liberty.tcl | per-cell and merged Liberty |
 | | plot.tcl | the gnuplot PNG of the histograms |
+| | profile_plot.tcl | the DFT of a profile on a uniform grid and the gnuplot PNG of an event |
 | | profile_report.tcl | reports/profiles_tt.md |
 | tcl/ | pending.tcl | the standing items of a cell and the check of signoff/pending |
 
@@ -46,7 +50,7 @@ Job folders are build/run/<corner>/<job>, and the make file of a run is build/ru
 
 ## Cache
 
-The cache key covers the code of tcl/characterise/reduce.tcl and of every file that it sources, tcl/profiles/extract.tcl among them, listed in `cache::reducing_files`. tests/cache.test follows the sources of the reduction in a child interpreter and fails when a file that it reaches is missing from that list.
+The cache key covers the code of tcl/characterise/reduce.tcl and of every file that it sources, tcl/profiles/extract.tcl among them, listed in `cache::reducing_files`. tests/cache.test follows the sources of the reduction in a child interpreter and fails when a file that it reaches is missing from that list. A job may name its own reduction (the playback's is tcl/profiles/replay.tcl), which the runner writes into the job folder as `reducer`. Such jobs are keyed by the code of that reduction and what it sources, `playback::reducing_files`, and not by the model files.
 
 ## Comments
 

@@ -1,6 +1,6 @@
 # isupply-datasheet
 
-isupply-datasheet is a Tcl 8.6 characteriser for the sky130 standard cells. We run ngspice on the transistor netlists of sky130_fd_sc_hd cells with the kit's own device models and turn the measurements into Liberty with supply-current data: delay and slew tables, the supply charge of both rails, internal energy, pin capacitance and leakage. Every number comes from our own runs, and no table is taken from a shipped Liberty file. The first corner is tt (1.8 V, 25 C). The cells characterised now are sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__nand4_1, and two four-stage inverter chains of our own, isupply_invchain_lvt (lvt devices at 1.8 V) and isupply_invchain_5v0 (5 V devices at 5.0 V), each at its own supply. The device sizes of the eight cells and the chains are swept and fitted with the alpha-power law. Each arc is also reduced to a chain of equivalent inverters, integrated in Tcl with the tuned device fits, and its delay, transition and rail peaks are compared with the transistor runs. Every event of every cell keeps its supply-current profile of each rail as zero points, peaks, half and end points and the charge between them at every grid point, with reference shapes, in a profile library a cell, and a reconstruction at any slew and load inside the grid aligns a shape to the interpolated points and scales it to the interpolated charges. The parts of the design that are not built yet, such as the other cells and the playback of profiles at unseen points, each stand as a row in signoff/pending.
+isupply-datasheet is a Tcl 8.6 characteriser for the sky130 standard cells. We run ngspice on the transistor netlists of sky130_fd_sc_hd cells with the kit's own device models and turn the measurements into Liberty with supply-current data: delay and slew tables, the supply charge of both rails, internal energy, pin capacitance and leakage. Every number comes from our own runs, and no table is taken from a shipped Liberty file. The first corner is tt (1.8 V, 25 C). The cells characterised now are sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__nand4_1, and two four-stage inverter chains of our own, isupply_invchain_lvt (lvt devices at 1.8 V) and isupply_invchain_5v0 (5 V devices at 5.0 V), each at its own supply. The device sizes of the eight cells and the chains are swept and fitted with the alpha-power law. Each arc is also reduced to a chain of equivalent inverters, integrated in Tcl with the tuned device fits, and its delay, transition and rail peaks are compared with the transistor runs. Every event of every cell keeps its supply-current profile of each rail as zero points, peaks, half and end points and the charge between them at every grid point, with reference shapes, in a profile library a cell, and a reconstruction at any slew and load inside the grid aligns a shape to the interpolated points and scales it to the interpolated charges. Each profile is played back in ngspice at unseen slews and loads against direct transistor runs, and a rail that misses its bounds there is left out of the library and listed. The parts of the design that are not built yet, such as the other cells, and every rail left out each stand as a row in signoff/pending.
 
 ## Tools
 
@@ -10,7 +10,7 @@ isupply-datasheet is a Tcl 8.6 characteriser for the sky130 standard cells. We r
 | OpenSTA | `sta` | reads the Liberty files in sign-off, times the small design |
 | Yosys | `yosys`, `yosys-abc` | reads the Liberty files, maps the small design; ABC's Liberty reader in `make check` |
 | Icarus Verilog | `iverilog` | the test of how SDF COND entries are applied |
-| tcllib | `tclsh` packages | tests (tcltest), cache keys (sha256), the device fitter (math::optimize) |
+| tcllib | `tclsh` packages | tests (tcltest), cache keys (sha256), the device fitter (math::optimize), profile libraries (json), profile spectra (math::fourier) |
 | gnuplot | `gnuplot` | the equivalent-inverter error histograms; profile and spectrum plots |
 | signoff | `signoff` | the project's sign-off |
 
@@ -21,7 +21,8 @@ A library is signed off only when the last line of `signoff` reads SIGNOFF PASS.
 | Command | What it does |
 | --- | --- |
 | `make` | runs the main job on the default corner (tt) and writes build/lib/tt/cells/<cell>.lib, build/lib/tt/merged/isupply_tt.lib, the chain libraries, the device fits, reference-inverter runs and second-pass fits in build/devices/tt/, the equivalent-inverter predictions in build/equinv/tt/ with their report and histograms in build/reports/, and the profile libraries in build/profiles/tt/ with their report |
-| `make check` | runs the tests (tcltest, closing line "N passed, N failed"), builds the default corner, the device fits, the equivalent-inverter predictions and the profile libraries, checks the reconstruction invariant on every event and rail of every library (`bin/isupply profile-check tt`) and runs the tests of tests/built/ on the build, reads every library with ABC's Liberty reader (`bin/isupply abc tt`), checks signoff/pending against the build (`bin/isupply listed tt`), runs `signoff run signoff/sky130hd_tt.toml` for the per-cell view and then with `-D view=merged`, then `signoff run` on signoff/isupply_invchain_lvt.toml and signoff/isupply_invchain_5v0.toml, and prints signoff/pending last |
+| `make check-profiles` | plays back every rail of every profile library as built at its unseen points in ngspice and fails where one misses or where a rail left out is not listed |
+| `make check` | runs the tests (tcltest, closing line "N passed, N failed"), builds the default corner, the device fits, the equivalent-inverter predictions and the profile libraries, checks the reconstruction invariant on every event and rail of every library (`bin/isupply profile-check tt`), plays every rail of every library back at its unseen points (`make check-profiles`) and runs the tests of tests/built/ on the build, reads every library with ABC's Liberty reader (`bin/isupply abc tt`), checks signoff/pending against the build (`bin/isupply listed tt`), runs `signoff run signoff/sky130hd_tt.toml` for the per-cell view and then with `-D view=merged`, then `signoff run` on signoff/isupply_invchain_lvt.toml and signoff/isupply_invchain_5v0.toml, and prints signoff/pending last |
 
 `bin/isupply waveform tt` prints the input edge of the characterisation as `signoff`'s `[models] waveform` line, which signoff/sky130hd_tt.toml holds.
 
@@ -46,7 +47,8 @@ On a fresh Debian machine both commands install what is missing when run as root
 | reports/equinv_tt.md, build/reports/equinv_tt.png | the committed per-arc errors, pin capacitances and the delay-error histogram of each device flavour, written by `bin/isupply equinv-report tt`, and the histograms as a gnuplot PNG |
 | build/profiles/tt/<cell>.json | the profile library of a cell: for every event edge and rail the points and piece charges of every grid point and the reference shapes, in declared units (ps, uA, fC, uW, fF) with the deck hash, ngspice version and commit, written by `bin/isupply profiles tt` |
 | build/profiles/tt/<cell>.invariant | the reconstruction invariant's figures of every event and rail, the shapes kept and the rails left out |
-| reports/profiles_tt.md | the committed profile report: per cell and rail the events, point counts, mixed grid cells and the invariant's worst figures, written by `bin/isupply profile-report tt` |
+| reports/profiles_tt.md | the committed profile report: per cell and rail the events, point counts, mixed grid cells and the invariant's worst figures, and per cell and event class the playback's worst figures at the unseen points, written by `bin/isupply profile-report tt` |
+| build/reports/profiles/tt/<event>.png, reports/profiles/ | each event's transistor run and rebuilt profile at one unseen point over their DFT magnitudes, drawn by `bin/isupply profile-plots tt`, and two of them committed as samples |
 | samples/sky130_fd_sc_hd__nand4_1_tt.lib | a committed copy of the generated nand4_1 library, which `signoff`'s rebuilt check compares with the build's |
 | samples/isupply_invchain_lvt_tt.lib | a committed copy of the generated lvt chain library, checked the same way |
 | reports/steps_tt.md | the committed time steps: R of every arc and hidden event, the study and check points, and the ngspice CPU of each pass |
