@@ -147,9 +147,10 @@ set edge_cells [dict create \
 
 # The first arc of a cell at one point and step. With straight 1 the deck's
 # rounded edge is swapped for the straight ramp of the same slew, started at
-# the lead as before the rounding. Its ends sit where the rounded ramp's
-# straight part would, in multiples of 0.125 ps from the window's end at some
-# points, and there ngspice's last step shrinks to 1e-25 s and stops.
+# the lead as before the rounding. The deck's largest step is chosen for the
+# rounded edge's breakpoints and not for the straight ramp's ends, so at some
+# points, such as a ramp that ends a whole number of steps and a half before
+# the window's end, ngspice stops with the straight ramp.
 proc edge_run {name edge slew load step {straight 0}} {
     global edge_root edge_context edge_cells
     set description [dict get $edge_cells $name]
@@ -244,6 +245,30 @@ test edge-ngspice-3 {delay and slew within 0.5 % of the straight ramp's} -body {
     }
     set close
 } -result {1 1 1 1 1 1 1 1}
+
+# With the point's step as ngspice's largest step, the straight ramp stops
+# ngspice at clkinv_8 A rise, 122.625 ps into 0.5 fF at 0.25 ps. Its end at
+# 224.375 ps lies 2462.5 steps before the window's end at 840 ps, where
+# ngspice's step shrinks to 3.125e-25 s.
+test edge-ngspice-4 {the rounded edge runs to the window's end where the straight ramp stopped} -body {
+    lmap edge {rise fall} {
+        set result [edge_run clkinv_8 $edge 122.625e-12 0.5e-15 0.25e-12]
+        list [dict exists $result delay] [format %.6g [dict get $result stop]]
+    }
+} -result {{1 8.4e-10} {1 8.4e-10}}
+
+# At the grid's slowest slew and 0.25 ps the corners' breakpoints lie 62.5
+# steps apart. With the point's step as ngspice's largest step, the rounded
+# edge stops ngspice on a breakpoint of the head corner, so the deck's
+# largest step must be below the step.
+test edge-ngspice-5 {the grid's slowest slew at 0.25 ps runs to the window's end} -body {
+    lmap edge {rise fall} {
+        set result [edge_run clkinv_8 $edge 1.5e-9 0.5e-15 0.25e-12]
+        set ramp [job::ramp $edge_context 1.5e-9 $edge]
+        list [dict exists $result delay] [format %.6g [dict get $result stop]] \
+            [expr {[job::largest_step $edge_context $ramp [dict get $result stop] 0.25e-12] < 0.25e-12}]
+    }
+} -result {{1 8.872e-09 1} {1 8.872e-09 1}}
 
 file delete -force $edge_root
 cleanupTests

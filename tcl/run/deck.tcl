@@ -131,3 +131,94 @@ proc deck::edge_toml {blend segments} {
     }]
     return "waveform = \[[join $pairs {, }]\]"
 }
+
+# TIME POINTS
+
+# A breakpoint closer than this to one of ngspice's time points makes ngspice
+# force a step onto it too short to converge, and the run stops with
+# "timestep too small". Our runs stopped at gaps up to 1e-19 s, at steps from
+# 0.03125 to 8 ps, and ran from 3e-19 s on. We keep a hundred times the
+# largest gap that stopped a run.
+set deck::clearance_floor 1e-17
+
+# Times of the edge's breakpoints, as the deck computes them from the lead,
+# the ramp and the shape as it writes them
+proc deck::breakpoints {blend segments ramp lead} {
+    if {![string is double -strict $ramp] || $ramp <= 0} {
+        error "input ramp time '$ramp' is not above 0"
+    }
+    set ramp [deck::number $ramp]
+    set lead [deck::number $lead]
+    set times {}
+    foreach {time share} [dict get [deck::edge_vectors $blend $segments] pairs] {
+        lappend times [expr {$lead + $time * $ramp}]
+    }
+    return $times
+}
+
+# Distance from the breakpoint that ends a quiet stretch to ngspice's nearest
+# time point, on either side, as a point a rounding error past it can land
+# just short of it. After a breakpoint ngspice steps a tenth of the lesser of
+# its largest step and the stretch and doubles up to the largest step, so its
+# time points fall 0.1, 0.3, 0.7 and 1.5 of that step in and then one largest
+# step apart.
+proc deck::stretch_clearance {length limit} {
+    if {$length < $limit} {
+        return [expr {0.3 * $length}]
+    }
+    set steps [expr {$length / $limit - 1.5}]
+    if {$steps < 0} {
+        return [expr {min($length - 0.7 * $limit, -$steps * $limit)}]
+    }
+    set part [expr {$steps - floor($steps)}]
+    return [expr {min($part, 1.0 - $part) * $limit}]
+}
+
+# Distance from the edge's foot to ngspice's nearest time point, on either
+# side. ngspice starts with a hundredth of the lesser of the step and a
+# hundredth of the window, takes it twice and then doubles up to its largest
+# step.
+proc deck::start_clearance {foot stop step limit} {
+    set delta [expr {min($stop / 100.0, $step) / 100.0}]
+    set time $delta
+    set least [expr {abs($foot - $time)}]
+    while {$delta < $limit && $time < $foot} {
+        set time [expr {$time + $delta}]
+        set delta [expr {min(2.0 * $delta, $limit)}]
+        set least [expr {min($least, abs($foot - $time))}]
+    }
+    if {$time < $foot} {
+        set steps [expr {($foot - $time) / $limit}]
+        set part [expr {$steps - floor($steps)}]
+        set least [expr {min($least, min($part, 1.0 - $part) * $limit)}]
+    }
+    return $least
+}
+
+# Least distance from a breakpoint of the edge, or from the window's end, to
+# one of ngspice's time points, where the circuit is quiet enough between
+# breakpoints for ngspice to take its largest step. The breakpoints are those
+# of deck::breakpoints, and the rest is taken as the deck writes it.
+proc deck::clearance {breakpoints stop step limit} {
+    foreach {name value} [list "time step" $step "largest step" $limit] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$name '$value' is not above 0"
+        }
+    }
+    if {$limit > $step} {
+        error "largest step $limit s is above the time step $step s"
+    }
+    set stop [deck::number $stop]
+    set step [deck::number $step]
+    set limit [deck::number $limit]
+    if {!($stop > [lindex $breakpoints end])} {
+        error "window end '$stop' does not follow the edge's end at [deck::number [lindex $breakpoints end]] s"
+    }
+    set least [deck::start_clearance [lindex $breakpoints 0] $stop $step $limit]
+    set previous [lindex $breakpoints 0]
+    foreach time [concat [lrange $breakpoints 1 end] [list $stop]] {
+        set least [expr {min($least, [deck::stretch_clearance [expr {$time - $previous}] $limit])}]
+        set previous $time
+    }
+    return $least
+}

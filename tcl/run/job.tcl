@@ -101,12 +101,15 @@ proc job::transient {context description event pass points {options {}}} {
     set ramps {}
     set stops {}
     set steps {}
+    set limits {}
     foreach point $points {
+        set ramp [job::ramp $context [dict get $point slew] [dict get $point edge]]
         lappend loads [dict get $point load]
         lappend starts [expr {[dict get $point edge] eq "rise" ? 0 : $vdd}]
-        lappend ramps [job::ramp $context [dict get $point slew] [dict get $point edge]]
+        lappend ramps $ramp
         lappend stops [dict get $point stop]
         lappend steps [dict get $point step]
+        lappend limits [job::largest_step $context $ramp [dict get $point stop] [dict get $point step]]
     }
     set values [dict merge [job::deck_values $context $description] [dict create \
         title "$cell $pin [logic::condition [dict get $event side]] $pass" \
@@ -123,7 +126,8 @@ proc job::transient {context description event pass points {options {}}} {
         edge_times [dict get $shape times] \
         edge_shares [dict get $shape shares] \
         stops [deck::vector $stops] \
-        steps [deck::vector $steps]]]
+        steps [deck::vector $steps] \
+        limits [deck::vector $limits]]]
     set deck [deck::fill [deck::template [dict get $context root] transient] $values]
     # Points as the deck rounds them
     set rounded {}
@@ -144,6 +148,37 @@ proc job::transient {context description event pass points {options {}}} {
         invariant [dict get $options invariant]]
     set identity [job::identity $description $event $pass]
     return [dict create name [job::name $identity] identity $identity deck $deck settings $settings]
+}
+
+# Largest step that ngspice may take at a point. It is the point's step
+# unless a breakpoint of the edge or the window's end would come within
+# deck::clearance_floor of one of ngspice's time points at some step of the
+# step study (the candidates and the halving below the last, as step::ladder
+# gives them), and then the first of 4095/4096, 4094/4096 and so on of the
+# step that clears them at every such step. One share serves every step of
+# the study, which compares runs of a point at halved steps.
+proc job::largest_step {context ramp stop step} {
+    set corner [dict get $context corner]
+    set breakpoints [deck::breakpoints [dict get $corner edge blend] [dict get $corner edge segments] \
+        $ramp [dict get $corner window lead]]
+    set candidates [dict get $corner step candidates]
+    set study [lsort -unique -real [concat $candidates [expr {[lindex $candidates end] / 2.0}] $step]]
+    for {set share 4096} {$share > 4080} {incr share -1} {
+        set clear 1
+        foreach study_step $study {
+            set limit [expr {$study_step * $share / 4096.0}]
+            if {[deck::clearance $breakpoints $stop $study_step $limit] < $deck::clearance_floor} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} {
+            return [expr {$step * $share / 4096.0}]
+        }
+    }
+    error "no largest step down to 4081/4096 of the time steps keeps the edge's breakpoints\
+        [deck::number $deck::clearance_floor] s clear of ngspice's time points\
+        (ramp [deck::number $ramp] s, window end [deck::number $stop] s)"
 }
 
 # Points of one pass and event
@@ -229,8 +264,9 @@ proc job::leakage {context description} {
 # 100 ps (or the input slew, if slower). The delay matters for a cell of
 # several stages, whose output moves long after its input.
 # The end is rounded up to a whole count of the largest step candidate, which
-# every candidate divides. ngspice otherwise shortens the last step to meet an
-# odd end and can stop with "timestep too small" there.
+# every candidate divides. This alone does not keep ngspice's last step from
+# shrinking to nothing, as its time points follow the edge's last breakpoint
+# rather than time zero. job::largest_step keeps them clear of the end.
 proc job::stop {context slew edge expected_slew {expected_delay 0}} {
     set window [dict get $context corner window]
     set edge_time [deck::edge_time [dict get $context corner edge blend] [job::ramp $context $slew $edge]]
