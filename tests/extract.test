@@ -140,4 +140,27 @@ test extract-input-5 {a rail with no current besides leakage fails} -body {
     profiles::extract_rail {0 1e-12 2e-12 3e-12} {1e-9 1e-9 1e-9 1e-9} 1.8 0.5e-12
 } -returnCodes error -result {the rail carries no current besides its leakage}
 
+# PLATEAUS
+
+proc extract_plateaus {profile} {
+    lmap pair [dict get $profile plateaus] {
+        lmap time $pair {format %.4g [expr {$time * 1e12}]}
+    }
+}
+
+# Band 1 uA: the current stays within it of 100 uA from 9.9 to 10.1 ps on
+# the sharp peak, and from 10.67 to 31.33 ps on the slow one, which holds
+# 99.5 uA from 11 to 20 ps and so stays inside
+test extract-plateau-1 {the plateau of a sharp and of a flat peak, where the current stays within the band} -body {
+    list [extract_plateaus [extract_case {0 0 10 100 20 0 100 0}]] \
+        [extract_plateaus [extract_case {0 0 10 98 11 99.5 20 99.5 30 100 31 99.5 32 98 40 0 100 0}]]
+} -result {{{9.9 10.1}} {{10.67 31.33}}}
+
+# The band follows the main peak: -50 uA holds within 1 uA from 29.8 ps
+# to 40.02 ps, where -49.2 uA falls to zero over 5 ps
+test extract-plateau-2 {a negative peak's plateau against the main peak's band} -body {
+    set profile [extract_case {0 0 10 100 20 0 30 -50 40 -49.2 45 0 100 0}]
+    list [extract_points $profile] [extract_plateaus $profile]
+} -result {{{Z+ 0 0} {P+ 10 100} {Z- 20 0} {P- 30 -50} {H- 42.46 -25} {E- 44.9 -1}} {{9.9 10.1} {29.8 40.02}}}
+
 cleanupTests

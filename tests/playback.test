@@ -183,10 +183,6 @@ foreach {name result} {
     zero_floor_inside {1 {lobe 3 zero time} 0.9950}
     zero_floor_past {0 {lobe 3 zero time} 1.0050}
     zero_floor_at {1 {lobe 1 zero time} 1.0000}
-    peak_time_percent_inside {1 {lobe 3 peak time} 0.9983}
-    peak_time_percent_past {0 {lobe 3 peak time} 1.0017}
-    peak_time_floor_inside {1 {lobe 3 peak time} 0.9950}
-    peak_time_floor_past {0 {lobe 3 peak time} 1.0050}
     lobe_charge_percent_inside {1 {lobe 1 charge} 0.9993}
     lobe_charge_percent_past {0 {lobe 1 charge} 1.0007}
     lobe_charge_floor_inside {1 {lobe 1 charge} 0.9990}
@@ -197,6 +193,34 @@ foreach {name result} {
     } -result $result
 }
 
+# A peak time counts from the transistor's plateau, where its current stays
+# within the band of its peak, so each case sits a share of the bound past
+# the plateau's end on the shape itself
+foreach {name base share pass} {
+    percent_inside percent 0.998 1 percent_past percent 1.002 0
+    floor_inside floor 0.995 1 floor_past floor 1.005 0
+} {
+    test playback-bound-peak_time_$name "peak time $name, counted from the transistor's plateau" -body {
+        set transistor [playback_side [list base $base]]
+        set lobe [lindex [playback::lobes [dict get $transistor profile]] 2]
+        lassign [dict get $lobe plateau] from to
+        set bound [expr {max(0.05 * abs([dict get $lobe peak_time]), 2e-12)}]
+        set time [expr {$to + $share * $bound}]
+        set playback [playback_side [list base $base lobes [list 3 [list peak_time $time]]]]
+        set judgment [playback::judge $transistor $playback $::playback_bounds]
+        list [expr {$from < [dict get $lobe peak_time] && [dict get $lobe peak_time] < $to}] {*}[playback_summary $judgment]
+    } -result [list 1 $pass {lobe 3 peak time} [format %.4f $share]]
+}
+
+test playback-bound-peak_time_plateau {a peak time inside the transistor's plateau is no error} -body {
+    set transistor [playback_side {base percent}]
+    lassign [dict get [lindex [playback::lobes [dict get $transistor profile]] 2] plateau] from to
+    set playback [playback_side [list base percent lobes [list 3 [list peak_time [expr {$to - 0.001e-12}]]]]]
+    set judgment [playback::judge $transistor $playback $::playback_bounds]
+    set figure [lsearch -inline -index 0 [playback_figures $judgment] {lobe 3 peak time}]
+    list [expr {$to > $from}] {*}$figure
+} -result {1 {lobe 3 peak time} 0.0000 1}
+
 test playback-bound-ratio {a figure's bound is the larger of the share and the floor, and its ratio the error over it} -body {
     set figure [dict get [playback_judged bounds positive_percent_past] worst]
     lmap key {error bound ratio transistor playback} {format %.6g [dict get $figure $key]}
@@ -204,10 +228,12 @@ test playback-bound-ratio {a figure's bound is the larger of the share and the f
 
 # LOBES MOVED, CHANGED OR MISSING
 
+# Each peak time counts from the end of its transistor plateau, which lies
+# 0.2 to 0.3 ps after the peak on these shapes, so its ratio is below 1.25
 test playback-shifted {a playback 2.5 ps late fails on every time and passes on the peaks and charges} -body {
     set judgment [playback_judged lobes shifted]
     list [dict get $judgment pass] [playback_figures $judgment]
-} -result {0 {{{positive peak} 0.0000 1} {{negative peak} 0.0000 1} {charge 0.0000 1} {{lobe 1 zero time} 1.2500 0} {{lobe 1 peak time} 1.2500 0} {{lobe 1 charge} 0.0000 1} {{lobe 2 zero time} 1.2500 0} {{lobe 2 peak time} 1.2500 0} {{lobe 2 charge} 0.0000 1} {{lobe 3 zero time} 1.2500 0} {{lobe 3 peak time} 1.2500 0}}}
+} -result {0 {{{positive peak} 0.0000 1} {{negative peak} 0.0000 1} {charge 0.0000 1} {{lobe 1 zero time} 1.2500 0} {{lobe 1 peak time} 1.1500 0} {{lobe 1 charge} 0.0000 1} {{lobe 2 zero time} 1.2500 0} {{lobe 2 peak time} 1.2050 0} {{lobe 2 charge} 0.0000 1} {{lobe 3 zero time} 1.2500 0} {{lobe 3 peak time} 1.1900 0}}}
 
 # Named figures and the pass
 proc playback_named {judgment names} {
@@ -238,18 +264,18 @@ test playback-own-4 {a leading transistor lobe of no playback lobe fails past th
     playback_summary [playback_judged lobes transistor_own_large]
 } -result {0 {lobe 1 charge against none} 1.2000}
 
-test playback-below-1 {a transistor lobe against a playback lobe below the significance is compared with no charge} -body {
+test playback-below-1 {a transistor lobe paired with a playback lobe below the significance is compared with that lobe's charge} -body {
     playback_summary [playback_judged lobes playback_below]
-} -result {0 {lobe 2 charge against none} 2.8750}
+} -result {0 {lobe 2 charge, significant on one side} 2.6250}
 
-test playback-below-2 {a playback lobe against a transistor lobe below the significance is compared with no charge at the floor} -body {
+test playback-below-2 {a playback lobe paired with a transistor lobe below the significance is compared with that lobe's charge at the floor} -body {
     set figure [dict get [playback_judged lobes transistor_below] worst]
-    list [dict get $figure name] [dict get $figure transistor] [format %.4g [dict get $figure playback]] [dict get $figure bound]
-} -result {{playback lobe 2 charge against none} 0.0 -2.875e-15 1e-15}
+    list [dict get $figure name] [format %.4g [dict get $figure transistor]] [format %.4g [dict get $figure playback]] [dict get $figure bound]
+} -result {{lobe 2 charge, significant on one side} -2.5e-16 -2.875e-15 1e-15}
 
 test playback-below-3 {a small significant lobe against one below the significance passes under the floor} -body {
-    playback_named [playback_judged lobes playback_below_small] {{lobe 2 charge against none}}
-} -result {1 {{{lobe 2 charge against none} 0.5000 1}}}
+    playback_named [playback_judged lobes playback_below_small] {{lobe 2 charge, significant on one side}}
+} -result {1 {{{lobe 2 charge, significant on one side} 0.2500 1}}}
 
 test playback-below-4 {two lobes below the significance are not compared} -body {
     set judgment [playback_judged lobes both_below]

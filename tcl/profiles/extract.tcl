@@ -37,7 +37,7 @@ proc profiles::extract_rail {times currents vdd lead} {
     set lobes [profiles::lobes $times $values $band [expr {$start + $lead}]]
     set end [profiles::end_point $times $values $band]
     set points [profiles::points $times $values $lobes $end $main]
-    lassign $points points halves levels
+    lassign $points points halves levels plateaus
     set pieces [profiles::pieces $times $values $integral $points $start $stop]
     set averages [profiles::averages $times $values $integral $points]
 
@@ -46,7 +46,7 @@ proc profiles::extract_rail {times currents vdd lead} {
     set window [expr {$stop - $start}]
     set total [expr {[lindex $integral end] + $leakage * $window}]
     set profile [dict create leakage $leakage start $start stop $stop main $main band $band \
-        points $points halves $halves levels $levels pieces $pieces averages $averages \
+        points $points halves $halves levels $levels plateaus $plateaus pieces $pieces averages $averages \
         ppeak [expr {$vdd * $greatest}] pav [expr {$vdd * $total / $window}] \
         charge [lindex $integral end] signature [profiles::signature $points]]
     dict set profile shape [profiles::resampled $times $values [profiles::shape_times [profiles::warp_times $profile]]]
@@ -239,15 +239,18 @@ proc profiles::points {times values lobes end main} {
     set points [lsort -real -index 5 [lmap point $points {
         list kind [dict get $point kind] sign [dict get $point sign] time [dict get $point time] value [dict get $point value]
     }]]
-    return [profiles::halves $times $values $points $peak_indices $height]
+    return [profiles::halves $times $values $points $peak_indices $height $band]
 }
 
 # Half point after the last peak, and the half-height times on both sides
 # of each peak, searched as far as the neighbouring point. Where the current
 # does not fall to half there, the least magnitude between them stands.
-proc profiles::halves {times values points peak_indices height} {
+# Each peak's plateau is where the current stays within the band of it, the
+# stretch over which its time is not resolved.
+proc profiles::halves {times values points peak_indices height band} {
     set halves {}
     set levels {}
+    set plateaus {}
     set half_time ""
     set order 0
     set count [llength $points]
@@ -262,6 +265,9 @@ proc profiles::halves {times values points peak_indices height} {
         set left [profiles::half_side $times $values $index $before $half -1]
         set right [profiles::half_side $times $values $index $after $half 1]
         lappend halves [list $left $right]
+        set level [expr {[dict get $point value] - ([dict get $point sign] eq "+" ? $band : -$band)}]
+        lappend plateaus [list [profiles::half_side $times $values $index $before $level -1] \
+            [profiles::half_side $times $values $index $after $level 1]]
         # Lower levels on both sides, each searched on from the one above
         set sides {}
         foreach direction {-1 1} start [list $left $right] limit [list $before $after] {
@@ -284,7 +290,7 @@ proc profiles::halves {times values points peak_indices height} {
     }
     lappend points [list kind H sign $half_sign time $half_time value $half_value]
     set points [lsort -real -index 5 $points]
-    return [list $points $halves $levels]
+    return [list $points $halves $levels $plateaus]
 }
 
 # One side of a peak, stepping by direction from its index to time limit

@@ -119,6 +119,7 @@ proc playback::lobes {profile {significance 0.1} {name profile}} {
         error "$name has a main peak of zero"
     }
     set points [dict get $profile points]
+    set plateaus [playback::plateaus $profile $points $name]
     set pieces [lmap piece [dict get $profile pieces] {playback::number $piece "$name piece"}]
     set zeros [playback::zero_indices $points $name]
     set count [llength $points]
@@ -132,6 +133,7 @@ proc playback::lobes {profile {significance 0.1} {name profile}} {
         set sign [dict get [lindex $points $zero] sign]
         set zero_time [dict get [lindex $points $zero] time]
         set peak ""
+        set place [llength [lsearch -all -exact [lmap point [lrange $points 0 $zero] {dict get $point kind}] P]]
         foreach point [lrange $points $zero+1 $last-1] {
             if {[dict get $point kind] ne "P"} continue
             if {[dict get $point sign] ne $sign} {
@@ -140,7 +142,9 @@ proc playback::lobes {profile {significance 0.1} {name profile}} {
             if {$peak eq "" || abs([dict get $point value]) > abs($peak)} {
                 set peak [dict get $point value]
                 set peak_time [dict get $point time]
+                set plateau [lindex $plateaus $place]
             }
+            incr place
         }
         if {$peak eq ""} {
             error "$name has no peak in its lobe from [format %.4g [expr {$zero_time * 1e12}]] ps"
@@ -148,7 +152,8 @@ proc playback::lobes {profile {significance 0.1} {name profile}} {
         lappend lobes [dict create sign $sign zero $zero_time \
             next [expr {$next eq "" ? "" : [dict get [lindex $points $next] time]}] \
             charge [tcl::mathop::+ 0.0 {*}[lrange $pieces $zero+1 $last]] \
-            peak $peak peak_time $peak_time significant [expr {abs($peak) >= $significance * abs($main)}]]
+            peak $peak peak_time $peak_time plateau $plateau \
+            significant [expr {abs($peak) >= $significance * abs($main)}]]
     }
     return $lobes
 }
@@ -249,6 +254,31 @@ proc playback::steps {pairing transistor_lobes playback_lobes} {
     return [lmap step [lsort -real -index 0 $steps] {lrange $step 1 2}]
 }
 
+# Plateau of every peak point, {from to} around its time. A profile that
+# stores none, as a hand-made case may not, gives each peak its own time.
+proc playback::plateaus {profile points name} {
+    set peaks [lmap point $points {expr {[dict get $point kind] eq "P" ? [dict get $point time] : [continue]}}]
+    if {![dict exists $profile plateaus]} {
+        return [lmap time $peaks {list $time $time}]
+    }
+    set plateaus [dict get $profile plateaus]
+    if {[llength $plateaus] != [llength $peaks]} {
+        error "$name has [llength $plateaus] plateaus for [llength $peaks] peaks"
+    }
+    foreach plateau $plateaus time $peaks {
+        if {[llength $plateau] != 2} {
+            error "$name has a plateau '$plateau' that is not two times"
+        }
+        lassign $plateau from to
+        playback::number $from "$name plateau"
+        playback::number $to "$name plateau"
+        if {!($from <= $time && $time <= $to)} {
+            error "$name has a plateau from $from to $to s that does not hold its peak at $time s"
+        }
+    }
+    return $plateaus
+}
+
 # JUDGMENT
 
 # Figure against its bound
@@ -259,9 +289,22 @@ proc playback::figure {name kind transistor playback bounds} {
         transistor $transistor playback $playback]
 }
 
-# Figures of paired and single lobes. A lobe below the significance or on
-# one side only counts as one of zero charge, so only the other side's lobe
-# charge is compared, and two such lobes are not compared at all.
+# A peak time against the transistor's plateau, the stretch where its
+# current stays within the band of its peak: no error inside it, and the
+# distance to its nearer end outside
+proc playback::peak_time_figure {name transistor playback bounds} {
+    lassign [dict get $transistor plateau] from to
+    set time [dict get $playback peak_time]
+    set figure [playback::figure $name time [dict get $transistor peak_time] $time $bounds]
+    set error [expr {$time < $from ? $time - $from : ($time > $to ? $time - $to : 0.0)}]
+    return [dict replace $figure error $error ratio [expr {abs($error) / [dict get $figure bound]}]]
+}
+
+# Figures of paired and single lobes. A pair of significant lobes is judged
+# on its times and its charge between zero points. A pair that is
+# significant on one side only is judged on its charge, and a significant
+# lobe that no lobe of the other side pairs counts against one of zero
+# charge. Two insignificant lobes are not compared.
 proc playback::lobe_figures {transistor_lobes playback_lobes bounds} {
     set figures {}
     set pairing [playback::pair $transistor_lobes $playback_lobes]
@@ -274,14 +317,16 @@ proc playback::lobe_figures {transistor_lobes playback_lobes bounds} {
         if {$transistor_significant && $playback_significant} {
             # Times and charge between zero points
             set name "lobe [expr {$i + 1}]"
-            foreach key {zero peak_time} label {"zero time" "peak time"} {
-                lappend figures [playback::figure "$name $label" time \
-                    [dict get $transistor $key] [dict get $playback $key] $bounds]
-            }
+            lappend figures [playback::figure "$name zero time" time \
+                [dict get $transistor zero] [dict get $playback zero] $bounds]
+            lappend figures [playback::peak_time_figure "$name peak time" $transistor $playback $bounds]
             if {[dict get $transistor next] ne "" && [dict get $playback next] ne ""} {
                 lappend figures [playback::figure "$name charge" charge \
                     [dict get $transistor charge] [dict get $playback charge] $bounds]
             }
+        } elseif {$i ne "" && $j ne "" && ($transistor_significant || $playback_significant)} {
+            lappend figures [playback::figure "lobe [expr {$i + 1}] charge, significant on one side" charge \
+                [dict get $transistor charge] [dict get $playback charge] $bounds]
         } elseif {$transistor_significant} {
             lappend figures [playback::figure "lobe [expr {$i + 1}] charge against none" charge \
                 [dict get $transistor charge] 0.0 $bounds]
