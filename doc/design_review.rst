@@ -660,7 +660,7 @@ A reviewer who had no part in the change read the plan's Part 3, its review rows
 The current profiles
 --------------------
 
-The design review of the plan gives X1 to X6 in its fourth round. The rows below carry X1 to X4, which this step covers, with the tests that cover them here, and add K1 to K6, which this step's own runs showed. X5 and X6 belong to the playback at unseen points, which is not built yet and stands in signoff/pending. The figures of K1 to K6 came from the code before each fix: K1 from tests/profile_ngspice.test, K2 from tests/reconstruct.test, and K4 to K6 from `bin/isupply profiles tt` on development characterisations of this step's code on this machine, which were not committed.
+The design review of the plan gives X1 to X6 in its fourth round. The rows below carry X1 to X4, which this step covers, with the tests that cover them here, and add K1 to K6, which this step's own runs showed. X5 and X6 belong to the playback at unseen points and are carried in the section on the playback below. The figures of K1 to K6 came from the code before each fix: K1 from tests/profile_ngspice.test, K2 from tests/reconstruct.test, and K4 to K6 from `bin/isupply profiles tt` on development characterisations of this step's code on this machine, which were not committed.
 
 .. list-table::
    :header-rows: 1
@@ -770,7 +770,7 @@ A reviewer who had no part in the change read the plan's Part 4, its Checks and 
      - Off the grid a free knot can lift the rebuilt current above the interpolated peak: on the reviewer's 7 by 7 grid, clkinv_8 A rise VGND at 185.9 ps into 57.63 fF gave 1154.9 uA against an interpolated 962.9 uA (+19.9 %) and ngspice's 1024.9 uA. On the build's 12 by 12 clkinv_8 library the two kept rails hold their peak at every cell centre.
      - medium
      - Not fixed in this step. The playback at unseen points judges it, and a check of every cell centre of the build needs no ngspice.
-     - signoff/pending (isupply:profiles:off-grid-knots, isupply:profiles:playback).
+     - signoff/pending (isupply:profiles:off-grid-knots), make check-profiles.
    * - L8
      - The profile check passed a library with no events beside an invariant file whose rails held.
      - medium
@@ -786,3 +786,188 @@ A reviewer who had no part in the change read the plan's Part 4, its Checks and 
      - low
      - The figure is current of a sign with no lobe against the band, both piece figures come from the piece furthest past its bound, and doc/profiles.rst says which shapes carry times.
      - tests/profile_build.test (build-broken-2).
+
+The profile playback
+--------------------
+
+The rows below carry X5 and X6 of the plan's review and add U1 to U6, which this step's own runs showed. The figures of U1 to U5 came from development builds of this step's code on this machine, which were not committed, and from the tests named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X5
+     - A 64-sample rectangular pulse in 1024 points has a null every 16th bin, where tcllib's DFT returns 0.0 and the closed form 2.5e-15, so a per-bin relative bound of 1e-9 fails a correct DFT.
+     - low
+     - Every spectral error is taken relative to the spectrum's largest magnitude. The tests measured 2e-16 to 5e-16.
+     - tests/spectrum.test (tone, pulse, linearity, shift).
+   * - X6
+     - With the charge-solving envelope, current written in mA where uA is declared was expected to give peak errors of only +17 to +37 %, which a small event's 20 uA floor would hide.
+     - medium
+     - The fault names the large event clkinv_8 A rise VGND. With this step's envelope every rebuild of that event stops on its head piece instead, as the band shrinks with the currents while the head's charge does not, and the fault is caught there at every unseen point.
+     - [[fault]] profile_current_unit in signoff/sky130hd_tt.toml, doc/plan_changes.rst ("The current-unit fault").
+   * - U1
+     - The played waveform's times were shifted back by the window's start with the wrong sign, so every clkinv_8 point missed by 30 to 80 ps on its zero time and by up to 1.86 ns on its peak time.
+     - high
+     - The played times are the PWL's plus the window's start.
+     - tests/playback_ngspice.test (zero points of the played waveform within 1e-3 ps of the rebuilt ones).
+   * - U2
+     - The transistor side took its peaks from the extraction's peak points, which leave out current inside the band, while the playback's meas takes the whole window, so a rail with no negative lobe and a main peak above 2 mA could fail on its negative peak by the band.
+     - medium
+     - Both peaks of the transistor run are its sample extremes over the window less the leakage.
+     - tests/playback_rows.test (playback-transistor-1 to -3).
+   * - U3
+     - The parser of the playback's measure lines accepted a log with an ngspice error line when every source line was whole, a source number written with a leading zero, and a second closing line.
+     - medium
+     - The parser fails on any line that voids a job, on a number with a leading zero and on a second closing line.
+     - tests/playback.test (playback-output-6, -7, -9, -10).
+   * - U4
+     - tcllib's DFT runs in Tcl, and a hidden event's window of several nanoseconds put 65536 samples through it for each trace, 9.4 s a plot.
+     - low
+     - A plot and its DFT end where the later end point of the two runs is as far again from the window's start, both runs cut alike. The plots of all events took 42 s.
+     - doc/profiles.rst (Plots and spectra), tests/spectrum.test.
+   * - U5
+     - A rail whose rebuild stopped at one point showed that stop as its worst figure ahead of larger misses at other points, and under the unit fault a passing figure stood as the worst of a rail that missed only by its stops.
+     - low
+     - The worst is the judged figure of largest ratio where it misses or no rebuild stopped, and otherwise the first stop. A row counts the stops beside the worst figure.
+     - tests/playback_rows.test (playback-outcome-4, -4b, -4c).
+   * - U6
+     - The rebuilt profile's end point does not lie where its own waveform enters the band: the synthetic two-lobe event at 31 ps into 4.2 fF gives it at 156.79 ps, where the waveform reads -2.83 uA against a band of 3.16 uA and entered it at 156.39 ps, which moves the pieces beside it by 0.0012 fC.
+     - low
+     - Not fixed in this step. It is a case of the invariant measuring interpolated points rather than the rebuilt waveform (L6). The playback judges no end point.
+     - signoff/pending (isupply:profiles:remeasured-invariant).
+
+Review of the profile playback
+------------------------------
+
+A reviewer who had no part in the change read the plan's Part 4, its Checks and Faults tables and the refinement paragraph, the review rows R6, R10 and X1 to X6 and, in this file, S1, S2 and C8, the issue, the change (doc/plan_changes.rst, doc/profiles.rst and the code of the refinement, the unseen points, the playback, the judgment, the plots and the fault) and a development build of commit 44cb27e's code. It ran make check-profiles with and without the unit fault's patch, the profile build of clkinv_8 with the patch, the playback, playback_rows, unseen and refine tests, Tcl scripts over the build's files and 13 ngspice runs of its own on one thread. It found the unseen points redrawn from each cell's seed equal to the stored ones on all 70 event edges, every point inside the grid and off its lines, a point inside a mixed cell of each rail on all 44 edges with mixed cells, the played peak times equal to the interpolated ones, and figures exactly at their bounds passing. It did not run signoff, make check, the characterisation or the plots, and did not check the DFT tests, the report's table, the breakpoint hazard or the CI time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The step rule does not settle times. Of 23 rails left out, 14 failed on one lobe's peak time only, with the transistor current within 1 % of its peak at the played time, and 13 of those runs used an 8 ps step. nand4_1 B with A = 0, C = D = 1, input rise, VGND at 110.4 ps into 0.5 fF peaks at 22.54 ps at 8 ps and at 17.83, 15.48, 14.94 and 15.01 ps at 4, 2, 0.5 and 0.125 ps, each halving moving its 12.1 uA peak by less than the 1 uA floor.
+     - high
+     - Not fixed in this step, since settling times would lower the steps of every hidden event over its long window. The peak-time rule of M2 judges such a peak against its plateau.
+     - signoff/pending (isupply:profiles:step-times).
+   * - M2
+     - A flat peak has no sharp time. nand4_1 A with B = 1, C = 0, D = 1, input fall, VPWR at 89.42 ps into 0.5 fF stays within 0.5 % of its 18.46 uA peak from 42.31 to 67.07 ps in a 0.25 ps run, and a rebuilt peak at 64.27 ps inside that stretch missed by 4.96 ps against 2.97 ps.
+     - medium
+     - A peak time is judged from the transistor run's plateau, where its current stays within the band of that peak, with no error inside it. The extraction keeps each peak's plateau.
+     - tests/extract.test (extract-plateau-1, -2), tests/playback.test (playback-bound-peak_time cases, playback-shifted), doc/plan_changes.rst ("Peak times on a plateau").
+   * - M3
+     - The significance rule failed waveforms that agree when a lobe that both sides have sits at 10 %: a -101 uA lobe against a -99 uA one, each about 17.9 fC, failed "charge against none" by 17.9 fC.
+     - medium
+     - A paired lobe significant on one side only is judged on both sides' charges. Only a significant lobe with no partner counts against zero.
+     - tests/playback.test (playback-below-1 to -3), doc/plan_changes.rst ("A lobe significant on one side only").
+   * - M4
+     - The extraction clamps a first zero point with no crossing before it to the input's start. A 15 uA dip (0.13 fC) on the transistor side only paired its second lobe, zero at 10.57 ps, with the playback's first, clamped at -80 ps, and failed on that zero time. The build shows no instance.
+     - low
+     - Not fixed in this step. A zero time judged only where it is a crossing on both sides.
+     - signoff/pending (isupply:profiles:clamped-zero).
+   * - M5
+     - The unit fault is caught because the rails it leaves out are not listed. With its two rows added to signoff/pending, make check-profiles passed with the patch applied, and the peak error of X6 never occurs.
+     - medium
+     - The fault entry and doc/plan_changes.rst give the mechanism as found. A listed row stands for a measured miss of the clean build, as for the invariant's fault.
+     - doc/plan_changes.rst ("The current-unit fault").
+   * - M6
+     - nand4_1 D with A = B = C = 1, input rise, VGND at 32.43 ps into 0.903 fF is a real rebuild error: a 0.125 ps run peaks at 19.24 ps, the rebuild at 23.17 ps and 139.1 against 124.7 uA, as the corners' largest value moves from an early spike to a later plateau. At the interval's centre the error is 0.66 of the playback bound and a third of the way along 2.06 of it.
+     - low
+     - The check stands. doc/profiles.rst no longer presents the centre test as a bound on the whole interval.
+     - signoff/pending (the event's rail and the interval's refinement row).
+   * - M7
+     - The two sides integrate different windows, apart at 426 of 438 rail points by up to 1405 ps (nand4_1 B with A = 0, C = 1, D = 0, input fall, 800 ps), with at most 0.0034 fC of transistor charge outside the shorter.
+     - low
+     - Not fixed in this step.
+     - signoff/pending (isupply:profiles:playback-window).
+   * - M8
+     - measure::opposite_peak starts from 0.0, so a rail that never goes below zero has a negative peak of minus its leakage rather than its least sample less the leakage (-0.16 pA at nand4_1 D with A = B = C = 1, input rise, VGND).
+     - low
+     - Not fixed in this step. It cannot change a verdict at the 20 uA floor.
+     - signoff/pending (isupply:profiles:opposite-peak).
+   * - M9
+     - This file had no rows for the playback and still said X5 and X6 were not built, and doc/profiles.rst gave the first half's results.
+     - low
+     - This section, and the results of this step's CI build in doc/profiles.rst.
+     - This file, doc/profiles.rst (Results).
+
+The largest step at the edge's breakpoints
+------------------------------------------
+
+The issue of the playback asked that every breakpoint of the input edge stand at least a tenth of the step from a whole number of steps, since a straight-ramp probe had stopped ngspice with "timestep too small". The row below is this step's own finding, from ngspice runs on one thread outside the build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1a
+     - ngspice restarts its step after every breakpoint at a tenth and doubles, so a stretch between breakpoints that is a whole number of steps and a half long ends a rounding error short of the next breakpoint, and the step forced onto it fails to converge. The rounded edge itself stopped so at 1.5 ns and 0.25 ps in 7 of 8 runs (clkinv_8 A at 2.72312 ns, nand4_1 D at 2.61375 ns), and 37 of 240 placed straight-ramp probes stopped, the nearest to the issue's point clkinv_8 A rise at 122.625 ps into 0.5 fF at 0.25 ps. One shift of the edge moves none of the 33 stretches inside it, and at none of the grid's seven slews does one offset clear every step of the ladder.
+     - high
+     - The largest step of each point is the first of its step, 4095/4096, 4094/4096 and so on of it that keeps every breakpoint and the window's end 1e-17 s from ngspice's modelled time points at every step of the study. Forced steps of 1e-20 s stopped runs and 1e-19 s and more ran.
+     - tests/deck.test (largest-step and clearance cases), tests/edge.test (edge-ngspice-4, -5), doc/characterisation.rst (Time steps).
+
+Review of the largest step
+--------------------------
+
+A reviewer who had no part in the change read commit 2bc1541, the paragraphs on it in doc/characterisation.rst and doc/plan_changes.rst, and the breakpoint handling of dctran.c in two public copies of ngspice, and wrote a replica of ngspice's step choice that matched ngspice-45's time vector to 2.6e-23 s at all 35630 points of one run and to a thousandth of the step in 140 random runs. It ran the old and the new deck at the stopping points, 147 random and extreme points on the new deck, and the replica at 756 grid cases and 600 random points. It did not read build/, and did not check extended hidden-event windows, the chains or the playback deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E2
+     - The model started every stretch at a tenth of the largest step, where ngspice starts at the lesser of twice the last forced step and a tenth of the lesser of the cut step and the stretch. At nand4_1 A with B = C = D = 1, both edges, 996.288 ps into 0.5 fF at 0.25 ps, the rule kept 4096/4096, ngspice forced steps of 3.7e-22 to 4.2e-22 s onto five head-corner breakpoints and stopped at 1.70124 ns.
+     - high
+     - The model carries ngspice's step from stretch to stretch. It gives 1.8e-26 s at the failing point, which then takes 4095/4096 and runs.
+     - tests/edge.test (the failing point), tests/deck.test.
+   * - E3
+     - The unit tests compared the model with sums of the model, not with ngspice. ngspice's last step onto the window's end at the fastest slew at 8 ps was 4.023 ps against the model's 5.667 ps, and in 41 of 140 random runs its least step onto a breakpoint was below the model's clearance.
+     - medium
+     - The model's values in the tests are taken from ngspice's time vector at one fast and one slow point.
+     - tests/deck.test.
+   * - E4
+     - The window's end is kept clear only where ngspice's error control cuts no step: at clkinv_8 A fall, 10 ps into 0.5 fF at 8 ps, one step held at 7.73 ps shifted every later point by 0.267 ps. The run ended normally.
+     - low
+     - The comments of deck::clearance and job::stop say so.
+     - tcl/run/deck.tcl, tcl/run/job.tcl.
+   * - E5
+     - The reported bound of 0.0027 % on figure changes held for the step study's figures, but leakage_energy moved 0.041 % at clkinv_8 A rise, 1.5 ns into 0.5 fF at 1 ps, and integral_vpwr up to 0.0044 %.
+     - low
+     - The figures that a bound covers are named with it.
+     - doc/characterisation.rst (Time steps).
+   * - E6
+     - edge-ngspice-4 passes with the step as the largest step too, so it guards nothing in this change.
+     - low
+     - It stays as the record of the issue's point, and the failing point of E2 is the test that fails under the old rule.
+     - tests/edge.test.
+   * - E7
+     - deck::clearance accepted breakpoints out of order and a foot before zero, and failed on an empty or garbled list only with Tcl's own errors.
+     - low
+     - The list is checked to be numeric, increasing and above zero.
+     - tests/deck.test.
+   * - E8
+     - No test took job::largest_step just past the floor.
+     - low
+     - Cases just under and just over the floor that take 4095 and 4096.
+     - tests/deck.test.

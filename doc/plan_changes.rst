@@ -368,6 +368,34 @@ Pairing of lobes (Part 4, Checks)
    between consecutive zero points is judged where both paired lobes have a
    next zero point. The last lobe's charge is covered by the window's charge.
 
+A lobe significant on one side only (Part 4, Checks)
+   The plan compares a lobe below the 10 % significance on either side as
+   one of zero charge. Where both sides have the lobe and it sits near 10 %,
+   that fails waveforms that agree: the review's case of a -101 uA lobe
+   against a -99 uA one, each about 17.9 fC, failed by 17.9 fC against the
+   1 fC floor. A paired lobe that is significant on one side only is judged
+   on the charges of both sides, and only a significant lobe with no partner
+   counts against one of zero charge.
+
+Peak times on a plateau (Part 4, Checks)
+   A peak's time is judged from the stretch where the transistor run's
+   current stays within the band (1 % of the main peak) of that peak, with
+   no error inside it and the distance to its nearer end outside. On a flat
+   peak no time inside that stretch is better resolved than another. The
+   review's case, nand4_1 A with B = 1, C = 0, D = 1, input fall, VPWR at
+   89.42 ps into 0.5 fF, stays within 0.5 % of its 18.46 uA peak from 42.31
+   to 67.07 ps in a 0.25 ps run, and a rebuilt peak at 64.27 ps missed by
+   4.96 ps against 2.97 ps. The extraction keeps each peak's stretch as its
+   plateau.
+
+The current-unit fault (Part 4, Faults)
+   Read back with currents a thousand times too small and charges as
+   stored, the rebuild does not absorb the factor in its envelope as the
+   plan's review expected (X6). The band shrinks with the currents, and the
+   charge triangle of the head piece crosses it against its charge, so every
+   rebuild of clkinv_8 A rise VGND stops on piece 1. The fault is caught on
+   that event at every unseen point, with the words "rebuild: piece 1".
+
 The transistor side (Part 4, Checks)
    The transistor run's peaks are the extremes of its samples over the
    window and its charge is ngspice's meas integ, each less the leakage over
@@ -400,6 +428,17 @@ Refinement thresholds (Cell characterisation, Part 4)
    refinement does for delay and slew (1.25 % or 0.5 ps, unchanged). The
    times judged are those of zero points and peaks, since half points and
    end points jump inside a cell (review findings L4 and L5).
+
+Breakpoints of the input edge (Cell characterisation)
+   The issue of the playback asked that every breakpoint of the edge stand
+   at least a tenth of the step from a whole number of steps. ngspice
+   restarts its step after each breakpoint, so the stop comes from a stretch
+   between two breakpoints that is a whole number of steps and a half long,
+   and one shift of the edge moves none of the 33 stretches inside it. At
+   every one of the grid's seven slews, no offset clears every step of the
+   ladder. The largest step of each point is instead lowered by a share of
+   1/4096 at a time until the modelled time points clear every breakpoint
+   and the window's end by 1e-17 s at every step of the study.
 
 Plots (Part 4)
    The transistor run of a plot is its stored 256 shape samples, because

@@ -104,6 +104,8 @@ Refinement on profile points
 
 The grid refinement of the output arcs (doc/characterisation.rst) tests every interval centre on the profile points of both rails as well as on delay and slew. A centre misses where the mean of its four corners is off its own run by more than 2.5 % or 10 uA in a peak value, 2.5 % or 1 ps in a zero-point or peak time, or 2.5 % or 0.5 fC in a piece charge. These thresholds are half the playback bounds and are not halved again. Half-point and end-point times are not figures of their own, because the half point changes lobe and the end point jumps on a flat tail inside a cell (review findings L4 and L5), but the pieces around them are.
 
+The centre test samples one point of each interval. It bounds the estimate there and not across the interval: the review found nand4_1 D with A = B = C = 1, input rise, VGND 0.66 of the playback bound off at an interval's centre and 2.06 of it a third of the way along.
+
 An interval whose corners differ in point count or in the sign of the main peak on either rail and edge misses as a mixed cell, and one whose corners agree but whose signature differs between corners or from the centre's misses as a change of structure. Both rank above every numeric miss when the worst intervals are chosen for the index. An axis cures an interval only where the side midpoints' mean meets the centre on every figure and every signature agrees. What still misses after the refinement limit stands in signoff/pending as isupply:refine:<cell>/<pin>/<side state>/profiles with its counts and worst figure. Hidden events are not refined, as their grid is the slews at one load.
 
 Unseen points
@@ -148,7 +150,7 @@ The transistor side of each point is the unseen run. Its peaks are the extremes 
    * - charge between consecutive zero points
      - 5 % or 1 fC
 
-A lobe runs from its zero point to the next, the last to the window's end, and is significant when its largest peak reaches 10 % of the main peak. Lobes of equal sign are paired in time order as a longest common subsequence, preferring pairs of two significant lobes, then more pairs, then the least sum of zero-time differences. A paired lobe that is significant on both sides is judged on its times and, where both sides have a next zero point, on its charge. A lobe significant on one side only, or present on one side only, is compared as one of zero charge, so its charge must lie within the charge bound. Two insignificant lobes are not compared. A profile played 2.5 ps late then fails on its times, and two lobes whose charge errors cancel fail on their own charges.
+A lobe runs from its zero point to the next, the last to the window's end, and is significant when its largest peak reaches 10 % of the main peak. Lobes of equal sign are paired in time order as a longest common subsequence, preferring pairs of two significant lobes, then more pairs, then the least sum of zero-time differences. A paired lobe that is significant on both sides is judged on its times and, where both sides have a next zero point, on its charge. Its peak time is judged from the transistor run's plateau, the stretch where its current stays within the band of that peak, with no error inside it. A pair significant on one side only is judged on the charges of both sides, and a significant lobe that nothing pairs counts against one of zero charge. Two insignificant lobes are not compared. A profile played 2.5 ps late then fails on its times, and two lobes whose charge errors cancel fail on their own charges.
 
 ``make check-profiles`` plays the libraries back as built. It fails where a rail in a library misses, where a rail left out does not stand in signoff/pending with the build's figures, and where a rail left out is still in its library.
 
@@ -172,7 +174,7 @@ Faults
      - ``bin/isupply profile-check``, on the piece charge of clkinv_8 A rise VGND
    * - currents written in mA where uA is declared
      - tests/faults/profile_current_unit.patch
-     - ``make check-profiles``, on the peak of clkinv_8 A rise VGND
+     - ``make check-profiles``, on clkinv_8 A rise VGND, whose rebuild stops on its head piece at every unseen point
 
 Results
 -------

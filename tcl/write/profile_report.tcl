@@ -122,16 +122,19 @@ proc profile_report::played_worst {summaries} {
     return [list $worst $points]
 }
 
-# One row per cell and event class, worst first by the largest ratio
-proc profile_report::playback_rows {helds} {
+# One row per cell and group, worst first by the largest ratio. A group is
+# an event class (arc, hidden) or a rail (VPWR, VGND).
+proc profile_report::playback_rows {helds by} {
     set rows {}
     foreach held $helds {
-        foreach kind {arc hidden} label {"output arcs" "hidden events"} {
+        set groups [expr {$by eq "class" ? {arc "output arcs" hidden "hidden events"} : {VPWR VPWR VGND VGND}}]
+        foreach {kind label} $groups {
             set summaries {}
             set missed 0
             dict for {name rails} [dict get $held events] {
                 dict for {rail summary} $rails {
-                    if {![dict exists $summary playback] || [dict get $summary kind] ne $kind} continue
+                    set group [expr {$by eq "class" ? [dict get $summary kind] : $rail}]
+                    if {![dict exists $summary playback] || $group ne $kind} continue
                     lappend summaries [dict merge [dict get $summary playback] [dict create rail $rail]]
                     incr missed [expr {![dict get $summary playback pass]}]
                 }
@@ -183,7 +186,10 @@ proc profile_report::playback_section {root corner helds} {
     lappend lines "Each event edge is run at transistor level at unseen points drawn log-uniformly off its grid lines from a seed of its cell's own, 6 an output-arc edge and 2 a hidden-event edge, and one more inside a mixed grid cell of each rail where none falls in one. Every rail that the library holds is rebuilt there from the library file, written as a PWL current source into decks/playback.sp and run in ngspice. ngspice's meas of the largest positive and negative current and of the charge over the whole window is compared with the transistor run, whose peaks are its sample extremes and whose charge is ngspice's integral less the leakage. Zero-point and peak times and the charge between consecutive zero points are compared lobe by lobe, paired in time order from the input's 50 % crossing, with a lobe below 10 % of the main peak on either side compared as one of zero charge. Bounds are 5 % or 20 uA on peaks, 5 % or 1 fC on charges and 5 % or 2 ps on times."
     lappend lines "" "Each worst figure is given as its ratio to its bound (1 is the bound), then in words. A rail that misses at any point is left out of the library and stands in signoff/pending."
     lappend lines "" "| Cell | Event class | Rails played | Points | Rails missing | Worst peak | Worst charge | Worst time |" \
-        "| --- | --- | ---: | ---: | ---: | --- | --- | --- |" {*}[profile_report::playback_rows $helds]
+        "| --- | --- | ---: | ---: | ---: | --- | --- | --- |" {*}[profile_report::playback_rows $helds class]
+    lappend lines "" "The same figures by cell and rail." "" \
+        "| Cell | Rail | Rails played | Points | Rails missing | Worst peak | Worst charge | Worst time |" \
+        "| --- | --- | ---: | ---: | ---: | --- | --- | --- |" {*}[profile_report::playback_rows $helds rail]
     set misses [profile_report::playback_misses $helds]
     lappend lines "" "### Rails left out by the playback" ""
     if {[llength $misses] == 0} {
