@@ -432,13 +432,14 @@ Refinement thresholds (Cell characterisation, Part 4)
 Breakpoints of the input edge (Cell characterisation)
    The issue of the playback asked that every breakpoint of the edge stand
    at least a tenth of the step from a whole number of steps. ngspice
-   restarts its step after each breakpoint, so the stop comes from a stretch
-   between two breakpoints that is a whole number of steps and a half long,
-   and one shift of the edge moves none of the 33 stretches inside it. At
+   restarts its step after each breakpoint and carries it on from the step
+   it forced onto that breakpoint, so the stop comes where its time points
+   end a rounding error short of a breakpoint inside the edge, and one shift
+   of the edge moves none of the 33 stretches between its breakpoints. At
    every one of the grid's seven slews, no offset clears every step of the
    ladder. The largest step of each point is instead lowered by a share of
-   1/4096 at a time until the modelled time points clear every breakpoint
-   and the window's end by 1e-17 s at every step of the study.
+   1/4096 at a time until ngspice's modelled time points clear every
+   breakpoint and the window's end by 1e-17 s at every step of the study.
 
 Plots (Part 4)
    The transistor run of a plot is its stored 256 shape samples, because

@@ -246,10 +246,12 @@ test edge-ngspice-3 {delay and slew within 0.5 % of the straight ramp's} -body {
     set close
 } -result {1 1 1 1 1 1 1 1}
 
-# With the point's step as ngspice's largest step, the straight ramp stops
-# ngspice at clkinv_8 A rise, 122.625 ps into 0.5 fF at 0.25 ps. Its end at
-# 224.375 ps lies 2462.5 steps before the window's end at 840 ps, where
-# ngspice's step shrinks to 3.125e-25 s.
+# The issue's point. With the point's step as ngspice's largest step, the
+# straight ramp stops ngspice at clkinv_8 A rise, 122.625 ps into 0.5 fF at
+# 0.25 ps. Its end at 224.375 ps lies 2462.5 steps before the window's end at
+# 840 ps, where ngspice's step shrinks to 3.125e-25 s. The case records that
+# the rounded edge runs there. It runs at the point's step as well, so it
+# does not test job::largest_step, which edge-ngspice-5 and -6 do.
 test edge-ngspice-4 {the rounded edge runs to the window's end where the straight ramp stopped} -body {
     lmap edge {rise fall} {
         set result [edge_run clkinv_8 $edge 122.625e-12 0.5e-15 0.25e-12]
@@ -269,6 +271,21 @@ test edge-ngspice-5 {the grid's slowest slew at 0.25 ps runs to the window's end
             [expr {[job::largest_step $edge_context $ramp [dict get $result stop] 0.25e-12] < 0.25e-12}]
     }
 } -result {{1 8.872e-09 1} {1 8.872e-09 1}}
+
+# At nand4_1 A, 996.288 ps into 0.5 fF at 0.25 ps, the head corner's
+# breakpoints lie 41.512 steps apart. With the step as largest step,
+# several of them are reached with forced steps of 0.012 steps, and ngspice
+# restarts the next stretch at twice that, not at a tenth of the step. A
+# model that took a tenth kept 4096/4096 here, and ngspice stopped at
+# 1.70124 ns on both edges.
+test edge-ngspice-6 {nand4_1 at 996.288 ps and 0.25 ps runs to the window's end at 4095/4096} -body {
+    lmap edge {rise fall} {
+        set result [edge_run nand4_1 $edge 996.288e-12 0.5e-15 0.25e-12]
+        set ramp [job::ramp $edge_context 996.288e-12 $edge]
+        list [dict exists $result delay] [format %.6g [dict get $result stop]] \
+            [expr {round([job::largest_step $edge_context $ramp [dict get $result stop] 0.25e-12] / 0.25e-12 * 4096)}]
+    }
+} -result {{1 5.936e-09 4095} {1 5.936e-09 4095}}
 
 file delete -force $edge_root
 cleanupTests

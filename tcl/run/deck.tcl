@@ -156,69 +156,109 @@ proc deck::breakpoints {blend segments ramp lead} {
     return $times
 }
 
-# Distance from the breakpoint that ends a quiet stretch to ngspice's nearest
-# time point, on either side, as a point a rounding error past it can land
-# just short of it. After a breakpoint ngspice steps a tenth of the lesser of
-# its largest step and the stretch and doubles up to the largest step, so its
-# time points fall 0.1, 0.3, 0.7 and 1.5 of that step in and then one largest
-# step apart.
-proc deck::stretch_clearance {length limit} {
-    if {$length < $limit} {
-        return [expr {0.3 * $length}]
-    }
-    set steps [expr {$length / $limit - 1.5}]
-    if {$steps < 0} {
-        return [expr {min($length - 0.7 * $limit, -$steps * $limit)}]
-    }
-    set part [expr {$steps - floor($steps)}]
-    return [expr {min($part, 1.0 - $part) * $limit}]
-}
-
-# Distance from the edge's foot to ngspice's nearest time point, on either
-# side. ngspice starts with a hundredth of the lesser of the step and a
-# hundredth of the window, takes it twice and then doubles up to its largest
-# step.
-proc deck::start_clearance {foot stop step limit} {
-    set delta [expr {min($stop / 100.0, $step) / 100.0}]
-    set time $delta
-    set least [expr {abs($foot - $time)}]
-    while {$delta < $limit && $time < $foot} {
+# ngspice's last time point at or before the breakpoint at end, where the
+# circuit is quiet enough for ngspice to double its step up to the largest
+# step and keep it there. It steps from time with delta. Returns that time
+# point and the step that ngspice would take next. Times are absolute, as
+# ngspice keeps them. A chain of short forced steps in a corner magnifies
+# rounding, and sums taken from each stretch's start drift from ngspice's.
+proc deck::last_point {end time delta limit} {
+    while {$delta < $limit && $time + $delta <= $end} {
         set time [expr {$time + $delta}]
         set delta [expr {min(2.0 * $delta, $limit)}]
-        set least [expr {min($least, abs($foot - $time))}]
     }
-    if {$time < $foot} {
-        set steps [expr {($foot - $time) / $limit}]
-        set part [expr {$steps - floor($steps)}]
-        set least [expr {min($least, min($part, 1.0 - $part) * $limit)}]
+    if {$time + $delta <= $end} {
+        set time [expr {$time + floor(($end - $time) / $limit) * $limit}]
+        # Product rounded past the end
+        if {$time > $end} {
+            set time [expr {$time - $limit}]
+        }
     }
-    return $least
+    return [list $time $delta]
 }
 
-# Least distance from a breakpoint of the edge, or from the window's end, to
-# one of ngspice's time points, where the circuit is quiet enough between
-# breakpoints for ngspice to take its largest step. The breakpoints are those
-# of deck::breakpoints, and the rest is taken as the deck writes it.
-proc deck::clearance {breakpoints stop step limit} {
-    foreach {name value} [list "time step" $step "largest step" $limit] {
-        if {![string is double -strict $value] || $value <= 0} {
+proc deck::check_times {breakpoints stop step limit} {
+    foreach {name value} [list "time step" $step "largest step" $limit "window end" $stop] {
+        if {![string is double -strict $value] || !($value > 0)} {
             error "$name '$value' is not above 0"
         }
     }
     if {$limit > $step} {
         error "largest step $limit s is above the time step $step s"
     }
+    if {[llength $breakpoints] == 0} {
+        error "the edge has no breakpoints"
+    }
+    set previous 0.0
+    foreach time $breakpoints {
+        if {![string is double -strict $time]} {
+            error "breakpoint '$time' is not a number"
+        }
+        if {!($time > 0)} {
+            error "breakpoint '$time' is not after time zero"
+        }
+        if {!($time > $previous)} {
+            error "breakpoint '$time' does not follow the breakpoint '$previous' before it"
+        }
+        set previous $time
+    }
+    set stop [deck::number $stop]
+    if {!($stop > $previous)} {
+        error "window end '$stop' does not follow the edge's end at [deck::number $previous] s"
+    }
+}
+
+# The step that ngspice forces onto each breakpoint of the edge and onto the
+# window's end, with the step that it cut to do so, as pairs. The breakpoints
+# are those of deck::breakpoints, and the rest is taken as the deck writes it.
+# After a forced step ngspice restarts at the least of twice that step, the
+# largest step and a tenth of the cut step and of the next stretch, so a
+# short forced step carries into the next stretch. ngspice passes over a
+# breakpoint that a time point comes within 1e-10 largest steps of. We take
+# every breakpoint as reached, which differs only at gaps far below the floor.
+proc deck::forced_steps {breakpoints stop step limit} {
+    deck::check_times $breakpoints $stop $step $limit
     set stop [deck::number $stop]
     set step [deck::number $step]
     set limit [deck::number $limit]
-    if {!($stop > [lindex $breakpoints end])} {
-        error "window end '$stop' does not follow the edge's end at [deck::number [lindex $breakpoints end]] s"
-    }
-    set least [deck::start_clearance [lindex $breakpoints 0] $stop $step $limit]
-    set previous [lindex $breakpoints 0]
-    foreach time [concat [lrange $breakpoints 1 end] [list $stop]] {
-        set least [expr {min($least, [deck::stretch_clearance [expr {$time - $previous}] $limit])}]
+    # Start
+    set delta [expr {min($stop / 100.0, $step) / 10.0}]
+    set cut [expr {$stop / 50.0}]
+    set previous 0.0
+    set steps {}
+    foreach time [concat $breakpoints [list $stop]] {
+        set delta [expr {min($delta, $limit, 0.1 * min($cut, $time - $previous))}]
+        if {$previous == 0.0} {
+            # First step a tenth as long, taken twice
+            set delta [expr {$delta / 10.0}]
+            lassign [deck::last_point $time $delta $delta $limit] reached next
+        } else {
+            lassign [deck::last_point $time $previous $delta $limit] reached next
+        }
+        set forced [expr {$time - $reached}]
+        lappend steps [list $forced $next]
+        # A time point on the breakpoint forces no step
+        if {$forced > 0} {
+            set cut $next
+            set delta [expr {2.0 * $forced}]
+        } else {
+            set delta $next
+        }
         set previous $time
+    }
+    return $steps
+}
+
+# Least distance from a breakpoint of the edge, or from the window's end, to
+# one of ngspice's time points on either side, as a point a rounding error
+# past a breakpoint can land just short of it. A breakpoint or the window's
+# end is kept clear only where ngspice's error control cuts no step before
+# it, since a cut step moves every later time point.
+proc deck::clearance {breakpoints stop step limit} {
+    set least inf
+    foreach pair [deck::forced_steps $breakpoints $stop $step $limit] {
+        lassign $pair forced cut
+        set least [expr {min($least, $forced, $cut - $forced)}]
     }
     return $least
 }

@@ -152,11 +152,12 @@ proc job::transient {context description event pass points {options {}}} {
 
 # Largest step that ngspice may take at a point. It is the point's step
 # unless a breakpoint of the edge or the window's end would come within
-# deck::clearance_floor of one of ngspice's time points at some step of the
-# step study (the candidates and the halving below the last, as step::ladder
-# gives them), and then the first of 4095/4096, 4094/4096 and so on of the
-# step that clears them at every such step. One share serves every step of
-# the study, which compares runs of a point at halved steps.
+# deck::clearance_floor of one of ngspice's time points, as deck::clearance
+# carries them from breakpoint to breakpoint, at some step of the step study
+# (the candidates and the halving below the last, as step::ladder gives
+# them), and then the first of 4095/4096, 4094/4096 and so on of the step
+# that clears them at every such step. One share serves every step of the
+# study, which compares runs of a point at halved steps.
 proc job::largest_step {context ramp stop step} {
     set corner [dict get $context corner]
     set breakpoints [deck::breakpoints [dict get $corner edge blend] [dict get $corner edge segments] \
@@ -266,7 +267,9 @@ proc job::leakage {context description} {
 # The end is rounded up to a whole count of the largest step candidate, which
 # every candidate divides. This alone does not keep ngspice's last step from
 # shrinking to nothing, as its time points follow the edge's last breakpoint
-# rather than time zero. job::largest_step keeps them clear of the end.
+# rather than time zero. job::largest_step keeps them clear of the end, but
+# only where ngspice's error control cuts no step, since a cut step moves
+# every later time point.
 proc job::stop {context slew edge expected_slew {expected_delay 0}} {
     set window [dict get $context corner window]
     set edge_time [deck::edge_time [dict get $context corner edge blend] [job::ramp $context $slew $edge]]
