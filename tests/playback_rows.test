@@ -97,7 +97,7 @@ test playback-outcome-5 {a rail that passes everywhere keeps its worst figure} -
 
 test playback-outcome-6 {a point without a judgment or an error fails} -body {
     playback::rail_outcome [list {slew 12e-12 load 3e-15}]
-} -returnCodes error -result {key "judgment" not known in dictionary}
+} -returnCodes error -result {playback point at 12 ps, 3 fF has neither a judgment nor an error}
 
 # PENDING ROWS
 
@@ -108,13 +108,13 @@ test playback-rows-1 {a row for each rail that misses, none for a rail that pass
 
 test playback-rows-2 {an invariant file without its events fails} -body {
     playback::rows [dict remove [playback_rows_held] events]
-} -returnCodes error -result {key "events" not known in dictionary}
+} -returnCodes error -result {invariant file of cell_x holds no events}
 
 test playback-rows-3 {a missed rail without its worst point fails} -body {
     set held [playback_rows_held]
     dict unset held events cell_x/A/B1/rise VGND playback worst
     playback::rows $held
-} -returnCodes error -result {key "worst" not known in dictionary}
+} -returnCodes error -result {playback summary of cell_x/A/B1/rise/VGND lacks worst}
 
 # RAILS AGAINST THE LIBRARY AND THE PENDING LIST
 

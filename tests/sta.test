@@ -9,7 +9,8 @@ source [file join $project tests cases inverter_like.tcl]
 # OpenSTA on one inverter_like instance. Returns the max slew violators as
 # pin, limit and slew.
 proc sta_violators {slew load} {
-    set folder [makeDirectory sta_run]
+    # A folder of this process's own, as two test runs may share the project
+    set folder [makeDirectory sta_run_[pid]]
     set corner {name tt vdd 1.8 temperature 25 slew {minimum 1e-11 maximum 1e-10 points 2} edge {blend 0.1 segments 16}}
     makeFile [liberty::library $corner [list $inverter_like::description]] inverter.lib $folder
     makeFile "module top (a, y);\n  input a;\n  output y;\n  isupply_inverter_like u1 (.A(a), .Y(y));\nendmodule" top.v $folder
@@ -17,7 +18,7 @@ proc sta_violators {slew load} {
         "link_design top" "set_input_transition $slew \[get_ports a\]" "set_load $load \[get_ports y\]" \
         "report_check_types -max_slew -violators"] \n] run.tcl $folder
     set output [exec sta -no_init -no_splash -exit [file join $folder run.tcl] 2>@1]
-    removeDirectory sta_run
+    removeDirectory sta_run_[pid]
     set violators {}
     foreach {line pin limit slew} [regexp -all -inline -line {^(\S+)\s+(\S+)\s+(\S+)\s+\S+ \(VIOLATED\)$} $output] {
         lappend violators [list $pin $limit $slew]

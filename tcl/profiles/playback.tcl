@@ -208,6 +208,9 @@ proc playback::rail_outcome {points} {
             lappend stops [dict create place $place text [dict get $point error]]
             continue
         }
+        if {![dict exists $point judgment]} {
+            error "playback point at $place has neither a judgment nor an error"
+        }
         set judgment [dict get $point judgment]
         if {![dict get $judgment pass]} {
             set pass 0
@@ -245,11 +248,19 @@ proc playback::figure_text {figure} {
 
 # Rails left out of a cell's library for their playback, as pending rows
 proc playback::rows {held} {
+    if {![dict exists $held events]} {
+        error "invariant file of [expr {[dict exists $held cell] ? [dict get $held cell] : "no cell"}] holds no events"
+    }
     set rows {}
     dict for {name rails} [dict get $held events] {
         dict for {rail summary} $rails {
             if {![dict exists $summary playback] || [dict get $summary playback pass]} continue
             set played [dict get $summary playback]
+            foreach key {worst missed count stopped} {
+                if {![dict exists $played $key]} {
+                    error "playback summary of $name/$rail lacks $key"
+                }
+            }
             set worst [dict get $played worst]
             set reason "the played-back reconstruction misses at [dict get $played missed] of [dict get $played count] unseen points, worst [dict get $worst text] at [dict get $worst place]"
             if {[dict get $played stopped] > 0 && [dict exists $worst figure]} {

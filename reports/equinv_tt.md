@@ -10,10 +10,10 @@ Each cell's run is named by the first 16 characters of its deck hash.
 
 | Cell | Flavour | Points judged | Deck hash | ngspice |
 | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__clkinv_8 | hd | table (288) | 80911fc7ed2c5184 | ngspice-45 |
-| sky130_fd_sc_hd__nand4_1 | hd | table (1152) | 5d9a5a97a54c7d6f | ngspice-45 |
-| isupply_invchain_lvt | lvt | unseen (24) | 4443bad840f2977f | ngspice-45 |
-| isupply_invchain_5v0 | 5v0 | unseen (24) | ad3fe7256b112cfa | ngspice-45 |
+| sky130_fd_sc_hd__clkinv_8 | hd | table (288) | 8988531399906619 | ngspice-45 |
+| sky130_fd_sc_hd__nand4_1 | hd | table (1152) | db37e98b6630fb06 | ngspice-45 |
+| isupply_invchain_lvt | lvt | unseen (24) | 5885f0eda188011f | ngspice-45 |
+| isupply_invchain_5v0 | 5v0 | unseen (24) | 7d1aed42ef9d7b7e | ngspice-45 |
 
 ## Arcs
 
@@ -21,13 +21,13 @@ The worst point is that of the arc's delay or transition error furthest past its
 
 | Cell | Pin | Side state | Points | Outside the bound | Worst delay | Median delay (%) | Worst transition | Median transition (%) | Worst peak | Worst point | Within the bound |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__clkinv_8 | A | none | 288 | 199 | -64 % (-18.6 ps) | 5.76 | -34.7 % (-36 ps) | 4.01 | peak_vpwr -37.9 % (-330 uA) | delay at input rise 1500 ps into 7.535 fF | no |
-| sky130_fd_sc_hd__nand4_1 | A | B1C1D1 | 288 | 199 | +195 % (+78.9 ps) | 13.6 | +34.9 % (+527 ps) | 5.15 | peak_vpwr +190 % (+51.6 uA) | delay at input rise 1500 ps into 0.5 fF | no |
-| sky130_fd_sc_hd__nand4_1 | B | A1C1D1 | 288 | 222 | +195 % (+122 ps) | 14.7 | +67 % (+33.6 ps) | 24.1 | peak_vpwr -170 % (-53.8 uA) | delay at input rise 1500 ps into 0.5 fF | no |
-| sky130_fd_sc_hd__nand4_1 | C | A1B1D1 | 288 | 233 | +254 % (+171 ps) | 17.8 | +116 % (+52.3 ps) | 31.2 | peak_vpwr -163 % (-56.2 uA) | delay at input rise 1500 ps into 0.5 fF | no |
-| sky130_fd_sc_hd__nand4_1 | D | A1B1C1 | 288 | 242 | +308 % (+215 ps) | 20.2 | +183 % (+84 ps) | 35.6 | peak_vgnd -40 % (-91 uA) | delay at input rise 1500 ps into 0.5 fF | no |
-| isupply_invchain_lvt | A | none | 24 | 23 | -15.8 % (-15.6 ps) | 6.72 | +7.12 % (+3.18 ps) | 5.82 | peak_vgnd -14.4 % (-37.6 uA) | delay at input rise 11.89 ps into 0.682 fF | no |
-| isupply_invchain_5v0 | A | none | 24 | 0 | +4.31 % (+18.7 ps) | 2.4 | -8.15 % (-1.72 ps) | 2.28 | peak_vgnd +15.9 % (+54.6 uA) | delay at input rise 779.6 ps into 35.58 fF | yes |
+| sky130_fd_sc_hd__clkinv_8 | A | none | 288 | 205 | -64 % (-18.6 ps) | 8.03 | -34.7 % (-36.1 ps) | 4.45 | peak_vpwr -37.9 % (-330 uA) | delay at input rise 1500 ps into 7.535 fF | no |
+| sky130_fd_sc_hd__nand4_1 | A | B1C1D1 | 288 | 207 | +195 % (+78.9 ps) | 13.6 | +34.9 % (+527 ps) | 5.15 | peak_vpwr +190 % (+51.6 uA) | delay at input rise 1500 ps into 0.5 fF | no |
+| sky130_fd_sc_hd__nand4_1 | B | A1C1D1 | 288 | 232 | +195 % (+122 ps) | 14.7 | +67 % (+33.6 ps) | 24.1 | peak_vpwr -170 % (-53.8 uA) | delay at input rise 1500 ps into 0.5 fF | no |
+| sky130_fd_sc_hd__nand4_1 | C | A1B1D1 | 288 | 244 | +254 % (+171 ps) | 17.8 | +116 % (+52.3 ps) | 31.2 | peak_vpwr -163 % (-56.2 uA) | delay at input rise 1500 ps into 0.5 fF | no |
+| sky130_fd_sc_hd__nand4_1 | D | A1B1C1 | 288 | 254 | +308 % (+216 ps) | 20.2 | +183 % (+84 ps) | 35.6 | peak_vgnd -40 % (-91 uA) | delay at input rise 1500 ps into 0.5 fF | no |
+| isupply_invchain_lvt | A | none | 24 | 23 | -18.3 % (-21.4 ps) | 6.72 | +7.28 % (+104 ps) | 6.02 | peak_vgnd -14.4 % (-37.6 uA) | delay at input fall 18.74 ps into 0.5482 fF | no |
+| isupply_invchain_5v0 | A | none | 24 | 0 | -4.82 % (-6.97 ps) | 2.25 | -8.15 % (-1.72 ps) | 2.5 | peak_vgnd -9.02 % (-37 uA) | delay at input fall 11.42 ps into 1.377 fF | yes |
 
 The point of each figure's worst error:
 
@@ -38,8 +38,8 @@ The point of each figure's worst error:
 | sky130_fd_sc_hd__nand4_1 | B | A1C1D1 | input rise 1500 ps into 0.5 fF | input rise 202.4 ps into 0.5 fF | input rise 53.13 ps into 0.5 fF |
 | sky130_fd_sc_hd__nand4_1 | C | A1B1D1 | input rise 1500 ps into 0.5 fF | input rise 202.4 ps into 0.5 fF | input rise 53.13 ps into 0.5 fF |
 | sky130_fd_sc_hd__nand4_1 | D | A1B1C1 | input rise 1500 ps into 0.5 fF | input rise 282.3 ps into 0.5 fF | input rise 10 ps into 0.5 fF |
-| isupply_invchain_lvt | A | none | input rise 11.89 ps into 0.682 fF | input fall 974 ps into 10.83 fF | input fall 39.65 ps into 4.025 fF |
-| isupply_invchain_5v0 | A | none | input rise 779.6 ps into 35.58 fF | input rise 991.1 ps into 0.7198 fF | input rise 20.72 ps into 2.162 fF |
+| isupply_invchain_lvt | A | none | input fall 18.74 ps into 0.5482 fF | input rise 442.6 ps into 157.6 fF | input fall 39.65 ps into 4.025 fF |
+| isupply_invchain_5v0 | A | none | input fall 11.42 ps into 1.377 fF | input rise 991.1 ps into 0.7198 fF | input fall 491.1 ps into 6.688 fF |
 
 ## Pin capacitance
 
@@ -47,13 +47,13 @@ The reduction's input capacitance of each pin against the capacitance that the L
 
 | Cell | Pin | Reduction (fF) | Liberty (fF) | Difference (%) |
 | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__clkinv_8 | A | 17.96 | 17.98 | -0.0949 |
-| sky130_fd_sc_hd__nand4_1 | A | 2.055 | 2.056 | -0.0902 |
+| sky130_fd_sc_hd__clkinv_8 | A | 17.96 | 17.98 | -0.114 |
+| sky130_fd_sc_hd__nand4_1 | A | 2.055 | 2.056 | -0.0887 |
 | sky130_fd_sc_hd__nand4_1 | B | 2.055 | 2.03 | +1.22 |
 | sky130_fd_sc_hd__nand4_1 | C | 2.055 | 2.027 | +1.39 |
-| sky130_fd_sc_hd__nand4_1 | D | 2.055 | 2.025 | +1.47 |
-| isupply_invchain_lvt | A | 3.262 | 3.27 | -0.239 |
-| isupply_invchain_5v0 | A | 2.897 | 2.898 | -0.0358 |
+| sky130_fd_sc_hd__nand4_1 | D | 2.055 | 2.025 | +1.48 |
+| isupply_invchain_lvt | A | 3.262 | 3.27 | -0.224 |
+| isupply_invchain_5v0 | A | 2.897 | 2.898 | -0.0357 |
 
 ## Histograms
 
@@ -65,28 +65,28 @@ Points 1440, from sky130_fd_sc_hd__clkinv_8, sky130_fd_sc_hd__nand4_1. Arcs with
 
 | Delay error (%) | Points |
 | --- | --- |
-| below -50 | 10 |
+| below -50 | 13 |
 | -50 to -45 | 0 |
-| -45 to -40 | 0 |
+| -45 to -40 | 1 |
 | -40 to -35 | 3 |
-| -35 to -30 | 4 |
-| -30 to -25 | 12 |
+| -35 to -30 | 6 |
+| -30 to -25 | 18 |
 | -25 to -20 | 10 |
-| -20 to -15 | 20 |
-| -15 to -10 | 24 |
-| -10 to -5 | 59 |
-| -5 to 0 | 265 |
-| 0 to +5 | 235 |
-| +5 to +10 | 175 |
-| +10 to +15 | 32 |
-| +15 to +20 | 29 |
-| +20 to +25 | 54 |
-| +25 to +30 | 166 |
-| +30 to +35 | 98 |
-| +35 to +40 | 52 |
-| +40 to +45 | 32 |
-| +45 to +50 | 27 |
-| +50 and above | 133 |
+| -20 to -15 | 21 |
+| -15 to -10 | 31 |
+| -10 to -5 | 74 |
+| -5 to 0 | 254 |
+| 0 to +5 | 208 |
+| +5 to +10 | 170 |
+| +10 to +15 | 37 |
+| +15 to +20 | 41 |
+| +20 to +25 | 61 |
+| +25 to +30 | 159 |
+| +30 to +35 | 89 |
+| +35 to +40 | 50 |
+| +40 to +45 | 36 |
+| +45 to +50 | 26 |
+| +50 and above | 132 |
 
 ### lvt
 
@@ -101,9 +101,9 @@ Points 24, from isupply_invchain_lvt. Arcs within the bound 0 of 1 (0 %).
 | -35 to -30 | 0 |
 | -30 to -25 | 0 |
 | -25 to -20 | 0 |
-| -20 to -15 | 2 |
+| -20 to -15 | 3 |
 | -15 to -10 | 6 |
-| -10 to -5 | 6 |
+| -10 to -5 | 5 |
 | -5 to 0 | 8 |
 | 0 to +5 | 2 |
 | +5 to +10 | 0 |
@@ -133,8 +133,8 @@ Points 24, from isupply_invchain_5v0. Arcs within the bound 1 of 1 (100 %).
 | -20 to -15 | 0 |
 | -15 to -10 | 0 |
 | -10 to -5 | 0 |
-| -5 to 0 | 11 |
-| 0 to +5 | 13 |
+| -5 to 0 | 7 |
+| 0 to +5 | 17 |
 | +5 to +10 | 0 |
 | +10 to +15 | 0 |
 | +15 to +20 | 0 |
@@ -146,6 +146,6 @@ Points 24, from isupply_invchain_5v0. Arcs within the bound 1 of 1 (100 %).
 | +45 to +50 | 0 |
 | +50 and above | 0 |
 
-The predictions took 104 s of Tcl on one thread in all, 14.5 s for sky130_fd_sc_hd__clkinv_8, 47.3 s for sky130_fd_sc_hd__nand4_1, 20.4 s for isupply_invchain_lvt, 22 s for isupply_invchain_5v0.
+The predictions took 78.6 s of Tcl on one thread in all, 12 s for sky130_fd_sc_hd__clkinv_8, 35.1 s for sky130_fd_sc_hd__nand4_1, 16.7 s for isupply_invchain_lvt, 14.9 s for isupply_invchain_5v0.
 
 The histograms are plotted in build/reports/equinv_tt.png.

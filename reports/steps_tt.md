@@ -6,10 +6,10 @@ Each point runs at the largest candidate step not above its input ramp over the 
 
 | Cell | Largest load (fF) | Deck hash | ngspice | CPU by pass (s) |
 | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__clkinv_8 | 1711 | 80911fc7ed2c5184 | ngspice-45 | load 36, study 347, coarse 80, check 73, base 68, leakage 0, centre 116, side 34, grid 43 |
-| sky130_fd_sc_hd__nand4_1 | 112 | 5d9a5a97a54c7d6f | ngspice-45 | load 67, select 31, study 1364, coarse 222, check 516, base 372, leakage 0, extend 77, centre 318, side 91, grid 124 |
-| isupply_invchain_lvt | 166 | 4443bad840f2977f | ngspice-45 | load 17, study 164, coarse 26, check 89, base 161, leakage 0, centre 134, side 24, grid 10, unseen 40 |
-| isupply_invchain_5v0 | 130 | ad3fe7256b112cfa | ngspice-45 | load 16, study 166, coarse 29, check 100, base 208, leakage 1, centre 192, side 54, grid 18, unseen 34 |
+| sky130_fd_sc_hd__clkinv_8 | 1711 | 8988531399906619 | ngspice-45 | load 26, study 250, coarse 57, check 53, base 53, leakage 0, centre 66, side 80, profile-unseen 4 |
+| sky130_fd_sc_hd__nand4_1 | 112 | db37e98b6630fb06 | ngspice-45 | load 49, select 22, study 1032, coarse 146, check 391, base 296, leakage 0, extend 58, centre 213, side 239, grid 2, profile-unseen 93 |
+| isupply_invchain_lvt | 166 | 5885f0eda188011f | ngspice-45 | load 12, study 130, coarse 49, check 62, base 91, leakage 0, centre 272, side 445, grid 2, unseen 19, profile-unseen 7 |
+| isupply_invchain_5v0 | 130 | 7d1aed42ef9d7b7e | ngspice-45 | load 11, study 110, coarse 39, check 68, base 161, leakage 0, centre 450, side 376, unseen 33, profile-unseen 15 |
 
 ## sky130_fd_sc_hd__clkinv_8
 
@@ -36,13 +36,13 @@ Check points, the rule's step and the step at which halving settled:
 | --- | --- | --- | --- | --- | --- | --- |
 | A/none | rise | 10 | 0.5 | 0.125 | 0.125 | opposite_vpwr moves 2.19e-07 (0.0298 %) |
 | A/none | rise | 10 | 1711 | 0.125 | 0.125 | opposite_vpwr moves 8.84e-08 (2.51 %) |
-| A/none | rise | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 4.33e-18 (0.182 %) |
-| A/none | rise | 1500 | 1711 | 8 | 8 | charge_vpwr moves 8.06e-19 (0.00784 %) |
+| A/none | rise | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 5.8e-18 (0.243 %) |
+| A/none | rise | 1500 | 1711 | 8 | 8 | charge_vpwr moves 8.29e-19 (0.00806 %) |
 | A/none | rise | 122.5 | 29.25 | 2 | 2 | transition moves 6.37e-14 (0.139 %) |
 | A/none | fall | 10 | 0.5 | 0.125 | 0.125 | opposite_vgnd moves 6.8e-08 (0.0339 %) |
 | A/none | fall | 10 | 1711 | 0.125 | 0.125 | peak_vgnd moves 7.22e-08 (0.0262 %) |
-| A/none | fall | 1500 | 0.5 | 8 | 8 | transition moves 1.71e-13 (0.151 %) |
-| A/none | fall | 1500 | 1711 | 8 | 8 | charge_vgnd moves 8.53e-19 (0.0218 %) |
+| A/none | fall | 1500 | 0.5 | 8 | 8 | transition moves 1.65e-13 (0.146 %) |
+| A/none | fall | 1500 | 1711 | 8 | 8 | charge_vgnd moves 8.52e-19 (0.0217 %) |
 | A/none | fall | 122.5 | 29.25 | 2 | 2 | transition moves 4.09e-14 (0.0891 %) |
 
 ## sky130_fd_sc_hd__nand4_1
@@ -141,40 +141,40 @@ Check points, the rule's step and the step at which halving settled:
 | --- | --- | --- | --- | --- | --- | --- |
 | A/B0C0D0 | rise | 10 | 0.5 | 0.125 | 0.125 | opposite_vpwr moves 4.41e-07 (6.72 %) |
 | A/B0C0D0 | rise | 122.5 | 0.5 | 1 | 1 | charge_vgnd moves 2.04e-20 (0.0035 %) |
-| A/B0C0D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 2.55e-20 (0.00144 %) |
+| A/B0C0D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 2.56e-20 (0.00145 %) |
 | A/B0C0D0 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 2.05e-18 (0.0982 %) |
 | A/B0C0D0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 6.8e-19 (0.0325 %) |
-| A/B0C0D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 2.92e-20 (0.00139 %) |
+| A/B0C0D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 2.91e-20 (0.00139 %) |
 | A/B0C0D1 | rise | 10 | 0.5 | 0.125 | 0.125 | opposite_vpwr moves 1.47e-07 (3.77 %) |
 | A/B0C0D1 | rise | 122.5 | 0.5 | 1 | 1 | charge_vgnd moves 2.17e-20 (0.00372 %) |
-| A/B0C0D1 | rise | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 1.57e-20 (0.000891 %) |
+| A/B0C0D1 | rise | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 1.58e-20 (0.000896 %) |
 | A/B0C0D1 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 2.02e-18 (0.0967 %) |
 | A/B0C0D1 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 7.21e-19 (0.0344 %) |
-| A/B0C0D1 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.05e-20 (0.00146 %) |
+| A/B0C0D1 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.04e-20 (0.00145 %) |
 | A/B0C1D0 | rise | 10 | 0.5 | 0.125 | 0.125 | opposite_vpwr moves 5.99e-08 (1.44 %) |
 | A/B0C1D0 | rise | 122.5 | 0.5 | 1 | 1 | charge_vgnd moves 2.28e-20 (0.00391 %) |
-| A/B0C1D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 1.57e-20 (0.000891 %) |
+| A/B0C1D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 1.58e-20 (0.000896 %) |
 | A/B0C1D0 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 2.02e-18 (0.0967 %) |
 | A/B0C1D0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 7.21e-19 (0.0344 %) |
-| A/B0C1D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3e-20 (0.00143 %) |
+| A/B0C1D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 2.99e-20 (0.00143 %) |
 | A/B0C1D1 | rise | 10 | 0.5 | 0.125 | 0.125 | charge_vpwr moves 7.74e-19 (0.0438 %) |
 | A/B0C1D1 | rise | 122.5 | 0.5 | 1 | 1 | charge_vgnd moves 2.16e-20 (0.00371 %) |
-| A/B0C1D1 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 9.56e-20 (0.0164 %) |
+| A/B0C1D1 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 9.55e-20 (0.0164 %) |
 | A/B0C1D1 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 1.96e-18 (0.0937 %) |
 | A/B0C1D1 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 7.82e-19 (0.0373 %) |
-| A/B0C1D1 | fall | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 5.85e-20 (0.0135 %) |
+| A/B0C1D1 | fall | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 5.8e-20 (0.0134 %) |
 | A/B1C0D0 | rise | 10 | 0.5 | 0.125 | 0.125 | charge_vgnd moves 1.35e-19 (0.0133 %) |
 | A/B1C0D0 | rise | 122.5 | 0.5 | 1 | 1 | opposite_vpwr moves 1.58e-08 (0.21 %) |
 | A/B1C0D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 5.74e-20 (0.00565 %) |
 | A/B1C0D0 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 2.02e-18 (0.0963 %) |
 | A/B1C0D0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 7.21e-19 (0.0344 %) |
-| A/B1C0D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.1e-20 (0.00148 %) |
+| A/B1C0D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.09e-20 (0.00148 %) |
 | A/B1C0D1 | rise | 10 | 0.5 | 0.125 | 0.125 | opposite_vpwr moves 4.66e-07 (0.934 %) |
 | A/B1C0D1 | rise | 122.5 | 0.5 | 1 | 1 | opposite_vpwr moves 1.38e-08 (0.18 %) |
-| A/B1C0D1 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 9.12e-20 (0.00897 %) |
+| A/B1C0D1 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 9.13e-20 (0.00897 %) |
 | A/B1C0D1 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 1.96e-18 (0.0938 %) |
 | A/B1C0D1 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 7.82e-19 (0.0373 %) |
-| A/B1C0D1 | fall | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 5.54e-20 (0.013 %) |
+| A/B1C0D1 | fall | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 5.49e-20 (0.0128 %) |
 | A/B1C1D0 | rise | 10 | 0.5 | 0.125 | 0.125 | charge_vpwr moves 2.83e-19 (0.0334 %) |
 | A/B1C1D0 | rise | 122.5 | 0.5 | 1 | 1 | charge_vgnd moves 3.82e-19 (0.0264 %) |
 | A/B1C1D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 9.63e-20 (0.00666 %) |
@@ -183,12 +183,12 @@ Check points, the rule's step and the step at which halving settled:
 | A/B1C1D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 4.48e-20 (0.00214 %) |
 | A/B1C1D1 | rise | 10 | 0.5 | 0.25 | 0.25 | charge_vpwr moves 8.36e-19 (1.24 %) |
 | A/B1C1D1 | rise | 10 | 112 | 0.25 | 0.25 | peak_vpwr moves 5.66e-08 (0.0774 %) |
-| A/B1C1D1 | rise | 1500 | 0.5 | 8 | 8 | transition moves 8.86e-14 (0.0526 %) |
-| A/B1C1D1 | rise | 1500 | 112 | 8 | 8 | transition moves 2.53e-14 (0.00163 %) |
+| A/B1C1D1 | rise | 1500 | 0.5 | 8 | 8 | transition moves 9.69e-14 (0.0574 %) |
+| A/B1C1D1 | rise | 1500 | 112 | 8 | 8 | transition moves 2.57e-14 (0.00166 %) |
 | A/B1C1D1 | rise | 122.5 | 7.483 | 2 | 2 | transition moves 1.47e-14 (0.0118 %) |
 | A/B1C1D1 | fall | 10 | 0.5 | 0.25 | 0.25 | peak_vgnd moves 2.07e-08 (0.0347 %) |
 | A/B1C1D1 | fall | 10 | 112 | 0.25 | 0.25 | charge_vgnd moves 4.2e-20 (0.00996 %) |
-| A/B1C1D1 | fall | 1500 | 0.5 | 8 | 8 | transition moves 1e-13 (0.058 %) |
+| A/B1C1D1 | fall | 1500 | 0.5 | 8 | 8 | transition moves 1.08e-13 (0.0625 %) |
 | A/B1C1D1 | fall | 1500 | 112 | 8 | 8 | charge_vgnd moves 9.22e-20 (0.015 %) |
 | A/B1C1D1 | fall | 122.5 | 7.483 | 2 | 2 | transition moves 1.5e-14 (0.0158 %) |
 | B/A0C0D0 | rise | 10 | 0.5 | 1 | 1 | peak_vpwr moves 4.66e-07 (0.368 %) |
@@ -196,22 +196,22 @@ Check points, the rule's step and the step at which halving settled:
 | B/A0C0D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 1.23e-20 (0.00198 %) |
 | B/A0C0D0 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 2.34e-18 (0.103 %) |
 | B/A0C0D0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 2.46e-18 (0.106 %) |
-| B/A0C0D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.44e-20 (0.00145 %) |
+| B/A0C0D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.45e-20 (0.00145 %) |
 | B/A0C0D1 | rise | 10 | 0.5 | 1 | 1 | peak_vpwr moves 4.02e-07 (0.329 %) |
 | B/A0C0D1 | rise | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 3.45e-19 (0.0191 %) |
 | B/A0C0D1 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 7.16e-20 (0.0116 %) |
 | B/A0C0D1 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 2.46e-18 (0.109 %) |
 | B/A0C0D1 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 2.55e-18 (0.111 %) |
-| B/A0C0D1 | fall | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 4.02e-20 (0.00625 %) |
+| B/A0C0D1 | fall | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 4.03e-20 (0.00626 %) |
 | B/A0C1D0 | rise | 10 | 0.5 | 1 | 1 | peak_vpwr moves 4.02e-07 (0.329 %) |
 | B/A0C1D0 | rise | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 3.39e-19 (0.0188 %) |
 | B/A0C1D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 4.91e-20 (0.00784 %) |
 | B/A0C1D0 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 1.63e-18 (0.0813 %) |
 | B/A0C1D0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 7.37e-19 (0.0377 %) |
-| B/A0C1D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 1.11e-20 (0.00057 %) |
+| B/A0C1D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 1.12e-20 (0.000572 %) |
 | B/A0C1D1 | rise | 10 | 0.5 | 1 | 1 | peak_vgnd moves 3.34e-07 (0.419 %) |
 | B/A0C1D1 | rise | 122.5 | 0.5 | 8 | 8 | peak_vgnd moves 3.31e-07 (2.89 %) |
-| B/A0C1D1 | rise | 1500 | 0.5 | 8 | 8 | peak_vgnd moves 3.93e-09 (0.321 %) |
+| B/A0C1D1 | rise | 1500 | 0.5 | 8 | 8 | peak_vgnd moves 4.11e-09 (0.335 %) |
 | B/A0C1D1 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 1.48e-18 (0.0766 %) |
 | B/A0C1D1 | fall | 122.5 | 0.5 | 8 | 8 | charge_vgnd moves 1.88e-18 (0.137 %) |
 | B/A0C1D1 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.32e-20 (0.00184 %) |
@@ -220,44 +220,44 @@ Check points, the rule's step and the step at which halving settled:
 | B/A1C0D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 1.48e-20 (0.00259 %) |
 | B/A1C0D0 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 1.82e-18 (0.0938 %) |
 | B/A1C0D0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 1.06e-18 (0.0543 %) |
-| B/A1C0D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.88e-20 (0.002 %) |
+| B/A1C0D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.88e-20 (0.00199 %) |
 | B/A1C0D1 | rise | 10 | 0.5 | 1 | 1 | charge_vpwr moves 1.54e-18 (0.0851 %) |
 | B/A1C0D1 | rise | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 4.71e-19 (0.0261 %) |
-| B/A1C0D1 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 5.74e-20 (0.01 %) |
+| B/A1C0D1 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 5.73e-20 (0.01 %) |
 | B/A1C0D1 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 1.73e-18 (0.0885 %) |
 | B/A1C0D1 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 1.16e-18 (0.0595 %) |
 | B/A1C0D1 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 6.44e-20 (0.0033 %) |
 | B/A1C1D0 | rise | 10 | 0.5 | 1 | 1 | charge_vpwr moves 1.53e-18 (0.226 %) |
 | B/A1C1D0 | rise | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 3.82e-18 (0.565 %) |
-| B/A1C1D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 5.94e-20 (0.00627 %) |
+| B/A1C1D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 5.93e-20 (0.00627 %) |
 | B/A1C1D0 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 1.75e-18 (0.0895 %) |
 | B/A1C1D0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 1.17e-18 (0.0599 %) |
 | B/A1C1D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 1.02e-19 (0.00519 %) |
 | B/A1C1D1 | rise | 10 | 0.5 | 0.0625 | 0.0625 | opposite_vpwr moves 2.9e-07 (0.695 %) |
 | B/A1C1D1 | rise | 10 | 112 | 0.0625 | 0.0625 | charge_vpwr moves 1.91e-19 (0.0756 %) |
-| B/A1C1D1 | rise | 1500 | 0.5 | 8 | 8 | transition moves 1.39e-13 (0.0808 %) |
-| B/A1C1D1 | rise | 1500 | 112 | 8 | 8 | transition moves 2.87e-14 (0.00187 %) |
+| B/A1C1D1 | rise | 1500 | 0.5 | 8 | 8 | transition moves 1.38e-13 (0.0802 %) |
+| B/A1C1D1 | rise | 1500 | 112 | 8 | 8 | transition moves 2.73e-14 (0.00178 %) |
 | B/A1C1D1 | rise | 122.5 | 7.483 | 1 | 1 | transition moves 7.59e-15 (0.00607 %) |
 | B/A1C1D1 | fall | 10 | 0.5 | 0.0625 | 0.0625 | opposite_vgnd moves 1.76e-08 (0.0723 %) |
 | B/A1C1D1 | fall | 10 | 112 | 0.0625 | 0.0625 | peak_vpwr moves 5.02e-09 (0.0026 %) |
-| B/A1C1D1 | fall | 1500 | 0.5 | 8 | 8 | transition moves 1.66e-13 (0.0927 %) |
-| B/A1C1D1 | fall | 1500 | 112 | 8 | 8 | charge_vgnd moves 9.99e-20 (0.0413 %) |
+| B/A1C1D1 | fall | 1500 | 0.5 | 8 | 8 | transition moves 1.73e-13 (0.0964 %) |
+| B/A1C1D1 | fall | 1500 | 112 | 8 | 8 | charge_vgnd moves 9.98e-20 (0.0413 %) |
 | B/A1C1D1 | fall | 122.5 | 7.483 | 1 | 1 | transition moves 2.53e-15 (0.00251 %) |
 | C/A0B0D0 | rise | 10 | 0.5 | 1 | 1 | peak_vpwr moves 4.67e-07 (0.369 %) |
 | C/A0B0D0 | rise | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 2.7e-19 (0.015 %) |
 | C/A0B0D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 2.4e-20 (0.00385 %) |
 | C/A0B0D0 | fall | 10 | 0.5 | 1 | 1 | peak_vgnd moves 2.22e-07 (0.389 %) |
 | C/A0B0D0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 7.8e-19 (0.0418 %) |
-| C/A0B0D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.35e-20 (0.00179 %) |
+| C/A0B0D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.34e-20 (0.00179 %) |
 | C/A0B0D1 | rise | 10 | 0.5 | 1 | 1 | peak_vpwr moves 4.02e-07 (0.33 %) |
 | C/A0B0D1 | rise | 122.5 | 0.5 | 8 | 8 | peak_vgnd moves 4.54e-07 (3.83 %) |
-| C/A0B0D1 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 1.62e-20 (0.0011 %) |
+| C/A0B0D1 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 1.63e-20 (0.0011 %) |
 | C/A0B0D1 | fall | 10 | 0.5 | 1 | 1 | peak_vgnd moves 2.67e-07 (0.287 %) |
 | C/A0B0D1 | fall | 122.5 | 0.5 | 8 | 8 | charge_vgnd moves 1.05e-18 (0.0763 %) |
 | C/A0B0D1 | fall | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 3.29e-20 (0.00234 %) |
 | C/A0B1D0 | rise | 10 | 0.5 | 1 | 1 | peak_vpwr moves 4.02e-07 (0.329 %) |
 | C/A0B1D0 | rise | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 3.38e-19 (0.0187 %) |
-| C/A0B1D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 5.41e-20 (0.00865 %) |
+| C/A0B1D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 5.43e-20 (0.00868 %) |
 | C/A0B1D0 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 2.03e-18 (0.104 %) |
 | C/A0B1D0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 7.91e-19 (0.0399 %) |
 | C/A0B1D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 2.74e-20 (0.00402 %) |
@@ -272,32 +272,32 @@ Check points, the rule's step and the step at which halving settled:
 | C/A1B0D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 1.26e-20 (0.00203 %) |
 | C/A1B0D0 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 2.06e-18 (0.0999 %) |
 | C/A1B0D0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 8.68e-19 (0.0413 %) |
-| C/A1B0D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 2.13e-20 (0.00286 %) |
+| C/A1B0D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 2.12e-20 (0.00285 %) |
 | C/A1B0D1 | rise | 10 | 0.5 | 1 | 1 | charge_vgnd moves 2.56e-18 (0.172 %) |
 | C/A1B0D1 | rise | 122.5 | 0.5 | 8 | 8 | peak_vgnd moves 4.93e-07 (4.01 %) |
-| C/A1B0D1 | rise | 1500 | 0.5 | 8 | 8 | peak_vgnd moves 3.14e-09 (0.254 %) |
+| C/A1B0D1 | rise | 1500 | 0.5 | 8 | 8 | peak_vgnd moves 3.34e-09 (0.27 %) |
 | C/A1B0D1 | fall | 10 | 0.5 | 1 | 1 | peak_vgnd moves 2.6e-07 (0.278 %) |
 | C/A1B0D1 | fall | 122.5 | 0.5 | 8 | 8 | charge_vgnd moves 1.11e-18 (0.0806 %) |
-| C/A1B0D1 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.44e-20 (0.0019 %) |
+| C/A1B0D1 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.43e-20 (0.0019 %) |
 | C/A1B1D0 | rise | 10 | 0.5 | 1 | 1 | charge_vpwr moves 1.54e-18 (0.0851 %) |
 | C/A1B1D0 | rise | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 4.77e-19 (0.0264 %) |
 | C/A1B1D0 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 2.43e-20 (0.00426 %) |
 | C/A1B1D0 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 1.81e-18 (0.0999 %) |
 | C/A1B1D0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 8.08e-19 (0.0446 %) |
-| C/A1B1D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 9.93e-20 (0.00548 %) |
+| C/A1B1D0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 9.94e-20 (0.00548 %) |
 | C/A1B1D1 | rise | 10 | 0.5 | 0.0625 | 0.0625 | opposite_vpwr moves 1.51e-07 (0.367 %) |
 | C/A1B1D1 | rise | 10 | 112 | 0.0625 | 0.0625 | peak_vgnd moves 2.64e-08 (0.0184 %) |
-| C/A1B1D1 | rise | 1500 | 0.5 | 8 | 8 | delay moves 7.44e-14 (0.111 %) |
-| C/A1B1D1 | rise | 1500 | 112 | 8 | 8 | transition moves 2.7e-14 (0.00176 %) |
+| C/A1B1D1 | rise | 1500 | 0.5 | 8 | 8 | delay moves 7.25e-14 (0.108 %) |
+| C/A1B1D1 | rise | 1500 | 112 | 8 | 8 | transition moves 2.74e-14 (0.00179 %) |
 | C/A1B1D1 | rise | 122.5 | 7.483 | 1 | 1 | transition moves 7.11e-15 (0.00571 %) |
 | C/A1B1D1 | fall | 10 | 0.5 | 0.0625 | 0.0625 | opposite_vgnd moves 4.08e-08 (0.118 %) |
 | C/A1B1D1 | fall | 10 | 112 | 0.0625 | 0.0625 | peak_vpwr moves 6.6e-09 (0.00342 %) |
-| C/A1B1D1 | fall | 1500 | 0.5 | 8 | 8 | transition moves 2.07e-13 (0.11 %) |
-| C/A1B1D1 | fall | 1500 | 112 | 8 | 8 | charge_vgnd moves 9.12e-20 (0.0812 %) |
+| C/A1B1D1 | fall | 1500 | 0.5 | 8 | 8 | transition moves 1.99e-13 (0.106 %) |
+| C/A1B1D1 | fall | 1500 | 112 | 8 | 8 | charge_vgnd moves 9.11e-20 (0.0811 %) |
 | C/A1B1D1 | fall | 122.5 | 7.483 | 1 | 1 | transition moves 2.33e-15 (0.00218 %) |
 | D/A0B0C0 | rise | 10 | 0.5 | 1 | 1 | peak_vpwr moves 4.67e-07 (0.369 %) |
 | D/A0B0C0 | rise | 122.5 | 0.5 | 8 | 8 | peak_vgnd moves 2.24e-07 (1.77 %) |
-| D/A0B0C0 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 1.53e-20 (0.00104 %) |
+| D/A0B0C0 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 1.52e-20 (0.00103 %) |
 | D/A0B0C0 | fall | 10 | 0.5 | 1 | 1 | peak_vgnd moves 4.06e-07 (0.404 %) |
 | D/A0B0C0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 6.92e-19 (0.0383 %) |
 | D/A0B0C0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 2.91e-20 (0.00161 %) |
@@ -306,53 +306,53 @@ Check points, the rule's step and the step at which halving settled:
 | D/A0B0C1 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 1.71e-20 (0.00116 %) |
 | D/A0B0C1 | fall | 10 | 0.5 | 1 | 1 | charge_vpwr moves 1.91e-18 (0.106 %) |
 | D/A0B0C1 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 7.4e-19 (0.041 %) |
-| D/A0B0C1 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.12e-20 (0.00173 %) |
+| D/A0B0C1 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.11e-20 (0.00172 %) |
 | D/A0B1C0 | rise | 10 | 0.5 | 1 | 1 | peak_vpwr moves 4.02e-07 (0.329 %) |
 | D/A0B1C0 | rise | 122.5 | 0.5 | 8 | 8 | peak_vgnd moves 2.3e-07 (1.8 %) |
-| D/A0B1C0 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 1.44e-20 (0.000979 %) |
+| D/A0B1C0 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 1.44e-20 (0.000977 %) |
 | D/A0B1C0 | fall | 10 | 0.5 | 1 | 1 | peak_vgnd moves 4.05e-07 (0.403 %) |
 | D/A0B1C0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 7.4e-19 (0.041 %) |
 | D/A0B1C0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.12e-20 (0.00173 %) |
 | D/A0B1C1 | rise | 10 | 0.5 | 1 | 1 | charge_vgnd moves 2.07e-18 (0.135 %) |
 | D/A0B1C1 | rise | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 4.77e-19 (0.0264 %) |
-| D/A0B1C1 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 2.14e-20 (0.0014 %) |
+| D/A0B1C1 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 2.14e-20 (0.00139 %) |
 | D/A0B1C1 | fall | 10 | 0.5 | 1 | 1 | peak_vgnd moves 3.04e-07 (0.339 %) |
 | D/A0B1C1 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 8.09e-19 (0.0448 %) |
-| D/A0B1C1 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 4.11e-20 (0.00228 %) |
+| D/A0B1C1 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 4.1e-20 (0.00227 %) |
 | D/A1B0C0 | rise | 10 | 0.5 | 1 | 1 | peak_vpwr moves 4.02e-07 (0.33 %) |
 | D/A1B0C0 | rise | 122.5 | 0.5 | 8 | 8 | peak_vgnd moves 2.3e-07 (1.8 %) |
-| D/A1B0C0 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 1.59e-20 (0.00108 %) |
+| D/A1B0C0 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 1.55e-20 (0.00105 %) |
 | D/A1B0C0 | fall | 10 | 0.5 | 1 | 1 | peak_vgnd moves 4.05e-07 (0.402 %) |
 | D/A1B0C0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 7.4e-19 (0.041 %) |
 | D/A1B0C0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.1e-20 (0.00172 %) |
 | D/A1B0C1 | rise | 10 | 0.5 | 1 | 1 | charge_vgnd moves 2.04e-18 (0.135 %) |
 | D/A1B0C1 | rise | 122.5 | 0.5 | 8 | 8 | peak_vgnd moves 1.97e-07 (1.57 %) |
-| D/A1B0C1 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 1.58e-20 (0.00105 %) |
+| D/A1B0C1 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 1.58e-20 (0.00104 %) |
 | D/A1B0C1 | fall | 10 | 0.5 | 1 | 1 | peak_vgnd moves 1.81e-07 (0.197 %) |
 | D/A1B0C1 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 8.1e-19 (0.0449 %) |
 | D/A1B0C1 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.43e-20 (0.0019 %) |
 | D/A1B1C0 | rise | 10 | 0.5 | 1 | 1 | charge_vgnd moves 1.6e-18 (0.108 %) |
 | D/A1B1C0 | rise | 122.5 | 0.5 | 8 | 8 | peak_vgnd moves 2.59e-07 (1.94 %) |
-| D/A1B1C0 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 1.44e-20 (0.000968 %) |
+| D/A1B1C0 | rise | 1500 | 0.5 | 8 | 8 | charge_vgnd moves 1.43e-20 (0.000965 %) |
 | D/A1B1C0 | fall | 10 | 0.5 | 1 | 1 | peak_vgnd moves 4.02e-07 (0.399 %) |
 | D/A1B1C0 | fall | 122.5 | 0.5 | 8 | 8 | charge_vpwr moves 8.1e-19 (0.0449 %) |
-| D/A1B1C0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.39e-20 (0.00187 %) |
+| D/A1B1C0 | fall | 1500 | 0.5 | 8 | 8 | charge_vpwr moves 3.38e-20 (0.00187 %) |
 | D/A1B1C1 | rise | 10 | 0.5 | 0.25 | 0.25 | opposite_vpwr moves 8.55e-07 (2.05 %) |
 | D/A1B1C1 | rise | 10 | 112 | 0.25 | 0.25 | peak_vpwr moves 5.98e-08 (0.0819 %) |
-| D/A1B1C1 | rise | 1500 | 0.5 | 8 | 8 | transition moves 1.23e-13 (0.0859 %) |
-| D/A1B1C1 | rise | 1500 | 112 | 8 | 8 | charge_vpwr moves 4.77e-20 (0.0639 %) |
+| D/A1B1C1 | rise | 1500 | 0.5 | 8 | 8 | transition moves 1.23e-13 (0.0854 %) |
+| D/A1B1C1 | rise | 1500 | 112 | 8 | 8 | charge_vpwr moves 4.79e-20 (0.0642 %) |
 | D/A1B1C1 | rise | 122.5 | 7.483 | 4 | 4 | transition moves 4.28e-14 (0.0345 %) |
 | D/A1B1C1 | fall | 10 | 0.5 | 0.25 | 0.25 | charge_vgnd moves 1.35e-18 (0.327 %) |
 | D/A1B1C1 | fall | 10 | 112 | 0.25 | 0.25 | peak_vgnd moves 4.48e-08 (0.0521 %) |
-| D/A1B1C1 | fall | 1500 | 0.5 | 8 | 8 | transition moves 2.08e-13 (0.107 %) |
-| D/A1B1C1 | fall | 1500 | 112 | 8 | 8 | charge_vgnd moves 6.27e-20 (0.0138 %) |
+| D/A1B1C1 | fall | 1500 | 0.5 | 8 | 8 | transition moves 2.11e-13 (0.108 %) |
+| D/A1B1C1 | fall | 1500 | 112 | 8 | 8 | charge_vgnd moves 5.92e-20 (0.0131 %) |
 | D/A1B1C1 | fall | 122.5 | 7.483 | 4 | 4 | transition moves 4.62e-14 (0.0409 %) |
 
 ## isupply_invchain_lvt
 
 | Event | R rise | R fall | Study of |
 | --- | --- | --- | --- |
-| A/none | 1.25e+03 | 1.25e+03 | itself |
+| A/none | 625 | 625 | itself |
 
 Study points, safe step and the R each needs:
 
@@ -373,14 +373,14 @@ Check points, the rule's step and the step at which halving settled:
 | --- | --- | --- | --- | --- | --- | --- |
 | A/none | rise | 10 | 0.5 | 0.0625 | 0.0625 | opposite_vpwr moves 1.42e-07 (0.0648 %) |
 | A/none | rise | 10 | 166 | 0.0625 | 0.0625 | opposite_vpwr moves 3.06e-08 (0.0137 %) |
-| A/none | rise | 1500 | 0.5 | 1 | 1 | transition moves 4.08e-14 (0.284 %) |
-| A/none | rise | 1500 | 166 | 2 | 2 | peak_vpwr moves 5.17e-07 (0.204 %) |
-| A/none | rise | 122.5 | 9.11 | 0.125 | 0.125 | charge_vgnd moves 1.88e-18 (0.0112 %) |
+| A/none | rise | 1500 | 0.5 | 1 | 1 | peak_vpwr moves 5.48e-07 (0.23 %) |
+| A/none | rise | 1500 | 166 | 4 | 4 | peak_vpwr moves 9.4e-07 (0.372 %) |
+| A/none | rise | 122.5 | 9.11 | 0.25 | 0.25 | transition moves 9.12e-15 (0.0101 %) |
 | A/none | fall | 10 | 0.5 | 0.0625 | 0.0625 | opposite_vgnd moves 2.87e-08 (0.0283 %) |
 | A/none | fall | 10 | 166 | 0.0625 | 0.0625 | opposite_vgnd moves 2.78e-08 (0.0274 %) |
-| A/none | fall | 1500 | 0.5 | 1 | 1 | transition moves 5.06e-14 (0.593 %) |
-| A/none | fall | 1500 | 166 | 2 | 2 | peak_vpwr moves 2.09e-07 (0.131 %) |
-| A/none | fall | 122.5 | 9.11 | 0.125 | 0.125 | charge_vpwr moves 2.54e-18 (0.0147 %) |
+| A/none | fall | 1500 | 0.5 | 1 | 1 | transition moves 4.65e-14 (0.545 %) |
+| A/none | fall | 1500 | 166 | 4 | 4 | peak_vpwr moves 6.37e-07 (0.4 %) |
+| A/none | fall | 122.5 | 9.11 | 0.25 | 0.25 | transition moves 1.18e-15 (0.00305 %) |
 
 ## isupply_invchain_5v0
 
@@ -407,11 +407,11 @@ Check points, the rule's step and the step at which halving settled:
 | --- | --- | --- | --- | --- | --- | --- |
 | A/none | rise | 10 | 0.5 | 0.0625 | 0.0625 | transition moves 9.02e-15 (0.049 %) |
 | A/none | rise | 10 | 130 | 0.0625 | 0.0625 | opposite_vpwr moves 1.38e-07 (0.0355 %) |
-| A/none | rise | 1500 | 0.5 | 1 | 1 | transition moves 3.51e-14 (0.186 %) |
-| A/none | rise | 1500 | 130 | 1 | 1 | peak_vpwr moves 4.04e-08 (0.00836 %) |
+| A/none | rise | 1500 | 0.5 | 1 | 1 | transition moves 2.14e-14 (0.113 %) |
+| A/none | rise | 1500 | 130 | 1 | 1 | peak_vpwr moves 3.42e-08 (0.00706 %) |
 | A/none | rise | 122.5 | 8.062 | 0.0625 | 0.0625 | peak_vpwr moves 2.98e-08 (0.00772 %) |
 | A/none | fall | 10 | 0.5 | 0.0625 | 0.0625 | peak_vgnd moves 4.48e-08 (0.0135 %) |
 | A/none | fall | 10 | 130 | 0.0625 | 0.0625 | opposite_vgnd moves 4.59e-08 (0.0139 %) |
-| A/none | fall | 1500 | 0.5 | 1 | 1 | transition moves 2.94e-14 (0.178 %) |
-| A/none | fall | 1500 | 130 | 1 | 1 | peak_vgnd moves 2.49e-08 (0.00496 %) |
+| A/none | fall | 1500 | 0.5 | 1 | 1 | transition moves 4.03e-14 (0.244 %) |
+| A/none | fall | 1500 | 130 | 1 | 1 | peak_vgnd moves 2.33e-08 (0.00464 %) |
 | A/none | fall | 122.5 | 8.062 | 0.0625 | 0.0625 | opposite_vgnd moves 4.63e-09 (0.0136 %) |
