@@ -179,39 +179,46 @@ Faults
 Results
 -------
 
-The figures below are those of the CI build of commit 04953e1 (a fresh clone, `HOME=$(mktemp -d) bash .ci/run`, 8 cores), whose report is reports/profiles_tt.md.
+The figures below are those of the CI build of commit bdcaa4f (a fresh clone, `HOME=$(mktemp -d) bash .ci/run`, 8 cores, 36 min 59 s), whose report is reports/profiles_tt.md.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 36 12 16 16 10 10
 
    * - Cell
      - Event rails
      - Holding the invariant
-     - Left out
-     - Profile build (s, one thread)
+     - Missing the playback
+     - In the library
+     - Profile build (s)
    * - sky130_fd_sc_hd__clkinv_8
      - 4
      - 2
-     - 2
-     - 38.5
+     - 1
+     - 1
+     - 31.4
    * - sky130_fd_sc_hd__nand4_1
      - 128
      - 81
-     - 47
-     - 191.8
+     - 5
+     - 76
+     - 163.9
    * - isupply_invchain_lvt
      - 4
      - 2
+     - 0
      - 2
-     - 17.5
+     - 37.0
    * - isupply_invchain_5v0
      - 4
-     - 3
+     - 2
      - 1
-     - 12.4
+     - 1
+     - 32.1
 
-The profile check rebuilt all 88 rails that the libraries hold and found the invariant held on each. The rails left out stand in signoff/pending with their first failing grid point. Most of them are nand4_1 hidden events, whose grid is seven slews a factor of 2.3 apart, and the clkinv_8 and nand4_1 rails whose grid cells mix point counts. Their failures are peaks off by 0.3 to 28 % at the rebuilt waveform, and rebuilds that stop on a charge triangle that would cross the band. The largest point count of one grid point is 12 (clkinv_8 A rise VPWR), and the mixed grid cells of every event and rail are in the report.
+The profile check and the playback check passed on all 80 rails that the libraries hold. Of the 60 rails left out, 53 miss the invariant and 7 the playback, and each stands in signoff/pending with its figure. The playback misses are clkinv_8 A fall VPWR (positive peak +5.39 %, 103 uA against 95.7 uA, at 16.09 ps into 23.32 fF), five nand4_1 rails (two hidden events whose second lobe's peak time is 100 and 140 ps early at slews of 410 ps and 1 ns, two rebuilds that stop on a charge triangle, and D with A = B = C = 1, input rise, VGND, whose peak time is 2.16 ps late against 2 ps at 32.43 ps into 0.903 fF) and the 5 V chain A fall VGND (a zero time 3.56 ps early). Over the rails that the playback judged, the worst peak is 1.08 of its bound, the worst charge 0.11 of its bound and the worst time 5.37 of its bound, all at rails now left out.
+
+The unseen points took 149.3 s of ngspice CPU with their coarse runs, and the playback 9.5 s. The refinement's centre, side and grid runs took 2685 s against 1158 s in the CI build of commit 04953e1, most of it the chains, whose grids now refine to 12 by 12 on their profile points.
 
 The cases of the review of Part 4 ran on the same build (tests/built/profiles.test).
 

@@ -16,7 +16,7 @@ Each device size is fitted on its own sweeps with the alpha-power law of Sakurai
 | pfet_01v8_lvt | 1 | 0.35 | 1.8 | 0.4191 | 2.119e-05 | 1.61 | 0.782 | 0.4013 | 2.322 | 0.02034 | 0.1605 | 4.72 / 36.7 | 7.6 / 21.9 | 2.89 / 8.36 | +8.36 | 221 | tolerance |
 | pfet_g5v0d10v5 | 1 | 0.5 | 5 | 0.9264 | 1.949e-05 | 1.323 | 1.065 | 0.07972 | 1.435 | 0.2091 | 0.09581 | 4.25 / 71.1 | 5.11 / 32.2 | 1.55 / 3.56 | +3.11 | 167 | tolerance |
 
-The sweeps took 2.8 s of ngspice CPU in 9 jobs (ngspice-45), and the fits 11.3 s of Tcl.
+The sweeps took 4.2 s of ngspice CPU in 9 jobs (ngspice-45), and the fits 16.5 s of Tcl.
 
 ## Second pass
 
@@ -24,9 +24,9 @@ Each flavour pair is tuned on its reference inverter: B and alpha of its n and p
 
 | Reference | B factor n / p | alpha shift n / p | Stopped on | Iterations | Evaluations | Tuning time, one thread (s) |
 | --- | --- | --- | --- | --- | --- | --- |
-| isupply_refinv_hd | 0.9616 / 0.9904 | -0.1233 / +0.1672 | tolerance | 52 | 100 | 56.7 |
-| isupply_refinv_lvt | 0.9602 / 0.9421 | -0.06144 / -0.1145 | tolerance | 86 | 158 | 89.7 |
-| isupply_refinv_5v0 | 1 / 1.049 | -0.03349 / -0.09152 | tolerance | 116 | 210 | 110.6 |
+| isupply_refinv_hd | 0.9616 / 0.9904 | -0.1233 / +0.1672 | tolerance | 52 | 100 | 87.0 |
+| isupply_refinv_lvt | 0.9602 / 0.9421 | -0.06144 / -0.1145 | tolerance | 86 | 158 | 135.6 |
+| isupply_refinv_5v0 | 1 / 1.049 | -0.03349 / -0.09152 | tolerance | 116 | 210 | 149.9 |
 
 | Reference | Points | Figure | RMS over the bound, first / second | First pass RMS / worst (%) | Worst point, first pass | Second pass RMS / worst (%) | Worst point, second pass |
 | --- | --- | --- | --- | --- | --- | --- | --- |

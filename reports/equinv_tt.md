@@ -146,6 +146,6 @@ Points 24, from isupply_invchain_5v0. Arcs within the bound 1 of 1 (100 %).
 | +45 to +50 | 0 |
 | +50 and above | 0 |
 
-The predictions took 78.6 s of Tcl on one thread in all, 12 s for sky130_fd_sc_hd__clkinv_8, 35.1 s for sky130_fd_sc_hd__nand4_1, 16.7 s for isupply_invchain_lvt, 14.9 s for isupply_invchain_5v0.
+The predictions took 89.9 s of Tcl on one thread in all, 10.2 s for sky130_fd_sc_hd__clkinv_8, 37.9 s for sky130_fd_sc_hd__nand4_1, 25.8 s for isupply_invchain_lvt, 16 s for isupply_invchain_5v0.
 
 The histograms are plotted in build/reports/equinv_tt.png.

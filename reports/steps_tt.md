@@ -6,10 +6,10 @@ Each point runs at the largest candidate step not above its input ramp over the 
 
 | Cell | Largest load (fF) | Deck hash | ngspice | CPU by pass (s) |
 | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__clkinv_8 | 1711 | 8988531399906619 | ngspice-45 | load 26, study 250, coarse 57, check 53, base 53, leakage 0, centre 66, side 80, profile-unseen 4 |
-| sky130_fd_sc_hd__nand4_1 | 112 | db37e98b6630fb06 | ngspice-45 | load 49, select 22, study 1032, coarse 146, check 391, base 296, leakage 0, extend 58, centre 213, side 239, grid 2, profile-unseen 93 |
-| isupply_invchain_lvt | 166 | 5885f0eda188011f | ngspice-45 | load 12, study 130, coarse 49, check 62, base 91, leakage 0, centre 272, side 445, grid 2, unseen 19, profile-unseen 7 |
-| isupply_invchain_5v0 | 130 | 7d1aed42ef9d7b7e | ngspice-45 | load 11, study 110, coarse 39, check 68, base 161, leakage 0, centre 450, side 376, unseen 33, profile-unseen 15 |
+| sky130_fd_sc_hd__clkinv_8 | 1711 | 8988531399906619 | ngspice-45 | load 35, study 316, coarse 76, check 65, base 66, leakage 0, centre 86, side 94, profile-unseen 6 |
+| sky130_fd_sc_hd__nand4_1 | 112 | db37e98b6630fb06 | ngspice-45 | load 60, select 29, study 1229, coarse 179, check 485, base 335, leakage 0, extend 72, centre 276, side 285, grid 2, profile-unseen 114 |
+| isupply_invchain_lvt | 166 | 5885f0eda188011f | ngspice-45 | load 17, study 135, coarse 58, check 78, base 108, leakage 0, centre 330, side 596, grid 3, unseen 21, profile-unseen 8 |
+| isupply_invchain_5v0 | 130 | 7d1aed42ef9d7b7e | ngspice-45 | load 16, study 133, coarse 46, check 93, base 192, leakage 0, centre 537, side 476, unseen 34, profile-unseen 21 |
 
 ## sky130_fd_sc_hd__clkinv_8
 
