@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 set project [file dirname [file dirname [file normalize [info script]]]]
-foreach part {run/files profiles/library profiles/judge profiles/playback pending} {
+foreach part {run/files profiles/library profiles/build profiles/judge profiles/playback pending} {
     source [file join $project tcl $part.tcl]
 }
 

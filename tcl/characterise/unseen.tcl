@@ -14,17 +14,19 @@ proc unseen::next {seed_variable} {
 # Slews and loads drawn log-uniformly over the table's ranges. A draw that
 # lands within margin of the log spacing of its neighbouring grid lines from
 # either is drawn again, so that no point sits on or beside a grid line of
-# the table it is kept apart from.
+# the table it is kept apart from. A grid one load wide draws its slews
+# alone.
 proc unseen::draw {seed_variable count slews loads {margin 0.1}} {
     upvar 1 $seed_variable seed
     if {![string is integer -strict $seed] || $seed < 1 || $seed >= 2147483647} {
         error "unseen seed '$seed' is not a whole number from 1 to 2147483646"
     }
+    set wide [expr {[llength $loads] > 1}]
     set points {}
     while {[llength $points] < $count} {
         set slew [unseen::value [unseen::next seed] $slews]
-        set load [unseen::value [unseen::next seed] $loads]
-        if {[unseen::near $slew $slews $margin] || [unseen::near $load $loads $margin]} continue
+        set load [expr {$wide ? [unseen::value [unseen::next seed] $loads] : [lindex $loads 0]}]
+        if {[unseen::near $slew $slews $margin] || ($wide && [unseen::near $load $loads $margin])} continue
         lappend points [list [deck::number $slew] [deck::number $load]]
     }
     return $points
@@ -54,12 +56,18 @@ proc unseen::near {value values margin} {
 # its place in the corner's lists, advanced by one draw, because the
 # generator's first value from a small seed is near 0
 proc unseen::seed {corner name} {
-    set names [concat [dict keys [dict get $corner chains]] [dict keys [dict get $corner references]]]
+    return [unseen::placed_seed [dict get $corner unseen seed] \
+        [concat [dict keys [dict get $corner chains]] [dict keys [dict get $corner references]]] \
+        $name "chain or reference inverter"]
+}
+
+# A seed from a first seed and a name's place among names
+proc unseen::placed_seed {first names name what} {
     set place [lsearch -exact $names $name]
     if {$place < 0} {
-        error "$name is no chain or reference inverter of the corner"
+        error "$name is no $what of the corner"
     }
-    set seed [expr {[dict get $corner unseen seed] + $place}]
+    set seed [expr {$first + $place}]
     unseen::next seed
     return $seed
 }
@@ -102,29 +110,9 @@ proc unseen::pass {context state_variable} {
 # profile seed and the cell's place in its cells and chains, advanced by one
 # draw as the chains' seeds are
 proc unseen::profile_seed {corner name} {
-    set names [concat [dict keys [dict get $corner cells]] [dict keys [dict get $corner chains]]]
-    set place [lsearch -exact $names $name]
-    if {$place < 0} {
-        error "$name is no cell or chain of the corner"
-    }
-    set seed [expr {[dict get $corner unseen profile_seed] + $place}]
-    unseen::next seed
-    return $seed
-}
-
-# Slews of a grid one load wide, drawn as unseen::draw draws
-proc unseen::draw_slews {seed_variable count slews load {margin 0.1}} {
-    upvar 1 $seed_variable seed
-    if {![string is integer -strict $seed] || $seed < 1 || $seed >= 2147483647} {
-        error "unseen seed '$seed' is not a whole number from 1 to 2147483646"
-    }
-    set points {}
-    while {[llength $points] < $count} {
-        set slew [unseen::value [unseen::next seed] $slews]
-        if {[unseen::near $slew $slews $margin]} continue
-        lappend points [list [deck::number $slew] [deck::number $load]]
-    }
-    return $points
+    return [unseen::placed_seed [dict get $corner unseen profile_seed] \
+        [concat [dict keys [dict get $corner cells]] [dict keys [dict get $corner chains]]] \
+        $name "cell or chain"]
 }
 
 # A point inside one grid cell {i j}, off its lines by margin of the cell's
@@ -163,11 +151,7 @@ proc unseen::in_cells {point slews loads cells} {
 # point is inside one yet. mixed is a dict of rail and cells.
 proc unseen::profile_draw {seed_variable count slews loads mixed} {
     upvar 1 $seed_variable seed
-    if {[llength $loads] == 1} {
-        set points [unseen::draw_slews seed $count $slews [lindex $loads 0]]
-    } else {
-        set points [unseen::draw seed $count $slews $loads]
-    }
+    set points [unseen::draw seed $count $slews $loads]
     foreach rail [lsort [dict keys $mixed]] {
         set cells [dict get $mixed $rail]
         if {[llength $cells] == 0} continue

@@ -226,15 +226,38 @@ proc profiles::rows {held} {
     return $rows
 }
 
+# Rails that a library holds, by event name
+proc profiles::held_rails {library} {
+    set holds [dict create]
+    foreach event [dict get $library events] {
+        set name [profiles::event_name $event]
+        dict set holds $name [dict keys [dict get $library shapes $name]]
+    }
+    return $holds
+}
+
+# The fault of one rail left out by a check, where it still stands in the
+# library or the pending list does not give it as the build does, else
+# nothing
+proc profiles::listing {name rail check holds rows key reason figure} {
+    if {[dict exists $holds $name] && $rail in [dict get $holds $name]} {
+        return "$name/$rail missed the $check when built and is still in the library: $figure"
+    }
+    if {![dict exists $rows $key]} {
+        return "$name/$rail misses the $check and is not in signoff/pending: $figure"
+    }
+    if {[catch {pending::disagreement $key [dict get $rows $key] $reason {}} why] || $why ne ""} {
+        return "$name/$rail misses the $check and its row in signoff/pending differs ($why): $figure"
+    }
+    return ""
+}
+
 # Rails of a cell that miss the invariant and do not stand in the pending
 # list as the build gives them, and rails that the library holds though
 # they missed when it was built
 proc profiles::unlisted {held rows library} {
     set problems {}
-    set holds [dict create]
-    foreach event [dict get $library events] {
-        dict set holds [profiles::event_name $event] [dict keys [dict get $library shapes [profiles::event_name $event]]]
-    }
+    set holds [profiles::held_rails $library]
     dict for {name rails} [dict get $held events] {
         dict for {rail summary} $rails {
             set played [expr {![dict exists $summary playback] || [dict get $summary playback pass]}]
@@ -247,12 +270,9 @@ proc profiles::unlisted {held rows library} {
         lassign $row key reason
         regexp {^isupply:invariant:(.*)/(VPWR|VGND)$} $key -> name rail
         set broken [join [dict get $held events $name $rail broken] {, }]
-        if {[dict exists $holds $name] && $rail in [dict get $holds $name]} {
-            lappend problems "$name/$rail missed the invariant when built and is still in the library: $broken"
-        } elseif {![dict exists $rows $key]} {
-            lappend problems "$name/$rail misses the invariant and is not in signoff/pending: $broken"
-        } elseif {[catch {pending::disagreement $key [dict get $rows $key] $reason {}} why] || $why ne ""} {
-            lappend problems "$name/$rail misses the invariant and its row in signoff/pending differs ($why): $broken"
+        set problem [profiles::listing $name $rail invariant $holds $rows $key $reason $broken]
+        if {$problem ne ""} {
+            lappend problems $problem
         }
     }
     return $problems

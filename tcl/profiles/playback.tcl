@@ -277,21 +277,15 @@ proc playback::rows {held} {
 # stand in the pending list as the build gives them
 proc playback::unlisted {held rows library} {
     set problems {}
-    set holds [dict create]
-    foreach event [dict get $library events] {
-        dict set holds [profiles::event_name $event] [dict keys [dict get $library shapes [profiles::event_name $event]]]
-    }
+    set holds [profiles::held_rails $library]
     foreach row [playback::rows $held] {
         lassign $row key reason
         regexp {^isupply:profiles:(.*)/(VPWR|VGND)$} $key -> name rail
         set worst [dict get $held events $name $rail playback worst]
-        set figure "[dict get $worst text] at [dict get $worst place]"
-        if {[dict exists $holds $name] && $rail in [dict get $holds $name]} {
-            lappend problems "$name/$rail missed the playback when built and is still in the library: $figure"
-        } elseif {![dict exists $rows $key]} {
-            lappend problems "$name/$rail misses the playback and is not in signoff/pending: $figure"
-        } elseif {[catch {pending::disagreement $key [dict get $rows $key] $reason {}} why] || $why ne ""} {
-            lappend problems "$name/$rail misses the playback and its row in signoff/pending differs ($why): $figure"
+        set problem [profiles::listing $name $rail playback $holds $rows $key $reason \
+            "[dict get $worst text] at [dict get $worst place]"]
+        if {$problem ne ""} {
+            lappend problems $problem
         }
     }
     return $problems

@@ -76,12 +76,13 @@ proc profile_report::mixed_rows {helds} {
     return $rows
 }
 
-proc profile_report::miss_rows {helds} {
+# Rails left out, as table rows from a proc that gives their pending rows
+proc profile_report::miss_rows {helds rows_proc prefix} {
     set rows {}
     foreach held $helds {
-        foreach row [profiles::rows $held] {
+        foreach row [$rows_proc $held] {
             lassign $row key reason
-            lappend rows "| [string range $key [string length isupply:invariant:] end] | $reason |"
+            lappend rows "| [string range $key [string length $prefix] end] | $reason |"
         }
     }
     return $rows
@@ -153,17 +154,6 @@ proc profile_report::playback_rows {helds by} {
     return [lmap row [lsort -real -decreasing -index 0 $rows] {lindex $row 1}]
 }
 
-proc profile_report::playback_misses {helds} {
-    set rows {}
-    foreach held $helds {
-        foreach row [playback::rows $held] {
-            lassign $row key reason
-            lappend rows "| [string range $key [string length isupply:profiles:] end] | $reason |"
-        }
-    }
-    return $rows
-}
-
 # ngspice CPU of the unseen profile points, from the characterisations
 proc profile_report::unseen_cpu {root corner helds} {
     set parts {}
@@ -190,7 +180,7 @@ proc profile_report::playback_section {root corner helds} {
     lappend lines "" "The same figures by cell and rail." "" \
         "| Cell | Rail | Rails played | Points | Rails missing | Worst peak | Worst charge | Worst time |" \
         "| --- | --- | ---: | ---: | ---: | --- | --- | --- |" {*}[profile_report::playback_rows $helds rail]
-    set misses [profile_report::playback_misses $helds]
+    set misses [profile_report::miss_rows $helds playback::rows isupply:profiles:]
     lappend lines "" "### Rails left out by the playback" ""
     if {[llength $misses] == 0} {
         lappend lines "Every played rail meets its bounds at every unseen point."
@@ -230,7 +220,7 @@ proc profile_report::report {root corner helds} {
         lappend lines "Grid cells whose corners differ in point count or in the sign of the main peak, by event and rail." "" \
             "| Event | Rail | Mixed grid cells | Points |" "| --- | --- | ---: | --- |" {*}$mixed
     }
-    set misses [profile_report::miss_rows $helds]
+    set misses [profile_report::miss_rows $helds profiles::rows isupply:invariant:]
     lappend lines "" "## Rails left out" ""
     if {[llength $misses] == 0} {
         lappend lines "Every event rail holds the invariant and is in its library."
