@@ -64,10 +64,15 @@ Passes
    the largest load, both edges of every arc; seven slews for every hidden
    event; every input state for leakage. A hidden event whose rail charge still
    moves at the window's end runs again with its window doubled.
-5. Refinement. Interval centres at half the bounds of delay and slew, the
-   sides of missed intervals, new grid points, for two rounds and a last
+5. Refinement. Interval centres at half the bounds of delay and slew and at
+   the thresholds of the profile points of both rails (doc/profiles.rst),
+   the sides of missed intervals, new grid points, for two rounds and a last
    test of the new intervals. Each new point gets its own coarse run and its
    rule step.
+6. Unseen points. Each chain arc's 12 unseen points an edge for the
+   equivalent inverters, then the unseen profile points of every event edge
+   of every cell and chain for the playback (doc/profiles.rst), each at its
+   rule step, apart from the tables.
 
 Input edge
 ----------

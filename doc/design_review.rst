@@ -832,7 +832,7 @@ The rows below carry X5 and X6 of the plan's review and add U1 to U6, which this
      - A plot and its DFT end where the later end point of the two runs is as far again from the window's start, both runs cut alike. The plots of all events took 42 s.
      - doc/profiles.rst (Plots and spectra), tests/spectrum.test.
    * - U5
-     - A rail whose rebuild stopped at one point showed that stop as its worst figure ahead of larger misses at other points, and under the unit fault a passing figure stood as the worst of a rail that missed only by its stops.
+     - A rail whose rebuild stopped at one point showed that stop as its worst figure ahead of larger misses at other points. Once judged figures came first, a rail that missed only by its stop showed a passing figure as its worst (nand4_1 C with A = 0, B = 1, D = 0, input fall, VPWR: positive peak +14 %, 0.373 uA against 20 uA).
      - low
      - The worst is the judged figure of largest ratio where it misses or no rebuild stopped, and otherwise the first stop. A row counts the stops beside the worst figure.
      - tests/playback_rows.test (playback-outcome-4, -4b, -4c).
