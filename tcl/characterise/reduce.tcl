@@ -317,13 +317,18 @@ proc reduce::job {folder} {
     return [dict create points $results ngspice [dict get $job ngspice] cpu [reduce::cpu $folder]]
 }
 
-if {[info exists argv0] && [file tail $argv0] eq "reduce.tcl"} {
-    set folder [lindex $argv 0]
-    if {[catch {reduce::job $folder} result]} {
+# A job folder reduced by a reducer proc into the cache, or its failure
+# written beside it
+proc reduce::store {folder reducer} {
+    if {[catch {$reducer $folder} result]} {
         files::write [file join $folder failed] $result\n
         puts stderr "job [file normalize $folder] failed: $result"
         exit 1
     }
     set job [files::read [file join $folder job.tcl]]
     cache::store [dict get $job cache] [dict get $job key] $result
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "reduce.tcl"} {
+    reduce::store [lindex $argv 0] reduce::job
 }

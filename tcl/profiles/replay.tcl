@@ -109,12 +109,5 @@ proc playback::reducing_files {} {
 
 if {[info exists argv0] && [file tail $argv0] eq "replay.tcl"} {
     source [file join [file dirname [file dirname [file normalize [info script]]]] characterise reduce.tcl]
-    set folder [lindex $argv 0]
-    if {[catch {playback::reduce_job $folder} result]} {
-        files::write [file join $folder failed] $result\n
-        puts stderr "job [file normalize $folder] failed: $result"
-        exit 1
-    }
-    set job [files::read [file join $folder job.tcl]]
-    cache::store [dict get $job cache] [dict get $job key] $result
+    reduce::store [lindex $argv 0] playback::reduce_job
 }
