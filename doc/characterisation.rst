@@ -139,7 +139,9 @@ The step is the fourth argument of ngspice's tran, the largest step that it
 may take. Where one of ngspice's time points lands within a rounding error
 of a breakpoint of the input edge, or of the window's end, the step forced
 onto that breakpoint fails to converge and ngspice stops with "timestep too
-small" (the rounded edge at 1.5 ns and 0.25 ps stopped so in 7 of 8 runs).
+small" (the rounded edge at 1.5 ns and 0.25 ps stopped so in 7 of 8 runs
+of clkinv_8 and nand4_1 on the deck before this rule, ngspice runs outside
+the build that were not committed).
 job::largest_step therefore models ngspice's time points and gives a point
 the first of its step, 4095/4096, 4094/4096 and so on of it that keeps every
 breakpoint and the window's end at least 1e-17 s from them at every step of
@@ -148,9 +150,10 @@ model follows ngspice from breakpoint to breakpoint. After each forced step
 ngspice restarts at the least of twice that step, the largest step and a
 tenth of the cut step and of the next stretch, and doubles up to the largest
 step, so a short forced step carries into the next stretch. The model holds
-where ngspice's error control cuts no step, and at clkinv_8 A rise into
-0.5 fF it gives ngspice's forced steps to 2.5e-4 of the largest step at
-10 ps and 8 ps and to 2.1e-8 of it at 1.5 ns and 0.25 ps.
+where ngspice's error control cuts no step. In two ngspice runs outside the
+build, at clkinv_8 A rise into 0.5 fF, it gave ngspice's forced steps to
+2.5e-4 of the largest step at 10 ps and 8 ps and to 2.1e-8 of it at 1.5 ns
+and 0.25 ps; tests/deck.test holds both time vectors' forced steps.
 
 reports/steps_tt.md holds R of every arc and hidden event, the study and
 check points, and the ngspice CPU of each pass.
