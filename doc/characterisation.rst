@@ -196,7 +196,7 @@ Measured figures
    * - internal energy
      - VDD times the VPWR charge, less C VDD times the output swing on a rise, less VDD times the leakage current before the input moves over the window
    * - pin capacitance
-     - charge of the input source over the window divided by VDD at the middle slew (and middle load for arcs), the largest over side states, rise and fall apart
+     - charge of the input source over the window divided by VDD at the middle slew (and middle load for arcs), the largest over side states, rise and fall apart. A falling pin shows its driver less than this up to its 50 % point, so single-cell timed paths into falling pins miss the 10 % bound on whole timed paths.
    * - leakage
      - power of all sources at DC for every input state, at gmin 1e-15 S
 

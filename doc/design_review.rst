@@ -971,3 +971,21 @@ A reviewer who had no part in the change read commit 2bc1541, the paragraphs on 
      - low
      - Cases just under and just over the floor that take 4095 and 4096.
      - tests/deck.test.
+
+Statements on paths, parasitics and windows
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - Nothing said that single-cell paths into falling load pins miss the 10 % path bound, that the libraries hold no layout parasitics, or that two more events outgrow their window.
+     - medium
+     - Words in signoff/pending, doc/characterisation.rst and the README.
+     - signoff/pending.

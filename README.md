@@ -1,6 +1,6 @@
 # isupply-datasheet
 
-isupply-datasheet is a Tcl 8.6 characteriser for the sky130 standard cells. We run ngspice on the transistor netlists of sky130_fd_sc_hd cells with the kit's own device models and turn the measurements into Liberty with supply-current data: delay and slew tables, the supply charge of both rails, internal energy, pin capacitance and leakage. Every number comes from our own runs, and no table is taken from a shipped Liberty file. The first corner is tt (1.8 V, 25 C). The cells characterised now are sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__nand4_1, and two four-stage inverter chains of our own, isupply_invchain_lvt (lvt devices at 1.8 V) and isupply_invchain_5v0 (5 V devices at 5.0 V), each at its own supply. The device sizes of the eight cells and the chains are swept and fitted with the alpha-power law. Each arc is also reduced to a chain of equivalent inverters, integrated in Tcl with the tuned device fits, and its delay, transition and rail peaks are compared with the transistor runs. Every event of every cell keeps its supply-current profile of each rail as zero points, peaks, half and end points and the charge between them at every grid point, with reference shapes, in a profile library a cell, and a reconstruction at any slew and load inside the grid aligns a shape to the interpolated points and scales it to the interpolated charges. Each profile is played back in ngspice at unseen slews and loads against direct transistor runs, and a rail that misses its bounds there is left out of the library and listed. The parts of the design that are not built yet, such as the other cells, and every rail left out each stand as a row in signoff/pending.
+isupply-datasheet is a Tcl 8.6 characteriser for the sky130 standard cells. We run ngspice on the transistor netlists of sky130_fd_sc_hd cells with the kit's own device models and turn the measurements into Liberty with supply-current data: delay and slew tables, the supply charge of both rails, internal energy, pin capacitance and leakage. The kit's netlists hold no layout parasitics, so neither do the libraries. Every number comes from our own runs, and no table is taken from a shipped Liberty file. The first corner is tt (1.8 V, 25 C). The cells characterised now are sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__nand4_1, and two four-stage inverter chains of our own, isupply_invchain_lvt (lvt devices at 1.8 V) and isupply_invchain_5v0 (5 V devices at 5.0 V), each at its own supply. The device sizes of the eight cells and the chains are swept and fitted with the alpha-power law. Each arc is also reduced to a chain of equivalent inverters, integrated in Tcl with the tuned device fits, and its delay, transition and rail peaks are compared with the transistor runs. Every event of every cell keeps its supply-current profile of each rail as zero points, peaks, half and end points and the charge between them at every grid point, with reference shapes, in a profile library a cell, and a reconstruction at any slew and load inside the grid aligns a shape to the interpolated points and scales it to the interpolated charges. Each profile is played back in ngspice at unseen slews and loads against direct transistor runs, and a rail that misses its bounds there is left out of the library and listed. The parts of the design that are not built yet, such as the other cells, and every rail left out each stand as a row in signoff/pending.
 
 ## Tools
 
